@@ -1,0 +1,38 @@
+PDK_ROOT ?= /opt/pdk
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON ?= python3
+
+LEAVES = freeze_buffer_1 isolation_inverter_1 regeneration_latch_1 \
+	fast_buffer_1 fast_buffer_3 tap_inverter
+LEAF_VIEWS = $(LEAVES:%=build/layout/leaf/%.mag)
+TILES = build/layout/tdc_stage.mag build/layout/tdc_stage3.mag
+
+.PHONY: all layout netlist signoff test clean
+all: layout netlist
+
+# LAYOUT
+layout: $(LEAF_VIEWS) $(TILES)
+
+build/layout/leaf/%.mag: layout/leaf/%.tcl layout/leaf/draw.tcl layout/leaf/build.tcl
+	@mkdir -p $(@D)
+	cd $(@D) && LEAF=$* FOLDER=$(CURDIR)/$(@D) $(MAGIC) $(CURDIR)/layout/leaf/build.tcl </dev/null >$*.log 2>&1 \
+		|| { cat $*.log; exit 1; }
+
+$(TILES) &: layout/tile.tcl $(LEAF_VIEWS)
+	@mkdir -p build/layout build/netlist
+	cd build/layout && $(MAGIC) $(CURDIR)/layout/tile.tcl </dev/null >tile.log 2>&1 \
+		|| { cat tile.log; exit 1; }
+
+# NETLISTS
+netlist: $(TILES)
+
+# SIGN-OFF
+signoff: layout
+	signoff run signoff/tdc.toml
+	signoff run signoff/bor.toml
+
+test: layout
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf build

@@ -1,0 +1,165 @@
+Design review findings
+======================
+
+The findings R1 to R11 come from the design review of the architecture, held
+before any design work, and the fixes are those now in the architecture note.
+For each finding we give the failing case, the fix and the test or run that
+covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 9 30 25 20
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1. The encoder loads the start line unequally.
+     - high
+     - With bit 4 of the mux tree taken straight from ``s<16>``, the 13 fF of
+       four selects and their wire make stage 15 about 86 ps against 80.6 ps
+       at tt, a DNL of about 5.7 LSB. The ``line`` bench ran on ``tdc_line``,
+       which has no encoder, and showed a clean line.
+     - One identical minimum tap inverter per stage drives ``qb<i>``, the only
+       encoder load on the line. The ``line``, ``jitter`` and ``kickback``
+       benches run on ``tdc_core``.
+     - Open. Issue 2 draws the minimum tap inverter as its own leaf, one per
+       stage. The ``line`` bench on the extracted core at every corner and the
+       test that keeps the extracted capacitance of every ``s<i>`` within 5 %
+       of their mean need the 32-stage line.
+   * - R2. The code check ignored the stage decision offset and never
+       exercised the latch.
+     - high
+     - Bin centres placed from arrival times miss the decision offset of about
+       12 ps (0.8 LSB) at tt, so code 31 never appears and ``missing_codes``
+       is 1 on a good converter. At a true bin centre ``sm`` stops about
+       170 mV past the trip, so the TG-open fault passes, and under a layout
+       fault the unlabelled inner nets cannot be probed.
+     - We find the first transition by bisection on ``code``, place the rest
+       from the stage LSBs and add spot conversions at LSB/16 each side of
+       fixed transitions. A binding row ``code_errors`` counts codes that are
+       neither neighbour of the transition or have a bit off the rails, and
+       the tiler labels ``s<i>``, ``f<i>`` and ``qb<i>`` in the top cell.
+     - Open, for the ``codes`` bench at every corner and the second TG-open
+       fault entry, which must fail ``spec:code_errors``.
+   * - R3. Sizing from schematic single stages, with a 10 % check blind to the
+       LSB.
+     - high
+     - The 15 ps LSB is the difference of two delays near 80 and 65 ps. One
+       extra femtofarad on the slow output moves ``t_slow`` from 80.6 to
+       87.6 ps (+8.7 %) and the LSB to 22 ps, so ``lsb_typ`` fails while the
+       10 % check lists no miss.
+     - We characterise and fit on the middle stage of an extracted three-stage
+       tile of each candidate pair. The prediction check also holds the LSB
+       within 1.5 ps at every corner.
+     - Open. Issue 3 characterises every candidate pair on extracted
+       three-stage tiles, and the next step brings the fit, the solver and the
+       prediction check with ``runs/prediction.md`` and its test.
+   * - R4. The jitter bench pooled falling and rising edges and sat on a
+       freeze point.
+     - high
+     - Only the pull-down is starved, so falling edges carry no LSB. At full
+       scale the rising difference at stage 32 is about 0 and the falling one
+       about -480 ps, so four of each give about 16 LSB rms with no noise at
+       all. A stop exactly at full scale freezes stage 31 in some noisy runs
+       and voids the run.
+     - Rising edges only, with the stop 2 LSB beyond full scale and a train of
+       8 conversions in one transient. The rms is taken about their own mean.
+     - Open, for the ``jitter`` bench and a test that the same bench with the
+       noise sources at zero reports under 0.02 LSB.
+   * - R5. The falling start edge cannot beat a closed latch.
+     - medium
+     - With minimum devices, the stop high and the TG closed, the freeze PMOS
+       against the keeper NMOS holds ``sm`` at 0.42 V against a 0.83 V trip at
+       tt, and at 0.18 V against 0.69 V at sf and -40 °C. No passed stage
+       resets before the stop falls, and the frozen stage gets its footer back
+       with its input still high, so the start runs on.
+     - The feedback inverter is a weak keeper sized for the fight at every
+       corner, weak by its pull-down path rather than by gate area on
+       ``s<i+1>``. The ``reset`` bench runs a mid-scale conversion as well as a
+       full-scale one.
+     - Issue 2, by the DC test of the fight at all eleven locked corners in
+       ``checks/reset_fight.py``, with its margin table in
+       ``doc/reset_fight.md``. The run-on check of the ``reset`` bench is open
+       for the core.
+   * - R6. The energy budget counted half the fast-line capacitance.
+     - high
+     - The plan took 4 fF a node, but a fast stage with a 2-finger buffer
+       carries about 14 fF. The fast line alone is then 1.46 pJ and the core
+       about 2.9 pJ, or 3.3 to 3.5 pJ with crowbar current and a 3-finger fast
+       buffer, against the 3 pJ row.
+     - Minimum isolation inverter, TG, footer and tap, and the fewest fast
+       fingers that reach the LSB. The solver takes predicted energy as a
+       constraint, from the capacitances of an extracted stage tile.
+     - Open. Issue 2 starts it with the extracted capacitances of the middle
+       stage of a three-stage tile in ``doc/budget.md``. The ``energy`` bench
+       at every corner and its comparison with C V² of the counted nodes wait
+       for the extracted core.
+   * - R7. The CI budget did not close.
+     - high
+     - The plan's own estimates added up to 231 CPU-minutes, 116 minutes on
+       two cores against 60. The TG-open fault reran ``codes`` at eleven
+       corners for 62 CPU-minutes, conversions were priced at 10 s against the
+       15 s measured, and ``density`` as one deck took 45 to 68 minutes
+       serially, over signoff's 30-minute run limit.
+     - At most 120 CPU-minutes for the whole signoff run, faults included,
+       with conversions stopped once the code settles and small fixed spot
+       sets in ``codes``. ``density`` is a ``command`` bench over a fixed
+       number of workers, and corners, samples and rows stay.
+     - Open. Issue 2 starts it with one extracted three-stage transient at ss
+       and 125 °C and its CPU time in ``doc/budget.md``. The measured time of
+       every bench and fault and the CI run's own time come with the full
+       signoff run.
+   * - R8. The equal-fingers fault may not fail ``spec:lsb``.
+     - medium
+     - A fast stage is about 49.5 + 33.3/n ps, so 2 and 3 fingers differ by
+       only 5.6 ps. Setting fast equal to slow from (2, 3) gives 20.6 ps at tt
+       and 16 to 28 ps over the corners, inside 6 to 30 ps, and ``lsb_typ``
+       fails by only 0.6 ps, within model error.
+     - Finger variants are spaced 1 and 3, and the solver predicts the fault's
+       LSB at every corner. The fault names only rows that it leaves by more
+       than the model error, and a fault still not caught is a listed miss.
+     - Open, for the equal-fingers fault entry and the solver's printed
+       prediction of it.
+   * - R9. The brown-out trip point had no reference.
+     - medium, every row stretch
+     - A divider into a Schmitt trigger trips where the thick-oxide threshold
+       puts it. With the ratio set for 2.80 V at tt and 27 °C it trips at
+       3.16 V at -40 °C and 2.19 V at 125 °C against a 2.70 to 2.90 V window,
+       and at ss and -40 °C the alarm barely releases on a 3.3 V rail.
+     - The tap is compared with a reference built from a gate-source voltage
+       and a weak-inversion difference of two, with currents set by
+       ``res_xhigh_po``. Hysteresis comes from a switched divider tap, within
+       2 uA for the divider and 3 uA for the rest.
+     - Open, for the BOR trip bench at its fifteen corners.
+   * - R10. The tool could not load the resistor crossings.
+     - medium
+     - ``sky130.lib.spice`` has no section that pairs ss or ff transistors with
+       low or high resistors. Loading one section per corner cannot make four
+       of the BOR's fifteen corners.
+     - The tool builds corner headers from the combined library's parameter
+       files, with fet parameters from one corner and resistor and capacitor
+       parameters from another.
+     - Open, for issue 3, whose test requires the ss header with low resistors
+       to give a lower ``res_xhigh_po`` value than the ss header with nominal
+       ones.
+   * - R11. The mismatch budget was optimistic.
+     - low
+     - The kit gives about 55 mV of threshold sigma for a 0.42/0.15
+       ``nfet_01v8``, so the stage-difference sigma is about 0.25 LSB rather
+       than 0.15. The INL yield row still closes.
+     - The number is corrected in the architecture note, section Budgets.
+     - Open, for the mismatch run with the ``inl_mc`` row over 40 samples and
+       ``make mc`` with more.
+
+R5 is the only finding that issue 2 (First central cells) covers, by the
+reset-fight DC test, and its run-on check still waits for the ``reset`` bench.
+All other rows are open.
+
+- Issue 2 also draws the tap leaf of R1 and starts R6 and R7 with the first
+  extracted capacitances and CPU time.
+- Issue 3 (Stage characterisation) takes R10 and the characterisation half of
+  R3, whose fit, solver and prediction check follow in the next step.
+- R2, R4, R8, R9 and R11 wait for the ``codes`` bench, the ``jitter`` bench,
+  the equal-fingers fault, the BOR trip bench and the mismatch run.
