@@ -1,0 +1,203 @@
+# Run by Makefile from build/layout. SLOW and FAST may name other leaf
+# variants of the freeze buffer and the fast buffer.
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here leaf draw.tcl]
+addpath [file join [pwd] leaf]
+
+set slow [expr {[info exists env(SLOW)] ? $env(SLOW) : "freeze_buffer_1"}]
+set fast [expr {[info exists env(FAST)] ? $env(FAST) : "fast_buffer_1"}]
+set netlists [file join [pwd] .. netlist]
+file mkdir $netlists
+
+namespace eval tile {
+    # left to right: the stop line feeds the isolation inverter, which feeds
+    # the latch and the footer; the tap sits at the right for the encoder
+    variable order {fast isolation latch freeze tap}
+    variable leaves
+    variable power
+    # m3 power straps over the long keeper device, clear of every m2 strap
+    array set power {vdd 2.45 vss 3.25}
+}
+
+proc tile::width {cellname} {
+    load $cellname
+    set bbox [property FIXED_BBOX]
+    return [expr {([lindex $bbox 2] - [lindex $bbox 0]) / 200.0}]
+}
+
+proc tile::place {cellname x y} {
+    box values [leaf::unit $x] [leaf::unit $y] [leaf::unit $x] [leaf::unit $y]
+    return [getcell $cellname]
+}
+
+# STAGE
+
+# Abuts the five leaves of one stage; returns their left edges by role.
+proc tile::stage {cellname slow fast} {
+    variable order
+    variable leaves
+    array set leaves [list fast $fast isolation isolation_inverter_1 \
+        latch regeneration_latch_1 freeze $slow tap tap_inverter]
+    set widths {}
+    foreach role $order {
+        lappend widths $role [width $leaves($role)]
+    }
+
+    load $cellname -force
+    units internal
+    snap internal
+    set x 0.0
+    set edges {}
+    foreach {role w} $widths {
+        place $leaves($role) $x 0
+        lappend edges $role $x
+        set x [expr {$x + $w}]
+    }
+    return [list $edges $x]
+}
+
+# Rectangle of a stage port in row index: s and f straps sit 0.30 um inside
+# the freeze and fast leaves, qb leaves on track t2 at the right edge.
+proc tile::port_rect {edges stagewidth net index edge} {
+    array set left $edges
+    set h $leaf::height
+    set y [expr {$index * $h}]
+    if {$net eq "qb"} {
+        set t2 [expr {$y + $leaf::track(t2)}]
+        return [list [expr {$stagewidth - 0.20}] [expr {$t2 - 0.13}] $stagewidth [expr {$t2 + 0.13}]]
+    }
+    set x [expr {$left([expr {$net eq "s" ? "freeze" : "fast"}]) + 0.30}]
+    if {$edge eq "bottom"} {
+        return [list [expr {$x - 0.13}] $y [expr {$x + 0.13}] [expr {$y + 0.40}]]
+    }
+    return [list [expr {$x - 0.13}] [expr {$y + $h - 0.40}] [expr {$x + 0.13}] [expr {$y + $h}]]
+}
+
+# s and f ports of rows 0 to rows, then qb of each row, in schematic order
+proc tile::line_labels {edges stagewidth rows} {
+    for {set i 0} {$i <= $rows} {incr i} {
+        foreach net {s f} {
+            if {$i < $rows} {
+                set rect [port_rect $edges $stagewidth $net $i bottom]
+            } else {
+                set rect [port_rect $edges $stagewidth $net [expr {$i - 1}] top]
+            }
+            leaf::pin $net$i metal2 {*}$rect
+        }
+    }
+    for {set i 0} {$i < $rows} {incr i} {
+        leaf::pin qb$i metal2 {*}[port_rect $edges $stagewidth qb $i ""]
+    }
+}
+
+proc tile::line_ports {rows} {
+    set ports {}
+    for {set i 0} {$i <= $rows} {incr i} {
+        lappend ports s$i f$i
+    }
+    for {set i 0} {$i < $rows} {incr i} {
+        lappend ports qb$i
+    }
+    return [concat $ports vdd vss]
+}
+
+proc tile::save_views {cellname} {
+    select top cell
+    drc check
+    drc catchup
+    set errors [drc listall count total]
+    save $cellname
+    gds write $cellname.gds
+    if {$errors > 0} {
+        puts stderr "$cellname: $errors DRC errors in Magic"
+        exit 1
+    }
+}
+
+# POWER STRAPS
+
+# via1 and via2 on a rail, at the centre x, y
+proc tile::rail_via {x y} {
+    leaf::rect metal2 [expr {$x - 0.20}] [expr {$y - 0.17}] [expr {$x + 0.20}] [expr {$y + 0.17}]
+    leaf::rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    leaf::rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+proc tile::power_straps {latch rows} {
+    variable power
+    set h $leaf::height
+    set top [expr {$rows * $h}]
+    foreach net {vdd vss} {
+        set x [expr {$latch + $power($net)}]
+        leaf::rect metal3 [expr {$x - 0.20}] 0.07 [expr {$x + 0.20}] [expr {$top - 0.07}]
+        for {set row 0} {$row < $rows} {incr row} {
+            set base [expr {$row * $h}]
+            set y [expr {$net eq "vdd" ? $base + $h - 0.29 : $base + 0.29}]
+            rail_via $x $y
+        }
+    }
+}
+
+# SCHEMATICS
+
+# the five leaves of stage i, with nets named by stage
+proc tile::stage_netlist {i slow fast} {
+    set next [expr {$i + 1}]
+    set text "xfast$i f$i f$next vdd vss $fast\n"
+    append text "xisolation$i f$i fz$i vdd vss isolation_inverter_1\n"
+    append text "xlatch$i s$next f$i fz$i sm$i vdd vss regeneration_latch_1\n"
+    append text "xfreeze$i s$i fz$i sm$i s$next vdd vss $slow\n"
+    append text "xtap$i s$next qb$i vdd vss tap_inverter\n"
+    return $text
+}
+
+proc tile::line_netlist {cellname rows slow fast} {
+    set text ".subckt $cellname [line_ports $rows]\n"
+    for {set i 0} {$i < $rows} {incr i} {
+        append text [stage_netlist $i $slow $fast]
+    }
+    return "$text.ends\n"
+}
+
+proc tile::write_netlist {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle "* Written by layout/tile.tcl from the leaf order of the layout\n$text"
+    close $handle
+}
+
+# TDC_STAGE
+
+lassign [tile::stage tdc_stage $slow $fast] edges stagewidth
+tile::line_labels $edges $stagewidth 1
+leaf::pin vdd metal1 0 [expr {$leaf::height - 0.51}] $stagewidth [expr {$leaf::height - 0.07}]
+leaf::pin vss metal1 0 0.07 $stagewidth 0.51
+property FIXED_BBOX "0 0 [leaf::unit $stagewidth] [leaf::unit $leaf::height]"
+tile::save_views tdc_stage
+
+# TDC_STAGE3
+
+# Three rows, unflipped, so that each stage's output strap meets the input
+# strap of the row above. Each row keeps its own rails; the m3 straps join them.
+load tdc_stage3 -force
+units internal
+snap internal
+for {set row 0} {$row < 3} {incr row} {
+    set y [expr {$row * $leaf::height}]
+    foreach {role x} $edges {
+        tile::place $tile::leaves($role) $x $y
+    }
+}
+array set left $edges
+tile::power_straps $left(latch) 3
+tile::line_labels $edges $stagewidth 3
+set top [expr {3 * $leaf::height}]
+set x $left(latch)
+leaf::pin vdd metal3 [expr {$x + $tile::power(vdd) - 0.20}] [expr {$top - 0.60}] [expr {$x + $tile::power(vdd) + 0.20}] [expr {$top - 0.07}]
+leaf::pin vss metal3 [expr {$x + $tile::power(vss) - 0.20}] 0.07 [expr {$x + $tile::power(vss) + 0.20}] 0.60
+property FIXED_BBOX "0 0 [leaf::unit $stagewidth] [leaf::unit $top]"
+tile::save_views tdc_stage3
+
+tile::write_netlist [file join $netlists tdc_stage.spice] [tile::line_netlist tdc_stage 1 $slow $fast]
+tile::write_netlist [file join $netlists tdc_stage3.spice] [tile::line_netlist tdc_stage3 3 $slow $fast]
+exit 0
