@@ -13,7 +13,7 @@ all: layout netlist
 # LAYOUT
 layout: $(LEAF_VIEWS) $(TILES)
 
-build/layout/leaf/%.mag: layout/leaf/%.tcl layout/leaf/draw.tcl layout/leaf/build.tcl
+build/layout/leaf/%.mag: layout/leaf/%.tcl $(wildcard layout/leaf/*.tcl)
 	@mkdir -p $(@D)
 	cd $(@D) && LEAF=$* FOLDER=$(CURDIR)/$(@D) $(MAGIC) $(CURDIR)/layout/leaf/build.tcl </dev/null >$*.log 2>&1 \
 		|| { cat $*.log; exit 1; }
@@ -26,13 +26,23 @@ $(TILES) &: layout/tile.tcl $(LEAF_VIEWS)
 # NETLISTS
 netlist: $(TILES)
 
+# CHECKS
+.PHONY: reset-fight budget
+reset-fight:
+	$(PYTHON) checks/reset_fight.py --workers 2
+
+budget: layout
+	signoff extract signoff/tdc.toml tdc_stage3
+	$(PYTHON) checks/stage_budget.py
+
 # SIGN-OFF
 signoff: layout
 	signoff run signoff/tdc.toml
-	signoff run signoff/bor.toml
 
 test: layout
 	$(PYTHON) -m pytest -q tests
+	$(MAKE) reset-fight
+	$(MAKE) signoff
 
 clean:
 	rm -rf build

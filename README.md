@@ -1,0 +1,39 @@
+# apart-time-sizer
+
+apart-time-sizer sizes timing and supply blocks on SKY130. We prove it on a 32-stage freeze Vernier time-to-digital converter built from buffer stages, and on the brown-out monitor of the 3.3 V rail that feeds it. The method follows "A CMOS 0.23pJ Freeze Vernier Time-to-Digital Converter", sections II and III.
+
+This release holds the first central cells of the converter. The leaves of one stage are drawn in Magic, abutted into a one-stage tile and a three-stage tile, and taken through DRC, LVS and extraction.
+
+## Commands
+
+On a fresh machine, from the project's root:
+
+| command | what it does |
+| --- | --- |
+| `make signoff` | draws every leaf, tiles the stages, writes their schematics and runs `signoff run signoff/tdc.toml` whole |
+| `make test` | the same build, then the Python tests, the reset-fight DC check at the eleven corners and the whole sign-off run |
+
+`.ci/run` installs the Debian and Python packages first and then calls `make test`. It prints `signoff/pending` at the end.
+
+## What the project needs
+
+- `signoff`, the project's sign-off command. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failed only on rows that stand in `signoff/pending`.
+- Magic 8.3, Netgen, KLayout and ngspice 45, with the sky130A PDK under `PDK_ROOT` (default `/opt/pdk`).
+- Python 3.11 with pytest, and tclsh with tcllib.
+
+Every package the specification names is served on this machine, so nothing stands in for one.
+
+## Layout of the repository
+
+| path | contents |
+| --- | --- |
+| `cells/` | leaf schematics, written apart from the layout |
+| `layout/leaf/` | one Magic Tcl drawing script per leaf, with the shared helpers in `draw.tcl` |
+| `layout/tile.tcl` | the Magic Tcl tiler for `tdc_stage` and `tdc_stage3`, which also writes their schematics |
+| `benches/` | ngspice decks |
+| `checks/` | our own checks and measurements |
+| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `tests/` | pytest tests, with our own inputs in `tests/cases/` |
+| `doc/` | design notes, the review table and the budget |
+
+Build products go under `build/`. The leaf `.mag` files are drawn there by `make layout`, so the drawing scripts are the sources.
