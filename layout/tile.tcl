@@ -1,10 +1,8 @@
-# Run by Makefile from build/layout. SLOW and FAST may name other leaf
-# variants of the freeze buffer and the fast buffer.
-
 set here [file dirname [file normalize [info script]]]
 source [file join $here leaf draw.tcl]
 addpath [file join [pwd] leaf]
 
+# SLOW and FAST may name other variants of the freeze and fast buffers
 set slow [expr {[info exists env(SLOW)] ? $env(SLOW) : "freeze_buffer_1"}]
 set fast [expr {[info exists env(FAST)] ? $env(FAST) : "fast_buffer_1"}]
 set netlists [file join [pwd] .. netlist]

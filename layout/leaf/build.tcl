@@ -1,4 +1,3 @@
-# Run by Makefile: LEAF names the leaf, FOLDER the output folder.
 set leafname $env(LEAF)
 set folder $env(FOLDER)
 

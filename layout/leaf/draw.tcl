@@ -1,6 +1,3 @@
-# Drawing helpers shared by every leaf. Lengths are in um and land on the
-# 5 nm grid; Magic runs with "snap internal", where one unit is 5 nm.
-
 namespace eval leaf {
     # ROW
     variable height 4.0
@@ -18,6 +15,7 @@ namespace eval leaf {
     variable name ""
 }
 
+# Lengths are given in um; Magic runs with "snap internal", where one unit is 5 nm.
 proc leaf::unit {v} {
     return [expr {int(round($v * 200.0))}]
 }
