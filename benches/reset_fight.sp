@@ -1,6 +1,6 @@
 reset fight of a passed stage against its closed keeper, and the forward inverter trip
-* The check replaces @HEADER@ with the corner's model section, temperature and
-* vdd parameter, and @CELLS@ with the folder of the leaf schematics.
+
+* CORNER
 @HEADER@
 
 * vdd as a control vector for the end of the trip sweep
