@@ -31,15 +31,17 @@ netlist: $(TILES)
 reset-fight:
 	$(PYTHON) checks/reset_fight.py --workers 2
 
-budget: layout
-	signoff extract signoff/tdc.toml tdc_stage3
+budget: build/extracted/tdc_stage3.spice
 	$(PYTHON) checks/stage_budget.py
+
+build/extracted/tdc_stage3.spice: $(TILES)
+	signoff extract signoff/tdc.toml tdc_stage3
 
 # SIGN-OFF
 signoff: layout
 	signoff run signoff/tdc.toml
 
-test: layout
+test: layout build/extracted/tdc_stage3.spice
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) reset-fight
 	$(MAKE) signoff

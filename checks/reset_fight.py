@@ -215,7 +215,7 @@ def note_text(corners, results, workers):
         "",
         "## How it runs",
         "",
-        f"The figures below come from `python3 checks/reset_fight.py --workers {workers}`. "
+        f"The check writes this note. The figures below come from `python3 checks/reset_fight.py --workers {workers}`. "
         "It runs `benches/reset_fight.sp` once at each corner of `signoff/tdc.limits.toml` in ngspice with one thread, "
         "and each run keeps its deck and log in `build/reset_fight/<corner>/`.",
         "",

@@ -1,0 +1,853 @@
+#!/usr/bin/env python3
+import argparse
+import ast
+import math
+import os
+import re
+import resource
+import shutil
+import statistics
+import subprocess
+import sys
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "tdc.limits.toml"
+CAPACITANCE_DECK = ROOT / "benches" / "stage3_capacitance.sp"
+TRANSIENT_DECK = ROOT / "benches" / "stage3_transient.sp"
+NETLIST = ROOT / "build" / "extracted" / "tdc_stage3.spice"
+BUILD = ROOT / "build" / "stage_budget"
+NOTE = ROOT / "doc" / "budget.md"
+MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+
+TYPICAL = "tt_27C"
+SLOW = "ss_125C"
+
+# MIDDLE STAGE
+# Each node with the state that moves it off its rest level: the start line
+# passed for the slow-line nodes, the stop line passed for the fast-line nodes.
+NODES = (
+    ("s2", "start"),
+    ("sm1", "start"),
+    ("f2", "stop"),
+    ("xfast1_fm", "stop"),
+    ("fz1", "stop"),
+    ("qb1", "start"),
+)
+STATES = ("rest", "start", "stop")
+RAIL_FRACTION = 0.1
+
+# CROSS-CHECK
+CROSS_CHECK_NODE = "f2"
+CROSS_CHECK_TOLERANCE = 0.30
+EPSILON_0 = 8.8541878128e-12
+MODEL_SCALE = 1e-6
+FETS = {"sky130_fd_pr__nfet_01v8": "nfet", "sky130_fd_pr__pfet_01v8": "pfet"}
+CARD_KEYS = ("toxe", "epsrox", "cgso", "cgdo", "cf", "cjs", "cjsws", "cjswgs", "permod")
+
+# CONVERSION
+TRANSIENT_RUNS = 3
+TILE_STAGES = 3
+CORE_STAGES = 32
+ENCODER_MUXES = 30
+MUX_DEVICES = 12
+WINDOW_STAGES = 34
+
+# CI BUDGET
+BUDGET_CPU_MINUTES = 120
+ESTIMATE_CONVERSION_S = 15
+
+
+@dataclass(frozen=True)
+class Bench:
+    name: str
+    runs_per_corner: int
+    corners: int
+    estimate_s: float
+    starts: int
+
+
+# The architecture's CI estimate, bench by bench. line counts its 40 mismatch
+# samples as corners. density splits its sweep over eight workers, one ngspice
+# start each. The two fault rows are the reruns that the fault entries make.
+ESTIMATE = (
+    Bench("line", 1, 51, 20, 51),
+    Bench("codes", 20, 11, 8, 11),
+    Bench("density", 270, 1, 8, 8),
+    Bench("energy", 2, 11, 25, 11),
+    Bench("jitter", 1, 11, 90, 11),
+    Bench("kickback and reset", 1, 11, 60, 22),
+    Bench("equal-fingers fault (line)", 1, 11, 20, 11),
+    Bench("TG-open fault (codes)", 20, 11, 8, 11),
+)
+
+CAPACITANCE_NAMES = ("frequency_hz",) + tuple(f"{kind}_{node}_{state}{unit}" for node, _ in NODES for state in STATES
+                                                for kind, unit in (("v", ""), ("cap", "_ff")))
+TRANSIENT_NAMES = ("slow_delay_ps", "fast_delay_ps", "freeze_clearance_ps", "stop_settle_ps", "simulated_ns",
+                   "tran_cpu_s", "load_s", "expansion_s", "parsing_s")
+
+# ngspice's rusage lines carry spaces in their labels, so they are matched whole.
+RUSAGE_LABELS = {
+    "Transient analysis time": "tran_cpu_s",
+    "Netlist loading time": "load_s",
+    "Subckt and Param expansion time": "expansion_s",
+    "Netlist parsing time": "parsing_s",
+}
+
+RESULT_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S.*?)\s*$")
+RUSAGE_LINE = re.compile(r"^\s*([A-Za-z][A-Za-z ]*?)\s*=\s*(\S.*?)\s*$")
+FAILED_MEASURE = re.compile(r"^\s*meas\S*\s+\S+\s+(\S+)\s.*failed", re.IGNORECASE)
+ASSIGNMENT = re.compile(r"([A-Za-z_][\w.]*)\s*=")
+
+
+class CheckError(Exception):
+    pass
+
+
+# CORNERS
+
+def load_corners(path):
+    try:
+        with open(path, "rb") as handle:
+            table = tomllib.load(handle)
+    except FileNotFoundError:
+        raise CheckError(f"limits file {path} is missing")
+    except tomllib.TOMLDecodeError as error:
+        raise CheckError(f"limits file {path} does not parse: {error}")
+
+    corners = table.get("corner")
+    if not isinstance(corners, list) or not corners:
+        raise CheckError(f"limits file {path} has no [[corner]] tables")
+    return corners
+
+
+def corner_named(corners, name):
+    found = [corner for corner in corners if corner.get("name") == name]
+    if len(found) != 1:
+        raise CheckError(f"corner {name}: {'missing from' if not found else 'listed twice in'} the limits file")
+    corner = found[0]
+    for key, kind in (("process", str), ("vdd", (int, float)), ("temp", (int, float))):
+        if not isinstance(corner.get(key), kind) or isinstance(corner.get(key), bool):
+            raise CheckError(f"corner {name}: '{key}' is missing or of the wrong type")
+    return corner
+
+
+# DECKS
+
+def corner_header(corner, models):
+    return "\n".join((
+        f'.lib "{models}" {corner["process"]}',
+        f".temp {corner['temp']}",
+        f".param vdd={corner['vdd']}",
+    ))
+
+
+def render_deck(template, header, netlist):
+    for token in ("@HEADER@", "@NETLIST@"):
+        if token not in template:
+            raise CheckError(f"deck template has no {token}")
+    return template.replace("@HEADER@", header).replace("@NETLIST@", str(netlist))
+
+
+# RESULTS
+
+def parse_results(run, text, names):
+    values = {}
+    for line in text.splitlines():
+        failed = FAILED_MEASURE.match(line)
+        if failed:
+            raise CheckError(f"run {run}: measure {failed.group(1)} failed")
+        if line.lstrip().lower().startswith("error"):
+            raise CheckError(f"run {run}: ngspice reported '{line.strip()}'")
+
+        name = field = None
+        rusage = RUSAGE_LINE.match(line)
+        if rusage and rusage.group(1) in RUSAGE_LABELS:
+            name, field = RUSAGE_LABELS[rusage.group(1)], rusage.group(2)
+        else:
+            match = RESULT_LINE.match(line)
+            if match and match.group(1) in names:
+                name, field = match.groups()
+        if name not in names:
+            continue
+
+        try:
+            value = float(field)
+        except ValueError:
+            raise CheckError(f"run {run}: result line '{line.strip()}' does not parse")
+        if not math.isfinite(value):
+            raise CheckError(f"run {run}: {name} is {field}")
+        if name in values and values[name] != value:
+            raise CheckError(f"run {run}: {name} printed twice with different values")
+        values[name] = value
+
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise CheckError(f"run {run}: no {', '.join(missing)} in the ngspice output")
+    return values
+
+
+# WIRING
+
+def spice_value(field):
+    suffixes = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*", field.lower())
+    if not match:
+        raise CheckError(f"value '{field}' is not a number")
+    return float(match.group(1)) * suffixes.get(match.group(2), 1.0)
+
+
+def capacitors(netlist):
+    found = []
+    for line in netlist.splitlines():
+        fields = line.split()
+        if not fields or fields[0][0] not in "cC":
+            continue
+        if len(fields) < 4:
+            raise CheckError(f"capacitor line '{line.strip()}' has no value")
+        found.append((fields[1], fields[2], spice_value(fields[3])))
+    return found
+
+
+def wiring_capacitance(netlist, node):
+    return sum(value for first, second, value in capacitors(netlist) if node in (first, second) and first != second)
+
+
+# DEVICES
+
+def devices(netlist):
+    found = []
+    for line in netlist.splitlines():
+        fields = line.split()
+        if not fields or fields[0][0] not in "xX" or len(fields) < 6:
+            continue
+        if fields[5] not in FETS:
+            raise CheckError(f"device {fields[0]} uses {fields[5]}, which the hand calculation does not know")
+        parameters = {}
+        for field in fields[6:]:
+            key, _, value = field.partition("=")
+            parameters[key.lower()] = spice_value(value)
+        for key in ("w", "l", "ad", "as", "pd", "ps"):
+            if key not in parameters:
+                raise CheckError(f"device {fields[0]} has no {key}")
+        found.append({"name": fields[0], "drain": fields[1], "gate": fields[2], "source": fields[3],
+                      "kind": FETS[fields[5]], **parameters})
+    return found
+
+
+# MODEL FILE
+
+def logical_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split(";")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+def assignments(text):
+    starts = list(ASSIGNMENT.finditer(text))
+    pairs = {}
+    for index, match in enumerate(starts):
+        end = starts[index + 1].start() if index + 1 < len(starts) else len(text)
+        pairs[match.group(1).lower()] = text[match.end():end].strip()
+    return pairs
+
+
+def section_files(models, process):
+    lines = logical_lines(Path(models).read_text())
+    inside = False
+    files, parameters = [], {}
+    for line in lines:
+        words = line.split()
+        if words[0].lower() == ".lib" and len(words) == 2:
+            inside = words[1] == process
+        elif words[0].lower() == ".endl":
+            inside = False
+        elif inside and words[0].lower() == ".include":
+            files.append(Path(models).parent / line.split(None, 1)[1].strip().strip("\"'"))
+        elif inside and words[0].lower() == ".param":
+            parameters.update(assignments(line.split(None, 1)[1]))
+    if not files:
+        raise CheckError(f"model library {models} has no section {process}")
+    return files, parameters
+
+
+class Parameters:
+    """Global .param values of one section of the model library, evaluated on demand.
+
+    A Monte Carlo draw evaluates to its mean. The corner sections multiply
+    every draw by a switch set to 0, so this changes no value.
+    """
+
+    FUNCTIONS = {"agauss": lambda mean, *rest: mean, "gauss": lambda mean, *rest: mean,
+                 "exp": math.exp, "sqrt": math.sqrt, "abs": abs, "min": min, "max": max}
+
+    def __init__(self, expressions):
+        self.expressions = expressions
+        self.values = {}
+
+    def value(self, name):
+        name = name.lower()
+        if name not in self.values:
+            if name not in self.expressions:
+                raise CheckError(f"model parameter {name} is not defined in the model library")
+            self.values[name] = None
+            self.values[name] = self.evaluate(self.expressions[name])
+        if self.values[name] is None:
+            raise CheckError(f"model parameter {name} depends on itself")
+        return self.values[name]
+
+    def evaluate(self, expression):
+        text = expression.replace("{", "(").replace("}", ")").lower()
+        try:
+            tree = ast.parse(text, mode="eval")
+        except SyntaxError:
+            raise CheckError(f"model expression '{expression}' does not parse")
+        return self.node(tree.body, expression)
+
+    def node(self, tree, expression):
+        operators = {ast.Add: lambda a, b: a + b, ast.Sub: lambda a, b: a - b, ast.Mult: lambda a, b: a * b,
+                     ast.Div: lambda a, b: a / b, ast.Pow: lambda a, b: a ** b}
+        if isinstance(tree, ast.Constant) and isinstance(tree.value, (int, float)):
+            return float(tree.value)
+        if isinstance(tree, ast.Name):
+            return self.value(tree.id)
+        if isinstance(tree, ast.UnaryOp) and isinstance(tree.op, (ast.USub, ast.UAdd)):
+            operand = self.node(tree.operand, expression)
+            return -operand if isinstance(tree.op, ast.USub) else operand
+        if isinstance(tree, ast.BinOp) and type(tree.op) in operators:
+            return operators[type(tree.op)](self.node(tree.left, expression), self.node(tree.right, expression))
+        if isinstance(tree, ast.Call) and isinstance(tree.func, ast.Name) and tree.func.id in self.FUNCTIONS:
+            return self.FUNCTIONS[tree.func.id](*(self.node(argument, expression) for argument in tree.args))
+        raise CheckError(f"model expression '{expression}' uses something the reader does not evaluate")
+
+
+def read_models(models, process):
+    try:
+        files, expressions = section_files(models, process)
+    except FileNotFoundError:
+        raise CheckError(f"model library {models} is missing")
+
+    cards = {}
+    for path in files:
+        try:
+            lines = logical_lines(path.read_text())
+        except FileNotFoundError:
+            raise CheckError(f"model file {path} named by section {process} is missing")
+        subcircuit = None
+        for line in lines:
+            words = line.split()
+            keyword = words[0].lower()
+            if keyword == ".subckt":
+                subcircuit = {"name": words[1], "model": None, "cards": []}
+            elif keyword == ".ends":
+                if subcircuit and subcircuit["name"] in FETS:
+                    cards[FETS[subcircuit["name"]]] = subcircuit
+                subcircuit = None
+            elif keyword == ".param" and subcircuit is None:
+                expressions.update(assignments(line.split(None, 1)[1]))
+            elif subcircuit is not None and keyword.startswith("m") and len(words) > 5:
+                subcircuit["model"] = words[5]
+            elif subcircuit is not None and keyword == ".model":
+                subcircuit["cards"].append((words[1], assignments(line.split(None, 3)[3])))
+
+    for kind in FETS.values():
+        if kind not in cards:
+            raise CheckError(f"section {process} of the model library defines no {kind}")
+    return cards, Parameters(expressions)
+
+
+# Sizes and bin edges are compared in whole picometres, since 0.15 x 1e-6
+# lands just under the 1.5e-7 edge in floating point.
+def picometres(metres):
+    return round(metres * 1e12)
+
+
+def model_card(models, kind, width, length):
+    subcircuits, parameters = models
+    subcircuit = subcircuits[kind]
+    width_pm, length_pm = picometres(width * MODEL_SCALE), picometres(length * MODEL_SCALE)
+    matches = []
+    for name, fields in subcircuit["cards"]:
+        if not name.startswith(subcircuit["model"] + "."):
+            continue
+        edges = {key: picometres(parameters.evaluate(fields[key])) for key in ("lmin", "lmax", "wmin", "wmax")}
+        if edges["lmin"] <= length_pm < edges["lmax"] and edges["wmin"] <= width_pm < edges["wmax"]:
+            matches.append((name, fields))
+    if len(matches) != 1:
+        raise CheckError(f"{kind} {width}/{length}: {len(matches)} model bins match, not one")
+
+    name, fields = matches[0]
+    card = {"bin": name}
+    for key in CARD_KEYS:
+        if key not in fields:
+            raise CheckError(f"model bin {name} has no {key}")
+        card[key] = parameters.evaluate(fields[key])
+    return card
+
+
+# HAND CALCULATION
+
+def oxide_capacitance(card):
+    return card["epsrox"] * EPSILON_0 / card["toxe"]
+
+
+def hand_capacitance(netlist, node, card_for):
+    """Node capacitance from device sizes: wiring, full gate oxide, overlap and zero-bias junction.
+
+    card_for(kind, w, l) gives the model card of a device. Gate area is the
+    drawn W x L at the full oxide capacitance, and the drain and source
+    junctions are taken at zero bias, so the figure is an upper estimate.
+    """
+    terms = {"wiring": wiring_capacitance(netlist, node), "gate": 0.0, "overlap": 0.0, "junction": 0.0}
+    for device in devices(netlist):
+        if node not in (device["gate"], device["drain"], device["source"]):
+            continue
+        card = card_for(device["kind"], device["w"], device["l"])
+        width, length = device["w"] * MODEL_SCALE, device["l"] * MODEL_SCALE
+        if device["gate"] == node:
+            terms["gate"] += oxide_capacitance(card) * width * length
+            terms["overlap"] += (card["cgso"] + card["cgdo"] + 2 * card["cf"]) * width
+        for terminal, area, perimeter, overlap in (("drain", "ad", "pd", "cgdo"), ("source", "as", "ps", "cgso")):
+            if device[terminal] != node:
+                continue
+            edge = device[perimeter] * MODEL_SCALE
+            isolation_edge = edge - width if card["permod"] == 1 else edge
+            terms["junction"] += (card["cjs"] * device[area] * MODEL_SCALE ** 2
+                                  + card["cjsws"] * isolation_edge + card["cjswgs"] * width)
+            terms["overlap"] += (card[overlap] + card["cf"]) * width
+    terms["total"] = sum(terms.values())
+    return terms
+
+
+def cross_check(hand, simulated, tolerance=CROSS_CHECK_TOLERANCE):
+    error = hand / simulated - 1
+    if abs(error) > tolerance:
+        raise CheckError(f"hand calculation {hand * 1e15:.2f} fF and AC figure {simulated * 1e15:.2f} fF "
+                         f"differ by {error:+.0%}, more than {tolerance:.0%}")
+    return error
+
+
+# CAPACITANCE TABLE
+
+def rail(voltage, vdd):
+    if voltage <= RAIL_FRACTION * vdd:
+        return "low"
+    if voltage >= (1 - RAIL_FRACTION) * vdd:
+        return "high"
+    return None
+
+
+def node_capacitances(values, vdd, netlist):
+    rows = {}
+    for node, moved in NODES:
+        levels = {}
+        for state in ("rest", moved):
+            level = rail(values[f"v_{node}_{state}"], vdd)
+            if level is None:
+                raise CheckError(f"node {node} sits at {values[f'v_{node}_{state}']:.3f} V in state {state}, at neither rail")
+            levels[level] = values[f"cap_{node}_{state}_ff"] * 1e-15
+        if len(levels) != 2:
+            raise CheckError(f"node {node} is {next(iter(levels))} in both rest and {moved}")
+
+        wiring = wiring_capacitance(netlist, node)
+        for level, total in levels.items():
+            if total <= wiring:
+                raise CheckError(f"node {node} {level}: AC total {total * 1e15:.2f} fF is not above its wiring {wiring * 1e15:.2f} fF")
+        rows[node] = {"wiring": wiring, "low": levels["low"], "high": levels["high"],
+                      "mean": (levels["low"] + levels["high"]) / 2}
+    return rows
+
+
+# CONVERSION COST
+
+def core_devices(stage_devices, stages=CORE_STAGES, muxes=ENCODER_MUXES, mux_devices=MUX_DEVICES):
+    return stages * stage_devices + muxes * mux_devices
+
+
+def stage_devices(tile_devices, tile_stages=TILE_STAGES):
+    if tile_devices % tile_stages:
+        raise CheckError(f"the tile has {tile_devices} devices, not a whole number a stage")
+    return tile_devices // tile_stages
+
+
+def conversion_window_ns(fast_delay_ps, stages=WINDOW_STAGES):
+    return stages * fast_delay_ps / 1000
+
+
+def conversion_cost(tran_cpu_s, simulated_ns, tile_devices, core_device_count, window_ns):
+    """CPU seconds of one core conversion, scaled by device count times simulated time."""
+    return tran_cpu_s * (core_device_count / tile_devices) * (window_ns / simulated_ns)
+
+
+def start_cost(load_s, expansion_s, parsing_s, device_ratio):
+    """CPU seconds of one ngspice start on the core: the library load plus netlist work per device."""
+    return load_s + (expansion_s + parsing_s) * device_ratio
+
+
+def priced_run_s(bench, conversion_s):
+    return bench.estimate_s * conversion_s / ESTIMATE_CONVERSION_S
+
+
+def bench_minutes(bench, conversion_s, start_s):
+    return (bench.runs_per_corner * bench.corners * priced_run_s(bench, conversion_s) + bench.starts * start_s) / 60
+
+
+def estimate_minutes(bench):
+    return bench.runs_per_corner * bench.corners * bench.estimate_s / 60
+
+
+def costs(transient, tile_devices):
+    core = core_devices(stage_devices(tile_devices))
+    ratio = core / tile_devices
+    window = conversion_window_ns(transient["fast_delay_ps"])
+    conversion = conversion_cost(transient["tran_cpu_s"], transient["simulated_ns"], tile_devices, core, window)
+    start = start_cost(transient["load_s"], transient["expansion_s"], transient["parsing_s"], ratio)
+    priced = [(bench, bench_minutes(bench, conversion, start)) for bench in ESTIMATE]
+    return {"core_devices": core, "device_ratio": ratio, "window_ns": window, "conversion_s": conversion,
+            "start_s": start, "priced": priced, "total_minutes": sum(minutes for _, minutes in priced)}
+
+
+# RUN
+
+def first_error(text):
+    for line in text.splitlines():
+        if "error" in line.lower():
+            return line.strip()
+    return "no error line in its output"
+
+
+def find_ngspice():
+    found = shutil.which("ngspice")
+    if found is None:
+        raise CheckError("ngspice is not on PATH, so no run started")
+    # Each run starts in its own folder, so a relative PATH entry would no longer resolve.
+    return os.path.abspath(found)
+
+
+def run_deck(run, folder, deck_name, deck_text, ngspice, log_name="ngspice.log"):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / deck_name).write_text(deck_text)
+
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    try:
+        done = subprocess.run([ngspice, "-b", deck_name], cwd=folder, env=environment, capture_output=True, text=True)
+    except OSError as error:
+        raise CheckError(f"run {run}: ngspice did not start: {error}")
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    output = done.stdout + "\n" + done.stderr
+    (folder / log_name).write_text(output)
+
+    if done.returncode != 0:
+        raise CheckError(f"run {run}: ngspice exited with {done.returncode} ({first_error(output)})")
+    process_cpu_s = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    return output, process_cpu_s
+
+
+def run_capacitance(corner, netlist_path, ngspice, build):
+    deck = render_deck(read_template(CAPACITANCE_DECK), corner_header(corner, MODELS), netlist_path)
+    run = f"capacitance at {corner['name']}"
+    output, _ = run_deck(run, Path(build) / "capacitance", CAPACITANCE_DECK.name, deck, ngspice)
+    return parse_results(run, output, CAPACITANCE_NAMES)
+
+
+def run_transients(corner, netlist_path, ngspice, build):
+    deck = render_deck(read_template(TRANSIENT_DECK), corner_header(corner, MODELS), netlist_path)
+    runs = []
+    for index in range(1, TRANSIENT_RUNS + 1):
+        run = f"transient {index} at {corner['name']}"
+        output, process_cpu_s = run_deck(run, Path(build) / "transient", TRANSIENT_DECK.name, deck, ngspice, f"ngspice_{index}.log")
+        values = parse_results(run, output, TRANSIENT_NAMES)
+        if values["freeze_clearance_ps"] <= 0:
+            raise CheckError(f"run {run}: the stop reached stage 2 before the start left s3, so the tile froze")
+        if values["stop_settle_ps"] <= 0:
+            raise CheckError(f"run {run}: the stop edge did not clear f3 inside the run")
+        values["process_cpu_s"] = process_cpu_s
+        runs.append(values)
+    return runs
+
+
+def medians(runs):
+    return {name: statistics.median(run[name] for run in runs) for name in runs[0]}
+
+
+def slowest(runs):
+    return {name: max(run[name] for run in runs) for name in runs[0]}
+
+
+def read_template(path):
+    try:
+        return path.read_text()
+    except FileNotFoundError:
+        raise CheckError(f"deck template {path} is missing")
+
+
+def read_netlist(path):
+    try:
+        return path.read_text()
+    except FileNotFoundError:
+        raise CheckError(f"extracted tile {path} is missing; `signoff extract signoff/tdc.toml tdc_stage3` writes it")
+
+
+# NOTE
+
+def figure(value):
+    return f"{value * 1e15:.2f}"
+
+
+def introduction(facts):
+    return (
+        "# Budget from the extracted stage tile",
+        "",
+        "The TDC line is 32 copies of one stage. This note gives the node capacitances of that stage and the simulation cost of one conversion, "
+        f"both from the extracted three-stage tile `tdc_stage3` in `{NETLIST.relative_to(ROOT)}`. "
+        "This is a flat Magic extraction of the tile layout with wiring capacitance only, and `build/netlist/tdc_stage3.spice` is its schematic. "
+        f"It holds {facts['tile_devices']} devices, {facts['stage_devices']} a stage, with the present leaves `freeze_buffer_1` and `fast_buffer_1` on the two lines. "
+        "Every figure is taken on the middle stage, stage 1, so that its inputs come from a real stage 0 and its outputs drive a real stage 2.",
+        "",
+        "## How it runs",
+        "",
+        "The check writes this note. All figures come from one run of `python3 checks/stage_budget.py`. "
+        f"It renders `benches/stage3_capacitance.sp` at {TYPICAL} and runs it once in `build/stage_budget/capacitance/`. "
+        f"It then renders `benches/stage3_transient.sp` at {SLOW} and runs it {TRANSIENT_RUNS} times, one after the other, "
+        "in `build/stage_budget/transient/`, with the logs `ngspice_1.log` to "
+        f"`ngspice_{TRANSIENT_RUNS}.log`. "
+        "Every run is ngspice in batch with one thread, and both corners come from `signoff/tdc.limits.toml`.",
+        "",
+    )
+
+
+def capacitance_section(facts):
+    rows = [f"| `{node}` | {figure(row['wiring'])} | {figure(row['low'])} | {figure(row['high'])} | {figure(row['mean'])} |"
+            for node, row in facts["capacitance"].items()]
+    return (
+        "## Node capacitance",
+        "",
+        "The wiring column is the sum of every extracted capacitor that touches the node, whatever the net on its other side. "
+        f"The totals come from small-signal AC runs at {TYPICAL} that add gate and junction capacitance to the wiring. "
+        "The tile sits in a static state and a probe source takes the node's operating-point voltage, read from an `op` just before, with 1 V of AC on top. "
+        f"C is Im(I)/(2 pi f) at {facts['frequency_mhz']:.0f} MHz. "
+        "The node's own driver stays connected. Its output conductance carries a current in phase with the probe voltage, "
+        "so it adds to Re(I) only, while its drain junction and overlap are part of the node and count in Im(I).",
+        "",
+        "At rest `s0` and `f0` are both low. "
+        "The start-line nodes `s2`, `sm1` and `qb1` take their other level with `s0` high and `f0` low, "
+        "and the fast-line nodes `f2`, `xfast1_fm` and `fz1` with `f0` high and `s0` low. "
+        "Start and stop are never high together, so no passed stage is frozen with its TG closed, which would add the keeper node to `sm1`. "
+        f"The check requires each node to sit within {RAIL_FRACTION:.0%} of a rail in both states and each total to exceed its wiring. "
+        "The figures are from the capacitance run, logged in `build/stage_budget/capacitance/ngspice.log`.",
+        "",
+        "| node | wiring (fF) | total, node low (fF) | total, node high (fF) | mean (fF) |",
+        "| --- | --- | --- | --- | --- |",
+        *rows,
+        "",
+    )
+
+
+def cross_check_section(facts):
+    hand = facts["hand"]
+    cards = [f"| {kind} {width:g}/{length:g} | {card['bin']} | {card['toxe'] * 1e9:.3f} | {oxide_capacitance(card) * 1e3:.3f} "
+             f"| {card['cgso'] * 1e9:.4f} | {card['cf'] * 1e9:.4f} | {card['cjs'] * 1e3:.4f} | {card['cjsws'] * 1e9:.4f} "
+             f"| {card['cjswgs'] * 1e9:.4f} |" for (kind, width, length), card in sorted(facts["cards"].items())]
+    mean = facts["capacitance"][CROSS_CHECK_NODE]["mean"]
+    return (
+        "## Cross-check",
+        "",
+        f"We compare the AC mean of `{CROSS_CHECK_NODE}` with a hand calculation from the device sizes in the extracted netlist. "
+        f"The script reads the {TYPICAL} model cards from the section `{facts['process']}` of `{MODELS}` and evaluates their parameter expressions itself, without ngspice. "
+        "Each gate on the node counts its drawn W x L at the full oxide capacitance epsrox x eps0 / toxe, plus cgso, cgdo and cf on both edges. "
+        "Each drain on the node counts cj x AD, cjsw on its isolation edge PD - W and cjswg on its gate edge W, all at zero bias, plus its own overlap. "
+        "Full oxide on every gate and zero-bias junctions make the hand figure an upper estimate.",
+        "",
+        "| device W/L (um) | bin | toxe (nm) | Cox (fF/um2) | cgso = cgdo (fF/um) | cf (fF/um) | cj (fF/um2) | cjsw (fF/um) | cjswg (fF/um) |",
+        "| --- | --- | --- | --- | --- | --- | --- | --- | --- |",
+        *cards,
+        "",
+        f"| `{CROSS_CHECK_NODE}` term | fF |",
+        "| --- | --- |",
+        *(f"| {term} | {figure(hand[term])} |" for term in ("wiring", "gate", "overlap", "junction", "total")),
+        "",
+        f"Against the AC mean of {figure(mean)} fF the hand figure is {facts['cross_check_error']:+.0%}, "
+        f"inside the {CROSS_CHECK_TOLERANCE:.0%} that the check allows. A factor of 2 either way fails it.",
+        "",
+    )
+
+
+def transient_section(facts):
+    slow = facts["transient"]
+    runs = [f"| {index} | {run['tran_cpu_s']:.3f} | {run['load_s']:.2f} | {run['expansion_s']:.3f} | {run['parsing_s']:.3f} "
+            f"| {run['tran_cpu_s'] + run['load_s'] + run['expansion_s'] + run['parsing_s']:.2f} | {run['process_cpu_s']:.2f} |"
+            for index, run in enumerate(facts["transient_runs"], 1)]
+    return (
+        f"## Transient at {SLOW}",
+        "",
+        "Two ideal pulses with 20 ps edges drive `s0` and then `f0`. "
+        f"The start edge leaves `s3` {slow['freeze_clearance_ps']:.0f} ps before the stop reaches `f2`, so no stage freezes, "
+        f"and `f3` has risen {slow['stop_settle_ps']:.0f} ps before the run ends at {slow['simulated_ns']:.2f} ns. "
+        "The print step is 5 ps. Both delays run from 0.9 V on the stage input to 0.9 V on its output, on rising edges.",
+        "",
+        "| figure | value |",
+        "| --- | --- |",
+        f"| slow delay, `s1` to `s2` | {slow['slow_delay_ps']:.1f} ps |",
+        f"| fast delay, `f1` to `f2` | {slow['fast_delay_ps']:.1f} ps |",
+        f"| transient CPU time, median of {TRANSIENT_RUNS} runs | {slow['tran_cpu_s']:.3f} s |",
+        f"| model load, median of {TRANSIENT_RUNS} runs | {slow['load_s']:.2f} s |",
+        "",
+        "The transient CPU time is the `Transient analysis time` line and the model load the `Netlist loading time` line that `rusage all` prints after the run. "
+        "The runs below also give the subcircuit expansion and netlist parsing lines, their sum with the other two, "
+        "and the CPU time that the operating system reports for the whole ngspice process.",
+        "",
+        "| run | transient (s) | load (s) | expansion (s) | parsing (s) | sum (s) | process (s) |",
+        "| --- | --- | --- | --- | --- | --- | --- |",
+        *runs,
+        "",
+    )
+
+
+def cost_section(facts):
+    cost = facts["cost"]
+    slow = facts["transient"]
+    return (
+        "## Cost of one conversion",
+        "",
+        f"The core is {CORE_STAGES} stages of this tile and an encoder of about {ENCODER_MUXES} 2:1 muxes. "
+        f"We assume {MUX_DEVICES} devices a mux built from our own gates, which gives the core {cost['core_devices']} devices. "
+        f"A conversion window is {WINDOW_STAGES} fast stages at {SLOW}, {cost['window_ns']:.2f} ns. "
+        "We assume that CPU time scales with device count times simulated time. "
+        "The print step caps the time step, so the number of time points follows the simulated time, and device evaluation is most of the work at each point.",
+        "",
+        "| figure | value |",
+        "| --- | --- |",
+        f"| device ratio, core to tile | {cost['device_ratio']:.2f} |",
+        f"| time ratio, window to run | {cost['window_ns'] / slow['simulated_ns']:.2f} |",
+        f"| CPU time of one conversion | {cost['conversion_s']:.1f} s |",
+        f"| CPU time of one ngspice start on the core | {cost['start_s']:.1f} s |",
+        "",
+        "A start is the model load plus the subcircuit expansion and netlist parsing, the last two scaled by the device ratio. "
+        "A run pays it once, however many conversions it steps through.",
+        "",
+    )
+
+
+def budget_section(facts):
+    cost = facts["cost"]
+    rows = [f"| {bench.name} | {bench.runs_per_corner} | {bench.corners} | {priced_run_s(bench, cost['conversion_s']):.1f} "
+            f"| {bench.starts} | {minutes:.1f} |" for bench, minutes in cost["priced"]]
+    total = cost["total_minutes"]
+    margin = BUDGET_CPU_MINUTES - total
+    verdict = (f"The budget closes, with {margin:.0f} CPU-minutes to spare." if margin >= 0
+               else f"The budget does not close. It is {-margin:.0f} CPU-minutes over.")
+    return (
+        "## CI budget",
+        "",
+        "We price the benches of the architecture's CI estimate with the measured figures. "
+        f"Each bench keeps the estimate's cost of a run relative to its {ESTIMATE_CONVERSION_S} s conversion, "
+        f"now {cost['conversion_s']:.1f} s, and pays one start for each corner, each mismatch sample and each density worker. "
+        "The line bench counts its 40 mismatch samples at tt with its 11 corners, and we count 8 density workers, one for each core of an eight-core machine. "
+        f"Every run is priced at the {SLOW} cost, the corner at which the architecture asks for this measurement.",
+        "",
+        "| bench | runs per corner | corners | CPU s a run | ngspice starts | CPU-minutes |",
+        "| --- | --- | --- | --- | --- | --- |",
+        *rows,
+        f"| total | | | | {sum(bench.starts for bench in ESTIMATE)} | {total:.1f} |",
+        "",
+        f"Against the {BUDGET_CPU_MINUTES} CPU-minute budget the benches need {total:.0f}. {verdict} "
+        f"At the estimate's own run costs and without starts the same lines come to {sum(estimate_minutes(bench) for bench in ESTIMATE):.0f}. "
+        f"The transient is short, and its CPU time spreads from run to run. With the largest of the {TRANSIENT_RUNS} runs' figures in place of each median "
+        f"the benches need {facts['slowest_minutes']:.0f} CPU-minutes. "
+        "The no-isolation fault runs the isolation rule and the min-worst-corner fault runs the tool's tests. Neither simulates, and neither is priced. "
+        "All CPU times are from this machine, and a CI machine may be slower.",
+        "",
+    )
+
+
+def omissions():
+    return (
+        "## What the figures leave out",
+        "",
+        "- Wire resistance. signoff extracts capacitance only (`c`), so the tile has no RC delay on its wires and the transient cost has no resistor nodes.",
+        "- Bias between the rails. The AC totals are small-signal values at the two rails, and a switching node passes through mid-rail, where gate capacitance differs.",
+        "- The solved sizes. The window follows the fast delay of the present leaf pair and moves with the finger counts the solver picks.",
+        "- The encoder netlist. Its device count is an assumption until it is drawn.",
+        "- Activity. A full core switches more nodes at once than the tile, which may add Newton iterations at a time point.",
+        "",
+    )
+
+
+def note_text(facts):
+    return "\n".join((*introduction(facts), *capacitance_section(facts), *cross_check_section(facts),
+                      *transient_section(facts), *cost_section(facts), *budget_section(facts), *omissions()))
+
+
+# MAIN
+
+def measure():
+    corners = load_corners(LIMITS)
+    typical = corner_named(corners, TYPICAL)
+    slow = corner_named(corners, SLOW)
+    netlist = read_netlist(NETLIST)
+    ngspice = find_ngspice()
+
+    capacitance = run_capacitance(typical, NETLIST, ngspice, BUILD)
+    rows = node_capacitances(capacitance, typical["vdd"], netlist)
+
+    models = read_models(MODELS, typical["process"])
+    cards = {}
+
+    def card_for(kind, width, length):
+        cards[(kind, width, length)] = model_card(models, kind, width, length)
+        return cards[(kind, width, length)]
+
+    hand = hand_capacitance(netlist, CROSS_CHECK_NODE, card_for)
+    error = cross_check(hand["total"], rows[CROSS_CHECK_NODE]["mean"])
+
+    runs = run_transients(slow, NETLIST, ngspice, BUILD)
+    transient = medians(runs)
+    tile_devices = len(devices(netlist))
+
+    return {
+        "capacitance": rows, "frequency_mhz": capacitance["frequency_hz"] / 1e6, "process": typical["process"],
+        "hand": hand, "cards": cards, "cross_check_error": error,
+        "transient": transient, "transient_runs": runs,
+        "tile_devices": tile_devices, "stage_devices": stage_devices(tile_devices),
+        "cost": costs(transient, tile_devices), "slowest_minutes": costs(slowest(runs), tile_devices)["total_minutes"],
+    }
+
+
+def main(argv=None):
+    argparse.ArgumentParser(description="node capacitance and conversion cost of the extracted stage tile").parse_args(argv)
+    try:
+        facts = measure()
+    except CheckError as error:
+        print(f"stage_budget: {error}", file=sys.stderr)
+        return 2
+
+    NOTE.parent.mkdir(parents=True, exist_ok=True)
+    NOTE.write_text(note_text(facts))
+
+    for node, row in facts["capacitance"].items():
+        print(f"{node}: wiring {figure(row['wiring'])} fF, low {figure(row['low'])} fF, high {figure(row['high'])} fF")
+    print(f"{CROSS_CHECK_NODE} by hand {figure(facts['hand']['total'])} fF, {facts['cross_check_error']:+.0%} from the AC mean")
+    slow, cost = facts["transient"], facts["cost"]
+    print(f"{SLOW}: slow {slow['slow_delay_ps']:.1f} ps, fast {slow['fast_delay_ps']:.1f} ps, "
+          f"transient {slow['tran_cpu_s']:.3f} s CPU, load {slow['load_s']:.2f} s")
+    print(f"conversion {cost['conversion_s']:.1f} s CPU, start {cost['start_s']:.1f} s, "
+          f"CI {cost['total_minutes']:.0f} of {BUDGET_CPU_MINUTES} CPU-minutes")
+
+    if cost["total_minutes"] > BUDGET_CPU_MINUTES:
+        print(f"stage_budget: the benches need {cost['total_minutes']:.0f} CPU-minutes, over the {BUDGET_CPU_MINUTES}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

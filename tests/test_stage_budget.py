@@ -1,0 +1,232 @@
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "stage_budget"
+
+spec = importlib.util.spec_from_file_location("stage_budget", ROOT / "checks" / "stage_budget.py")
+stage_budget = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(stage_budget)
+CheckError = stage_budget.CheckError
+Bench = stage_budget.Bench
+
+
+def case(name):
+    return (CASES / name).read_text()
+
+
+def typical_corner():
+    return stage_budget.corner_named(stage_budget.load_corners(stage_budget.LIMITS), "tt_27C")
+
+
+# PARSING
+
+def test_transient_output_parses():
+    values = stage_budget.parse_results("transient 1", case("transient.out"), stage_budget.TRANSIENT_NAMES)
+    assert values["fast_delay_ps"] == pytest.approx(147.3225)
+    assert values["tran_cpu_s"] == pytest.approx(0.0735277)
+    assert values["load_s"] == pytest.approx(3.21282)
+    assert values["expansion_s"] == pytest.approx(0.177719)
+
+
+def test_garbled_line_fails():
+    with pytest.raises(CheckError, match=r"run transient 2: result line 'fast_delay_ps = 1.47322S\+02' does not parse"):
+        stage_budget.parse_results("transient 2", case("transient_garbled.out"), stage_budget.TRANSIENT_NAMES)
+
+
+def test_missing_cpu_time_fails():
+    with pytest.raises(CheckError, match="run transient 3: no tran_cpu_s in the ngspice output"):
+        stage_budget.parse_results("transient 3", case("transient_no_cpu.out"), stage_budget.TRANSIENT_NAMES)
+
+
+def test_missing_capacitance_fails():
+    with pytest.raises(CheckError, match="run capacitance: no cap_qb1_stop_ff in the ngspice output"):
+        stage_budget.parse_results("capacitance", case("capacitance_missing.out"), stage_budget.CAPACITANCE_NAMES)
+
+
+def test_failed_measure_fails():
+    with pytest.raises(CheckError, match="run transient 1: measure slow_delay failed"):
+        stage_budget.parse_results("transient 1", case("transient_failed_measure.out"), stage_budget.TRANSIENT_NAMES)
+
+
+# CORNERS
+
+def test_missing_slow_corner_fails():
+    corners = stage_budget.load_corners(CASES / "no_slow_corner.toml")
+    assert stage_budget.corner_named(corners, "tt_27C")["process"] == "tt"
+    with pytest.raises(CheckError, match="corner ss_125C: missing from the limits file"):
+        stage_budget.corner_named(corners, "ss_125C")
+
+
+# WIRING
+
+def test_wiring_sum_on_tiny_netlist():
+    # b: 0.15 fF to a, 2.5 fF to vss and 0.4 fF to vdd, and nothing from b2
+    # a: 0.15 fF to b and 0.7 fF to vss
+    netlist = case("tiny.spice")
+    assert stage_budget.wiring_capacitance(netlist, "b") == pytest.approx(3.05e-15)
+    assert stage_budget.wiring_capacitance(netlist, "a") == pytest.approx(0.85e-15)
+    assert stage_budget.wiring_capacitance(netlist, "b2") == pytest.approx(9.3e-15)
+    assert stage_budget.wiring_capacitance(netlist, "nowhere") == 0
+
+
+# HAND CALCULATION
+
+def round_card(kind, width, length):
+    # 10 fF/um2 of oxide, 0.1 fF/um overlap a side, 1 fF/um2 of junction,
+    # 0.1 fF/um on the isolation edge and 0.2 fF/um on the gate edge
+    return {"bin": f"{kind}.test", "epsrox": 1.0, "toxe": stage_budget.EPSILON_0 / 1e-2, "cgso": 1e-10, "cgdo": 1e-10,
+            "cf": 0.0, "cjs": 1e-3, "cjsws": 1e-10, "cjswgs": 2e-10, "permod": 1}
+
+
+def test_hand_capacitance_of_gates():
+    # gate 10 x (0.5 x 0.15 + 1 x 0.15) = 2.25 fF, overlap 0.2 x 1.5 = 0.3 fF,
+    # wiring 0.85 fF
+    terms = stage_budget.hand_capacitance(case("tiny.spice"), "a", round_card)
+    assert terms["gate"] == pytest.approx(2.25e-15)
+    assert terms["overlap"] == pytest.approx(0.3e-15)
+    assert terms["junction"] == 0
+    assert terms["total"] == pytest.approx(3.40e-15)
+
+
+def test_hand_capacitance_of_drains():
+    # n: 1 x 0.1 + 0.1 x (1.4 - 0.5) + 0.2 x 0.5 = 0.29 fF, overlap 0.05 fF
+    # p: 1 x 0.2 + 0.1 x (2.0 - 1.0) + 0.2 x 1.0 = 0.50 fF, overlap 0.10 fF
+    terms = stage_budget.hand_capacitance(case("tiny.spice"), "b", round_card)
+    assert terms["gate"] == 0
+    assert terms["junction"] == pytest.approx(0.79e-15)
+    assert terms["overlap"] == pytest.approx(0.15e-15)
+    assert terms["total"] == pytest.approx(3.99e-15)
+
+
+@pytest.mark.parametrize("factor", [2.0, 0.5])
+def test_cross_check_fails_at_factor_two(factor):
+    with pytest.raises(CheckError, match="differ by"):
+        stage_budget.cross_check(factor * 7e-15, 7e-15)
+
+
+@pytest.mark.parametrize("factor, agrees", [(1.29, True), (1.31, False), (0.71, True), (0.69, False)])
+def test_cross_check_at_its_limit(factor, agrees):
+    if agrees:
+        assert stage_budget.cross_check(factor * 7e-15, 7e-15) == pytest.approx(factor - 1)
+    else:
+        with pytest.raises(CheckError):
+            stage_budget.cross_check(factor * 7e-15, 7e-15)
+
+
+def test_model_cards_of_the_kit():
+    models = stage_budget.read_models(stage_budget.MODELS, "tt")
+    nfet = stage_budget.model_card(models, "nfet", 0.42, 0.15)
+    pfet = stage_budget.model_card(models, "pfet", 0.84, 0.15)
+    assert nfet["bin"] == "nshort_model.48"
+    assert nfet["toxe"] == pytest.approx(4.148e-9)
+    assert nfet["cgso"] == pytest.approx(2.449068e-10)
+    assert nfet["cjs"] == pytest.approx(1.35e-3)
+    # cjsw carries the tt ratio of the p+ junction, 0.0007408 / 7.3802e-4
+    assert pfet["cjsws"] == pytest.approx(9.888892e-11 * 0.0007408 / 7.3802e-4)
+
+
+def test_parameter_that_names_itself_fails():
+    parameters = stage_budget.Parameters({"loop": "{2 * loop}", "draw": "{1.5 + agauss(0, 0.1, 1)}"})
+    assert parameters.value("draw") == pytest.approx(1.5)
+    with pytest.raises(CheckError, match="depends on itself"):
+        parameters.value("loop")
+
+
+# CAPACITANCE TABLE
+
+def test_node_table_from_a_run():
+    values = stage_budget.parse_results("capacitance", case("capacitance.out"), stage_budget.CAPACITANCE_NAMES)
+    rows = stage_budget.node_capacitances(values, 1.8, "C0 s2 vss 1f\n")
+    assert rows["s2"]["low"] == pytest.approx(7.51653e-15)
+    assert rows["s2"]["high"] == pytest.approx(7.77753e-15)
+    assert rows["sm1"]["low"] == pytest.approx(5.9707e-15)
+    assert rows["f2"]["mean"] == pytest.approx((7.07952e-15 + 7.07014e-15) / 2)
+
+
+def test_node_off_the_rails_fails():
+    values = stage_budget.parse_results("capacitance", case("capacitance.out"), stage_budget.CAPACITANCE_NAMES)
+    values["v_fz1_stop"] = 0.9
+    with pytest.raises(CheckError, match="node fz1 sits at 0.900 V in state stop, at neither rail"):
+        stage_budget.node_capacitances(values, 1.8, "")
+
+
+def test_total_below_wiring_fails():
+    values = stage_budget.parse_results("capacitance", case("capacitance.out"), stage_budget.CAPACITANCE_NAMES)
+    with pytest.raises(CheckError, match="node s2 low: AC total 7.52 fF is not above its wiring 8.00 fF"):
+        stage_budget.node_capacitances(values, 1.8, "C0 s2 vss 8f\n")
+
+
+# EXTRAPOLATION
+
+def test_conversion_cost_by_hand():
+    # 54 devices make 18 a stage and 32 x 18 + 30 x 12 = 936 in the core.
+    # 34 stages of 150 ps are 5.1 ns, so 0.1 s over 1.5 ns becomes
+    # 0.1 x 936 / 54 x 5.1 / 1.5 = 5.8933 s.
+    core = stage_budget.core_devices(stage_budget.stage_devices(54))
+    window = stage_budget.conversion_window_ns(150)
+    assert core == 936
+    assert window == pytest.approx(5.1)
+    assert stage_budget.conversion_cost(0.1, 1.5, 54, core, window) == pytest.approx(5.893333)
+    # 2.5 s of load and 0.24 s of netlist work scaled by 936 / 54
+    assert stage_budget.start_cost(2.5, 0.2, 0.04, core / 54) == pytest.approx(6.66)
+
+
+def test_tile_with_a_partial_stage_fails():
+    with pytest.raises(CheckError, match="55 devices"):
+        stage_budget.stage_devices(55)
+
+
+def test_bench_price_by_hand():
+    # 51 runs at 20 s of a 15 s conversion cost 10 s each when a conversion
+    # costs 7.5 s: 510 s, plus 51 starts of 6 s, 306 s, is 13.6 minutes.
+    line = Bench("line", 1, 51, 20, 51)
+    assert stage_budget.priced_run_s(line, 7.5) == pytest.approx(10)
+    assert stage_budget.bench_minutes(line, 7.5, 6) == pytest.approx(13.6)
+
+
+def test_estimate_prices_itself():
+    # 17 + 29.33 + 36 + 9.17 + 16.5 + 11 + 3.67 + 29.33 = 152 CPU-minutes
+    estimate = sum(stage_budget.estimate_minutes(bench) for bench in stage_budget.ESTIMATE)
+    at_estimate = sum(stage_budget.bench_minutes(bench, stage_budget.ESTIMATE_CONVERSION_S, 0) for bench in stage_budget.ESTIMATE)
+    assert estimate == pytest.approx(152)
+    assert at_estimate == pytest.approx(estimate)
+
+
+# NGSPICE
+
+def test_template_without_netlist_token_fails():
+    with pytest.raises(CheckError, match="no @NETLIST@"):
+        stage_budget.render_deck("title\n@HEADER@\n.end\n", "* header", "tile.spice")
+
+
+def test_ngspice_nonzero_exit_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("PATH", str(CASES / "bin"))
+    with pytest.raises(CheckError, match="run capacitance at tt_27C: ngspice exited with 3"):
+        stage_budget.run_capacitance(typical_corner(), stage_budget.NETLIST, stage_budget.find_ngspice(), tmp_path)
+
+
+def test_missing_ngspice_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(CheckError, match="ngspice is not on PATH"):
+        stage_budget.find_ngspice()
+
+
+def test_typical_capacitance_run(tmp_path):
+    """The one real simulation here: the capacitance deck at tt_27C, about 4 s.
+
+    Both rails must be reached for every node, and f2 must agree with the hand
+    calculation within the check's 30 %. By hand f2 carries about 3.3 fF of
+    wiring, 3.1 fF of gate oxide and under 2 fF of overlap and junction.
+    """
+    netlist = stage_budget.read_netlist(stage_budget.NETLIST)
+    values = stage_budget.run_capacitance(typical_corner(), stage_budget.NETLIST, stage_budget.find_ngspice(), tmp_path)
+    rows = stage_budget.node_capacitances(values, 1.8, netlist)
+
+    models = stage_budget.read_models(stage_budget.MODELS, "tt")
+    hand = stage_budget.hand_capacitance(netlist, "f2", lambda kind, width, length: stage_budget.model_card(models, kind, width, length))
+    assert 7e-15 < hand["total"] < 9.5e-15
+    assert abs(stage_budget.cross_check(hand["total"], rows["f2"]["mean"])) < 0.3
+    assert 5e-15 < rows["f2"]["mean"] < 9e-15

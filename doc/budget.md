@@ -1,0 +1,100 @@
+# Budget from the extracted stage tile
+
+The TDC line is 32 copies of one stage. This note gives the node capacitances of that stage and the simulation cost of one conversion, both from the extracted three-stage tile `tdc_stage3` in `build/extracted/tdc_stage3.spice`. This is a flat Magic extraction of the tile layout with wiring capacitance only, and `build/netlist/tdc_stage3.spice` is its schematic. It holds 54 devices, 18 a stage, with the present leaves `freeze_buffer_1` and `fast_buffer_1` on the two lines. Every figure is taken on the middle stage, stage 1, so that its inputs come from a real stage 0 and its outputs drive a real stage 2.
+
+## How it runs
+
+The check writes this note. All figures come from one run of `python3 checks/stage_budget.py`. It renders `benches/stage3_capacitance.sp` at tt_27C and runs it once in `build/stage_budget/capacitance/`. It then renders `benches/stage3_transient.sp` at ss_125C and runs it 3 times, one after the other, in `build/stage_budget/transient/`, with the logs `ngspice_1.log` to `ngspice_3.log`. Every run is ngspice in batch with one thread, and both corners come from `signoff/tdc.limits.toml`.
+
+## Node capacitance
+
+The wiring column is the sum of every extracted capacitor that touches the node, whatever the net on its other side. The totals come from small-signal AC runs at tt_27C that add gate and junction capacitance to the wiring. The tile sits in a static state and a probe source takes the node's operating-point voltage, read from an `op` just before, with 1 V of AC on top. C is Im(I)/(2 pi f) at 100 MHz. The node's own driver stays connected. Its output conductance carries a current in phase with the probe voltage, so it adds to Re(I) only, while its drain junction and overlap are part of the node and count in Im(I).
+
+At rest `s0` and `f0` are both low. The start-line nodes `s2`, `sm1` and `qb1` take their other level with `s0` high and `f0` low, and the fast-line nodes `f2`, `xfast1_fm` and `fz1` with `f0` high and `s0` low. Start and stop are never high together, so no passed stage is frozen with its TG closed, which would add the keeper node to `sm1`. The check requires each node to sit within 10% of a rail in both states and each total to exceed its wiring. The figures are from the capacitance run, logged in `build/stage_budget/capacitance/ngspice.log`.
+
+| node | wiring (fF) | total, node low (fF) | total, node high (fF) | mean (fF) |
+| --- | --- | --- | --- | --- |
+| `s2` | 3.76 | 7.52 | 7.78 | 7.65 |
+| `sm1` | 2.71 | 5.97 | 5.37 | 5.67 |
+| `f2` | 3.32 | 7.08 | 7.07 | 7.07 |
+| `xfast1_fm` | 1.08 | 3.54 | 3.64 | 3.59 |
+| `fz1` | 2.58 | 4.28 | 4.30 | 4.29 |
+| `qb1` | 0.51 | 1.29 | 1.33 | 1.31 |
+
+## Cross-check
+
+We compare the AC mean of `f2` with a hand calculation from the device sizes in the extracted netlist. The script reads the tt_27C model cards from the section `tt` of `/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice` and evaluates their parameter expressions itself, without ngspice. Each gate on the node counts its drawn W x L at the full oxide capacitance epsrox x eps0 / toxe, plus cgso, cgdo and cf on both edges. Each drain on the node counts cj x AD, cjsw on its isolation edge PD - W and cjswg on its gate edge W, all at zero bias, plus its own overlap. Full oxide on every gate and zero-bias junctions make the hand figure an upper estimate.
+
+| device W/L (um) | bin | toxe (nm) | Cox (fF/um2) | cgso = cgdo (fF/um) | cf (fF/um) | cj (fF/um2) | cjsw (fF/um) | cjswg (fF/um) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| nfet 0.42/0.15 | nshort_model.48 | 4.148 | 8.325 | 0.2449 | 0.0014 | 1.3500 | 0.0367 | 0.2382 |
+| pfet 0.42/0.15 | pshort_model.48 | 4.230 | 8.163 | 0.0525 | 0.0120 | 0.7408 | 0.0993 | 0.2401 |
+| pfet 0.84/0.15 | pshort_model.40 | 4.230 | 8.163 | 0.0525 | 0.0120 | 0.7408 | 0.0993 | 0.2401 |
+
+| `f2` term | fF |
+| --- | --- |
+| wiring | 3.32 |
+| gate | 3.12 |
+| overlap | 0.94 |
+| junction | 0.82 |
+| total | 8.20 |
+
+Against the AC mean of 7.07 fF the hand figure is +16%, inside the 30% that the check allows. A factor of 2 either way fails it.
+
+## Transient at ss_125C
+
+Two ideal pulses with 20 ps edges drive `s0` and then `f0`. The start edge leaves `s3` 313 ps before the stop reaches `f2`, so no stage freezes, and `f3` has risen 224 ps before the run ends at 1.40 ns. The print step is 5 ps. Both delays run from 0.9 V on the stage input to 0.9 V on its output, on rising edges.
+
+| figure | value |
+| --- | --- |
+| slow delay, `s1` to `s2` | 235.7 ps |
+| fast delay, `f1` to `f2` | 147.3 ps |
+| transient CPU time, median of 3 runs | 0.129 s |
+| model load, median of 3 runs | 3.16 s |
+
+The transient CPU time is the `Transient analysis time` line and the model load the `Netlist loading time` line that `rusage all` prints after the run. The runs below also give the subcircuit expansion and netlist parsing lines, their sum with the other two, and the CPU time that the operating system reports for the whole ngspice process.
+
+| run | transient (s) | load (s) | expansion (s) | parsing (s) | sum (s) | process (s) |
+| --- | --- | --- | --- | --- | --- | --- |
+| 1 | 0.129 | 3.16 | 0.252 | 0.039 | 3.58 | 3.57 |
+| 2 | 0.167 | 2.97 | 0.257 | 0.038 | 3.43 | 3.42 |
+| 3 | 0.113 | 3.19 | 0.233 | 0.036 | 3.57 | 3.56 |
+
+## Cost of one conversion
+
+The core is 32 stages of this tile and an encoder of about 30 2:1 muxes. We assume 12 devices a mux built from our own gates, which gives the core 936 devices. A conversion window is 34 fast stages at ss_125C, 5.01 ns. We assume that CPU time scales with device count times simulated time. The print step caps the time step, so the number of time points follows the simulated time, and device evaluation is most of the work at each point.
+
+| figure | value |
+| --- | --- |
+| device ratio, core to tile | 17.33 |
+| time ratio, window to run | 3.58 |
+| CPU time of one conversion | 8.0 s |
+| CPU time of one ngspice start on the core | 8.2 s |
+
+A start is the model load plus the subcircuit expansion and netlist parsing, the last two scaled by the device ratio. A run pays it once, however many conversions it steps through.
+
+## CI budget
+
+We price the benches of the architecture's CI estimate with the measured figures. Each bench keeps the estimate's cost of a run relative to its 15 s conversion, now 8.0 s, and pays one start for each corner, each mismatch sample and each density worker. The line bench counts its 40 mismatch samples at tt with its 11 corners, and we count 8 density workers, one for each core of an eight-core machine. Every run is priced at the ss_125C cost, the corner at which the architecture asks for this measurement.
+
+| bench | runs per corner | corners | CPU s a run | ngspice starts | CPU-minutes |
+| --- | --- | --- | --- | --- | --- |
+| line | 1 | 51 | 10.7 | 51 | 16.0 |
+| codes | 20 | 11 | 4.3 | 11 | 17.2 |
+| density | 270 | 1 | 4.3 | 8 | 20.3 |
+| energy | 2 | 11 | 13.3 | 11 | 6.4 |
+| jitter | 1 | 11 | 48.0 | 11 | 10.3 |
+| kickback and reset | 1 | 11 | 32.0 | 22 | 8.9 |
+| equal-fingers fault (line) | 1 | 11 | 10.7 | 11 | 3.5 |
+| TG-open fault (codes) | 20 | 11 | 4.3 | 11 | 17.2 |
+| total | | | | 136 | 99.7 |
+
+Against the 120 CPU-minute budget the benches need 100. The budget closes, with 20 CPU-minutes to spare. At the estimate's own run costs and without starts the same lines come to 152. The transient is short, and its CPU time spreads from run to run. With the largest of the 3 runs' figures in place of each median the benches need 124 CPU-minutes. The no-isolation fault runs the isolation rule and the min-worst-corner fault runs the tool's tests. Neither simulates, and neither is priced. All CPU times are from this machine, and a CI machine may be slower.
+
+## What the figures leave out
+
+- Wire resistance. signoff extracts capacitance only (`c`), so the tile has no RC delay on its wires and the transient cost has no resistor nodes.
+- Bias between the rails. The AC totals are small-signal values at the two rails, and a switching node passes through mid-rail, where gate capacitance differs.
+- The solved sizes. The window follows the fast delay of the present leaf pair and moves with the finger counts the solver picks.
+- The encoder netlist. Its device count is an assumption until it is drawn.
+- Activity. A full core switches more nodes at once than the tile, which may add Newton iterations at a time point.
