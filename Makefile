@@ -15,11 +15,13 @@ layout: $(LEAF_VIEWS) $(TILES)
 
 build/layout/leaf/%.mag: layout/leaf/%.tcl $(wildcard layout/leaf/*.tcl)
 	@mkdir -p $(@D)
+	@rm -f $@
 	cd $(@D) && LEAF=$* FOLDER=$(CURDIR)/$(@D) $(MAGIC) $(CURDIR)/layout/leaf/build.tcl </dev/null >$*.log 2>&1 \
 		|| { cat $*.log; exit 1; }
 
 $(TILES) &: layout/tile.tcl $(LEAF_VIEWS)
 	@mkdir -p build/layout build/netlist
+	@rm -f $(TILES)
 	cd build/layout && $(MAGIC) $(CURDIR)/layout/tile.tcl </dev/null >tile.log 2>&1 \
 		|| { cat tile.log; exit 1; }
 

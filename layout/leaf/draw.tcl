@@ -109,6 +109,18 @@ proc leaf::pad {x which} {
     rect locali [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
 }
 
+# Gate input: a pad at x joined to the gate at gatex, brought to a metal 2
+# track through m1 and via1
+proc leaf::input {x which gatex trackname} {
+    variable row
+    variable track
+    pad $x $which
+    poly_bar $x $gatex $which
+    mcon $x $row($which)
+    m1_wire $x $row($which) $x $track($trackname)
+    via1 $x $track($trackname)
+}
+
 # horizontal poly in a pad row, joining gates or a gate to its pad
 proc leaf::poly_bar {x1 x2 which} {
     variable row

@@ -42,11 +42,7 @@ proc leaf::fast_buffer {cellname fingers} {
 
     # INPUT, STRAP FROM THE ROW BELOW
     strap 0.30 t4 bottom
-    via1 0.30 $track(t4)
-    m1_wire 0.30 $track(t4) 0.30 $row(a)
-    mcon 0.30 $row(a)
-    pad 0.30 a
-    poly_bar 0.30 [lindex $gates1 end] a
+    input 0.30 a [lindex $gates1 end] t4
     track_wire t4 0 $cellwidth
 
     # MID NODE TO THE SECOND INVERTER

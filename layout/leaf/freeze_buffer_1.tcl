@@ -21,11 +21,7 @@ leaf::drain 2.055 $wn $wforward
 
 # START INPUT, STRAP FROM THE ROW BELOW
 leaf::strap 0.30 t4 bottom
-leaf::via1 0.30 $leaf::track(t4)
-leaf::m1_wire 0.30 $leaf::track(t4) 0.30 $leaf::row(a)
-leaf::mcon 0.30 $leaf::row(a)
-leaf::pad 0.30 a
-leaf::poly_bar 0.30 0.945 a
+leaf::input 0.30 a 0.945 t4
 
 # FOOTER GATE
 leaf::pad 1.395 b

@@ -25,24 +25,13 @@ leaf::mcon 3.50 $leaf::row(a)
 leaf::m1_wire 3.50 $leaf::row(a) 3.50 3.60
 
 # STOP INPUTS
-leaf::pad 0.30 a
-leaf::poly_bar 0.30 0.945 a
-leaf::mcon 0.30 $leaf::row(a)
-leaf::m1_wire 0.30 $leaf::track(t4) 0.30 $leaf::row(a)
-leaf::via1 0.30 $leaf::track(t4)
+leaf::input 0.30 a 0.945 t4
 leaf::track_wire t4 0 0.46
-leaf::pad 0.30 b
-leaf::poly_bar 0.30 0.945 b
-leaf::mcon 0.30 $leaf::row(b)
-leaf::via1 0.30 $leaf::track(t3)
+leaf::input 0.30 b 0.945 t3
 leaf::track_wire t3 0 4.19
 
 # KEEPER INPUT FROM THE START LINE
-leaf::poly_bar 1.385 2.00 b
-leaf::pad 2.00 b
-leaf::mcon 2.00 $leaf::row(b)
-leaf::m1_wire 2.00 $leaf::row(b) 2.00 $leaf::track(t1)
-leaf::via1 2.00 $leaf::track(t1)
+leaf::input 2.00 b 1.385 t1
 leaf::track_wire t1 1.84 4.19
 
 # MID NODE
