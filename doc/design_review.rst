@@ -24,7 +24,7 @@ covers it.
      - One identical minimum tap inverter per stage drives ``qb<i>``, the only
        encoder load on the line. The ``line``, ``jitter`` and ``kickback``
        benches run on ``tdc_core``.
-     - Open. Issue 2 draws the minimum tap inverter as its own leaf, one per
+     - Open. The minimum tap inverter is drawn as its own leaf, one per
        stage. The ``line`` bench on the extracted core at every corner and the
        test that keeps the extracted capacitance of every ``s<i>`` within 5 %
        of their mean need the 32-stage line.
@@ -53,8 +53,8 @@ covers it.
      - We characterise and fit on the middle stage of an extracted three-stage
        tile of each candidate pair. The prediction check also holds the LSB
        within 1.5 ps at every corner.
-     - Open. Issue 3 characterises every candidate pair on extracted
-       three-stage tiles, and the next step brings the fit, the solver and the
+     - Open. Characterisation of every candidate pair on extracted
+       three-stage tiles comes next, and after it the fit, the solver and the
        prediction check with ``runs/prediction.md`` and its test.
    * - R4. The jitter bench pooled falling and rising edges and sat on a
        freeze point.
@@ -79,7 +79,7 @@ covers it.
        corner, weak by its pull-down path rather than by gate area on
        ``s<i+1>``. The ``reset`` bench runs a mid-scale conversion as well as a
        full-scale one.
-     - Issue 2, by the DC test of the fight at all eleven locked corners in
+     - The DC test of the fight at all eleven locked corners in
        ``checks/reset_fight.py``, with its margin table in
        ``doc/reset_fight.md``. The run-on check of the ``reset`` bench is open
        for the core.
@@ -92,8 +92,8 @@ covers it.
      - Minimum isolation inverter, TG, footer and tap, and the fewest fast
        fingers that reach the LSB. The solver takes predicted energy as a
        constraint, from the capacitances of an extracted stage tile.
-     - Open. Issue 2 starts it with the extracted capacitances of the middle
-       stage of a three-stage tile in ``doc/budget.md``. The ``energy`` bench
+     - Open. The budget note holds the extracted capacitances of the middle
+       stage of a three-stage tile. The ``energy`` bench
        at every corner and its comparison with C V² of the counted nodes wait
        for the extracted core.
    * - R7. The CI budget did not close.
@@ -107,8 +107,8 @@ covers it.
        with conversions stopped once the code settles and small fixed spot
        sets in ``codes``. ``density`` is a ``command`` bench over a fixed
        number of workers, and corners, samples and rows stay.
-     - Open. Issue 2 starts it with one extracted three-stage transient at ss
-       and 125 °C and its CPU time in ``doc/budget.md``. The measured time of
+     - Open. The budget note holds one extracted three-stage transient at ss
+       and 125 °C with its CPU time, and prices the benches from it. The measured time of
        every bench and fault and the CI run's own time come with the full
        signoff run.
    * - R8. The equal-fingers fault may not fail ``spec:lsb``.
@@ -141,9 +141,9 @@ covers it.
      - The tool builds corner headers from the combined library's parameter
        files, with fet parameters from one corner and resistor and capacitor
        parameters from another.
-     - Open, for issue 3, whose test requires the ss header with low resistors
-       to give a lower ``res_xhigh_po`` value than the ss header with nominal
-       ones.
+     - Open, for the corner headers of the characterisation step, whose test
+       requires the ss header with low resistors to give a lower
+       ``res_xhigh_po`` value than the ss header with nominal ones.
    * - R11. The mismatch budget was optimistic.
      - low
      - The kit gives about 55 mV of threshold sigma for a 0.42/0.15
@@ -153,13 +153,12 @@ covers it.
      - Open, for the mismatch run with the ``inl_mc`` row over 40 samples and
        ``make mc`` with more.
 
-R5 is the only finding that issue 2 (First central cells) covers, by the
-reset-fight DC test, and its run-on check still waits for the ``reset`` bench.
-All other rows are open.
+R5 is the only finding covered so far, by the reset-fight DC test, and its
+run-on check still waits for the ``reset`` bench. All other rows are open.
 
-- Issue 2 also draws the tap leaf of R1 and starts R6 and R7 with the first
-  extracted capacitances and CPU time.
-- Issue 3 (Stage characterisation) takes R10 and the characterisation half of
-  R3, whose fit, solver and prediction check follow in the next step.
+- The first cells also draw the tap leaf of R1 and start R6 and R7 with the
+  first extracted capacitances and CPU time.
+- The characterisation step takes R10 and the first half of R3, whose fit,
+  solver and prediction check follow after it.
 - R2, R4, R8, R9 and R11 wait for the ``codes`` bench, the ``jitter`` bench,
   the equal-fingers fault, the BOR trip bench and the mismatch run.
