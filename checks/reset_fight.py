@@ -1,14 +1,12 @@
 #!/usr/bin/env python3
 import argparse
-import math
 import os
-import re
-import shutil
-import subprocess
 import sys
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+from ngspice_runs import (CheckError, check_processes, corner_header, find_ngspice, load_corners, model_sections,
+                          parse_results, read_template, render_deck, run_deck)
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "tdc.limits.toml"
@@ -28,100 +26,16 @@ NAMES = ("sm_v", "trip_v", "margin_v")
 # differ by rounding only.
 ROUNDING_V = 1e-5
 
-RESULT_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S.*?)\s*$")
-FAILED_MEASURE = re.compile(r"^\s*meas\S*\s+\S+\s+(\S+)\s.*failed", re.IGNORECASE)
-
-
-class CheckError(Exception):
-    pass
-
-
-# CORNERS
-
-def load_corners(path):
-    try:
-        with open(path, "rb") as handle:
-            table = tomllib.load(handle)
-    except FileNotFoundError:
-        raise CheckError(f"limits file {path} is missing")
-    except tomllib.TOMLDecodeError as error:
-        raise CheckError(f"limits file {path} does not parse: {error}")
-
-    corners = table.get("corner")
-    if not isinstance(corners, list) or not corners:
-        raise CheckError(f"limits file {path} has no [[corner]] tables")
-
-    names = set()
-    for index, corner in enumerate(corners):
-        name = corner.get("name", f"[[corner]] number {index + 1}")
-        for key, kind in (("name", str), ("process", str), ("vdd", (int, float)), ("temp", (int, float))):
-            if not isinstance(corner.get(key), kind) or isinstance(corner.get(key), bool):
-                raise CheckError(f"corner {name}: '{key}' is missing or of the wrong type in {path}")
-        if name in names:
-            raise CheckError(f"corner {name}: listed twice in {path}")
-        names.add(name)
-    return corners
-
-
-def model_sections(models):
-    try:
-        text = Path(models).read_text()
-    except FileNotFoundError:
-        raise CheckError(f"model library {models} is missing")
-    return {line.split()[1] for line in text.splitlines() if line.lower().startswith(".lib ") and len(line.split()) > 1}
-
-
-def check_processes(corners, sections):
-    for corner in corners:
-        if corner["process"] not in sections:
-            raise CheckError(f"corner {corner['name']}: process '{corner['process']}' is not a section of the model library")
-
-
 # DECK
 
-def corner_header(corner, models):
-    return "\n".join((
-        f'.lib "{models}" {corner["process"]}',
-        f".temp {corner['temp']}",
-        f".param vdd={corner['vdd']}",
-    ))
-
-
-def render_deck(template, header, cells):
-    for token in ("@HEADER@", "@CELLS@"):
-        if token not in template:
-            raise CheckError(f"deck template has no {token}")
-    return template.replace("@HEADER@", header).replace("@CELLS@", str(cells))
+def corner_deck(template, corner, models):
+    return render_deck(template, {"@HEADER@": corner_header(corner, models), "@CELLS@": str(CELLS)})
 
 
 # RESULTS
 
-def parse_results(corner, text):
-    values = {}
-    for line in text.splitlines():
-        failed = FAILED_MEASURE.match(line)
-        if failed:
-            raise CheckError(f"corner {corner}: measure {failed.group(1)} failed")
-        if line.lstrip().lower().startswith("error"):
-            raise CheckError(f"corner {corner}: ngspice reported '{line.strip()}'")
-
-        match = RESULT_LINE.match(line)
-        if not match or match.group(1) not in NAMES:
-            continue
-        name, field = match.groups()
-        try:
-            value = float(field)
-        except ValueError:
-            raise CheckError(f"corner {corner}: result line '{line.strip()}' does not parse")
-        if not math.isfinite(value):
-            raise CheckError(f"corner {corner}: {name} is {field}")
-        if name in values and values[name] != value:
-            raise CheckError(f"corner {corner}: {name} printed twice with different values")
-        values[name] = value
-
-    for name in NAMES:
-        if name not in values:
-            raise CheckError(f"corner {corner}: no {name} in the ngspice output")
+def corner_results(corner, text):
+    values = parse_results(f"corner {corner}", text, NAMES)
     if abs(values["sm_v"] - values["trip_v"] - values["margin_v"]) > ROUNDING_V:
         raise CheckError(f"corner {corner}: margin_v is not sm_v - trip_v")
     return values
@@ -142,40 +56,14 @@ def failing_corners(results):
 
 # RUN
 
-def first_error(text):
-    for line in text.splitlines():
-        if "error" in line.lower():
-            return line.strip()
-    return "no error line in its output"
-
-
 def run_corner(corner, template, models, build, ngspice):
     name = corner["name"]
-    folder = Path(build) / name
-    folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / "reset_fight.sp"
-    deck.write_text(render_deck(template, corner_header(corner, models), CELLS))
-
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    try:
-        done = subprocess.run([ngspice, "-b", deck.name], cwd=folder, env=environment, capture_output=True, text=True)
-    except OSError as error:
-        raise CheckError(f"corner {name}: ngspice did not start: {error}")
-    (folder / "ngspice.log").write_text(done.stdout + done.stderr)
-
-    if done.returncode != 0:
-        raise CheckError(f"corner {name}: ngspice exited with {done.returncode} ({first_error(done.stdout + done.stderr)})")
-    return parse_results(name, done.stdout + "\n" + done.stderr)
+    output = run_deck(f"corner {name}", Path(build) / name, DECK.name, corner_deck(template, corner, models), ngspice)
+    return corner_results(name, output)
 
 
 def run_all(corners, workers, template, models, build):
-    found = shutil.which("ngspice")
-    if found is None:
-        names = ", ".join(corner["name"] for corner in corners)
-        raise CheckError(f"ngspice is not on PATH, so no corner ran ({names})")
-
-    # Each run starts in its own folder, so a relative PATH entry would no longer resolve.
-    ngspice = os.path.abspath(found)
+    ngspice = find_ngspice(f"no corner ran ({', '.join(corner['name'] for corner in corners)})")
 
     def attempt(corner):
         try:
@@ -242,10 +130,7 @@ def main(argv=None):
     try:
         corners = load_corners(LIMITS)
         check_processes(corners, model_sections(MODELS))
-        try:
-            template = DECK.read_text()
-        except FileNotFoundError:
-            raise CheckError(f"deck template {DECK} is missing")
+        template = read_template(DECK)
         results = run_all(corners, arguments.workers, template, MODELS, BUILD)
     except CheckError as error:
         print(f"reset_fight: {error}", file=sys.stderr)

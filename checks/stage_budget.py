@@ -5,13 +5,13 @@ import math
 import os
 import re
 import resource
-import shutil
 import statistics
-import subprocess
 import sys
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
+
+from ngspice_runs import (CheckError, check_corner, check_processes, corner_header, find_ngspice, load_corners,
+                          model_sections, parse_results, read_template, render_deck, run_deck)
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "tdc.limits.toml"
@@ -88,105 +88,24 @@ CAPACITANCE_NAMES = ("frequency_hz",) + tuple(f"{kind}_{node}_{state}{unit}" for
 TRANSIENT_NAMES = ("slow_delay_ps", "fast_delay_ps", "freeze_clearance_ps", "stop_settle_ps", "simulated_ns",
                    "tran_cpu_s", "load_s", "expansion_s", "parsing_s")
 
-# ngspice's rusage lines carry spaces in their labels, so they are matched whole.
-RUSAGE_LABELS = {
-    "Transient analysis time": "tran_cpu_s",
-    "Netlist loading time": "load_s",
-    "Subckt and Param expansion time": "expansion_s",
-    "Netlist parsing time": "parsing_s",
-}
-
-RESULT_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S.*?)\s*$")
-RUSAGE_LINE = re.compile(r"^\s*([A-Za-z][A-Za-z ]*?)\s*=\s*(\S.*?)\s*$")
-FAILED_MEASURE = re.compile(r"^\s*meas\S*\s+\S+\s+(\S+)\s.*failed", re.IGNORECASE)
 ASSIGNMENT = re.compile(r"([A-Za-z_][\w.]*)\s*=")
 
 
-class CheckError(Exception):
-    pass
-
-
 # CORNERS
-
-def load_corners(path):
-    try:
-        with open(path, "rb") as handle:
-            table = tomllib.load(handle)
-    except FileNotFoundError:
-        raise CheckError(f"limits file {path} is missing")
-    except tomllib.TOMLDecodeError as error:
-        raise CheckError(f"limits file {path} does not parse: {error}")
-
-    corners = table.get("corner")
-    if not isinstance(corners, list) or not corners:
-        raise CheckError(f"limits file {path} has no [[corner]] tables")
-    return corners
-
 
 def corner_named(corners, name):
     found = [corner for corner in corners if corner.get("name") == name]
     if len(found) != 1:
         raise CheckError(f"corner {name}: {'missing from' if not found else 'listed twice in'} the limits file")
-    corner = found[0]
-    for key, kind in (("process", str), ("vdd", (int, float)), ("temp", (int, float))):
-        if not isinstance(corner.get(key), kind) or isinstance(corner.get(key), bool):
-            raise CheckError(f"corner {name}: '{key}' is missing or of the wrong type")
-    return corner
+    check_corner(found[0], name, "the limits file")
+    return found[0]
 
 
 # DECKS
 
-def corner_header(corner, models):
-    return "\n".join((
-        f'.lib "{models}" {corner["process"]}',
-        f".temp {corner['temp']}",
-        f".param vdd={corner['vdd']}",
-    ))
-
-
-def render_deck(template, header, netlist):
-    for token in ("@HEADER@", "@NETLIST@"):
-        if token not in template:
-            raise CheckError(f"deck template has no {token}")
-    return template.replace("@HEADER@", header).replace("@NETLIST@", str(netlist))
-
-
-# RESULTS
-
-def parse_results(run, text, names):
-    values = {}
-    for line in text.splitlines():
-        failed = FAILED_MEASURE.match(line)
-        if failed:
-            raise CheckError(f"run {run}: measure {failed.group(1)} failed")
-        if line.lstrip().lower().startswith("error"):
-            raise CheckError(f"run {run}: ngspice reported '{line.strip()}'")
-
-        name = field = None
-        rusage = RUSAGE_LINE.match(line)
-        if rusage and rusage.group(1) in RUSAGE_LABELS:
-            name, field = RUSAGE_LABELS[rusage.group(1)], rusage.group(2)
-        else:
-            match = RESULT_LINE.match(line)
-            if match and match.group(1) in names:
-                name, field = match.groups()
-        if name not in names:
-            continue
-
-        try:
-            value = float(field)
-        except ValueError:
-            raise CheckError(f"run {run}: result line '{line.strip()}' does not parse")
-        if not math.isfinite(value):
-            raise CheckError(f"run {run}: {name} is {field}")
-        if name in values and values[name] != value:
-            raise CheckError(f"run {run}: {name} printed twice with different values")
-        values[name] = value
-
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise CheckError(f"run {run}: no {', '.join(missing)} in the ngspice output")
-    return values
+def tile_deck(template_path, corner, netlist_path):
+    header = corner_header(corner, MODELS)
+    return render_deck(read_template(template_path), {"@HEADER@": header, "@NETLIST@": str(netlist_path)})
 
 
 # WIRING
@@ -518,59 +437,33 @@ def costs(transient, tile_devices):
 
 # RUN
 
-def first_error(text):
-    for line in text.splitlines():
-        if "error" in line.lower():
-            return line.strip()
-    return "no error line in its output"
-
-
-def find_ngspice():
-    found = shutil.which("ngspice")
-    if found is None:
-        raise CheckError("ngspice is not on PATH, so no run started")
-    # Each run starts in its own folder, so a relative PATH entry would no longer resolve.
-    return os.path.abspath(found)
-
-
-def run_deck(run, folder, deck_name, deck_text, ngspice, log_name="ngspice.log"):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / deck_name).write_text(deck_text)
-
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    try:
-        done = subprocess.run([ngspice, "-b", deck_name], cwd=folder, env=environment, capture_output=True, text=True)
-    except OSError as error:
-        raise CheckError(f"run {run}: ngspice did not start: {error}")
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    output = done.stdout + "\n" + done.stderr
-    (folder / log_name).write_text(output)
-
-    if done.returncode != 0:
-        raise CheckError(f"run {run}: ngspice exited with {done.returncode} ({first_error(output)})")
-    process_cpu_s = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    return output, process_cpu_s
+def children_cpu_s():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def run_capacitance(corner, netlist_path, ngspice, build):
-    deck = render_deck(read_template(CAPACITANCE_DECK), corner_header(corner, MODELS), netlist_path)
-    run = f"capacitance at {corner['name']}"
-    output, _ = run_deck(run, Path(build) / "capacitance", CAPACITANCE_DECK.name, deck, ngspice)
+    run = f"run capacitance at {corner['name']}"
+    deck = tile_deck(CAPACITANCE_DECK, corner, netlist_path)
+    output = run_deck(run, Path(build) / "capacitance", CAPACITANCE_DECK.name, deck, ngspice)
     return parse_results(run, output, CAPACITANCE_NAMES)
 
 
+# The CPU time of a run is read from all children reaped meanwhile, so the
+# transients run one after the other.
 def run_transients(corner, netlist_path, ngspice, build):
-    deck = render_deck(read_template(TRANSIENT_DECK), corner_header(corner, MODELS), netlist_path)
+    deck = tile_deck(TRANSIENT_DECK, corner, netlist_path)
     runs = []
     for index in range(1, TRANSIENT_RUNS + 1):
-        run = f"transient {index} at {corner['name']}"
-        output, process_cpu_s = run_deck(run, Path(build) / "transient", TRANSIENT_DECK.name, deck, ngspice, f"ngspice_{index}.log")
+        run = f"run transient {index} at {corner['name']}"
+        before = children_cpu_s()
+        output = run_deck(run, Path(build) / "transient", TRANSIENT_DECK.name, deck, ngspice, f"ngspice_{index}.log")
+        process_cpu_s = children_cpu_s() - before
         values = parse_results(run, output, TRANSIENT_NAMES)
         if values["freeze_clearance_ps"] <= 0:
-            raise CheckError(f"run {run}: the stop reached stage 2 before the start left s3, so the tile froze")
+            raise CheckError(f"{run}: the stop reached stage 2 before the start left s3, so the tile froze")
         if values["stop_settle_ps"] <= 0:
-            raise CheckError(f"run {run}: the stop edge did not clear f3 inside the run")
+            raise CheckError(f"{run}: the stop edge did not clear f3 inside the run")
         values["process_cpu_s"] = process_cpu_s
         runs.append(values)
     return runs
@@ -582,13 +475,6 @@ def medians(runs):
 
 def slowest(runs):
     return {name: max(run[name] for run in runs) for name in runs[0]}
-
-
-def read_template(path):
-    try:
-        return path.read_text()
-    except FileNotFoundError:
-        raise CheckError(f"deck template {path} is missing")
 
 
 def read_netlist(path):
@@ -794,6 +680,7 @@ def measure():
     corners = load_corners(LIMITS)
     typical = corner_named(corners, TYPICAL)
     slow = corner_named(corners, SLOW)
+    check_processes((typical, slow), model_sections(MODELS))
     netlist = read_netlist(NETLIST)
     ngspice = find_ngspice()
 

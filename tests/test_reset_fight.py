@@ -1,5 +1,5 @@
-import importlib.util
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -7,9 +7,12 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "reset_fight"
 
-spec = importlib.util.spec_from_file_location("reset_fight", ROOT / "checks" / "reset_fight.py")
-reset_fight = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(reset_fight)
+# The checks import their shared module as a neighbour, as they do when run from checks/.
+sys.path.insert(0, str(ROOT / "checks"))
+
+import ngspice_runs
+import reset_fight
+
 CheckError = reset_fight.CheckError
 
 
@@ -22,15 +25,6 @@ def typical_corner():
     return next(corner for corner in corners if corner["name"] == "tt_27C")
 
 
-def values(text):
-    found = {}
-    for line in text.splitlines():
-        match = reset_fight.RESULT_LINE.match(line)
-        if match:
-            found[match.group(1)] = float(match.group(2))
-    return found
-
-
 @pytest.fixture(scope="module")
 def typical_run(tmp_path_factory):
     corner = typical_corner()
@@ -41,13 +35,13 @@ def typical_run(tmp_path_factory):
 # JUDGING
 
 def test_margin_just_below_limit_fails():
-    result = reset_fight.parse_results("tt_27C", case("margin_below.out"))
+    result = reset_fight.corner_results("tt_27C", case("margin_below.out"))
     assert result["margin_v"] == pytest.approx(0.249)
     assert reset_fight.failing_corners({"tt_27C": result}) == ["tt_27C"]
 
 
 def test_margin_just_above_limit_passes():
-    result = reset_fight.parse_results("tt_27C", case("margin_above.out"))
+    result = reset_fight.corner_results("tt_27C", case("margin_above.out"))
     assert result["margin_v"] == pytest.approx(0.251)
     assert reset_fight.failing_corners({"tt_27C": result}) == []
 
@@ -63,17 +57,23 @@ def test_least_margin_in_either_order(order):
 
 def test_garbled_result_line_fails():
     with pytest.raises(CheckError, match=r"corner tt_27C: result line .*does not parse"):
-        reset_fight.parse_results("tt_27C", case("garbled.out"))
+        reset_fight.corner_results("tt_27C", case("garbled.out"))
 
 
 def test_missing_margin_fails():
     with pytest.raises(CheckError, match="corner tt_27C: no margin_v"):
-        reset_fight.parse_results("tt_27C", case("no_margin.out"))
+        reset_fight.corner_results("tt_27C", case("no_margin.out"))
 
 
 def test_failed_measure_fails():
     with pytest.raises(CheckError, match="corner tt_27C: measure trip_v failed"):
-        reset_fight.parse_results("tt_27C", case("failed_measure.out"))
+        reset_fight.corner_results("tt_27C", case("failed_measure.out"))
+
+
+def test_margin_other_than_sm_minus_trip_fails():
+    text = "sm_v = 1.569634e+00\ntrip_v = 8.830344e-01\nmargin_v = 6.966010e-01\n"
+    with pytest.raises(CheckError, match="corner tt_27C: margin_v is not sm_v - trip_v"):
+        reset_fight.corner_results("tt_27C", text)
 
 
 # LIMITS FILE
@@ -135,10 +135,10 @@ def test_typical_margin_against_release_transient(typical_run, tmp_path):
     """
     corner, result = typical_run
     deck = tmp_path / "release.sp"
-    deck.write_text(reset_fight.render_deck(case("release.sp"), reset_fight.corner_header(corner, reset_fight.MODELS), reset_fight.CELLS))
+    deck.write_text(reset_fight.corner_deck(case("release.sp"), corner, reset_fight.MODELS))
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
-    transient = values(done.stdout)
+    transient = ngspice_runs.parse_results("release transient", done.stdout, ("held_sm_v", "ramp_trip_v", "free_out_v"))
 
     assert 1.4 < result["sm_v"] < 1.7
     assert 0.8 < result["trip_v"] < 0.95

@@ -1,4 +1,4 @@
-import importlib.util
+import sys
 from pathlib import Path
 
 import pytest
@@ -6,9 +6,11 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "stage_budget"
 
-spec = importlib.util.spec_from_file_location("stage_budget", ROOT / "checks" / "stage_budget.py")
-stage_budget = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(stage_budget)
+# The checks import their shared module as a neighbour, as they do when run from checks/.
+sys.path.insert(0, str(ROOT / "checks"))
+
+import stage_budget
+
 CheckError = stage_budget.CheckError
 Bench = stage_budget.Bench
 
@@ -24,7 +26,7 @@ def typical_corner():
 # PARSING
 
 def test_transient_output_parses():
-    values = stage_budget.parse_results("transient 1", case("transient.out"), stage_budget.TRANSIENT_NAMES)
+    values = stage_budget.parse_results("run transient 1", case("transient.out"), stage_budget.TRANSIENT_NAMES)
     assert values["fast_delay_ps"] == pytest.approx(147.3225)
     assert values["tran_cpu_s"] == pytest.approx(0.0735277)
     assert values["load_s"] == pytest.approx(3.21282)
@@ -33,22 +35,22 @@ def test_transient_output_parses():
 
 def test_garbled_line_fails():
     with pytest.raises(CheckError, match=r"run transient 2: result line 'fast_delay_ps = 1.47322S\+02' does not parse"):
-        stage_budget.parse_results("transient 2", case("transient_garbled.out"), stage_budget.TRANSIENT_NAMES)
+        stage_budget.parse_results("run transient 2", case("transient_garbled.out"), stage_budget.TRANSIENT_NAMES)
 
 
 def test_missing_cpu_time_fails():
     with pytest.raises(CheckError, match="run transient 3: no tran_cpu_s in the ngspice output"):
-        stage_budget.parse_results("transient 3", case("transient_no_cpu.out"), stage_budget.TRANSIENT_NAMES)
+        stage_budget.parse_results("run transient 3", case("transient_no_cpu.out"), stage_budget.TRANSIENT_NAMES)
 
 
 def test_missing_capacitance_fails():
     with pytest.raises(CheckError, match="run capacitance: no cap_qb1_stop_ff in the ngspice output"):
-        stage_budget.parse_results("capacitance", case("capacitance_missing.out"), stage_budget.CAPACITANCE_NAMES)
+        stage_budget.parse_results("run capacitance", case("capacitance_missing.out"), stage_budget.CAPACITANCE_NAMES)
 
 
 def test_failed_measure_fails():
     with pytest.raises(CheckError, match="run transient 1: measure slow_delay failed"):
-        stage_budget.parse_results("transient 1", case("transient_failed_measure.out"), stage_budget.TRANSIENT_NAMES)
+        stage_budget.parse_results("run transient 1", case("transient_failed_measure.out"), stage_budget.TRANSIENT_NAMES)
 
 
 # CORNERS
@@ -138,7 +140,7 @@ def test_parameter_that_names_itself_fails():
 # CAPACITANCE TABLE
 
 def test_node_table_from_a_run():
-    values = stage_budget.parse_results("capacitance", case("capacitance.out"), stage_budget.CAPACITANCE_NAMES)
+    values = stage_budget.parse_results("run capacitance", case("capacitance.out"), stage_budget.CAPACITANCE_NAMES)
     rows = stage_budget.node_capacitances(values, 1.8, "C0 s2 vss 1f\n")
     assert rows["s2"]["low"] == pytest.approx(7.51653e-15)
     assert rows["s2"]["high"] == pytest.approx(7.77753e-15)
@@ -147,14 +149,14 @@ def test_node_table_from_a_run():
 
 
 def test_node_off_the_rails_fails():
-    values = stage_budget.parse_results("capacitance", case("capacitance.out"), stage_budget.CAPACITANCE_NAMES)
+    values = stage_budget.parse_results("run capacitance", case("capacitance.out"), stage_budget.CAPACITANCE_NAMES)
     values["v_fz1_stop"] = 0.9
     with pytest.raises(CheckError, match="node fz1 sits at 0.900 V in state stop, at neither rail"):
         stage_budget.node_capacitances(values, 1.8, "")
 
 
 def test_total_below_wiring_fails():
-    values = stage_budget.parse_results("capacitance", case("capacitance.out"), stage_budget.CAPACITANCE_NAMES)
+    values = stage_budget.parse_results("run capacitance", case("capacitance.out"), stage_budget.CAPACITANCE_NAMES)
     with pytest.raises(CheckError, match="node s2 low: AC total 7.52 fF is not above its wiring 8.00 fF"):
         stage_budget.node_capacitances(values, 1.8, "C0 s2 vss 8f\n")
 
@@ -197,9 +199,11 @@ def test_estimate_prices_itself():
 
 # NGSPICE
 
-def test_template_without_netlist_token_fails():
+def test_template_without_netlist_token_fails(tmp_path):
+    template = tmp_path / "bench.sp"
+    template.write_text("title\n@HEADER@\n.end\n")
     with pytest.raises(CheckError, match="no @NETLIST@"):
-        stage_budget.render_deck("title\n@HEADER@\n.end\n", "* header", "tile.spice")
+        stage_budget.tile_deck(template, typical_corner(), "tile.spice")
 
 
 def test_ngspice_nonzero_exit_fails(monkeypatch, tmp_path):

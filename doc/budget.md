@@ -49,16 +49,16 @@ Two ideal pulses with 20 ps edges drive `s0` and then `f0`. The start edge leave
 | --- | --- |
 | slow delay, `s1` to `s2` | 235.7 ps |
 | fast delay, `f1` to `f2` | 147.3 ps |
-| transient CPU time, median of 3 runs | 0.129 s |
-| model load, median of 3 runs | 3.16 s |
+| transient CPU time, median of 3 runs | 0.133 s |
+| model load, median of 3 runs | 2.51 s |
 
 The transient CPU time is the `Transient analysis time` line and the model load the `Netlist loading time` line that `rusage all` prints after the run. The runs below also give the subcircuit expansion and netlist parsing lines, their sum with the other two, and the CPU time that the operating system reports for the whole ngspice process.
 
 | run | transient (s) | load (s) | expansion (s) | parsing (s) | sum (s) | process (s) |
 | --- | --- | --- | --- | --- | --- | --- |
-| 1 | 0.129 | 3.16 | 0.252 | 0.039 | 3.58 | 3.57 |
-| 2 | 0.167 | 2.97 | 0.257 | 0.038 | 3.43 | 3.42 |
-| 3 | 0.113 | 3.19 | 0.233 | 0.036 | 3.57 | 3.56 |
+| 1 | 0.145 | 2.51 | 0.155 | 0.032 | 2.84 | 2.84 |
+| 2 | 0.132 | 2.42 | 0.170 | 0.024 | 2.74 | 2.75 |
+| 3 | 0.133 | 2.55 | 0.204 | 0.039 | 2.93 | 2.92 |
 
 ## Cost of one conversion
 
@@ -68,28 +68,28 @@ The core is 32 stages of this tile and an encoder of about 30 2:1 muxes. We assu
 | --- | --- |
 | device ratio, core to tile | 17.33 |
 | time ratio, window to run | 3.58 |
-| CPU time of one conversion | 8.0 s |
-| CPU time of one ngspice start on the core | 8.2 s |
+| CPU time of one conversion | 8.2 s |
+| CPU time of one ngspice start on the core | 6.0 s |
 
 A start is the model load plus the subcircuit expansion and netlist parsing, the last two scaled by the device ratio. A run pays it once, however many conversions it steps through.
 
 ## CI budget
 
-We price the benches of the architecture's CI estimate with the measured figures. Each bench keeps the estimate's cost of a run relative to its 15 s conversion, now 8.0 s, and pays one start for each corner, each mismatch sample and each density worker. The line bench counts its 40 mismatch samples at tt with its 11 corners, and we count 8 density workers, one for each core of an eight-core machine. Every run is priced at the ss_125C cost, the corner at which the architecture asks for this measurement.
+We price the benches of the architecture's CI estimate with the measured figures. Each bench keeps the estimate's cost of a run relative to its 15 s conversion, now 8.2 s, and pays one start for each corner, each mismatch sample and each density worker. The line bench counts its 40 mismatch samples at tt with its 11 corners, and we count 8 density workers, one for each core of an eight-core machine. Every run is priced at the ss_125C cost, the corner at which the architecture asks for this measurement.
 
 | bench | runs per corner | corners | CPU s a run | ngspice starts | CPU-minutes |
 | --- | --- | --- | --- | --- | --- |
-| line | 1 | 51 | 10.7 | 51 | 16.0 |
-| codes | 20 | 11 | 4.3 | 11 | 17.2 |
-| density | 270 | 1 | 4.3 | 8 | 20.3 |
-| energy | 2 | 11 | 13.3 | 11 | 6.4 |
-| jitter | 1 | 11 | 48.0 | 11 | 10.3 |
-| kickback and reset | 1 | 11 | 32.0 | 22 | 8.9 |
-| equal-fingers fault (line) | 1 | 11 | 10.7 | 11 | 3.5 |
-| TG-open fault (codes) | 20 | 11 | 4.3 | 11 | 17.2 |
-| total | | | | 136 | 99.7 |
+| line | 1 | 51 | 11.0 | 51 | 14.4 |
+| codes | 20 | 11 | 4.4 | 11 | 17.2 |
+| density | 270 | 1 | 4.4 | 8 | 20.5 |
+| energy | 2 | 11 | 13.7 | 11 | 6.1 |
+| jitter | 1 | 11 | 49.4 | 11 | 10.2 |
+| kickback and reset | 1 | 11 | 32.9 | 22 | 8.2 |
+| equal-fingers fault (line) | 1 | 11 | 11.0 | 11 | 3.1 |
+| TG-open fault (codes) | 20 | 11 | 4.4 | 11 | 17.2 |
+| total | | | | 136 | 97.0 |
 
-Against the 120 CPU-minute budget the benches need 100. The budget closes, with 20 CPU-minutes to spare. At the estimate's own run costs and without starts the same lines come to 152. The transient is short, and its CPU time spreads from run to run. With the largest of the 3 runs' figures in place of each median the benches need 124 CPU-minutes. The no-isolation fault runs the isolation rule and the min-worst-corner fault runs the tool's tests. Neither simulates, and neither is priced. All CPU times are from this machine, and a CI machine may be slower.
+Against the 120 CPU-minute budget the benches need 97. The budget closes, with 23 CPU-minutes to spare. At the estimate's own run costs and without starts the same lines come to 152. The transient is short, and its CPU time spreads from run to run. With the largest of the 3 runs' figures in place of each median the benches need 107 CPU-minutes. The no-isolation fault runs the isolation rule and the min-worst-corner fault runs the tool's tests. Neither simulates, and neither is priced. All CPU times are from this machine, and a CI machine may be slower.
 
 ## What the figures leave out
 
