@@ -31,7 +31,7 @@ proc tile::place {cellname x y} {
 
 # STAGE
 
-# Abuts the five leaves of one stage; returns their left edges by role.
+# Abuts the five leaves of one stage and returns their left edges by role.
 proc tile::stage {cellname slow fast} {
     variable order
     variable leaves

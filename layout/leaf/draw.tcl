@@ -15,7 +15,7 @@ namespace eval leaf {
     variable name ""
 }
 
-# Lengths are given in um; Magic runs with "snap internal", where one unit is 5 nm.
+# Lengths are given in um. Magic runs with "snap internal", where one unit is 5 nm.
 proc leaf::unit {v} {
     return [expr {int(round($v * 200.0))}]
 }
