@@ -9,8 +9,8 @@ set netlists [file join [pwd] .. netlist]
 file mkdir $netlists
 
 namespace eval tile {
-    # left to right: the stop line feeds the isolation inverter, which feeds
-    # the latch and the footer; the tap sits at the right for the encoder
+    # The stop line feeds the isolation inverter, which feeds the latch and
+    # the footer. The tap sits at the right, next to the encoder.
     variable order {fast isolation latch freeze tap}
     variable leaves
     variable power
@@ -176,7 +176,7 @@ tile::save_views tdc_stage
 # TDC_STAGE3
 
 # Three rows, unflipped, so that each stage's output strap meets the input
-# strap of the row above. Each row keeps its own rails; the m3 straps join them.
+# strap of the row above. Each row keeps its own rails, and the m3 straps join them.
 load tdc_stage3 -force
 units internal
 snap internal

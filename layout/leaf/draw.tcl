@@ -85,8 +85,8 @@ proc leaf::span {side w} {
 
 # GATES
 
-# A vertical gate of length l centred on x. side is n, p or np; on one side
-# the poly stops at the pad row named by stop.
+# A vertical gate of length l centred on x. side is n, p or np. A one-sided
+# gate stops at the pad row named by stop.
 proc leaf::gate {x l side wn wp {stop ""}} {
     variable row
     set half [expr {$l / 2.0}]
