@@ -10,8 +10,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from ngspice_runs import (CheckError, check_corner, check_processes, corner_header, find_ngspice, load_corners,
-                          model_sections, parse_results, read_template, render_deck, run_deck)
+from ngspice_runs import (FAILED_MEASURE, CheckError, check_corner, check_processes, corner_header, find_ngspice,
+                          load_corners, model_sections, parse_results, read_template, render_deck, run_deck)
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "tdc.limits.toml"
@@ -50,6 +50,8 @@ CARD_KEYS = ("toxe", "epsrox", "cgso", "cgdo", "cf", "cjs", "cjsws", "cjswgs", "
 # CONVERSION
 TRANSIENT_RUNS = 3
 TILE_STAGES = 3
+LINE_TILES = 11
+LINE_STAGES = LINE_TILES * TILE_STAGES
 CORE_STAGES = 32
 ENCODER_MUXES = 30
 MUX_DEVICES = 12
@@ -85,7 +87,7 @@ ESTIMATE = (
 
 CAPACITANCE_NAMES = ("frequency_hz",) + tuple(f"{kind}_{node}_{state}{unit}" for node, _ in NODES for state in STATES
                                                 for kind, unit in (("v", ""), ("cap", "_ff")))
-TRANSIENT_NAMES = ("slow_delay_ps", "fast_delay_ps", "freeze_clearance_ps", "stop_settle_ps", "simulated_ns",
+TRANSIENT_NAMES = ("slow_delay_ps", "fast_delay_ps", "freeze_clearance_ps", "stop_settle_ps", "simulated_ns", "code",
                    "tran_cpu_s", "load_s", "expansion_s", "parsing_s")
 
 ASSIGNMENT = re.compile(r"([A-Za-z_][\w.]*)\s*=")
@@ -398,13 +400,26 @@ def stage_devices(tile_devices, tile_stages=TILE_STAGES):
     return tile_devices // tile_stages
 
 
+def line_devices(tile_devices, tiles=LINE_TILES):
+    return tiles * tile_devices
+
+
 def conversion_window_ns(fast_delay_ps, stages=WINDOW_STAGES):
     return stages * fast_delay_ps / 1000
 
 
-def conversion_cost(tran_cpu_s, simulated_ns, tile_devices, core_device_count, window_ns):
-    """CPU seconds of one core conversion, scaled by device count times simulated time."""
-    return tran_cpu_s * (core_device_count / tile_devices) * (window_ns / simulated_ns)
+def time_ratio(window_ns, simulated_ns):
+    """Window over run when the run is shorter than the window, else 1.
+
+    A run that already covers the window is one whole conversion, and its
+    CPU time is not scaled down for the settling time after it.
+    """
+    return max(window_ns / simulated_ns, 1.0)
+
+
+def conversion_cost(tran_cpu_s, simulated_ns, line_device_count, core_device_count, window_ns):
+    """CPU seconds of one core conversion from the line's transient, scaled by device count."""
+    return tran_cpu_s * (core_device_count / line_device_count) * time_ratio(window_ns, simulated_ns)
 
 
 def start_cost(load_s, expansion_s, parsing_s, device_ratio):
@@ -426,12 +441,14 @@ def estimate_minutes(bench):
 
 def costs(transient, tile_devices):
     core = core_devices(stage_devices(tile_devices))
-    ratio = core / tile_devices
+    line = line_devices(tile_devices)
+    ratio = core / line
     window = conversion_window_ns(transient["fast_delay_ps"])
-    conversion = conversion_cost(transient["tran_cpu_s"], transient["simulated_ns"], tile_devices, core, window)
+    conversion = conversion_cost(transient["tran_cpu_s"], transient["simulated_ns"], line, core, window)
     start = start_cost(transient["load_s"], transient["expansion_s"], transient["parsing_s"], ratio)
     priced = [(bench, bench_minutes(bench, conversion, start)) for bench in ESTIMATE]
-    return {"core_devices": core, "device_ratio": ratio, "window_ns": window, "conversion_s": conversion,
+    return {"core_devices": core, "line_devices": line, "device_ratio": ratio, "window_ns": window,
+            "time_ratio": time_ratio(window, transient["simulated_ns"]), "conversion_s": conversion,
             "start_s": start, "priced": priced, "total_minutes": sum(minutes for _, minutes in priced)}
 
 
@@ -449,6 +466,28 @@ def run_capacitance(corner, netlist_path, ngspice, build):
     return parse_results(run, output, CAPACITANCE_NAMES)
 
 
+def check_transient(run, values, stages=LINE_STAGES):
+    if values["freeze_clearance_ps"] <= 0:
+        raise CheckError(f"{run}: the stop reached stage 2 before the start left s3, so the first tile froze")
+    if values["stop_settle_ps"] <= 0:
+        raise CheckError(f"{run}: the stop edge did not clear f{stages} inside the run")
+    if not 0 < values["code"] < stages:
+        line = "empty" if values["code"] <= 0 else "full"
+        raise CheckError(f"{run}: code {values['code']:.0f} of {stages} leaves the line {line}, so the run was not a conversion")
+
+
+# A stop that never reaches the end of the line fails the stop_out measure.
+# We name that case here, ahead of the generic report by measure name.
+def transient_results(run, output, stages=LINE_STAGES):
+    for line in output.splitlines():
+        failed = FAILED_MEASURE.match(line)
+        if failed and failed.group(1) == "stop_out":
+            raise CheckError(f"{run}: the stop edge did not reach f{stages} inside the run")
+    values = parse_results(run, output, TRANSIENT_NAMES)
+    check_transient(run, values, stages)
+    return values
+
+
 # The CPU time of a run is read from all children reaped meanwhile, so the
 # transients run one after the other.
 def run_transients(corner, netlist_path, ngspice, build):
@@ -459,11 +498,7 @@ def run_transients(corner, netlist_path, ngspice, build):
         before = children_cpu_s()
         output = run_deck(run, Path(build) / "transient", TRANSIENT_DECK.name, deck, ngspice, f"ngspice_{index}.log")
         process_cpu_s = children_cpu_s() - before
-        values = parse_results(run, output, TRANSIENT_NAMES)
-        if values["freeze_clearance_ps"] <= 0:
-            raise CheckError(f"{run}: the stop reached stage 2 before the start left s3, so the tile froze")
-        if values["stop_settle_ps"] <= 0:
-            raise CheckError(f"{run}: the stop edge did not clear f3 inside the run")
+        values = transient_results(run, output)
         values["process_cpu_s"] = process_cpu_s
         runs.append(values)
     return runs
@@ -473,8 +508,8 @@ def medians(runs):
     return {name: statistics.median(run[name] for run in runs) for name in runs[0]}
 
 
-def slowest(runs):
-    return {name: max(run[name] for run in runs) for name in runs[0]}
+def spread(figures):
+    return min(figures), max(figures)
 
 
 def read_netlist(path):
@@ -498,7 +533,8 @@ def introduction(facts):
         f"both from the extracted three-stage tile `tdc_stage3` in `{NETLIST.relative_to(ROOT)}`. "
         "This is a flat Magic extraction of the tile layout with wiring capacitance only, and `build/netlist/tdc_stage3.spice` is its schematic. "
         f"It holds {facts['tile_devices']} devices, {facts['stage_devices']} a stage, with the present leaves `freeze_buffer_1` and `fast_buffer_1` on the two lines. "
-        "Every figure is taken on the middle stage, stage 1, so that its inputs come from a real stage 0 and its outputs drive a real stage 2.",
+        "The capacitances and the stage delays are taken on the middle stage of a tile, stage 1, so that its inputs come from a real stage 0 "
+        f"and its outputs drive a real stage 2. The cost is taken on a line of {LINE_TILES} tiles, {LINE_STAGES} stages in all.",
         "",
         "## How it runs",
         "",
@@ -570,22 +606,37 @@ def cross_check_section(facts):
 
 def transient_section(facts):
     slow = facts["transient"]
-    runs = [f"| {index} | {run['tran_cpu_s']:.3f} | {run['load_s']:.2f} | {run['expansion_s']:.3f} | {run['parsing_s']:.3f} "
+    cost = facts["cost"]
+    code = round(slow["code"])
+    runs = [f"| {index} | {run['tran_cpu_s']:.3f} | {run['load_s']:.2f} | {run['expansion_s']:.2f} | {run['parsing_s']:.2f} "
             f"| {run['tran_cpu_s'] + run['load_s'] + run['expansion_s'] + run['parsing_s']:.2f} | {run['process_cpu_s']:.2f} |"
             for index, run in enumerate(facts["transient_runs"], 1)]
     return (
         f"## Transient at {SLOW}",
         "",
-        "Two ideal pulses with 20 ps edges drive `s0` and then `f0`. "
-        f"The start edge leaves `s3` {slow['freeze_clearance_ps']:.0f} ps before the stop reaches `f2`, so no stage freezes, "
-        f"and `f3` has risen {slow['stop_settle_ps']:.0f} ps before the run ends at {slow['simulated_ns']:.2f} ns. "
+        f"The deck chains {LINE_TILES} instances of the tile into a {LINE_STAGES}-stage line of {cost['line_devices']} devices. "
+        "Tile k takes `s(3k)` and `f(3k)` and drives `s(3k+3)` and `f(3k+3)`, "
+        f"so the line runs from `s0` and `f0` to `s{LINE_STAGES}` and `f{LINE_STAGES}` with the outputs `qb0` to `qb{LINE_STAGES - 1}`. "
+        "Two ideal pulses with 20 ps edges drive the line, the start at `s0` at 100 ps and the stop at `f0` at 800 ps.",
+        "",
+        f"The start edge leaves `s3` {slow['freeze_clearance_ps']:.0f} ps before the stop reaches `f2`, "
+        "so the start passes stage 1 before the stop can freeze it. "
+        "The faster stop then gains on the start and freezes the start line where it overtakes it. "
+        f"At the end of the run {code} of the nodes `s1` to `s{LINE_STAGES}` are above half the supply, so the conversion gave code {code}. "
+        "This is one real conversion with a frozen stage, not a full-scale one. "
+        f"The check fails a run whose code is 0 or {LINE_STAGES}, since an empty or full line is not a conversion.",
+        "",
+        f"The run lasts {slow['simulated_ns']:.2f} ns, and `f{LINE_STAGES}` rises {slow['stop_settle_ps']:.0f} ps before it ends. "
+        f"The check fails a run in which `f{LINE_STAGES}` does not rise. "
         "The print step is 5 ps. Both delays run from 0.9 V on the stage input to 0.9 V on its output, on rising edges.",
         "",
         "| figure | value |",
         "| --- | --- |",
         f"| slow delay, `s1` to `s2` | {slow['slow_delay_ps']:.1f} ps |",
         f"| fast delay, `f1` to `f2` | {slow['fast_delay_ps']:.1f} ps |",
-        f"| transient CPU time, median of {TRANSIENT_RUNS} runs | {slow['tran_cpu_s']:.3f} s |",
+        f"| code | {code} of {LINE_STAGES} |",
+        f"| transient CPU time, median of {TRANSIENT_RUNS} runs | {slow['tran_cpu_s']:.2f} s |",
+        f"| transient CPU time, lowest and highest run | {facts['tran_cpu_spread'][0]:.2f} s and {facts['tran_cpu_spread'][1]:.2f} s |",
         f"| model load, median of {TRANSIENT_RUNS} runs | {slow['load_s']:.2f} s |",
         "",
         "The transient CPU time is the `Transient analysis time` line and the model load the `Netlist loading time` line that `rusage all` prints after the run. "
@@ -602,19 +653,28 @@ def transient_section(facts):
 def cost_section(facts):
     cost = facts["cost"]
     slow = facts["transient"]
+    if cost["time_ratio"] > 1:
+        timing = (f"The run of {slow['simulated_ns']:.2f} ns is shorter than the window, so we keep the time ratio, window to run, "
+                  "and assume that CPU time scales with simulated time. "
+                  "The print step caps the time step, so the number of time points follows the simulated time.")
+        time_row = (f"| time ratio, window to run | {cost['time_ratio']:.2f} |",)
+    else:
+        timing = (f"The run of {slow['simulated_ns']:.2f} ns covers the window, so we take its CPU time as that of one conversion with no time ratio. "
+                  "Any time the run holds beyond the window makes the figure err high.")
+        time_row = ()
     return (
         "## Cost of one conversion",
         "",
-        f"The core is {CORE_STAGES} stages of this tile and an encoder of about {ENCODER_MUXES} 2:1 muxes. "
+        f"The core is {CORE_STAGES} stages like those of the tile and an encoder of about {ENCODER_MUXES} 2:1 muxes. "
         f"We assume {MUX_DEVICES} devices a mux built from our own gates, which gives the core {cost['core_devices']} devices. "
-        f"A conversion window is {WINDOW_STAGES} fast stages at {SLOW}, {cost['window_ns']:.2f} ns. "
-        "We assume that CPU time scales with device count times simulated time. "
-        "The print step caps the time step, so the number of time points follows the simulated time, and device evaluation is most of the work at each point.",
+        f"We scale the transient CPU time of the line by the device ratio, core to line, and so assume that CPU time scales with device count. "
+        "Device evaluation is most of the work at each time point. "
+        f"A conversion window is {WINDOW_STAGES} fast stages at {SLOW}, {cost['window_ns']:.2f} ns. {timing}",
         "",
         "| figure | value |",
         "| --- | --- |",
-        f"| device ratio, core to tile | {cost['device_ratio']:.2f} |",
-        f"| time ratio, window to run | {cost['window_ns'] / slow['simulated_ns']:.2f} |",
+        f"| device ratio, core to line | {cost['device_ratio']:.3f} |",
+        *time_row,
         f"| CPU time of one conversion | {cost['conversion_s']:.1f} s |",
         f"| CPU time of one ngspice start on the core | {cost['start_s']:.1f} s |",
         "",
@@ -632,6 +692,15 @@ def budget_section(facts):
     margin = BUDGET_CPU_MINUTES - total
     verdict = (f"The budget closes, with {margin:.0f} CPU-minutes to spare." if margin >= 0
                else f"The budget does not close. It is {-margin:.0f} CPU-minutes over.")
+    lowest, highest = facts["total_spread"]
+    if highest <= BUDGET_CPU_MINUTES:
+        firmness = "so the budget closes on every run."
+    elif lowest > BUDGET_CPU_MINUTES:
+        firmness = "so the budget fails on every run."
+    else:
+        firmness = "so whether the budget closes depends on the run."
+    if not lowest <= total <= highest:
+        firmness += " The medians are taken figure by figure from different runs, so the total they give can lie outside that range."
     return (
         "## CI budget",
         "",
@@ -648,8 +717,8 @@ def budget_section(facts):
         "",
         f"Against the {BUDGET_CPU_MINUTES} CPU-minute budget the benches need {total:.0f}. {verdict} "
         f"At the estimate's own run costs and without starts the same lines come to {sum(estimate_minutes(bench) for bench in ESTIMATE):.0f}. "
-        f"The transient is short, and its CPU time spreads from run to run. With the largest of the {TRANSIENT_RUNS} runs' figures in place of each median "
-        f"the benches need {facts['slowest_minutes']:.0f} CPU-minutes. "
+        f"Priced with the figures of each of the {TRANSIENT_RUNS} runs in place of the medians, the benches need from {lowest:.1f} to {highest:.1f} CPU-minutes, "
+        f"{firmness} "
         "The no-isolation fault runs the isolation rule and the min-worst-corner fault runs the tool's tests. Neither simulates, and neither is priced. "
         "All CPU times are from this machine, and a CI machine may be slower.",
         "",
@@ -664,7 +733,8 @@ def omissions():
         "- Bias between the rails. The AC totals are small-signal values at the two rails, and a switching node passes through mid-rail, where gate capacitance differs.",
         "- The solved sizes. The window follows the fast delay of the present leaf pair and moves with the finger counts the solver picks.",
         "- The encoder netlist. Its device count is an assumption until it is drawn.",
-        "- Activity. A full core switches more nodes at once than the tile, which may add Newton iterations at a time point.",
+        "- Activity. The start line stays low past the stage where the stop overtook it, so a conversion with a larger code switches more nodes, "
+        "which may add Newton iterations at a time point.",
         "",
     )
 
@@ -700,13 +770,15 @@ def measure():
     runs = run_transients(slow, NETLIST, ngspice, BUILD)
     transient = medians(runs)
     tile_devices = len(devices(netlist))
+    run_totals = [costs(run, tile_devices)["total_minutes"] for run in runs]
 
     return {
         "capacitance": rows, "frequency_mhz": capacitance["frequency_hz"] / 1e6, "process": typical["process"],
         "hand": hand, "cards": cards, "cross_check_error": error,
         "transient": transient, "transient_runs": runs,
         "tile_devices": tile_devices, "stage_devices": stage_devices(tile_devices),
-        "cost": costs(transient, tile_devices), "slowest_minutes": costs(slowest(runs), tile_devices)["total_minutes"],
+        "cost": costs(transient, tile_devices),
+        "tran_cpu_spread": spread([run["tran_cpu_s"] for run in runs]), "total_spread": spread(run_totals),
     }
 
 
@@ -725,10 +797,13 @@ def main(argv=None):
         print(f"{node}: wiring {figure(row['wiring'])} fF, low {figure(row['low'])} fF, high {figure(row['high'])} fF")
     print(f"{CROSS_CHECK_NODE} by hand {figure(facts['hand']['total'])} fF, {facts['cross_check_error']:+.0%} from the AC mean")
     slow, cost = facts["transient"], facts["cost"]
-    print(f"{SLOW}: slow {slow['slow_delay_ps']:.1f} ps, fast {slow['fast_delay_ps']:.1f} ps, "
-          f"transient {slow['tran_cpu_s']:.3f} s CPU, load {slow['load_s']:.2f} s")
-    print(f"conversion {cost['conversion_s']:.1f} s CPU, start {cost['start_s']:.1f} s, "
-          f"CI {cost['total_minutes']:.0f} of {BUDGET_CPU_MINUTES} CPU-minutes")
+    print(f"{SLOW}: slow {slow['slow_delay_ps']:.1f} ps, fast {slow['fast_delay_ps']:.1f} ps, code {slow['code']:.0f} of {LINE_STAGES}, "
+          f"f{LINE_STAGES} {slow['stop_settle_ps']:.0f} ps before the end")
+    print("transient CPU " + ", ".join(f"{run['tran_cpu_s']:.3f}" for run in facts["transient_runs"])
+          + f" s, median {slow['tran_cpu_s']:.3f} s, load {slow['load_s']:.2f} s")
+    print(f"conversion {cost['conversion_s']:.2f} s CPU, start {cost['start_s']:.1f} s, "
+          f"CI {cost['total_minutes']:.1f} of {BUDGET_CPU_MINUTES} CPU-minutes, "
+          f"{facts['total_spread'][0]:.1f} to {facts['total_spread'][1]:.1f} over the runs")
 
     if cost["total_minutes"] > BUDGET_CPU_MINUTES:
         print(f"stage_budget: the benches need {cost['total_minutes']:.0f} CPU-minutes, over the {BUDGET_CPU_MINUTES}", file=sys.stderr)

@@ -26,21 +26,23 @@ def typical_corner():
 # PARSING
 
 def test_transient_output_parses():
-    values = stage_budget.parse_results("run transient 1", case("transient.out"), stage_budget.TRANSIENT_NAMES)
-    assert values["fast_delay_ps"] == pytest.approx(147.3225)
-    assert values["tran_cpu_s"] == pytest.approx(0.0735277)
-    assert values["load_s"] == pytest.approx(3.21282)
-    assert values["expansion_s"] == pytest.approx(0.177719)
+    values = stage_budget.transient_results("run transient 1", case("line.out"))
+    assert values["fast_delay_ps"] == pytest.approx(147.3341)
+    assert values["code"] == 7
+    assert values["stop_settle_ps"] == pytest.approx(940.67)
+    assert values["tran_cpu_s"] == pytest.approx(1.97231)
+    assert values["load_s"] == pytest.approx(3.16976)
+    assert values["expansion_s"] == pytest.approx(3.67688)
 
 
 def test_garbled_line_fails():
-    with pytest.raises(CheckError, match=r"run transient 2: result line 'fast_delay_ps = 1.47322S\+02' does not parse"):
-        stage_budget.parse_results("run transient 2", case("transient_garbled.out"), stage_budget.TRANSIENT_NAMES)
+    with pytest.raises(CheckError, match=r"run transient 2: result line 'fast_delay_ps = 1.47334S\+02' does not parse"):
+        stage_budget.parse_results("run transient 2", case("line_garbled.out"), stage_budget.TRANSIENT_NAMES)
 
 
 def test_missing_cpu_time_fails():
     with pytest.raises(CheckError, match="run transient 3: no tran_cpu_s in the ngspice output"):
-        stage_budget.parse_results("run transient 3", case("transient_no_cpu.out"), stage_budget.TRANSIENT_NAMES)
+        stage_budget.parse_results("run transient 3", case("line_no_cpu.out"), stage_budget.TRANSIENT_NAMES)
 
 
 def test_missing_capacitance_fails():
@@ -50,7 +52,40 @@ def test_missing_capacitance_fails():
 
 def test_failed_measure_fails():
     with pytest.raises(CheckError, match="run transient 1: measure slow_delay failed"):
-        stage_budget.parse_results("run transient 1", case("transient_failed_measure.out"), stage_budget.TRANSIENT_NAMES)
+        stage_budget.parse_results("run transient 1", case("line_failed_measure.out"), stage_budget.TRANSIENT_NAMES)
+
+
+# TRANSIENT CHECKS
+
+def line_values(**changes):
+    return {**stage_budget.parse_results("run transient 1", case("line.out"), stage_budget.TRANSIENT_NAMES), **changes}
+
+
+def test_stop_that_misses_the_end_fails():
+    # the same deck cut short at 4 ns, before the stop reaches f33
+    with pytest.raises(CheckError, match="run transient 1: the stop edge did not reach f33 inside the run"):
+        stage_budget.transient_results("run transient 1", case("line_stop_missed.out"))
+
+
+def test_stop_that_rises_at_the_end_fails():
+    with pytest.raises(CheckError, match="did not clear f33 inside the run"):
+        stage_budget.check_transient("run transient 1", line_values(stop_settle_ps=0.0))
+
+
+def test_first_tile_frozen_fails():
+    with pytest.raises(CheckError, match="the stop reached stage 2 before the start left s3"):
+        stage_budget.check_transient("run transient 1", line_values(freeze_clearance_ps=-5.0))
+
+
+@pytest.mark.parametrize("code, line", [(0.0, "empty"), (33.0, "full")])
+def test_code_at_either_end_fails(code, line):
+    with pytest.raises(CheckError, match=f"code {code:.0f} of 33 leaves the line {line}, so the run was not a conversion"):
+        stage_budget.check_transient("run transient 1", line_values(code=code))
+
+
+@pytest.mark.parametrize("code", [1.0, 32.0])
+def test_code_inside_the_line_passes(code):
+    stage_budget.check_transient("run transient 1", line_values(code=code))
 
 
 # CORNERS
@@ -165,15 +200,35 @@ def test_total_below_wiring_fails():
 
 def test_conversion_cost_by_hand():
     # 54 devices make 18 a stage and 32 x 18 + 30 x 12 = 936 in the core.
-    # 34 stages of 150 ps are 5.1 ns, so 0.1 s over 1.5 ns becomes
-    # 0.1 x 936 / 54 x 5.1 / 1.5 = 5.8933 s.
+    # Eleven tiles make a line of 594. 34 stages of 150 ps are 5.1 ns, which
+    # a 6.5 ns run covers, so 2.0 s of line transient becomes
+    # 2.0 x 936 / 594 = 3.1515 s.
     core = stage_budget.core_devices(stage_budget.stage_devices(54))
+    line = stage_budget.line_devices(54)
     window = stage_budget.conversion_window_ns(150)
     assert core == 936
+    assert line == 594
     assert window == pytest.approx(5.1)
-    assert stage_budget.conversion_cost(0.1, 1.5, 54, core, window) == pytest.approx(5.893333)
-    # 2.5 s of load and 0.24 s of netlist work scaled by 936 / 54
-    assert stage_budget.start_cost(2.5, 0.2, 0.04, core / 54) == pytest.approx(6.66)
+    assert stage_budget.time_ratio(window, 6.5) == 1
+    assert stage_budget.conversion_cost(2.0, 6.5, line, core, window) == pytest.approx(3.151515)
+    # 3 s of load and 4 s of netlist work scaled by 936 / 594, 3 + 6.3030
+    assert stage_budget.start_cost(3.0, 3.5, 0.5, core / line) == pytest.approx(9.303030)
+
+
+def test_conversion_cost_of_a_short_run():
+    # A 4 ns run falls short of the 5.1 ns window, so the time ratio stays,
+    # 2.0 x 936 / 594 x 5.1 / 4 = 4.0182 s.
+    assert stage_budget.time_ratio(5.1, 4.0) == pytest.approx(1.275)
+    assert stage_budget.conversion_cost(2.0, 4.0, 594, 936, 5.1) == pytest.approx(4.018182)
+
+
+def test_costs_of_the_parsed_run():
+    # 1.97231 x 936 / 594 = 3.1079 s. Start 3.16976 + (3.67688 + 0.688546) x 936 / 594 = 10.0486 s.
+    cost = stage_budget.costs(line_values(), 54)
+    assert cost["line_devices"] == 594
+    assert cost["time_ratio"] == 1
+    assert cost["conversion_s"] == pytest.approx(3.107882, rel=1e-5)
+    assert cost["start_s"] == pytest.approx(10.048613, rel=1e-5)
 
 
 def test_tile_with_a_partial_stage_fails():

@@ -1,6 +1,6 @@
 # Budget from the extracted stage tile
 
-The TDC line is 32 copies of one stage. This note gives the node capacitances of that stage and the simulation cost of one conversion, both from the extracted three-stage tile `tdc_stage3` in `build/extracted/tdc_stage3.spice`. This is a flat Magic extraction of the tile layout with wiring capacitance only, and `build/netlist/tdc_stage3.spice` is its schematic. It holds 54 devices, 18 a stage, with the present leaves `freeze_buffer_1` and `fast_buffer_1` on the two lines. Every figure is taken on the middle stage, stage 1, so that its inputs come from a real stage 0 and its outputs drive a real stage 2.
+The TDC line is 32 copies of one stage. This note gives the node capacitances of that stage and the simulation cost of one conversion, both from the extracted three-stage tile `tdc_stage3` in `build/extracted/tdc_stage3.spice`. This is a flat Magic extraction of the tile layout with wiring capacitance only, and `build/netlist/tdc_stage3.spice` is its schematic. It holds 54 devices, 18 a stage, with the present leaves `freeze_buffer_1` and `fast_buffer_1` on the two lines. The capacitances and the stage delays are taken on the middle stage of a tile, stage 1, so that its inputs come from a real stage 0 and its outputs drive a real stage 2. The cost is taken on a line of 11 tiles, 33 stages in all.
 
 ## How it runs
 
@@ -43,53 +43,58 @@ Against the AC mean of 7.07 fF the hand figure is +16%, inside the 30% that the 
 
 ## Transient at ss_125C
 
-Two ideal pulses with 20 ps edges drive `s0` and then `f0`. The start edge leaves `s3` 313 ps before the stop reaches `f2`, so no stage freezes, and `f3` has risen 224 ps before the run ends at 1.40 ns. The print step is 5 ps. Both delays run from 0.9 V on the stage input to 0.9 V on its output, on rising edges.
+The deck chains 11 instances of the tile into a 33-stage line of 594 devices. Tile k takes `s(3k)` and `f(3k)` and drives `s(3k+3)` and `f(3k+3)`, so the line runs from `s0` and `f0` to `s33` and `f33` with the outputs `qb0` to `qb32`. Two ideal pulses with 20 ps edges drive the line, the start at `s0` at 100 ps and the stop at `f0` at 800 ps.
+
+The start edge leaves `s3` 296 ps before the stop reaches `f2`, so the start passes stage 1 before the stop can freeze it. The faster stop then gains on the start and freezes the start line where it overtakes it. At the end of the run 7 of the nodes `s1` to `s33` are above half the supply, so the conversion gave code 7. This is one real conversion with a frozen stage, not a full-scale one. The check fails a run whose code is 0 or 33, since an empty or full line is not a conversion.
+
+The run lasts 6.50 ns, and `f33` rises 941 ps before it ends. The check fails a run in which `f33` does not rise. The print step is 5 ps. Both delays run from 0.9 V on the stage input to 0.9 V on its output, on rising edges.
 
 | figure | value |
 | --- | --- |
 | slow delay, `s1` to `s2` | 235.7 ps |
 | fast delay, `f1` to `f2` | 147.3 ps |
-| transient CPU time, median of 3 runs | 0.133 s |
-| model load, median of 3 runs | 2.51 s |
+| code | 7 of 33 |
+| transient CPU time, median of 3 runs | 2.24 s |
+| transient CPU time, lowest and highest run | 1.76 s and 2.28 s |
+| model load, median of 3 runs | 3.06 s |
 
 The transient CPU time is the `Transient analysis time` line and the model load the `Netlist loading time` line that `rusage all` prints after the run. The runs below also give the subcircuit expansion and netlist parsing lines, their sum with the other two, and the CPU time that the operating system reports for the whole ngspice process.
 
 | run | transient (s) | load (s) | expansion (s) | parsing (s) | sum (s) | process (s) |
 | --- | --- | --- | --- | --- | --- | --- |
-| 1 | 0.145 | 2.51 | 0.155 | 0.032 | 2.84 | 2.84 |
-| 2 | 0.132 | 2.42 | 0.170 | 0.024 | 2.74 | 2.75 |
-| 3 | 0.133 | 2.55 | 0.204 | 0.039 | 2.93 | 2.92 |
+| 1 | 2.244 | 3.13 | 3.80 | 0.81 | 9.99 | 9.40 |
+| 2 | 1.765 | 3.06 | 3.65 | 0.62 | 9.10 | 8.68 |
+| 3 | 2.280 | 3.03 | 3.98 | 0.95 | 10.24 | 9.57 |
 
 ## Cost of one conversion
 
-The core is 32 stages of this tile and an encoder of about 30 2:1 muxes. We assume 12 devices a mux built from our own gates, which gives the core 936 devices. A conversion window is 34 fast stages at ss_125C, 5.01 ns. We assume that CPU time scales with device count times simulated time. The print step caps the time step, so the number of time points follows the simulated time, and device evaluation is most of the work at each point.
+The core is 32 stages like those of the tile and an encoder of about 30 2:1 muxes. We assume 12 devices a mux built from our own gates, which gives the core 936 devices. We scale the transient CPU time of the line by the device ratio, core to line, and so assume that CPU time scales with device count. Device evaluation is most of the work at each time point. A conversion window is 34 fast stages at ss_125C, 5.01 ns. The run of 6.50 ns covers the window, so we take its CPU time as that of one conversion with no time ratio. Any time the run holds beyond the window makes the figure err high.
 
 | figure | value |
 | --- | --- |
-| device ratio, core to tile | 17.33 |
-| time ratio, window to run | 3.58 |
-| CPU time of one conversion | 8.2 s |
-| CPU time of one ngspice start on the core | 6.0 s |
+| device ratio, core to line | 1.576 |
+| CPU time of one conversion | 3.5 s |
+| CPU time of one ngspice start on the core | 10.3 s |
 
 A start is the model load plus the subcircuit expansion and netlist parsing, the last two scaled by the device ratio. A run pays it once, however many conversions it steps through.
 
 ## CI budget
 
-We price the benches of the architecture's CI estimate with the measured figures. Each bench keeps the estimate's cost of a run relative to its 15 s conversion, now 8.2 s, and pays one start for each corner, each mismatch sample and each density worker. The line bench counts its 40 mismatch samples at tt with its 11 corners, and we count 8 density workers, one for each core of an eight-core machine. Every run is priced at the ss_125C cost, the corner at which the architecture asks for this measurement.
+We price the benches of the architecture's CI estimate with the measured figures. Each bench keeps the estimate's cost of a run relative to its 15 s conversion, now 3.5 s, and pays one start for each corner, each mismatch sample and each density worker. The line bench counts its 40 mismatch samples at tt with its 11 corners, and we count 8 density workers, one for each core of an eight-core machine. Every run is priced at the ss_125C cost, the corner at which the architecture asks for this measurement.
 
 | bench | runs per corner | corners | CPU s a run | ngspice starts | CPU-minutes |
 | --- | --- | --- | --- | --- | --- |
-| line | 1 | 51 | 11.0 | 51 | 14.4 |
-| codes | 20 | 11 | 4.4 | 11 | 17.2 |
-| density | 270 | 1 | 4.4 | 8 | 20.5 |
-| energy | 2 | 11 | 13.7 | 11 | 6.1 |
-| jitter | 1 | 11 | 49.4 | 11 | 10.2 |
-| kickback and reset | 1 | 11 | 32.9 | 22 | 8.2 |
-| equal-fingers fault (line) | 1 | 11 | 11.0 | 11 | 3.1 |
-| TG-open fault (codes) | 20 | 11 | 4.4 | 11 | 17.2 |
-| total | | | | 136 | 97.0 |
+| line | 1 | 51 | 4.7 | 51 | 12.8 |
+| codes | 20 | 11 | 1.9 | 11 | 8.8 |
+| density | 270 | 1 | 1.9 | 8 | 9.9 |
+| energy | 2 | 11 | 5.9 | 11 | 4.1 |
+| jitter | 1 | 11 | 21.2 | 11 | 5.8 |
+| kickback and reset | 1 | 11 | 14.1 | 22 | 6.4 |
+| equal-fingers fault (line) | 1 | 11 | 4.7 | 11 | 2.8 |
+| TG-open fault (codes) | 20 | 11 | 1.9 | 11 | 8.8 |
+| total | | | | 136 | 59.2 |
 
-Against the 120 CPU-minute budget the benches need 97. The budget closes, with 23 CPU-minutes to spare. At the estimate's own run costs and without starts the same lines come to 152. The transient is short, and its CPU time spreads from run to run. With the largest of the 3 runs' figures in place of each median the benches need 107 CPU-minutes. The no-isolation fault runs the isolation rule and the min-worst-corner fault runs the tool's tests. Neither simulates, and neither is priced. All CPU times are from this machine, and a CI machine may be slower.
+Against the 120 CPU-minute budget the benches need 59. The budget closes, with 61 CPU-minutes to spare. At the estimate's own run costs and without starts the same lines come to 152. Priced with the figures of each of the 3 runs in place of the medians, the benches need from 50.4 to 60.9 CPU-minutes, so the budget closes on every run. The no-isolation fault runs the isolation rule and the min-worst-corner fault runs the tool's tests. Neither simulates, and neither is priced. All CPU times are from this machine, and a CI machine may be slower.
 
 ## What the figures leave out
 
@@ -97,4 +102,4 @@ Against the 120 CPU-minute budget the benches need 97. The budget closes, with 2
 - Bias between the rails. The AC totals are small-signal values at the two rails, and a switching node passes through mid-rail, where gate capacitance differs.
 - The solved sizes. The window follows the fast delay of the present leaf pair and moves with the finger counts the solver picks.
 - The encoder netlist. Its device count is an assumption until it is drawn.
-- Activity. A full core switches more nodes at once than the tile, which may add Newton iterations at a time point.
+- Activity. The start line stays low past the stage where the stop overtook it, so a conversion with a larger code switches more nodes, which may add Newton iterations at a time point.
