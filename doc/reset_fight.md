@@ -4,7 +4,7 @@ A passed stage must reset when start falls while the stop is still high. The TG 
 
 ## How it runs
 
-The check writes this note. The figures below come from `python3 checks/reset_fight.py --workers 4`. It runs `benches/reset_fight.sp` once at each corner of `signoff/tdc.limits.toml` in ngspice with one thread, and each run keeps its deck and log in `build/reset_fight/<corner>/`.
+The check writes this note. The figures below come from `python3 checks/reset_fight.py --workers 2`. It runs `benches/reset_fight.sp` once at each corner of `signoff/tdc.limits.toml` in ngspice with one thread, and each run keeps its deck and log in `build/reset_fight/<corner>/`.
 
 ## Results
 
