@@ -20,7 +20,7 @@ On a fresh machine, from the project's root:
 
 - `signoff`, the project's sign-off command. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failed only on rows that stand in `signoff/pending`.
 - Magic 8.3, Netgen, KLayout and ngspice 45, with the sky130A PDK under `PDK_ROOT` (default `/opt/pdk`).
-- Python 3.11 with pytest, and tclsh with tcllib.
+- Python 3.11 with pytest.
 
 Every package the specification names is served on this machine, so nothing stands in for one.
 
