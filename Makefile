@@ -13,7 +13,10 @@ all: layout netlist
 # LAYOUT
 layout: $(LEAF_VIEWS) $(TILES)
 
-build/layout/leaf/%.mag: layout/leaf/%.tcl $(wildcard layout/leaf/*.tcl)
+build/layout/leaf/isolation_inverter_1.mag build/layout/leaf/tap_inverter.mag: layout/leaf/inverter.tcl
+build/layout/leaf/fast_buffer_1.mag build/layout/leaf/fast_buffer_3.mag: layout/leaf/fast_buffer.tcl
+
+build/layout/leaf/%.mag: layout/leaf/%.tcl layout/leaf/draw.tcl layout/leaf/build.tcl
 	@mkdir -p $(@D)
 	@rm -f $@
 	cd $(@D) && LEAF=$* FOLDER=$(CURDIR)/$(@D) $(MAGIC) $(CURDIR)/layout/leaf/build.tcl </dev/null >$*.log 2>&1 \

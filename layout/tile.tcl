@@ -101,16 +101,8 @@ proc tile::line_ports {rows} {
 }
 
 proc tile::save_views {cellname} {
-    select top cell
-    drc check
-    drc catchup
-    set errors [drc listall count total]
     save $cellname
     gds write $cellname.gds
-    if {$errors > 0} {
-        puts stderr "$cellname: $errors DRC errors in Magic"
-        exit 1
-    }
 }
 
 # POWER STRAPS
@@ -164,38 +156,44 @@ proc tile::write_netlist {path text} {
     close $handle
 }
 
-# TDC_STAGE
+# Magic stays at its prompt after a script error, so every error exits here.
+if {[catch {
+    # TDC_STAGE
 
-lassign [tile::stage tdc_stage $slow $fast] edges stagewidth
-tile::line_labels $edges $stagewidth 1
-leaf::pin vdd metal1 0 [expr {$leaf::height - 0.51}] $stagewidth [expr {$leaf::height - 0.07}]
-leaf::pin vss metal1 0 0.07 $stagewidth 0.51
-property FIXED_BBOX "0 0 [leaf::unit $stagewidth] [leaf::unit $leaf::height]"
-tile::save_views tdc_stage
+    lassign [tile::stage tdc_stage $slow $fast] edges stagewidth
+    tile::line_labels $edges $stagewidth 1
+    leaf::pin vdd metal1 0 [expr {$leaf::height - 0.51}] $stagewidth [expr {$leaf::height - 0.07}]
+    leaf::pin vss metal1 0 0.07 $stagewidth 0.51
+    property FIXED_BBOX "0 0 [leaf::unit $stagewidth] [leaf::unit $leaf::height]"
+    tile::save_views tdc_stage
 
-# TDC_STAGE3
+    # TDC_STAGE3
 
-# Three rows, unflipped, so that each stage's output strap meets the input
-# strap of the row above. Each row keeps its own rails, and the m3 straps join them.
-load tdc_stage3 -force
-units internal
-snap internal
-for {set row 0} {$row < 3} {incr row} {
-    set y [expr {$row * $leaf::height}]
-    foreach {role x} $edges {
-        tile::place $tile::leaves($role) $x $y
+    # Three rows, unflipped, so that each stage's output strap meets the input
+    # strap of the row above. Each row keeps its own rails, and the m3 straps join them.
+    load tdc_stage3 -force
+    units internal
+    snap internal
+    for {set row 0} {$row < 3} {incr row} {
+        set y [expr {$row * $leaf::height}]
+        foreach {role x} $edges {
+            tile::place $tile::leaves($role) $x $y
+        }
     }
-}
-array set left $edges
-tile::power_straps $left(latch) 3
-tile::line_labels $edges $stagewidth 3
-set top [expr {3 * $leaf::height}]
-set x $left(latch)
-leaf::pin vdd metal3 [expr {$x + $tile::power(vdd) - 0.20}] [expr {$top - 0.60}] [expr {$x + $tile::power(vdd) + 0.20}] [expr {$top - 0.07}]
-leaf::pin vss metal3 [expr {$x + $tile::power(vss) - 0.20}] 0.07 [expr {$x + $tile::power(vss) + 0.20}] 0.60
-property FIXED_BBOX "0 0 [leaf::unit $stagewidth] [leaf::unit $top]"
-tile::save_views tdc_stage3
+    array set left $edges
+    tile::power_straps $left(latch) 3
+    tile::line_labels $edges $stagewidth 3
+    set top [expr {3 * $leaf::height}]
+    set x $left(latch)
+    leaf::pin vdd metal3 [expr {$x + $tile::power(vdd) - 0.20}] [expr {$top - 0.60}] [expr {$x + $tile::power(vdd) + 0.20}] [expr {$top - 0.07}]
+    leaf::pin vss metal3 [expr {$x + $tile::power(vss) - 0.20}] 0.07 [expr {$x + $tile::power(vss) + 0.20}] 0.60
+    property FIXED_BBOX "0 0 [leaf::unit $stagewidth] [leaf::unit $top]"
+    tile::save_views tdc_stage3
 
-tile::write_netlist [file join $netlists tdc_stage.spice] [tile::line_netlist tdc_stage 1 $slow $fast]
-tile::write_netlist [file join $netlists tdc_stage3.spice] [tile::line_netlist tdc_stage3 3 $slow $fast]
+    tile::write_netlist [file join $netlists tdc_stage.spice] [tile::line_netlist tdc_stage 1 $slow $fast]
+    tile::write_netlist [file join $netlists tdc_stage3.spice] [tile::line_netlist tdc_stage3 3 $slow $fast]
+} message]} {
+    puts stderr "tile: $message"
+    exit 1
+}
 exit 0

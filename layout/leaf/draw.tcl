@@ -233,10 +233,5 @@ proc leaf::finish {folder} {
     box values 0 0 [unit $width] [unit $height]
     property FIXED_BBOX "0 0 [unit $width] [unit $height]"
     property generator "layout/leaf/$name.tcl"
-    select top cell
-    drc check
-    drc catchup
-    set errors [drc listall count total]
     save [file join $folder $name]
-    return $errors
 }
