@@ -128,10 +128,12 @@ covers it.
        puts it. With the ratio set for 2.80 V at tt and 27 °C it trips at
        3.16 V at -40 °C and 2.19 V at 125 °C against a 2.70 to 2.90 V window,
        and at ss and -40 °C the alarm barely releases on a 3.3 V rail.
-     - The tap is compared with a reference built from a gate-source voltage
-       and a weak-inversion difference of two, with currents set by
-       ``res_xhigh_po``. Hysteresis comes from a switched divider tap, within
-       2 uA for the divider and 3 uA for the rest.
+     - The tap is compared with a reference that does not follow the
+       threshold, with currents set by ``res_xhigh_po``. Hysteresis comes from
+       a switched divider tap, within 2 uA for the divider and 3 uA for the
+       rest. The first review built the reference from a gate-source voltage
+       and a weak-inversion difference, and the second review replaced it by
+       a bandgap on the kit's vertical PNP (R12).
      - Open, for the BOR trip bench at its fifteen corners.
    * - R10. The tool could not load the resistor crossings.
      - medium
@@ -153,8 +155,97 @@ covers it.
      - Open, for the mismatch run with the ``inl_mc`` row over 40 samples and
        ``make mc`` with more.
 
+Second review
+-------------
+
+A second reading of the architecture note and the specification, without
+simulation, gave three more cases. We ran the shortest simulation that shows
+the first. The other two concern parts that are not built yet, so they are
+kept as rows of our own sign-off configuration. All three held against the
+plan as it then stood, the first with a smaller shift than the case assumed,
+and the architecture note now carries their fixes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 9 30 25 20
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R12. The brown-out reference of R9 still follows the NMOS threshold.
+     - medium, every row stretch
+     - The weak-inversion difference cancels the temperature slope of the
+       gate-source voltage but holds no threshold, so a process shift of the
+       threshold reaches the reference of about 1.1 V whole, and the trip
+       moves by 2.8 V times that shift over 1.1 V.
+       ``python3 checks/reference_spread.py`` runs a diode-connected 4/8
+       ``nfet_g5v0d10v5`` at 200 nA, 51 mV above its threshold, and a
+       diode-connected ``pnp_05v5_W3p40L3p40`` at 500 nA, at 27 °C in the tt,
+       ss and ff sections of the kit. Vgs is 0.849 V at tt and moves by
+       +21.7 mV at ss and -21.6 mV at ff, which puts the trip at 2.745 and
+       2.855 V. Vbe is 0.661 V and moves by +0.35 and -0.37 mV, under 1 mV of
+       trip through a 1.2 V bandgap. The case assumed 60 mV, nearly three
+       times what the kit gives this device, so the trip stays inside its
+       window on this error alone. The process corner still takes more than
+       half of the window that the divider, the comparator offset and the
+       temperature residue share.
+     - A bandgap on the kit's vertical PNP, with a start-up path and an alarm
+       that stays asserted while the reference is down (the architecture
+       note, section Brown-out monitor). The PNP's small move with the fet
+       section comes from its current gain, which the kit scales with that
+       section's n-well sheet resistance. Its saturation current follows the
+       resistor corner instead. One run of the same deck on the kit's ll and
+       hh sections, outside the script, moved Vbe by -4.4 and +3.8 mV, about
+       10 mV of trip, so the spread run must take the resistor crossings as
+       well as the fet corners.
+     - Not built yet, and listed as ``unbuilt:bor:reference``. The spread run
+       of the reference over the fifteen BOR corners and fixed-seed process
+       samples comes first in the BOR step, and the BOR trip bench after it.
+   * - R13. A core with two output bits exchanged passes every row.
+     - high
+     - Let the encoder exchange ``code[2]`` and ``code[3]``, in its layout as
+       in its netlist, so that LVS stays clean. Bits 2 and 3 are equal in
+       every spot code of the old set (0, 1, 2, 15, 16, 17, 30, 31 and 32), so
+       each reads right. The code-density sweep kept only a histogram, in
+       which the true codes 4 and 8 change places while every bin still
+       fills. Missing codes, DNL and INL all pass, and the converter reads 8
+       for an input of 4 LSB.
+     - The spot set of the ``codes`` bench holds every power of two, so any
+       two exchanged bits give a wrong code, and each spot code is compared
+       with the code of its bin. The ``density`` bench writes the code of
+       every input delay and fails when the code falls while the delay rises.
+       The encoder also gets its own check on all 33 thermometer codes.
+     - Not built yet. There is no encoder, core, ``codes`` or ``density``
+       bench, so nothing was simulated. The rows ``case_swapped_bits`` on
+       ``codes.spot_errors`` and ``case_falling_code`` on
+       ``density.falling_codes`` (tt only) stand open in the pending list
+       until those benches exist.
+   * - R14. ``code_errors`` could pass with no conversion near transitions 16
+       and 31.
+     - medium
+     - Only transition 1 was found by bisection. Transitions 16 and 31 were
+       placed from it by adding stage LSBs, but stage 0 is driven by the
+       bench's ideal edges and the later stages by the line's own, so their
+       decision offsets can differ by some picoseconds. A transition that
+       lies a few picoseconds later than placed has both of its spot
+       conversions before it. Both read the lower code, and a latch or
+       encoder fault at that transition is never exercised.
+     - Transitions 1, 16 and 31 are each found by bisection on ``code``. The
+       pair of conversions at LSB/64 on either side of each counts as an
+       error unless it returns the transition's two neighbouring codes.
+     - Not built yet, for want of the ``codes`` bench. The row
+       ``case_unbisected_transition`` on ``codes.pair_errors`` stands open in
+       the pending list beside the locked ``code_errors`` row and the second
+       TG-open fault entry.
+
+Open rows
+---------
+
 R5 is the only finding covered so far, by the reset-fight DC test, and its
-run-on check still waits for the ``reset`` bench. All other rows are open.
+run-on check still waits for the ``reset`` bench. All other rows are open,
+R12 to R14 included.
 
 - The first cells also draw the tap leaf of R1 and start R6 and R7 with the
   first extracted capacitances and CPU time.
@@ -162,3 +253,6 @@ run-on check still waits for the ``reset`` bench. All other rows are open.
   solver and prediction check follow after it.
 - R2, R4, R8, R9 and R11 wait for the ``codes`` bench, the ``jitter`` bench,
   the equal-fingers fault, the BOR trip bench and the mismatch run.
+- R12 waits for the bandgap reference and its spread run, R13 for the
+  encoder and the ``codes`` and ``density`` benches, and R14 for the
+  ``codes`` bench.
