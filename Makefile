@@ -2,21 +2,20 @@ PDK_ROOT ?= /opt/pdk
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON ?= python3
 
-LEAVES = freeze_buffer_1 isolation_inverter_1 regeneration_latch_1 \
-	fast_buffer_1 fast_buffer_3 tap_inverter
+LEAVES := $(shell awk '$$1 == "variant" {print $$2}' cells/variants.tcl)
 LEAF_VIEWS = $(LEAVES:%=build/layout/leaf/%.mag)
 TILES = build/layout/tdc_stage.mag build/layout/tdc_stage3.mag
+PAIRS := $(shell awk '$$1 !~ /^\#/ && NF {print $$1}' layout/pairs)
+PAIR_VIEWS = $(PAIRS:%=build/layout/%.mag)
 
-.PHONY: all layout netlist signoff test clean
+.PHONY: all layout pairs netlist signoff test clean
 all: layout netlist
 
 # LAYOUT
-layout: $(LEAF_VIEWS) $(TILES)
+layout: $(LEAF_VIEWS) $(TILES) pairs
+pairs: $(PAIR_VIEWS)
 
-build/layout/leaf/isolation_inverter_1.mag build/layout/leaf/tap_inverter.mag: layout/leaf/inverter.tcl
-build/layout/leaf/fast_buffer_1.mag build/layout/leaf/fast_buffer_3.mag: layout/leaf/fast_buffer.tcl
-
-build/layout/leaf/%.mag: layout/leaf/%.tcl layout/leaf/draw.tcl layout/leaf/build.tcl
+build/layout/leaf/%.mag: cells/variants.tcl $(wildcard layout/leaf/*.tcl)
 	@mkdir -p $(@D)
 	@rm -f $@
 	cd $(@D) && LEAF=$* FOLDER=$(CURDIR)/$(@D) $(MAGIC) $(CURDIR)/layout/leaf/build.tcl </dev/null >$*.log 2>&1 \
@@ -27,6 +26,12 @@ $(TILES) &: layout/tile.tcl $(LEAF_VIEWS)
 	@rm -f $(TILES)
 	cd build/layout && $(MAGIC) $(CURDIR)/layout/tile.tcl </dev/null >tile.log 2>&1 \
 		|| { cat tile.log; exit 1; }
+
+build/layout/tdc_stage3_%.mag: layout/pairs layout/tile.tcl $(LEAF_VIEWS)
+	@mkdir -p build/layout build/netlist
+	@rm -f $@
+	cd build/layout && TILE=tdc_stage3_$* $(MAGIC) $(CURDIR)/layout/tile.tcl </dev/null >tdc_stage3_$*.log 2>&1 \
+		|| { cat tdc_stage3_$*.log; exit 1; }
 
 # NETLISTS
 netlist: $(TILES)

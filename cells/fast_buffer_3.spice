@@ -1,3 +1,4 @@
+* Written by cells/write_cells.tcl from cells/variants.tcl
 .subckt fast_buffer_3 f_in f_out vdd vss
 XP1A fm f_in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 XP1B fm f_in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15

@@ -1,3 +1,4 @@
+* Written by cells/write_cells.tcl from cells/variants.tcl
 .subckt freeze_buffer_1 s_in fz sm s_out vdd vss
 * freeze inverter, pull-down starved by the footer
 XPF sm s_in vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15

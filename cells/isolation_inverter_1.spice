@@ -1,3 +1,4 @@
+* Written by cells/write_cells.tcl from cells/variants.tcl
 .subckt isolation_inverter_1 f_in fz vdd vss
 XP fz f_in vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XN fz f_in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15

@@ -1,3 +1,4 @@
+* Written by cells/write_cells.tcl from cells/variants.tcl
 .subckt regeneration_latch_1 s_out f_in fz sm vdd vss
 * keeper, weak by a long pull-down behind a minimum gate on s_out
 XKP fb s_out vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15

@@ -1,21 +1,46 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here leaf draw.tcl]
 addpath [file join [pwd] leaf]
-
-# SLOW and FAST may name other variants of the freeze and fast buffers
-set slow [expr {[info exists env(SLOW)] ? $env(SLOW) : "freeze_buffer_1"}]
-set fast [expr {[info exists env(FAST)] ? $env(FAST) : "fast_buffer_1"}]
 set netlists [file join [pwd] .. netlist]
 file mkdir $netlists
 
 namespace eval tile {
-    # The stop line feeds the isolation inverter, which feeds the latch and
-    # the footer. The tap sits at the right, next to the encoder.
+    # The stop line feeds the isolation inverter, the latch's TG and, through
+    # fz, the footer of the freeze buffer. The tap sits at the right, next to
+    # the encoder.
     variable order {fast isolation latch freeze tap}
     variable leaves
     variable power
-    # m3 power straps over the long keeper device, clear of every m2 strap
-    array set power {vdd 2.45 vss 3.25}
+    # m3 power straps over the latch's long keeper device, clear of every m2 strap
+    array set power {vdd 1.90 vss 2.60}
+}
+
+# Leaves of the default pair, or of the tile named by TILE in layout/pairs
+proc tile::choose {} {
+    global env here
+    set choice [dict create slow freeze_buffer_1 fast fast_buffer_1 \
+        isolation isolation_inverter_1 latch regeneration_latch_1]
+    if {![info exists env(TILE)]} {
+        return [list tdc_stage3 $choice]
+    }
+    set handle [open [file join $here pairs]]
+    set lines [split [read $handle] "\n"]
+    close $handle
+    foreach line $lines {
+        set fields [regexp -inline -all {\S+} $line]
+        if {[llength $fields] == 0 || [string index [lindex $fields 0] 0] eq "#"} {
+            continue
+        }
+        if {[lindex $fields 0] ne $env(TILE)} {
+            continue
+        }
+        if {[llength $fields] != 5} {
+            error "layout/pairs: $env(TILE) needs a slow, fast, isolation and latch leaf"
+        }
+        lassign $fields name slow fast isolation latch
+        return [list $name [dict create slow $slow fast $fast isolation $isolation latch $latch]]
+    }
+    error "layout/pairs has no tile $env(TILE)"
 }
 
 proc tile::width {cellname} {
@@ -32,11 +57,11 @@ proc tile::place {cellname x y} {
 # STAGE
 
 # Abuts the five leaves of one stage and returns their left edges by role.
-proc tile::stage {cellname slow fast} {
+proc tile::stage {cellname choice} {
     variable order
     variable leaves
-    array set leaves [list fast $fast isolation isolation_inverter_1 \
-        latch regeneration_latch_1 freeze $slow tap tap_inverter]
+    array set leaves [list fast [dict get $choice fast] isolation [dict get $choice isolation] \
+        latch [dict get $choice latch] freeze [dict get $choice slow] tap tap_inverter]
     set widths {}
     foreach role $order {
         lappend widths $role [width $leaves($role)]
@@ -132,20 +157,21 @@ proc tile::power_straps {latch rows} {
 # SCHEMATICS
 
 # the five leaves of stage i, with nets named by stage
-proc tile::stage_netlist {i slow fast} {
+proc tile::stage_netlist {i} {
+    variable leaves
     set next [expr {$i + 1}]
-    set text "xfast$i f$i f$next vdd vss $fast\n"
-    append text "xisolation$i f$i fz$i vdd vss isolation_inverter_1\n"
-    append text "xlatch$i s$next f$i fz$i sm$i vdd vss regeneration_latch_1\n"
-    append text "xfreeze$i s$i fz$i sm$i s$next vdd vss $slow\n"
-    append text "xtap$i s$next qb$i vdd vss tap_inverter\n"
+    set text "xfast$i f$i f$next vdd vss $leaves(fast)\n"
+    append text "xisolation$i f$i fz$i vdd vss $leaves(isolation)\n"
+    append text "xlatch$i s$next f$i fz$i sm$i vdd vss $leaves(latch)\n"
+    append text "xfreeze$i s$i fz$i sm$i s$next vdd vss $leaves(freeze)\n"
+    append text "xtap$i s$next qb$i vdd vss $leaves(tap)\n"
     return $text
 }
 
-proc tile::line_netlist {cellname rows slow fast} {
+proc tile::line_netlist {cellname rows} {
     set text ".subckt $cellname [line_ports $rows]\n"
     for {set i 0} {$i < $rows} {incr i} {
-        append text [stage_netlist $i $slow $fast]
+        append text [stage_netlist $i]
     }
     return "$text.ends\n"
 }
@@ -158,20 +184,27 @@ proc tile::write_netlist {path text} {
 
 # Magic stays at its prompt after a script error, so every error exits here.
 if {[catch {
-    # TDC_STAGE
+    lassign [tile::choose] tilename choice
 
-    lassign [tile::stage tdc_stage $slow $fast] edges stagewidth
-    tile::line_labels $edges $stagewidth 1
-    leaf::pin vdd metal1 0 [expr {$leaf::height - 0.51}] $stagewidth [expr {$leaf::height - 0.07}]
-    leaf::pin vss metal1 0 0.07 $stagewidth 0.51
-    property FIXED_BBOX "0 0 [leaf::unit $stagewidth] [leaf::unit $leaf::height]"
-    tile::save_views tdc_stage
+    # TDC_STAGE
+    # Only the default pair saves its one-stage tile.
+
+    set stagename [expr {$tilename eq "tdc_stage3" ? "tdc_stage" : "${tilename}_row"}]
+    lassign [tile::stage $stagename $choice] edges stagewidth
+    if {$tilename eq "tdc_stage3"} {
+        tile::line_labels $edges $stagewidth 1
+        leaf::pin vdd metal1 0 [expr {$leaf::height - 0.51}] $stagewidth [expr {$leaf::height - 0.07}]
+        leaf::pin vss metal1 0 0.07 $stagewidth 0.51
+        property FIXED_BBOX "0 0 [leaf::unit $stagewidth] [leaf::unit $leaf::height]"
+        tile::save_views tdc_stage
+        tile::write_netlist [file join $netlists tdc_stage.spice] [tile::line_netlist tdc_stage 1]
+    }
 
     # TDC_STAGE3
 
     # Three rows, unflipped, so that each stage's output strap meets the input
     # strap of the row above. Each row keeps its own rails, and the m3 straps join them.
-    load tdc_stage3 -force
+    load $tilename -force
     units internal
     snap internal
     for {set row 0} {$row < 3} {incr row} {
@@ -188,10 +221,8 @@ if {[catch {
     leaf::pin vdd metal3 [expr {$x + $tile::power(vdd) - 0.20}] [expr {$top - 0.60}] [expr {$x + $tile::power(vdd) + 0.20}] [expr {$top - 0.07}]
     leaf::pin vss metal3 [expr {$x + $tile::power(vss) - 0.20}] 0.07 [expr {$x + $tile::power(vss) + 0.20}] 0.60
     property FIXED_BBOX "0 0 [leaf::unit $stagewidth] [leaf::unit $top]"
-    tile::save_views tdc_stage3
-
-    tile::write_netlist [file join $netlists tdc_stage.spice] [tile::line_netlist tdc_stage 1 $slow $fast]
-    tile::write_netlist [file join $netlists tdc_stage3.spice] [tile::line_netlist tdc_stage3 3 $slow $fast]
+    tile::save_views $tilename
+    tile::write_netlist [file join $netlists $tilename.spice] [tile::line_netlist $tilename 3]
 } message]} {
     puts stderr "tile: $message"
     exit 1

@@ -85,11 +85,17 @@ proc leaf::span {side w} {
 
 # GATES
 
+# Poly of length l across y1 to y2 around x. A length such as 0.225 um has no
+# centre on the 5 nm grid, so the left edge is rounded and the length kept.
+proc leaf::gate_poly {x l y1 y2} {
+    set left [expr {round(($x - $l / 2.0) * 200.0) / 200.0}]
+    rect poly $left $y1 [expr {$left + $l}] $y2
+}
+
 # A vertical gate of length l centred on x. side is n, p or np. A one-sided
 # gate stops at the pad row named by stop.
 proc leaf::gate {x l side wn wp {stop ""}} {
     variable row
-    set half [expr {$l / 2.0}]
     lassign [span n $wn] nb nt
     lassign [span p $wp] pb pt
     switch -- $side {
@@ -97,7 +103,63 @@ proc leaf::gate {x l side wn wp {stop ""}} {
         n {set y1 [expr {$nb - 0.13}]; set y2 [expr {$row($stop) + 0.165}]}
         p {set y1 [expr {$row($stop) - 0.165}]; set y2 [expr {$pt + 0.13}]}
     }
-    rect poly [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+    gate_poly $x $l $y1 $y2
+}
+
+# A gate whose n and p parts differ in length, joined half way between the strips
+proc leaf::split_gate {x ln lp wn wp} {
+    lassign [span n $wn] nb nt
+    lassign [span p $wp] pb pt
+    set middle [expr {round(($nt + $pb) * 100.0) / 200.0}]
+    gate_poly $x $ln [expr {$nb - 0.13}] $middle
+    gate_poly $x $lp $middle [expr {$pt + 0.13}]
+}
+
+# poly contact pad centred on x at height y, with its li
+proc leaf::pad_at {x y} {
+    rect poly [expr {$x - 0.135}] [expr {$y - 0.165}] [expr {$x + 0.135}] [expr {$y + 0.165}]
+    rect polycont [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    rect locali [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
+}
+
+# COLUMN PLACEMENT
+
+# Centres of a row of contacts (c), gates (g L) and uncontacted shared nodes
+# (n), left to right from the first centre. A gap marked jog joins devices of
+# unequal width, so the wider diffusion can reach 0.26 um past its gate and
+# still clear the narrower gate's poly.
+proc leaf::columns {first items} {
+    set x $first
+    set centres {}
+    set previous ""
+    foreach item $items {
+        lassign $item kind size flag
+        set half [expr {$kind eq "g" ? $size / 2.0 : ($kind eq "c" ? 0.085 : 0.0)}]
+        if {$previous ne ""} {
+            lassign $previous pkind phalf pflag
+            if {$pkind eq "n" || $kind eq "n"} {
+                set gap [expr {($pflag eq "jog" || $flag eq "jog") ? 0.17 : 0.15}]
+            } elseif {$pkind eq "c" || $kind eq "c"} {
+                set gap [expr {($pflag eq "jog" || $flag eq "jog") ? 0.10 : 0.06}]
+            } else {
+                set gap 0.21
+            }
+            set x [expr {$x + $phalf + $gap + $half}]
+        }
+        lappend centres [expr {round($x * 200.0) / 200.0}]
+        set previous [list $kind $half $flag]
+    }
+    return $centres
+}
+
+# diffusion of one device of width w around a gate at x of length l
+proc leaf::device_diffusion {side x l w} {
+    set reach [expr {$l / 2.0 + 0.26}]
+    if {$side eq "n"} {
+        ndiff_strip [expr {$x - $reach}] [expr {$x + $reach}] $w
+    } else {
+        pdiff_strip [expr {$x - $reach}] [expr {$x + $reach}] $w
+    }
 }
 
 # poly contact pad centred on x in a pad row, with its li

@@ -1,65 +1,96 @@
 source [file join [file dirname [info script]] draw.tcl]
 
-# Two inverters of n fingers each in one strip, sharing a source between
-# them: D1 g S g D1 ... g S g D2 ... g D2.
-proc leaf::fast_buffer {cellname fingers} {
+# Two inverters of n fingers each in one pair of strips, sharing the source
+# column between them. The first inverter starts on a drain when n is odd and
+# on a source when n is even, so that both meet on a source. The long unit
+# widens and lengthens the edge-carrying devices, the first NMOS and the second
+# PMOS, so the strips jog where the inverters meet.
+proc leaf::fast_buffer {cellname fingers firstn secondp} {
     variable row
     variable track
-    set wn 0.42
-    set wp 0.84
-    set pitch 0.22
-    set columns [expr {2 * $fingers + 1}]
-    set first 0.725
-    set last [expr {$first + 2 * $pitch * ($columns - 1)}]
-    set cellwidth [expr {$last + 0.145 + 0.135}]
+    lassign $firstn firstnw firstnl
+    lassign $secondp secondpw secondpl
+    set firstp {0.84 0.15}
+    set secondn {0.42 0.15}
+    set jog [expr {$firstnw != [lindex $secondn 0] || $secondpw != [lindex $firstp 0] ? "jog" : ""}]
+    set firstl [expr {max($firstnl, [lindex $firstp 1])}]
+    set secondl [expr {max($secondpl, [lindex $secondn 1])}]
+
+    # COLUMNS
+    set kind [expr {$fingers % 2 ? "first" : "source"}]
+    set items {{c}}
+    set roles [list $kind]
+    foreach stage {first second} l [list $firstl $secondl] {
+        for {set i 0} {$i < $fingers} {incr i} {
+            lappend items [list g $l]
+            lappend roles gate$stage
+            set kind [expr {$kind eq "source" ? $stage : "source"}]
+            set last [expr {$stage eq "first" && $i == $fingers - 1}]
+            lappend items [list c 0 [expr {$last ? $jog : ""}]]
+            lappend roles $kind
+        }
+    }
+    set centres [columns 0.725 $items]
+    set end [lindex $centres end]
+    set cellwidth [expr {$end + 0.28}]
     begin $cellname $cellwidth
 
     # DEVICES
-    ndiff_strip 0.58 [expr {$last + 0.145}] $wn
-    pdiff_strip 0.58 [expr {$last + 0.145}] $wp
-    set drains1 {}
-    set drains2 {}
-    set gates1 {}
-    set gates2 {}
-    for {set i 0} {$i < $columns} {incr i} {
-        set x [expr {$first + 2 * $pitch * $i}]
-        if {$i % 2 == 1} {
-            source $x n $wn
-            source $x p $wp
-        } elseif {$i < $fingers} {
-            drain $x $wn $wp
-            lappend drains1 $x
-        } else {
-            drain $x $wn $wp
-            lappend drains2 $x
-        }
-        if {$i < $columns - 1} {
-            set g [expr {$x + $pitch}]
-            gate $g 0.15 np $wn $wp
-            if {$i < $fingers} {lappend gates1 $g} else {lappend gates2 $g}
+    set shared [lindex $centres [expr {2 * $fingers}]]
+    set gates(first) {}
+    set gates(second) {}
+    set drains(first) {}
+    set drains(second) {}
+    foreach role $roles x $centres {
+        switch -- $role {
+            gatefirst - gatesecond {
+                set stage [string range $role 4 end]
+                lassign [set ${stage}n] nw nl
+                lassign [set ${stage}p] pw pl
+                device_diffusion n $x $nl $nw
+                device_diffusion p $x $pl $pw
+                split_gate $x $nl $pl $nw $pw
+                lappend gates($stage) $x
+            }
+            source {
+                rect ndiff [expr {$x - 0.145}] 0.70 [expr {$x + 0.145}] 1.12
+                rect pdiff [expr {$x - 0.145}] 2.46 [expr {$x + 0.145}] 3.30
+                source $x n 0.42
+                source $x p 0.84
+            }
+            default {
+                lassign [set ${role}n] nw nl
+                lassign [set ${role}p] pw pl
+                rect ndiff [expr {$x - 0.145}] 0.70 [expr {$x + 0.145}] [expr {0.70 + $nw}]
+                rect pdiff [expr {$x - 0.145}] [expr {3.30 - $pw}] [expr {$x + 0.145}] 3.30
+                drain $x $nw $pw
+                lappend drains($role) $x
+            }
         }
     }
 
     # INPUT, STRAP FROM THE ROW BELOW
     strap 0.30 t4 bottom
-    input 0.30 a [lindex $gates1 end] t4
+    input 0.30 a [lindex $gates(first) end] t4
     track_wire t4 0 $cellwidth
 
     # MID NODE TO THE SECOND INVERTER
-    set g2 [lindex $gates2 0]
-    poly_bar $g2 [lindex $gates2 end] b
-    pad $g2 b
-    foreach x $drains1 {
-        mcon $x $row(b)
+    # The second PMOS of the long unit reaches down to 2.04 um, so the mid
+    # node runs below pad row b.
+    set middle 1.70
+    set second [lindex $gates(second) 0]
+    rect poly $second [expr {$middle - 0.085}] [lindex $gates(second) end] [expr {$middle + 0.085}]
+    pad_at $second $middle
+    foreach x $drains(first) {
+        mcon $x $middle
     }
-    li_wire [expr {[lindex $drains1 0] - 0.085}] [expr {$g2 + 0.085}] $row(b)
+    li_wire [expr {[lindex $drains(first) 0] - 0.085}] [expr {$second + 0.085}] $middle
 
     # OUTPUT, STRAP TO THE ROW ABOVE
-    foreach x $drains2 {
+    foreach x $drains(second) {
         via1 $x $track(t1)
     }
-    set end [expr {[lindex $drains2 end] + 0.16}]
-    track_wire t1 0.17 $end
+    track_wire t1 0.17 [expr {[lindex $drains(second) end] + 0.16}]
     strap 0.30 t1 top
 
     # PORTS

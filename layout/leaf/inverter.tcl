@@ -1,29 +1,47 @@
 source [file join [file dirname [info script]] draw.tcl]
 
-# A minimum inverter whose input arrives on one metal 2 track and whose
-# output leaves on another at the right edge. The input track runs to inputend.
-proc leaf::inverter {cellname inputname inputrow inputtrack inputend outputname outputtrack} {
+# A minimum inverter of one or two fingers whose input arrives on one metal 2
+# track and whose output leaves on another at the right edge. Two fingers
+# share their drain. The input track runs to inputend, or across the leaf.
+proc leaf::inverter {cellname fingers inputname inputrow inputtrack inputend outputname outputtrack} {
+    variable track
     set wn 0.42
     set wp 0.42
-    set cellwidth 1.45
+    set items {c}
+    for {set i 0} {$i < $fingers} {incr i} {
+        lappend items {g 0.15} {c}
+    }
+    set centres [columns 0.725 $items]
+    set last [lindex $centres end]
+    set cellwidth [expr {$last + 0.285}]
+    set drain [lindex $centres 2]
     begin $cellname $cellwidth
+    if {$inputend eq ""} {
+        set inputend $cellwidth
+    }
 
     # DEVICES
-    ndiff_strip 0.58 1.31 $wn
-    pdiff_strip 0.58 1.31 $wp
-    source 0.725 n $wn
-    source 0.725 p $wp
-    gate 0.945 0.15 np $wn $wp
-    drain 1.165 $wn $wp
+    ndiff_strip 0.58 [expr {$last + 0.145}] $wn
+    pdiff_strip 0.58 [expr {$last + 0.145}] $wp
+    foreach x $centres index [lsearch -all $centres *] {
+        if {$index % 4 == 0} {
+            source $x n $wn
+            source $x p $wp
+        } elseif {$index % 2 == 0} {
+            drain $x $wn $wp
+        } else {
+            gate $x 0.15 np $wn $wp
+        }
+    }
 
     # INPUT AND OUTPUT
-    input 0.30 $inputrow 0.945 $inputtrack
+    input 0.30 $inputrow [lindex $centres end-1] $inputtrack
     track_wire $inputtrack 0 $inputend
-    via1 1.165 [set [namespace current]::track($outputtrack)]
-    track_wire $outputtrack 1.165 $cellwidth
+    via1 $drain $track($outputtrack)
+    track_wire $outputtrack $drain $cellwidth
 
     # PORTS
     track_pin $inputname $inputtrack 0 $inputend
-    track_pin $outputname $outputtrack 1.165 $cellwidth
+    track_pin $outputname $outputtrack [expr {$cellwidth - 0.285}] $cellwidth
     rail_pins
 }

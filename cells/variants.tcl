@@ -1,0 +1,35 @@
+# variant NAME FAMILY PARAMETERS
+# Widths and lengths are W L pairs in um.
+
+# UNITS
+# The longer-channel units are 1.5 times the minimum in W and L. Only the
+# devices that carry the measured rising edge get them.
+set unit(forward,minimum) {0.84 0.15}
+set unit(forward,long) {1.26 0.225}
+set unit(fast_first_n,minimum) {0.42 0.15}
+set unit(fast_first_n,long) {0.63 0.225}
+set unit(fast_second_p,minimum) {0.84 0.15}
+set unit(fast_second_p,long) {1.26 0.225}
+
+# FREEZE BUFFER
+variant freeze_buffer_1 freeze_buffer fingers 1 footer {0.42 0.15} forward minimum
+variant freeze_buffer_2 freeze_buffer fingers 2 footer {0.42 0.15} forward minimum
+variant freeze_buffer_3 freeze_buffer fingers 3 footer {0.42 0.15} forward minimum
+variant freeze_buffer_1_long freeze_buffer fingers 1 footer {0.42 0.15} forward long
+variant freeze_buffer_2_long freeze_buffer fingers 2 footer {0.42 0.15} forward long
+variant freeze_buffer_3_long freeze_buffer fingers 3 footer {0.42 0.15} forward long
+
+# FAST BUFFER
+variant fast_buffer_1 fast_buffer fingers 1 unit minimum
+variant fast_buffer_2 fast_buffer fingers 2 unit minimum
+variant fast_buffer_3 fast_buffer fingers 3 unit minimum
+variant fast_buffer_1_long fast_buffer fingers 1 unit long
+variant fast_buffer_2_long fast_buffer fingers 2 unit long
+variant fast_buffer_3_long fast_buffer fingers 3 unit long
+
+# ISOLATION INVERTER, LATCH AND TAP
+variant isolation_inverter_1 isolation_inverter fingers 1
+variant isolation_inverter_2 isolation_inverter fingers 2
+variant regeneration_latch_1 regeneration_latch weak 2.0
+variant regeneration_latch_2 regeneration_latch weak 1.5
+variant tap_inverter tap_inverter

@@ -1,0 +1,88 @@
+#!/usr/bin/env tclsh
+set here [file dirname [file normalize [info script]]]
+set order {}
+
+proc variant {name family args} {
+    global order parameters
+    lappend order $name
+    set parameters($name) [dict create family $family {*}$args]
+}
+source [file join $here variants.tcl]
+
+# DEVICES
+
+proc fet {name drain gate source body kind size} {
+    lassign $size w l
+    return [format "%s %s %s %s %s sky130_fd_pr__%s_01v8 w=%g l=%g\n" $name $drain $gate $source $body $kind $w $l]
+}
+
+# device names take a finger letter only when there is more than one finger
+proc fingers {count} {
+    if {$count == 1} {
+        return {""}
+    }
+    return [lrange {A B C D E F} 0 [expr {$count - 1}]]
+}
+
+# FAMILIES
+
+proc freeze_buffer {p} {
+    global unit
+    set text "* freeze inverter, pull-down starved by the footer\n"
+    append text [fet XPF sm s_in vdd vdd pfet {0.42 0.15}]
+    foreach letter [fingers [dict get $p fingers]] {
+        set stack [expr {$letter eq "" ? "stack" : "stack_[string tolower $letter]"}]
+        append text [fet XNI$letter sm s_in $stack vss nfet {0.42 0.15}]
+        append text [fet XNF$letter $stack fz vss vss nfet [dict get $p footer]]
+    }
+    append text "\n* forward inverter\n"
+    append text [fet XPO s_out sm vdd vdd pfet $unit(forward,[dict get $p forward])]
+    append text [fet XNO s_out sm vss vss nfet {0.42 0.15}]
+    return [list "s_in fz sm s_out vdd vss" $text]
+}
+
+proc fast_buffer {p} {
+    global unit
+    set kind [dict get $p unit]
+    set letters [fingers [dict get $p fingers]]
+    set text ""
+    foreach letter $letters {append text [fet XP1$letter fm f_in vdd vdd pfet {0.84 0.15}]}
+    foreach letter $letters {append text [fet XN1$letter fm f_in vss vss nfet $unit(fast_first_n,$kind)]}
+    foreach letter $letters {append text [fet XP2$letter f_out fm vdd vdd pfet $unit(fast_second_p,$kind)]}
+    foreach letter $letters {append text [fet XN2$letter f_out fm vss vss nfet {0.42 0.15}]}
+    return [list "f_in f_out vdd vss" $text]
+}
+
+proc isolation_inverter {p} {
+    set letters [fingers [dict get $p fingers]]
+    set text ""
+    foreach letter $letters {append text [fet XP$letter fz f_in vdd vdd pfet {0.42 0.15}]}
+    foreach letter $letters {append text [fet XN$letter fz f_in vss vss nfet {0.42 0.15}]}
+    return [list "f_in fz vdd vss" $text]
+}
+
+proc regeneration_latch {p} {
+    set text "* keeper, weak by a long pull-down behind a minimum gate on s_out\n"
+    append text [fet XKP fb s_out vdd vdd pfet {0.42 0.15}]
+    append text [fet XKN fb s_out weak vss nfet {0.42 0.15}]
+    append text [fet XKW weak vdd vss vss nfet [list 0.42 [dict get $p weak]]]
+    append text "\n* transmission gate, closed once the stop has arrived\n"
+    append text [fet XTN sm f_in fb vss nfet {0.42 0.15}]
+    append text [fet XTP sm fz fb vdd pfet {0.42 0.15}]
+    return [list "s_out f_in fz sm vdd vss" $text]
+}
+
+proc tap_inverter {p} {
+    set text [fet XP qb s_out vdd vdd pfet {0.42 0.15}]
+    append text [fet XN qb s_out vss vss nfet {0.42 0.15}]
+    return [list "s_out qb vdd vss" $text]
+}
+
+# WRITE
+
+foreach name $order {
+    lassign [[dict get $parameters($name) family] $parameters($name)] ports body
+    set handle [open [file join $here $name.spice] w]
+    puts -nonewline $handle "* Written by cells/write_cells.tcl from cells/variants.tcl\n.subckt $name $ports\n$body.ends\n"
+    close $handle
+}

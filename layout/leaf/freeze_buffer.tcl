@@ -1,0 +1,137 @@
+source [file join [file dirname [info script]] draw.tcl]
+
+# The starved stacks come first, each an input NMOS over a footer, with the
+# sm drains shared between pairs of fingers. The forward inverter stands on
+# strips of its own at the right, so that its gate pad clears the last footer.
+proc leaf::freeze_buffer {cellname fingers footer forward} {
+    variable track
+    lassign $footer footerw footerl
+    lassign $forward forwardw forwardl
+    set inputw 0.42
+    set freezew 0.42
+    set jog [expr {$footerw != $inputw ? "jog" : ""}]
+
+    # STACK COLUMNS
+    # An odd count starts on an sm drain and an even count on a vss source, so
+    # that the stacks always end on vss.
+    set kind [expr {$fingers % 2 ? "sm" : "vss"}]
+    set items [list [list c]]
+    set roles [list $kind]
+    for {set i 0} {$i < $fingers} {incr i} {
+        if {$kind eq "sm"} {
+            # footer pads either side of a shared source need the wider gap
+            lappend items [list g 0.15] [list n 0 $jog] [list g $footerl] [list c 0 jog]
+            lappend roles input node footer vss
+            set kind vss
+        } else {
+            lappend items [list g $footerl] [list n 0 $jog] [list g 0.15] [list c]
+            lappend roles footer node input sm
+            set kind sm
+        }
+    }
+    set centres [columns 0.725 $items]
+    set last [lindex $centres end]
+
+    # FORWARD COLUMNS
+    set forwardl_max [expr {max($forwardl, 0.15)}]
+    set forward [columns [expr {$last + 0.56}] [list {c} [list g $forwardl_max] {c}]]
+    lassign $forward vssf gatef outf
+    set padf [expr {$last + 0.40}]
+    set cellwidth [expr {$outf + 0.285}]
+    begin $cellname $cellwidth
+
+    # ROWS
+    set footertop [expr {0.70 + max($footerw, $inputw)}]
+    set footerrow [expr {max(1.48, round(($footertop + 0.275) * 200.0) / 200.0)}]
+    set inputrow [expr {$footerrow + 0.46}]
+
+    # STACK DEVICES
+    set smcolumns {}
+    set freezegate ""
+    foreach role $roles x $centres index [lsearch -all $roles *] {
+        switch -- $role {
+            input {
+                device_diffusion n $x 0.15 $inputw
+                rect poly [expr {$x - 0.075}] 0.57 [expr {$x + 0.075}] [expr {$inputrow + 0.085}]
+                # the first input gate next to an sm drain also carries the freeze PMOS
+                if {$freezegate eq ""} {
+                    set freezegate $x
+                    set freezedrain [lindex $centres [expr {$index + ($fingers % 2 ? -1 : 1)}]]
+                    set freezesource [lindex $centres [expr {$index + ($fingers % 2 ? 1 : -1)}]]
+                }
+            }
+            footer {
+                device_diffusion n $x $footerl $footerw
+                gate_poly $x $footerl 0.57 $footerrow
+                pad_at $x $footerrow
+                mcon $x $footerrow
+                m1_wire $x $footerrow $x $track(t3)
+                via1 $x $track(t3)
+            }
+            vss {
+                rect ndiff [expr {$x - 0.145}] 0.70 [expr {$x + 0.145}] [expr {0.70 + $inputw}]
+                source $x n $inputw
+            }
+            sm {
+                rect ndiff [expr {$x - 0.145}] 0.70 [expr {$x + 0.145}] [expr {0.70 + $inputw}]
+                contact $x n $inputw
+                lappend smcolumns $x
+            }
+        }
+    }
+
+    # FREEZE PMOS
+    set left [expr {min($freezedrain, $freezesource) - 0.145}]
+    set right [expr {max($freezedrain, $freezesource) + 0.145}]
+    pdiff_strip $left $right $freezew
+    rect poly [expr {$freezegate - 0.075}] $inputrow [expr {$freezegate + 0.075}] [expr {3.30 + 0.13}]
+    source $freezesource p $freezew
+    drain $freezedrain $inputw $freezew
+
+    # SM DRAINS TO THE TRACK
+    foreach x $smcolumns {
+        if {$x != $freezedrain} {
+            mcon $x 0.91
+            m1_wire $x 0.91 $x $track(t2)
+        }
+        via1 $x $track(t2)
+    }
+
+    # START INPUT, STRAP FROM THE ROW BELOW
+    strap 0.30 t4 bottom
+    via1 0.30 $track(t4)
+    m1_wire 0.30 $track(t4) 0.30 $inputrow
+    mcon 0.30 $inputrow
+    pad_at 0.30 $inputrow
+    rect poly 0.30 [expr {$inputrow - 0.085}] [expr {[lindex $centres [lindex [lsearch -all $roles input] end]] + 0.075}] [expr {$inputrow + 0.085}]
+
+    # FORWARD INVERTER
+    ndiff_strip [expr {$vssf - 0.145}] [expr {$outf + 0.145}] 0.42
+    pdiff_strip [expr {$vssf - 0.145}] [expr {$outf + 0.145}] $forwardw
+    source $vssf n 0.42
+    source $vssf p $forwardw
+    split_gate $gatef 0.15 $forwardl 0.42 $forwardw
+    drain $outf 0.42 $forwardw
+
+    # FORWARD GATE FROM SM
+    pad_at $padf $track(t2)
+    rect poly $padf [expr {$track(t2) - 0.165}] $gatef [expr {$track(t2) + 0.165}]
+    mcon $padf $track(t2)
+    via1 $padf $track(t2)
+
+    # OUTPUT, STRAP TO THE ROW ABOVE
+    via1 $outf $track(t1)
+    strap 0.30 t1 top
+
+    # TRACKS
+    track_wire t2 0 [expr {$padf + 0.16}]
+    track_wire t3 0 [expr {[lindex $centres [lindex [lsearch -all $roles footer] end]] + 0.16}]
+    track_wire t1 0 $cellwidth
+
+    # PORTS
+    pin s_in metal2 0.17 0 0.43 0.40
+    track_pin fz t3 0 0.40
+    track_pin sm t2 0 0.40
+    track_pin s_out t1 [expr {$cellwidth - 0.40}] $cellwidth
+    rail_pins
+}
