@@ -5,8 +5,8 @@ reset fight of a passed stage against its closed keeper, and the forward inverte
 
 * vdd as a control vector for the end of the trip sweep
 .csparam vdd={vdd}
-.include "@CELLS@/freeze_buffer_1.spice"
-.include "@CELLS@/regeneration_latch_1.spice"
+.include "@FREEZE_FILE@"
+.include "@LATCH_FILE@"
 
 * SUPPLY
 Vsupply vdd 0 {vdd}
@@ -18,15 +18,15 @@ Vstart s_in 0 0
 Vstop f_in 0 {vdd}
 Vfreeze fz 0 0
 Vhold s_out 0 {vdd}
-Xfight s_in fz sm s_out vdd 0 freeze_buffer_1
-Xkeeper s_out f_in fz sm vdd 0 regeneration_latch_1
+Xfight s_in fz sm s_out vdd 0 @FREEZE@
+Xkeeper s_out f_in fz sm vdd 0 @LATCH@
 
 * TRIP
 * Both freeze devices off, so the swept source alone sets sm of this copy.
 Vtrip_in trip_in 0 {vdd}
 Vtrip_fz trip_fz 0 0
 Vtrip_sm trip_sm 0 0
-Xtrip trip_in trip_fz trip_sm trip_out vdd 0 freeze_buffer_1
+Xtrip trip_in trip_fz trip_sm trip_out vdd 0 @FREEZE@
 
 .control
 set num_threads=1

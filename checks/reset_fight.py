@@ -20,24 +20,81 @@ MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" 
 # cannot move the trip point past the settled sm
 MARGIN_LIMIT_V = 0.25
 
+# CELLS
+# Only the keeper's always-on pull-down and the forward PMOS move the fight.
+# The freeze PMOS is alike in every freeze buffer and the starved path is off,
+# so one finger count stands for all.
+LATCHES = ("regeneration_latch_1", "regeneration_latch_2")
+FREEZES = ("freeze_buffer_1", "freeze_buffer_1_long")
+KEEPER_DEVICE = "XKW"
+FORWARD_DEVICE = "XPO"
+COMBINATIONS = tuple((latch, freeze) for latch in LATCHES for freeze in FREEZES)
+
 NAMES = ("sm_v", "trip_v", "margin_v")
 
 # The deck prints seven significant digits, so its margin and sm - trip
 # differ by rounding only.
 ROUNDING_V = 1e-5
 
+
+def cell_path(name, cells):
+    return Path(cells) / f"{name}.spice"
+
+
+def device_size(name, device, cells):
+    path = cell_path(name, cells)
+    try:
+        lines = [line.split() for line in path.read_text().splitlines()]
+    except FileNotFoundError:
+        raise CheckError(f"cell {name}: {path} is missing")
+
+    starts = [index for index, words in enumerate(lines)
+              if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == name]
+    if not starts:
+        raise CheckError(f"cell {name}: {path} has no .subckt {name}")
+
+    for words in lines[starts[0] + 1:]:
+        if words and words[0].lower() == ".ends":
+            break
+        if words and words[0] == device:
+            fields = dict(word.split("=", 1) for word in words if "=" in word)
+            try:
+                return float(fields["w"]), float(fields["l"])
+            except (KeyError, ValueError):
+                raise CheckError(f"cell {name}: {device} in {path} has no readable w and l")
+    raise CheckError(f"cell {name}: {path} has no {device} in .subckt {name}")
+
+
+def cell_sizes(combinations, cells):
+    sizes = {}
+    for latch, freeze in combinations:
+        sizes[latch] = device_size(latch, KEEPER_DEVICE, cells)
+        sizes[freeze] = device_size(freeze, FORWARD_DEVICE, cells)
+    return sizes
+
+
 # DECK
 
-def corner_deck(template, corner, models):
-    return render_deck(template, {"@HEADER@": corner_header(corner, models), "@CELLS@": str(CELLS)})
+def fight_deck(template, corner, models, latch, freeze, cells=CELLS):
+    return render_deck(template, {
+        "@HEADER@": corner_header(corner, models),
+        "@FREEZE_FILE@": str(cell_path(freeze, cells)),
+        "@LATCH_FILE@": str(cell_path(latch, cells)),
+        "@FREEZE@": freeze,
+        "@LATCH@": latch,
+    })
 
 
 # RESULTS
 
-def corner_results(corner, text):
-    values = parse_results(f"corner {corner}", text, NAMES)
+def run_name(latch, freeze, corner):
+    return f"{latch} with {freeze} at {corner}"
+
+
+def run_results(run, text):
+    values = parse_results(run, text, NAMES)
     if abs(values["sm_v"] - values["trip_v"] - values["margin_v"]) > ROUNDING_V:
-        raise CheckError(f"corner {corner}: margin_v is not sm_v - trip_v")
+        raise CheckError(f"{run}: margin_v is not sm_v - trip_v")
     return values
 
 
@@ -46,51 +103,104 @@ def passes(margin):
 
 
 def least_margin(results):
-    corner = min(results, key=lambda name: results[name]["margin_v"])
-    return corner, results[corner]["margin_v"]
+    key = min(results, key=lambda run: results[run]["margin_v"])
+    return key, results[key]["margin_v"]
 
 
-def failing_corners(results):
-    return [name for name, values in results.items() if not passes(values["margin_v"])]
+def least_margins(results):
+    combinations = {}
+    for latch, freeze, corner in results:
+        combinations.setdefault((latch, freeze), {})[corner] = results[(latch, freeze, corner)]
+    return {combination: least_margin(runs) for combination, runs in combinations.items()}
+
+
+def failing_runs(results):
+    return [key for key, values in results.items() if not passes(values["margin_v"])]
 
 
 # RUN
 
-def run_corner(corner, template, models, build, ngspice):
+def run_fight(latch, freeze, corner, template, models, build, cells, ngspice):
     name = corner["name"]
-    output = run_deck(f"corner {name}", Path(build) / name, DECK.name, corner_deck(template, corner, models), ngspice)
-    return corner_results(name, output)
+    run = run_name(latch, freeze, name)
+    deck = fight_deck(template, corner, models, latch, freeze, cells)
+    output = run_deck(run, Path(build) / latch / freeze / name, DECK.name, deck, ngspice)
+    return run_results(run, output)
 
 
-def run_all(corners, workers, template, models, build):
+def run_all(corners, combinations, workers, template, models, build, cells=CELLS):
+    cell_sizes(combinations, cells)
     ngspice = find_ngspice(f"no corner ran ({', '.join(corner['name'] for corner in corners)})")
+    jobs = [(latch, freeze, corner) for latch, freeze in combinations for corner in corners]
 
-    def attempt(corner):
+    def attempt(job):
+        latch, freeze, corner = job
         try:
-            return run_corner(corner, template, models, build, ngspice), None
+            return run_fight(latch, freeze, corner, template, models, build, cells, ngspice), None
         except CheckError as error:
             return None, str(error)
 
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        outcomes = list(pool.map(attempt, corners))
+        outcomes = list(pool.map(attempt, jobs))
 
     errors = [error for _, error in outcomes if error]
     if errors:
         raise CheckError("\n".join(errors))
-    return {corner["name"]: values for corner, (values, _) in zip(corners, outcomes)}
+    return {(latch, freeze, corner["name"]): values for (latch, freeze, corner), (values, _) in zip(jobs, outcomes)}
 
 
 # NOTE
 
-def note_text(corners, results, workers):
-    corner, margin = least_margin(results)
-    rows = []
-    for entry in corners:
-        values = results[entry["name"]]
-        verdict = "yes" if passes(values["margin_v"]) else "no"
-        rows.append(f"| {entry['name']} | {values['sm_v']:.3f} | {values['trip_v']:.3f} | {values['margin_v']:.3f} | {verdict} |")
-    failing = failing_corners(results)
-    outcome = "Every corner passes." if not failing else f"The corners {', '.join(failing)} fail."
+def size_text(size):
+    return f"{size[0]:g}/{size[1]:g}"
+
+
+def verdict(margin):
+    return "yes" if passes(margin) else "no"
+
+
+def failure_text(results):
+    failing = {}
+    for latch, freeze, corner in failing_runs(results):
+        failing.setdefault((latch, freeze), []).append(corner)
+    return [f"{latch} with {freeze} at {', '.join(corners)}" for (latch, freeze), corners in failing.items()]
+
+
+def note_text(corners, combinations, sizes, results, workers):
+    cell_rows = [f"| `{latch}` | {KEEPER_DEVICE} | {size_text(sizes[latch])} | keeper's always-on pull-down |"
+                 for latch in dict.fromkeys(latch for latch, _ in combinations)]
+    cell_rows += [f"| `{freeze}` | {FORWARD_DEVICE} | {size_text(sizes[freeze])} | forward PMOS, sets the trip |"
+                  for freeze in dict.fromkeys(freeze for _, freeze in combinations)]
+
+    least = least_margins(results)
+    summary_rows = []
+    for combination in combinations:
+        corner, margin = least[combination]
+        summary_rows.append(f"| `{combination[0]}` | `{combination[1]}` | {margin:.3f} | {corner} | {verdict(margin)} |")
+
+    (worst_latch, worst_freeze, worst_corner), _ = least_margin(results)
+    failures = failure_text(results)
+    if failures:
+        outcome = (f"The check fails. These combinations fall below {MARGIN_LIMIT_V} V: {'; '.join(failures)}. "
+                   "A stage built from such a pair may not reset while the stop is still high.")
+    else:
+        outcome = "Every combination passes at every corner."
+
+    sections = []
+    for latch, freeze in combinations:
+        rows = []
+        for entry in corners:
+            values = results[(latch, freeze, entry["name"])]
+            rows.append(f"| {entry['name']} | {values['sm_v']:.3f} | {values['trip_v']:.3f} | "
+                        f"{values['margin_v']:.3f} | {verdict(values['margin_v'])} |")
+        sections += [
+            f"### `{latch}` with `{freeze}`",
+            "",
+            "| corner | sm (V) | trip (V) | margin (V) | pass |",
+            "| --- | --- | --- | --- | --- |",
+            *rows,
+            "",
+        ]
 
     return "\n".join((
         "# Reset fight",
@@ -98,30 +208,43 @@ def note_text(corners, results, workers):
         "A passed stage must reset when start falls while the stop is still high. "
         "The TG is then closed, so the freeze PMOS has to pull `sm` above the forward inverter's trip point against the keeper. "
         "We hold `s_out` at vdd, the keeper's old state, and read the settled `sm` from an operating point. "
-        "The trip point comes from a second `freeze_buffer_1` with both freeze devices off, whose `sm` is swept until `s_out` equals `sm`. "
-        f"The margin is `sm` minus the trip, and each corner must reach {MARGIN_LIMIT_V} V so that mismatch and extraction leave `sm` clear of the trip.",
+        "The trip point comes from a second copy of the same freeze buffer with both freeze devices off, whose `sm` is swept until `s_out` equals `sm`. "
+        f"The margin is `sm` minus the trip, and it must reach {MARGIN_LIMIT_V} V at each corner so that mismatch and extraction leave `sm` clear of the trip.",
+        "",
+        "Two leaf variants move the fight. "
+        "The keeper is weak by a long always-on NMOS in series with its pull-down, so the length of that NMOS sets how hard the keeper holds `sm` down. "
+        "The forward PMOS sets the trip. "
+        "The freeze PMOS is the same in every freeze buffer and the starved path is off, so the finger count does not enter. "
+        "The table below gives the two sizes of each, and we run every latch against every freeze buffer.",
+        "",
+        "| cell | device | W/L (um) | role |",
+        "| --- | --- | --- | --- |",
+        *cell_rows,
         "",
         "## How it runs",
         "",
         f"The check writes this note. The figures below come from `python3 checks/reset_fight.py --workers {workers}`. "
-        "It runs `benches/reset_fight.sp` once at each corner of `signoff/tdc.limits.toml` in ngspice with one thread, "
-        "and each run keeps its deck and log in `build/reset_fight/<corner>/`.",
+        f"It runs `benches/reset_fight.sp` once for each combination at each corner of `signoff/tdc.limits.toml`, "
+        f"{len(combinations) * len(corners)} ngspice runs with one thread each. "
+        "Each run keeps its deck and log in `build/reset_fight/<latch>/<freeze buffer>/<corner>/`.",
         "",
         "## Results",
         "",
-        "| corner | sm (V) | trip (V) | margin (V) | pass |",
+        "| latch | freeze buffer | least margin (V) | at corner | pass |",
         "| --- | --- | --- | --- | --- |",
-        *rows,
+        *summary_rows,
         "",
-        f"The least margin is {margin:.3f} V, at {corner}. {outcome}",
+        f"The least margin of all runs is that of `{worst_latch}` with `{worst_freeze}` at {worst_corner}. {outcome}",
         "",
+        *sections,
     ))
 
 
 # MAIN
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="DC reset fight of the freeze buffer against the keeper at every corner")
+    parser = argparse.ArgumentParser(
+        description="DC reset fight of each freeze buffer against each keeper at every corner")
     parser.add_argument("--workers", type=int, default=2, help="ngspice runs at once (default 2)")
     arguments = parser.parse_args(argv)
     if arguments.workers < 1:
@@ -131,22 +254,25 @@ def main(argv=None):
         corners = load_corners(LIMITS)
         check_processes(corners, model_sections(MODELS))
         template = read_template(DECK)
-        results = run_all(corners, arguments.workers, template, MODELS, BUILD)
+        sizes = cell_sizes(COMBINATIONS, CELLS)
+        results = run_all(corners, COMBINATIONS, arguments.workers, template, MODELS, BUILD, CELLS)
     except CheckError as error:
         print(f"reset_fight: {error}", file=sys.stderr)
         return 2
 
     NOTE.parent.mkdir(parents=True, exist_ok=True)
-    NOTE.write_text(note_text(corners, results, arguments.workers))
+    NOTE.write_text(note_text(corners, COMBINATIONS, sizes, results, arguments.workers))
 
-    for name, values in results.items():
-        print(f"{name}: margin {values['margin_v']:.3f} V")
-    corner, margin = least_margin(results)
-    print(f"least margin {margin:.3f} V at {corner}, limit {MARGIN_LIMIT_V} V")
+    for (latch, freeze, corner), values in results.items():
+        print(f"{run_name(latch, freeze, corner)}: margin {values['margin_v']:.3f} V")
+    for (latch, freeze), (corner, margin) in least_margins(results).items():
+        print(f"least margin {margin:.3f} V for {run_name(latch, freeze, corner)}")
+    (latch, freeze, corner), margin = least_margin(results)
+    print(f"least margin of all {margin:.3f} V for {run_name(latch, freeze, corner)}, limit {MARGIN_LIMIT_V} V")
 
-    failing = failing_corners(results)
-    if failing:
-        print(f"reset_fight: margin below {MARGIN_LIMIT_V} V at {', '.join(failing)}", file=sys.stderr)
+    failures = failure_text(results)
+    if failures:
+        print(f"reset_fight: margin below {MARGIN_LIMIT_V} V for {'; '.join(failures)}", file=sys.stderr)
         return 1
     return 0
 

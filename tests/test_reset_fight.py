@@ -16,6 +16,10 @@ import reset_fight
 CheckError = reset_fight.CheckError
 
 
+MINIMUM = ("regeneration_latch_1", "freeze_buffer_1")
+STRONG_LONG = ("regeneration_latch_2", "freeze_buffer_1_long")
+
+
 def case(name):
     return (CASES / name).read_text()
 
@@ -25,55 +29,72 @@ def typical_corner():
     return next(corner for corner in corners if corner["name"] == "tt_27C")
 
 
+def margins(entries):
+    return {key: {"sm_v": 1.0, "trip_v": 1.0 - margin, "margin_v": margin} for key, margin in entries}
+
+
 @pytest.fixture(scope="module")
 def typical_run(tmp_path_factory):
     corner = typical_corner()
-    results = reset_fight.run_all([corner], 1, reset_fight.DECK.read_text(), reset_fight.MODELS, tmp_path_factory.mktemp("fight"))
-    return corner, results["tt_27C"]
+    results = reset_fight.run_all([corner], [MINIMUM], 1, reset_fight.DECK.read_text(), reset_fight.MODELS,
+                                  tmp_path_factory.mktemp("fight"))
+    return corner, results[(*MINIMUM, "tt_27C")]
 
 
 # JUDGING
 
 def test_margin_just_below_limit_fails():
-    result = reset_fight.corner_results("tt_27C", case("margin_below.out"))
+    result = reset_fight.run_results("tt_27C", case("margin_below.out"))
     assert result["margin_v"] == pytest.approx(0.249)
-    assert reset_fight.failing_corners({"tt_27C": result}) == ["tt_27C"]
+    assert reset_fight.failing_runs({(*MINIMUM, "tt_27C"): result}) == [(*MINIMUM, "tt_27C")]
 
 
 def test_margin_just_above_limit_passes():
-    result = reset_fight.corner_results("tt_27C", case("margin_above.out"))
+    result = reset_fight.run_results("tt_27C", case("margin_above.out"))
     assert result["margin_v"] == pytest.approx(0.251)
-    assert reset_fight.failing_corners({"tt_27C": result}) == []
+    assert reset_fight.failing_runs({(*MINIMUM, "tt_27C"): result}) == []
 
 
 @pytest.mark.parametrize("order", [("tt_27C", "sf_n40C"), ("sf_n40C", "tt_27C")])
 def test_least_margin_in_either_order(order):
-    margins = {"tt_27C": 0.687, "sf_n40C": 0.567}
-    results = {name: {"margin_v": margins[name]} for name in order}
-    assert reset_fight.least_margin(results) == ("sf_n40C", 0.567)
+    values = {"tt_27C": 0.687, "sf_n40C": 0.567}
+    results = margins(((*MINIMUM, name), values[name]) for name in order)
+    assert reset_fight.least_margin(results) == ((*MINIMUM, "sf_n40C"), 0.567)
+
+
+@pytest.mark.parametrize("order", [(MINIMUM, STRONG_LONG), (STRONG_LONG, MINIMUM)])
+def test_least_margin_over_combinations_in_either_order(order):
+    values = {
+        (*MINIMUM, "tt_27C"): 0.687, (*MINIMUM, "sf_n40C"): 0.567,
+        (*STRONG_LONG, "tt_27C"): 0.385, (*STRONG_LONG, "sf_n40C"): 0.412,
+    }
+    results = margins((key, values[key]) for combination in order for key in values if key[:2] == combination)
+    assert reset_fight.least_margins(results) == {MINIMUM: ("sf_n40C", 0.567), STRONG_LONG: ("tt_27C", 0.385)}
+    assert reset_fight.least_margin(results) == ((*STRONG_LONG, "tt_27C"), 0.385)
 
 
 # PARSING
 
 def test_garbled_result_line_fails():
     with pytest.raises(CheckError, match=r"corner tt_27C: result line .*does not parse"):
-        reset_fight.corner_results("tt_27C", case("garbled.out"))
+        reset_fight.run_results("corner tt_27C", case("garbled.out"))
 
 
 def test_missing_margin_fails():
     with pytest.raises(CheckError, match="corner tt_27C: no margin_v"):
-        reset_fight.corner_results("tt_27C", case("no_margin.out"))
+        reset_fight.run_results("corner tt_27C", case("no_margin.out"))
 
 
 def test_failed_measure_fails():
     with pytest.raises(CheckError, match="corner tt_27C: measure trip_v failed"):
-        reset_fight.corner_results("tt_27C", case("failed_measure.out"))
+        reset_fight.run_results("corner tt_27C", case("failed_measure.out"))
 
 
 def test_margin_other_than_sm_minus_trip_fails():
     text = "sm_v = 1.569634e+00\ntrip_v = 8.830344e-01\nmargin_v = 6.966010e-01\n"
-    with pytest.raises(CheckError, match="corner tt_27C: margin_v is not sm_v - trip_v"):
-        reset_fight.corner_results("tt_27C", text)
+    run = reset_fight.run_name(*STRONG_LONG, "tt_27C")
+    with pytest.raises(CheckError, match="regeneration_latch_2 with freeze_buffer_1_long at tt_27C: margin_v is not"):
+        reset_fight.run_results(run, text)
 
 
 # LIMITS FILE
@@ -94,18 +115,104 @@ def test_corner_without_process_fails():
         reset_fight.load_corners(CASES / "no_process.toml")
 
 
+# CELLS
+
+def test_cell_sizes_read_from_the_cells():
+    sizes = reset_fight.cell_sizes(reset_fight.COMBINATIONS, reset_fight.CELLS)
+    assert sizes == {
+        "regeneration_latch_1": (0.42, 2.0),
+        "regeneration_latch_2": (0.42, 1.5),
+        "freeze_buffer_1": (0.84, 0.15),
+        "freeze_buffer_1_long": (1.26, 0.225),
+    }
+
+
+def test_missing_cell_file_fails_before_any_run(monkeypatch, tmp_path):
+    cells = tmp_path / "cells"
+    cells.mkdir()
+    for name in ("regeneration_latch_1", "freeze_buffer_1", "freeze_buffer_1_long"):
+        (cells / f"{name}.spice").write_text((reset_fight.CELLS / f"{name}.spice").read_text())
+    monkeypatch.setenv("PATH", str(CASES / "bin"))
+    expected = f"cell regeneration_latch_2: {cells}/regeneration_latch_2.spice is missing"
+    with pytest.raises(CheckError, match=expected) as raised:
+        reset_fight.run_all([typical_corner()], reset_fight.COMBINATIONS, 1, reset_fight.DECK.read_text(),
+                            reset_fight.MODELS, tmp_path / "build", cells)
+    assert "ngspice" not in str(raised.value)
+    assert not (tmp_path / "build").exists()
+
+
+@pytest.mark.parametrize("name, device, message", [
+    ("regeneration_latch_1", "XKW", "XKW in .* has no readable w and l"),
+    ("freeze_buffer_1", "XPO", "has no .subckt freeze_buffer_1"),
+    ("freeze_buffer_1_long", "XPO", "has no XPO in .subckt freeze_buffer_1_long"),
+])
+def test_garbled_cell_fails(name, device, message):
+    with pytest.raises(CheckError, match=f"cell {name}: .*{message}"):
+        reset_fight.device_size(name, device, CASES / "garbled_cells")
+
+
+# DECK
+
+@pytest.mark.parametrize("latch, freeze", reset_fight.COMBINATIONS)
+def test_deck_renders_each_combination(latch, freeze):
+    deck = reset_fight.fight_deck(reset_fight.DECK.read_text(), typical_corner(), reset_fight.MODELS, latch, freeze)
+    lines = deck.splitlines()
+    assert [line for line in lines if line.startswith(".include")] == [
+        f'.include "{reset_fight.CELLS}/{freeze}.spice"',
+        f'.include "{reset_fight.CELLS}/{latch}.spice"',
+    ]
+    instances = {line.split()[0]: line.split()[-1] for line in lines if line.startswith("X")}
+    assert instances == {"Xfight": freeze, "Xkeeper": latch, "Xtrip": freeze}
+    assert "@" not in deck
+
+
+# CHECK
+
+def fake_results(low_key, low_margin, other_margin):
+    corners = reset_fight.load_corners(reset_fight.LIMITS)
+    keys = [(*combination, corner["name"]) for combination in reset_fight.COMBINATIONS for corner in corners]
+    return margins((key, low_margin if key == low_key else other_margin) for key in keys)
+
+
+def run_main(monkeypatch, tmp_path, results):
+    note = tmp_path / "reset_fight.md"
+    monkeypatch.setattr(reset_fight, "NOTE", note)
+    monkeypatch.setattr(reset_fight, "run_all", lambda *arguments: results)
+    return reset_fight.main(["--workers", "3"]), note.read_text()
+
+
+def test_failing_combination_is_named(monkeypatch, tmp_path, capsys):
+    code, note = run_main(monkeypatch, tmp_path, fake_results((*STRONG_LONG, "sf_n40C"), 0.249, 0.251))
+    error = capsys.readouterr().err
+    assert code == 1
+    assert "margin below 0.25 V for regeneration_latch_2 with freeze_buffer_1_long at sf_n40C" in error
+    assert "freeze_buffer_1 at" not in error
+    assert "The check fails." in note
+    assert "| `regeneration_latch_2` | `freeze_buffer_1_long` | 0.249 | sf_n40C | no |" in note
+
+
+def test_passing_check_names_each_least_margin(monkeypatch, tmp_path, capsys):
+    code, note = run_main(monkeypatch, tmp_path, fake_results((*MINIMUM, "fs_125C"), 0.26, 0.6))
+    assert code == 0
+    assert capsys.readouterr().err == ""
+    assert "`python3 checks/reset_fight.py --workers 3`" in note
+    assert "| `regeneration_latch_1` | `freeze_buffer_1` | 0.260 | fs_125C | yes |" in note
+    assert "Every combination passes at every corner." in note
+    assert "| `regeneration_latch_2` | XKW | 0.42/1.5 | keeper's always-on pull-down |" in note
+
+
 # NGSPICE
 
 def test_ngspice_nonzero_exit_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("PATH", str(CASES / "bin"))
-    with pytest.raises(CheckError, match="corner tt_27C: ngspice exited with 3"):
-        reset_fight.run_all([typical_corner()], 1, reset_fight.DECK.read_text(), reset_fight.MODELS, tmp_path)
+    with pytest.raises(CheckError, match="regeneration_latch_1 with freeze_buffer_1 at tt_27C: ngspice exited with 3"):
+        reset_fight.run_all([typical_corner()], [MINIMUM], 1, reset_fight.DECK.read_text(), reset_fight.MODELS, tmp_path)
 
 
 def test_missing_ngspice_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(CheckError, match=r"ngspice is not on PATH, so no corner ran \(tt_27C\)"):
-        reset_fight.run_all([typical_corner()], 1, reset_fight.DECK.read_text(), reset_fight.MODELS, tmp_path)
+        reset_fight.run_all([typical_corner()], [MINIMUM], 1, reset_fight.DECK.read_text(), reset_fight.MODELS, tmp_path)
 
 
 def test_zero_workers_refused():
@@ -135,7 +242,7 @@ def test_typical_margin_against_release_transient(typical_run, tmp_path):
     """
     corner, result = typical_run
     deck = tmp_path / "release.sp"
-    deck.write_text(reset_fight.corner_deck(case("release.sp"), corner, reset_fight.MODELS))
+    deck.write_text(reset_fight.fight_deck(case("release.sp"), corner, reset_fight.MODELS, *MINIMUM))
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
     transient = ngspice_runs.parse_results("release transient", done.stdout, ("held_sm_v", "ramp_trip_v", "free_out_v"))

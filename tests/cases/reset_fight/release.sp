@@ -1,7 +1,7 @@
 reset release transient, start falling with the stop still high
 @HEADER@
-.include "@CELLS@/freeze_buffer_1.spice"
-.include "@CELLS@/regeneration_latch_1.spice"
+.include "@FREEZE_FILE@"
+.include "@LATCH_FILE@"
 
 * SUPPLY AND CONTROLS
 Vsupply vdd 0 {vdd}
@@ -11,20 +11,20 @@ Vfreeze fz 0 0
 
 * HELD STAGE
 Vhold held_out 0 {vdd}
-Xheld s_in fz held_sm held_out vdd 0 freeze_buffer_1
-Xheld_keeper held_out f_in fz held_sm vdd 0 regeneration_latch_1
+Xheld s_in fz held_sm held_out vdd 0 @FREEZE@
+Xheld_keeper held_out f_in fz held_sm vdd 0 @LATCH@
 
 * RELEASED STAGE
 * Starts as a passed stage, sm low and s_out high, latched by the keeper.
-Xfree s_in fz free_sm free_out vdd 0 freeze_buffer_1
-Xfree_keeper free_out f_in fz free_sm vdd 0 regeneration_latch_1
+Xfree s_in fz free_sm free_out vdd 0 @FREEZE@
+Xfree_keeper free_out f_in fz free_sm vdd 0 @LATCH@
 .ic v(free_sm)=0 v(free_out)={vdd}
 
 * RAMPED TRIP
 Vramp_in ramp_in 0 {vdd}
 Vramp_fz ramp_fz 0 0
 Vramp_sm ramp_sm 0 pwl(0 0 1n 0 19n {vdd})
-Xramp ramp_in ramp_fz ramp_sm ramp_out vdd 0 freeze_buffer_1
+Xramp ramp_in ramp_fz ramp_sm ramp_out vdd 0 @FREEZE@
 
 .control
 set num_threads=1

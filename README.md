@@ -11,7 +11,7 @@ On a fresh machine, from the project's root:
 | command | what it does |
 | --- | --- |
 | `make signoff` | draws every leaf, tiles the stages, writes their schematics and runs `signoff run signoff/tdc.toml` whole |
-| `make test` | the same build, then the Python tests, the reset-fight DC check at the eleven corners and the whole sign-off run |
+| `make test` | the same build, then the Python tests, the reset-fight DC check of both keeper sizes against both forward units at the eleven corners, and the whole sign-off run |
 | `make budget` | extracts `tdc_stage3` and rewrites the budget note from its node capacitances and one transient at ss and 125 °C |
 
 `.ci/run` installs the Debian and Python packages first and then calls `make test`. It prints `signoff/pending` at the end.
