@@ -27,9 +27,14 @@ variant fast_buffer_1_long fast_buffer fingers 1 unit long
 variant fast_buffer_2_long fast_buffer fingers 2 unit long
 variant fast_buffer_3_long fast_buffer fingers 3 unit long
 
-# ISOLATION INVERTER, LATCH AND TAP
+# ISOLATION INVERTER AND TAP
 variant isolation_inverter_1 isolation_inverter fingers 1
 variant isolation_inverter_2 isolation_inverter fingers 2
-variant regeneration_latch_1 regeneration_latch weak 2.0
-variant regeneration_latch_2 regeneration_latch weak 1.5
 variant tap_inverter tap_inverter
+
+# LATCH AND ITS KEEPER PULL-DOWN
+# The keeper is weak by a long always-on NMOS, drawn as a leaf of its own at
+# the far end of the stage so that no line net has to cross it.
+variant regeneration_latch regeneration_latch
+variant keeper_pulldown_1 keeper_pulldown weak {0.42 2.0}
+variant keeper_pulldown_2 keeper_pulldown weak {0.42 1.5}

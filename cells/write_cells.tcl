@@ -62,14 +62,17 @@ proc isolation_inverter {p} {
 }
 
 proc regeneration_latch {p} {
-    set text "* keeper, weak by a long pull-down behind a minimum gate on s_out\n"
+    set text "* keeper, its pull-down weakened by a keeper_pulldown leaf on weak\n"
     append text [fet XKP fb s_out vdd vdd pfet {0.42 0.15}]
     append text [fet XKN fb s_out weak vss nfet {0.42 0.15}]
-    append text [fet XKW weak vdd vss vss nfet [list 0.42 [dict get $p weak]]]
     append text "\n* transmission gate, closed once the stop has arrived\n"
     append text [fet XTN sm f_in fb vss nfet {0.42 0.15}]
     append text [fet XTP sm fz fb vdd pfet {0.42 0.15}]
-    return [list "s_out f_in fz sm vdd vss" $text]
+    return [list "s_out f_in fz sm weak vdd vss" $text]
+}
+
+proc keeper_pulldown {p} {
+    return [list "weak vdd vss" [fet XKW weak vdd vss vss nfet [dict get $p weak]]]
 }
 
 proc tap_inverter {p} {

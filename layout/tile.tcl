@@ -6,20 +6,22 @@ file mkdir $netlists
 
 namespace eval tile {
     # The stop line feeds the isolation inverter, the latch's TG and, through
-    # fz, the footer of the freeze buffer. The tap sits at the right, next to
-    # the encoder.
-    variable order {fast isolation latch freeze tap}
+    # fz, the footer of the freeze buffer. The keeper's long pull-down stands
+    # at the left end, where no line net passes, and the tap at the right,
+    # next to the encoder.
+    variable order {pulldown fast isolation latch freeze tap}
     variable leaves
     variable power
-    # m3 power straps over the latch's long keeper device, clear of every m2 strap
-    array set power {vdd 1.90 vss 2.60}
+    # m3 power straps over the long pull-down device, clear of every m2 strap
+    # and of the weak wire
+    array set power {vdd 0.80 vss 1.50}
 }
 
 # Leaves of the default pair, or of the tile named by TILE in layout/pairs
 proc tile::choose {} {
     global env here
     set choice [dict create slow freeze_buffer_1 fast fast_buffer_1 \
-        isolation isolation_inverter_1 latch regeneration_latch_1]
+        isolation isolation_inverter_1 pulldown keeper_pulldown_1]
     if {![info exists env(TILE)]} {
         return [list tdc_stage3 $choice]
     }
@@ -35,10 +37,10 @@ proc tile::choose {} {
             continue
         }
         if {[llength $fields] != 5} {
-            error "layout/pairs: $env(TILE) needs a slow, fast, isolation and latch leaf"
+            error "layout/pairs: $env(TILE) needs a slow, fast, isolation and pull-down leaf"
         }
-        lassign $fields name slow fast isolation latch
-        return [list $name [dict create slow $slow fast $fast isolation $isolation latch $latch]]
+        lassign $fields name slow fast isolation pulldown
+        return [list $name [dict create slow $slow fast $fast isolation $isolation pulldown $pulldown]]
     }
     error "layout/pairs has no tile $env(TILE)"
 }
@@ -56,12 +58,13 @@ proc tile::place {cellname x y} {
 
 # STAGE
 
-# Abuts the five leaves of one stage and returns their left edges by role.
+# Abuts the six leaves of one stage and returns their left edges and widths by role.
 proc tile::stage {cellname choice} {
     variable order
     variable leaves
-    array set leaves [list fast [dict get $choice fast] isolation [dict get $choice isolation] \
-        latch [dict get $choice latch] freeze [dict get $choice slow] tap tap_inverter]
+    array set leaves [list pulldown [dict get $choice pulldown] fast [dict get $choice fast] \
+        isolation [dict get $choice isolation] latch regeneration_latch freeze [dict get $choice slow] \
+        tap tap_inverter]
     set widths {}
     foreach role $order {
         lappend widths $role [width $leaves($role)]
@@ -77,7 +80,7 @@ proc tile::stage {cellname choice} {
         lappend edges $role $x
         set x [expr {$x + $w}]
     }
-    return [list $edges $x]
+    return [list $edges $x $widths]
 }
 
 # Rectangle of a stage port in row index: s and f straps sit 0.30 um inside
@@ -130,6 +133,35 @@ proc tile::save_views {cellname} {
     gds write $cellname.gds
 }
 
+# KEEPER PULL-DOWN WIRE
+
+# via2 and via3 stacked on a leaf's via1, with their pads
+proc tile::via_stack {x y} {
+    leaf::rect metal2 [expr {$x - 0.20}] [expr {$y - 0.17}] [expr {$x + 0.20}] [expr {$y + 0.17}]
+    leaf::rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    leaf::rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    leaf::rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    leaf::rect metal4 [expr {$x - 0.23}] [expr {$y - 0.23}] [expr {$x + 0.23}] [expr {$y + 0.23}]
+}
+
+# weak runs on metal 4 from the pull-down's drain on t3 to the latch's via on
+# t1, over the vdd rail. Two levels above the line's metal 2 and over the rail,
+# it couples little to the stop line that it crosses.
+proc tile::weak_wire {edges widths y} {
+    array set left $edges
+    array set width $widths
+    set drain [expr {$left(pulldown) + $width(pulldown) - 0.285}]
+    set latch [expr {$left(latch) + $width(latch) - 0.845}]
+    set from [expr {$y + $leaf::track(t3)}]
+    set to [expr {$y + $leaf::track(t1)}]
+    set run [expr {$y + $leaf::height - 0.29}]
+    via_stack $drain $from
+    via_stack $latch $to
+    leaf::rect metal4 [expr {$drain - 0.15}] $from [expr {$drain + 0.15}] [expr {$run + 0.15}]
+    leaf::rect metal4 [expr {$drain - 0.15}] [expr {$run - 0.15}] [expr {$latch + 0.15}] [expr {$run + 0.15}]
+    leaf::rect metal4 [expr {$latch - 0.15}] $to [expr {$latch + 0.15}] [expr {$run + 0.15}]
+}
+
 # POWER STRAPS
 
 # via1 and via2 on a rail, at the centre x, y
@@ -139,12 +171,12 @@ proc tile::rail_via {x y} {
     leaf::rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
 
-proc tile::power_straps {latch rows} {
+proc tile::power_straps {pulldown rows} {
     variable power
     set h $leaf::height
     set top [expr {$rows * $h}]
     foreach net {vdd vss} {
-        set x [expr {$latch + $power($net)}]
+        set x [expr {$pulldown + $power($net)}]
         leaf::rect metal3 [expr {$x - 0.20}] 0.07 [expr {$x + 0.20}] [expr {$top - 0.07}]
         for {set row 0} {$row < $rows} {incr row} {
             set base [expr {$row * $h}]
@@ -160,9 +192,10 @@ proc tile::power_straps {latch rows} {
 proc tile::stage_netlist {i} {
     variable leaves
     set next [expr {$i + 1}]
-    set text "xfast$i f$i f$next vdd vss $leaves(fast)\n"
+    set text "xpulldown$i weak$i vdd vss $leaves(pulldown)\n"
+    append text "xfast$i f$i f$next vdd vss $leaves(fast)\n"
     append text "xisolation$i f$i fz$i vdd vss $leaves(isolation)\n"
-    append text "xlatch$i s$next f$i fz$i sm$i vdd vss $leaves(latch)\n"
+    append text "xlatch$i s$next f$i fz$i sm$i weak$i vdd vss $leaves(latch)\n"
     append text "xfreeze$i s$i fz$i sm$i s$next vdd vss $leaves(freeze)\n"
     append text "xtap$i s$next qb$i vdd vss $leaves(tap)\n"
     return $text
@@ -190,7 +223,8 @@ if {[catch {
     # Only the default pair saves its one-stage tile.
 
     set stagename [expr {$tilename eq "tdc_stage3" ? "tdc_stage" : "${tilename}_row"}]
-    lassign [tile::stage $stagename $choice] edges stagewidth
+    lassign [tile::stage $stagename $choice] edges stagewidth widths
+    tile::weak_wire $edges $widths 0
     if {$tilename eq "tdc_stage3"} {
         tile::line_labels $edges $stagewidth 1
         leaf::pin vdd metal1 0 [expr {$leaf::height - 0.51}] $stagewidth [expr {$leaf::height - 0.07}]
@@ -212,12 +246,13 @@ if {[catch {
         foreach {role x} $edges {
             tile::place $tile::leaves($role) $x $y
         }
+        tile::weak_wire $edges $widths $y
     }
     array set left $edges
-    tile::power_straps $left(latch) 3
+    tile::power_straps $left(pulldown) 3
     tile::line_labels $edges $stagewidth 3
     set top [expr {3 * $leaf::height}]
-    set x $left(latch)
+    set x $left(pulldown)
     leaf::pin vdd metal3 [expr {$x + $tile::power(vdd) - 0.20}] [expr {$top - 0.60}] [expr {$x + $tile::power(vdd) + 0.20}] [expr {$top - 0.07}]
     leaf::pin vss metal3 [expr {$x + $tile::power(vss) - 0.20}] 0.07 [expr {$x + $tile::power(vss) + 0.20}] 0.60
     property FIXED_BBOX "0 0 [leaf::unit $stagewidth] [leaf::unit $top]"

@@ -36,7 +36,11 @@ if {[catch {
         }
         regeneration_latch {
             source [file join $here regeneration_latch.tcl]
-            leaf::regeneration_latch $leafname [dict get $parameters weak]
+            leaf::regeneration_latch $leafname
+        }
+        keeper_pulldown {
+            source [file join $here keeper_pulldown.tcl]
+            leaf::keeper_pulldown $leafname [dict get $parameters weak]
         }
         default {
             error "$leafname: unknown family [dict get $parameters family]"

@@ -1,11 +1,0 @@
-* Written by cells/write_cells.tcl from cells/variants.tcl
-.subckt regeneration_latch_1 s_out f_in fz sm vdd vss
-* keeper, weak by a long pull-down behind a minimum gate on s_out
-XKP fb s_out vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XKN fb s_out weak vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XKW weak vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2
-
-* transmission gate, closed once the stop has arrived
-XTN sm f_in fb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XTP sm fz fb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-.ends
