@@ -11,10 +11,11 @@ namespace eval tile {
     # next to the encoder.
     variable order {pulldown fast isolation latch freeze tap}
     variable leaves
+    variable strap
     variable power
     # m3 power straps over the long pull-down device, clear of every m2 strap
     # and of the weak wire
-    array set power {vdd 0.80 vss 1.50}
+    array set power {vdd 1.60 vss 2.30}
 }
 
 # Leaves of the default pair, or of the tile named by TILE in layout/pairs
@@ -65,10 +66,13 @@ proc tile::stage {cellname choice} {
     array set leaves [list pulldown [dict get $choice pulldown] fast [dict get $choice fast] \
         isolation [dict get $choice isolation] latch regeneration_latch freeze [dict get $choice slow] \
         tap tap_inverter]
+    variable strap
     set widths {}
     foreach role $order {
         lappend widths $role [width $leaves($role)]
     }
+    load $leaves(fast)
+    set strap [property strap]
 
     load $cellname -force
     units internal
@@ -83,8 +87,9 @@ proc tile::stage {cellname choice} {
     return [list $edges $x $widths]
 }
 
-# Rectangle of a stage port in row index: s and f straps sit 0.30 um inside
-# the freeze and fast leaves, qb leaves on track t2 at the right edge.
+# Rectangle of a stage port in row index. The s strap sits 0.30 um inside the
+# freeze leaf and the f strap where the fast leaf's strap property puts it. qb
+# leaves on track t2 at the right edge.
 proc tile::port_rect {edges stagewidth net index edge} {
     array set left $edges
     set h $leaf::height
@@ -93,7 +98,11 @@ proc tile::port_rect {edges stagewidth net index edge} {
         set t2 [expr {$y + $leaf::track(t2)}]
         return [list [expr {$stagewidth - 0.20}] [expr {$t2 - 0.13}] $stagewidth [expr {$t2 + 0.13}]]
     }
-    set x [expr {$left([expr {$net eq "s" ? "freeze" : "fast"}]) + 0.30}]
+    if {$net eq "s"} {
+        set x [expr {$left(freeze) + 0.30}]
+    } else {
+        set x [expr {$left(fast) + $tile::strap}]
+    }
     if {$edge eq "bottom"} {
         return [list [expr {$x - 0.13}] $y [expr {$x + 0.13}] [expr {$y + 0.40}]]
     }
@@ -144,22 +153,21 @@ proc tile::via_stack {x y} {
     leaf::rect metal4 [expr {$x - 0.23}] [expr {$y - 0.23}] [expr {$x + 0.23}] [expr {$y + 0.23}]
 }
 
-# weak runs on metal 4 from the pull-down's drain on t3 to the latch's via on
-# t1, over the vdd rail. Two levels above the line's metal 2 and over the rail,
+# weak runs on metal 4 from the pull-down's drain to the latch's via, both on
+# t4, over the vss rail. Two levels above the line's metal 2 and over the rail,
 # it couples little to the stop line that it crosses.
 proc tile::weak_wire {edges widths y} {
     array set left $edges
     array set width $widths
-    set drain [expr {$left(pulldown) + $width(pulldown) - 0.285}]
+    set drain [expr {$left(pulldown) + 0.725}]
     set latch [expr {$left(latch) + $width(latch) - 0.845}]
-    set from [expr {$y + $leaf::track(t3)}]
-    set to [expr {$y + $leaf::track(t1)}]
-    set run [expr {$y + $leaf::height - 0.29}]
-    via_stack $drain $from
-    via_stack $latch $to
-    leaf::rect metal4 [expr {$drain - 0.15}] $from [expr {$drain + 0.15}] [expr {$run + 0.15}]
+    set via [expr {$y + $leaf::track(t4)}]
+    set run [expr {$y + 0.29}]
+    via_stack $drain $via
+    via_stack $latch $via
+    leaf::rect metal4 [expr {$drain - 0.15}] [expr {$run - 0.15}] [expr {$drain + 0.15}] $via
     leaf::rect metal4 [expr {$drain - 0.15}] [expr {$run - 0.15}] [expr {$latch + 0.15}] [expr {$run + 0.15}]
-    leaf::rect metal4 [expr {$latch - 0.15}] $to [expr {$latch + 0.15}] [expr {$run + 0.15}]
+    leaf::rect metal4 [expr {$latch - 0.15}] [expr {$run - 0.15}] [expr {$latch + 0.15}] $via
 }
 
 # POWER STRAPS

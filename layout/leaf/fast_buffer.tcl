@@ -69,10 +69,17 @@ proc leaf::fast_buffer {cellname fingers firstn secondp} {
         }
     }
 
-    # INPUT, STRAP FROM THE ROW BELOW
-    strap 0.30 t4 bottom
+    # STRAP
+    # The stop line passes from row to row at the last output drain, so the
+    # output needs no run back across the leaf. The input arrives there from
+    # the row below on metal 2 alone and runs along t4 to the input pad.
+    set strap [lindex $drains(second) end]
+    rect metal2 [expr {$strap - 0.13}] 0 [expr {$strap + 0.13}] [expr {$track(t4) + 0.13}]
+    rect metal2 [expr {$strap - 0.13}] [expr {$track(t1) - 0.13}] [expr {$strap + 0.13}] 4.0
+
+    # INPUT
     input 0.30 a [lindex $gates(first) end] t4
-    track_wire t4 0 $cellwidth
+    track_wire t4 0.14 $cellwidth
 
     # MID NODE TO THE SECOND INVERTER
     # The second PMOS of the long unit reaches down to 2.04 um, so the mid
@@ -86,15 +93,17 @@ proc leaf::fast_buffer {cellname fingers firstn secondp} {
     }
     li_wire [expr {[lindex $drains(first) 0] - 0.085}] [expr {$second + 0.085}] $middle
 
-    # OUTPUT, STRAP TO THE ROW ABOVE
+    # OUTPUT
     foreach x $drains(second) {
         via1 $x $track(t1)
     }
-    track_wire t1 0.17 [expr {[lindex $drains(second) end] + 0.16}]
-    strap 0.30 t1 top
+    if {[llength $drains(second)] > 1} {
+        track_wire t1 [expr {[lindex $drains(second) 0] - 0.16}] [expr {$strap + 0.16}]
+    }
 
     # PORTS
-    pin f_in metal2 0.17 0 0.43 0.40
-    pin f_out metal2 0.17 3.60 0.43 4.0
+    pin f_in metal2 [expr {$strap - 0.13}] 0 [expr {$strap + 0.13}] 0.40
+    pin f_out metal2 [expr {$strap - 0.13}] 3.60 [expr {$strap + 0.13}] 4.0
     rail_pins
+    property strap $strap
 }

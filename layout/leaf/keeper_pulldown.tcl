@@ -1,17 +1,17 @@
 source [file join [file dirname [info script]] draw.tcl]
 
-# One long NMOS with its gate tied to vdd. The tiler brings weak to the latch
-# on metal 3 from the via on t3.
+# One long NMOS with its gate tied to vdd. Its drain is at the far left, away
+# from the stop line, and the tiler brings weak from the via on t4 to the latch.
 proc leaf::keeper_pulldown {cellname weak} {
     variable row
     variable track
     lassign $weak w l
-    lassign [columns 0.725 [list {c} [list g $l] {c}]] vss gate drain
-    set cellwidth [expr {$drain + 0.285}]
+    lassign [columns 0.725 [list {c} [list g $l] {c}]] drain gate vss
+    set cellwidth [expr {$vss + 0.285}]
     begin $cellname $cellwidth
 
     # DEVICE
-    ndiff_strip 0.58 [expr {$drain + 0.145}] $w
+    ndiff_strip 0.58 [expr {$vss + 0.145}] $w
     source $vss n $w
     gate $gate $l n $w $w a
     contact $drain n $w
@@ -24,10 +24,9 @@ proc leaf::keeper_pulldown {cellname weak} {
 
     # DRAIN TO THE TRACK
     mcon $drain 0.91
-    m1_wire $drain 0.91 $drain $track(t3)
-    via1 $drain $track(t3)
+    via1 $drain $track(t4)
 
     # PORTS
-    track_pin weak t3 [expr {$drain - 0.16}] [expr {$drain + 0.16}]
+    track_pin weak t4 [expr {$drain - 0.16}] [expr {$drain + 0.16}]
     rail_pins
 }

@@ -3,7 +3,7 @@ source [file join [file dirname [info script]] draw.tcl]
 # The TG sits at the left, where the stop line and fz arrive, and the keeper at
 # the right, next to the freeze buffer. The keeper's pull-down leaves on weak
 # for the keeper_pulldown leaf at the far end of the stage, which the tiler
-# reaches on metal 3 from the via on t1.
+# reaches from the via on t4.
 proc leaf::regeneration_latch {cellname} {
     variable row
     variable track
@@ -41,14 +41,13 @@ proc leaf::regeneration_latch {cellname} {
 
     # WEAK PULL-DOWN NODE
     mcon $weak 0.91
-    m1_wire $weak 0.91 $weak $track(t1)
-    via1 $weak $track(t1)
+    via1 $weak $track(t4)
 
     # PORTS
     track_pin s_out t1 [expr {$cellwidth - 0.30}] $cellwidth
     track_pin f_in t4 0 0.46
     track_pin fz t3 0 0.40
     track_pin sm t2 [expr {$cellwidth - 0.40}] $cellwidth
-    track_pin weak t1 [expr {$weak - 0.16}] [expr {$weak + 0.16}]
+    track_pin weak t4 [expr {$weak - 0.16}] [expr {$weak + 0.16}]
     rail_pins
 }
