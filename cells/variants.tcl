@@ -19,6 +19,18 @@ variant freeze_buffer_1_long freeze_buffer fingers 1 footer {0.42 0.15} forward 
 variant freeze_buffer_2_long freeze_buffer fingers 2 footer {0.42 0.15} forward long
 variant freeze_buffer_3_long freeze_buffer fingers 3 footer {0.42 0.15} forward long
 
+# FOOTER STEPS AROUND TWO FINGERS
+# Only the footer widens, so s and sm keep their load. A footer wider than
+# 0.76 um would bring the n diffusion within 0.34 um of the well.
+variant freeze_buffer_2_footer_0p50 freeze_buffer fingers 2 footer {0.50 0.15} forward minimum
+variant freeze_buffer_2_footer_0p60 freeze_buffer fingers 2 footer {0.60 0.15} forward minimum
+variant freeze_buffer_2_footer_0p68 freeze_buffer fingers 2 footer {0.68 0.15} forward minimum
+variant freeze_buffer_2_footer_0p76 freeze_buffer fingers 2 footer {0.76 0.15} forward minimum
+variant freeze_buffer_2_long_footer_0p50 freeze_buffer fingers 2 footer {0.50 0.15} forward long
+variant freeze_buffer_2_long_footer_0p60 freeze_buffer fingers 2 footer {0.60 0.15} forward long
+variant freeze_buffer_2_long_footer_0p68 freeze_buffer fingers 2 footer {0.68 0.15} forward long
+variant freeze_buffer_2_long_footer_0p76 freeze_buffer fingers 2 footer {0.76 0.15} forward long
+
 # FAST BUFFER
 variant fast_buffer_1 fast_buffer fingers 1 unit minimum
 variant fast_buffer_2 fast_buffer fingers 2 unit minimum
