@@ -8,8 +8,13 @@ TILES = build/layout/tdc_stage.mag build/layout/tdc_stage3.mag
 PAIRS := $(shell awk '$$1 !~ /^\#/ && NF {print $$1}' layout/pairs)
 PAIR_VIEWS = $(PAIRS:%=build/layout/%.mag)
 
-.PHONY: all layout pairs netlist signoff test clean
+.PHONY: all cells layout pairs netlist signoff test clean
 all: layout netlist
+
+# SCHEMATICS
+# The leaf schematics are committed. This rewrites them from the variant table.
+cells:
+	tclsh cells/write_cells.tcl
 
 # LAYOUT
 layout: $(LEAF_VIEWS) $(TILES) pairs

@@ -1,5 +1,6 @@
 #!/usr/bin/env tclsh
 set here [file dirname [file normalize [info script]]]
+set folder [expr {$argc > 0 ? [lindex $argv 0] : $here}]
 set order {}
 
 proc variant {name family args} {
@@ -85,7 +86,7 @@ proc tap_inverter {p} {
 
 foreach name $order {
     lassign [[dict get $parameters($name) family] $parameters($name)] ports body
-    set handle [open [file join $here $name.spice] w]
+    set handle [open [file join $folder $name.spice] w]
     puts -nonewline $handle "* Written by cells/write_cells.tcl from cells/variants.tcl\n.subckt $name $ports\n$body.ends\n"
     close $handle
 }

@@ -2,7 +2,6 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here leaf draw.tcl]
 addpath [file join [pwd] leaf]
 set netlists [file join [pwd] .. netlist]
-file mkdir $netlists
 
 namespace eval tile {
     # The stop line feeds the isolation inverter, the latch's TG and, through
@@ -18,7 +17,8 @@ namespace eval tile {
     array set power {vdd 1.60 vss 2.30}
 }
 
-# Leaves of the default pair, or of the tile named by TILE in layout/pairs
+# Leaves of the default pair, or of the tile named by TILE in layout/pairs (or
+# in the file that PAIRS names)
 proc tile::choose {} {
     global env here
     set choice [dict create slow freeze_buffer_1 fast fast_buffer_1 \
@@ -26,7 +26,8 @@ proc tile::choose {} {
     if {![info exists env(TILE)]} {
         return [list tdc_stage3 $choice]
     }
-    set handle [open [file join $here pairs]]
+    set path [expr {[info exists env(PAIRS)] ? $env(PAIRS) : [file join $here pairs]}]
+    set handle [open $path]
     set lines [split [read $handle] "\n"]
     close $handle
     foreach line $lines {
@@ -38,12 +39,12 @@ proc tile::choose {} {
             continue
         }
         if {[llength $fields] != 5} {
-            error "layout/pairs: $env(TILE) needs a slow, fast, isolation and pull-down leaf"
+            error "$path: $env(TILE) needs a slow, fast, isolation and pull-down leaf"
         }
         lassign $fields name slow fast isolation pulldown
         return [list $name [dict create slow $slow fast $fast isolation $isolation pulldown $pulldown]]
     }
-    error "layout/pairs has no tile $env(TILE)"
+    error "$path has no tile $env(TILE)"
 }
 
 proc tile::width {cellname} {
@@ -226,6 +227,7 @@ proc tile::write_netlist {path text} {
 # Magic stays at its prompt after a script error, so every error exits here.
 if {[catch {
     lassign [tile::choose] tilename choice
+    file mkdir $netlists
 
     # TDC_STAGE
     # Only the default pair saves its one-stage tile.

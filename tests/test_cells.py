@@ -1,0 +1,126 @@
+import os
+import re
+import shutil
+import subprocess
+import tomllib
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "cells"
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+MAGICRC = PDK_ROOT / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
+DEFAULT_TILES = ["tdc_stage", "tdc_stage3"]
+
+
+def variants():
+    return [line.split()[1] for line in (ROOT / "cells" / "variants.tcl").read_text().splitlines()
+            if line.startswith("variant ")]
+
+
+def pair_rows(path=ROOT / "layout" / "pairs"):
+    return [line.split() for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
+
+
+def configuration():
+    with open(ROOT / "signoff" / "tdc.toml", "rb") as handle:
+        return tomllib.load(handle)
+
+
+def magic(script, folder, **environment):
+    if shutil.which("magic") is None:
+        pytest.fail("magic is not on PATH")
+    return subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), str(script)],
+                          cwd=folder, env=dict(os.environ, **environment), stdin=subprocess.DEVNULL,
+                          capture_output=True, text=True)
+
+
+# SCHEMATICS
+
+def test_committed_schematics_are_what_the_writer_writes(tmp_path):
+    subprocess.run(["tclsh", str(ROOT / "cells" / "write_cells.tcl"), str(tmp_path)], check=True)
+    written = sorted(path.name for path in tmp_path.glob("*.spice"))
+    committed = sorted(path.name for path in (ROOT / "cells").glob("*.spice"))
+    assert written == committed
+    for name in written:
+        assert (tmp_path / name).read_text() == (ROOT / "cells" / name).read_text(), name
+
+
+def test_every_variant_has_one_subcircuit_of_its_own_name():
+    for name in variants():
+        text = (ROOT / "cells" / f"{name}.spice").read_text()
+        assert re.findall(r"^\.subckt (\S+)", text, re.MULTILINE) == [name]
+
+
+def test_no_subcircuit_of_ours_carries_a_multiplier():
+    for path in (ROOT / "cells").glob("*.spice"):
+        for line in path.read_text().splitlines():
+            assert not re.search(r"\bm\s*=", line), f"{path.name}: {line}"
+
+
+def test_footer_steps_change_the_footer_alone():
+    base = (ROOT / "cells" / "freeze_buffer_2.spice").read_text()
+    for name in variants():
+        if not name.startswith("freeze_buffer_2_footer_"):
+            continue
+        step = (ROOT / "cells" / f"{name}.spice").read_text().replace(name, "freeze_buffer_2")
+        changed = [(a, b) for a, b in zip(base.splitlines(), step.splitlines()) if a != b]
+        assert changed and all(a.startswith("XNF") and b.startswith("XNF") for a, b in changed), name
+
+
+# PAIRS
+
+def test_every_pair_names_existing_leaves():
+    known = set(variants())
+    rows = pair_rows()
+    assert rows
+    for row in rows:
+        assert len(row) == 5, row
+        assert row[0].startswith("tdc_stage3_"), row
+        assert set(row[1:]) <= known, row
+
+
+def test_every_line_variant_has_a_tile():
+    tested = {row[0].removeprefix("tdc_stage3_") for row in pair_rows()}
+    defaults = {"freeze_buffer_1", "fast_buffer_1", "isolation_inverter_1", "keeper_pulldown_1"}
+    families = ("freeze_buffer", "fast_buffer", "isolation_inverter", "keeper_pulldown")
+    for name in variants():
+        if name.startswith(families) and name not in defaults:
+            assert name in tested, name
+
+
+# SIGN-OFF CONFIGURATION
+
+def test_signoff_lists_every_leaf_and_tile():
+    rows = pair_rows()
+    expected = variants() + DEFAULT_TILES + [row[0] for row in rows]
+    table = configuration()
+    assert table["library"]["cells"] == expected
+    cells = {entry["name"]: entry for entry in table["cell"]}
+    for name in DEFAULT_TILES + [row[0] for row in rows]:
+        assert cells[name]["layout"] == f"build/layout/{name}.mag"
+        assert cells[name]["schematic"] == f"build/netlist/{name}.spice"
+
+
+# BUILD SCRIPTS
+
+def test_leaf_build_fails_on_an_unknown_variant(tmp_path):
+    done = magic(ROOT / "layout" / "leaf" / "build.tcl", tmp_path, LEAF="nokit_buffer", FOLDER=str(tmp_path))
+    assert done.returncode == 1
+    assert "no variant nokit_buffer" in done.stdout + done.stderr
+    assert not list(tmp_path.glob("*.mag"))
+
+
+def test_tiler_fails_on_a_tile_not_in_the_pairs_file(tmp_path):
+    done = magic(ROOT / "layout" / "tile.tcl", tmp_path, TILE="tdc_stage3_missing")
+    assert done.returncode == 1
+    assert "pairs has no tile tdc_stage3_missing" in done.stdout + done.stderr
+
+
+def test_tiler_fails_on_a_pairs_row_without_its_pull_down(tmp_path):
+    done = magic(ROOT / "layout" / "tile.tcl", tmp_path, TILE="tdc_stage3_short_row",
+                 PAIRS=str(CASES / "short_row.pairs"))
+    assert done.returncode == 1
+    assert "tdc_stage3_short_row needs a slow, fast, isolation and pull-down leaf" in done.stdout + done.stderr
+    assert not list(tmp_path.glob("*.mag"))
