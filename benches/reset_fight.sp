@@ -7,6 +7,7 @@ reset fight of a passed stage against its closed keeper, and the forward inverte
 .csparam vdd={vdd}
 .include "@FREEZE_FILE@"
 .include "@LATCH_FILE@"
+.include "@PULLDOWN_FILE@"
 
 * SUPPLY
 Vsupply vdd 0 {vdd}
@@ -19,7 +20,8 @@ Vstop f_in 0 {vdd}
 Vfreeze fz 0 0
 Vhold s_out 0 {vdd}
 Xfight s_in fz sm s_out vdd 0 @FREEZE@
-Xkeeper s_out f_in fz sm vdd 0 @LATCH@
+Xkeeper s_out f_in fz sm weak vdd 0 @LATCH@
+Xpulldown weak vdd 0 @PULLDOWN@
 
 * TRIP
 * Both freeze devices off, so the swept source alone sets sm of this copy.

@@ -24,11 +24,17 @@ MARGIN_LIMIT_V = 0.25
 # Only the keeper's always-on pull-down and the forward PMOS move the fight.
 # The freeze PMOS is alike in every freeze buffer and the starved path is off,
 # so one finger count stands for all.
-LATCHES = ("regeneration_latch_1", "regeneration_latch_2")
+LATCH = "regeneration_latch"
+PULLDOWNS = ("keeper_pulldown_1", "keeper_pulldown_2")
 FREEZES = ("freeze_buffer_1", "freeze_buffer_1_long")
 KEEPER_DEVICE = "XKW"
 FORWARD_DEVICE = "XPO"
-COMBINATIONS = tuple((latch, freeze) for latch in LATCHES for freeze in FREEZES)
+COMBINATIONS = tuple((pulldown, freeze) for pulldown in PULLDOWNS for freeze in FREEZES)
+
+# The deck connects every cell by position, so each port list must match in order.
+LATCH_PORTS = ("s_out", "f_in", "fz", "sm", "weak", "vdd", "vss")
+PULLDOWN_PORTS = ("weak", "vdd", "vss")
+FREEZE_PORTS = ("s_in", "fz", "sm", "s_out", "vdd", "vss")
 
 NAMES = ("sm_v", "trip_v", "margin_v")
 
@@ -41,7 +47,7 @@ def cell_path(name, cells):
     return Path(cells) / f"{name}.spice"
 
 
-def device_size(name, device, cells):
+def cell_body(name, ports, cells):
     path = cell_path(name, cells)
     try:
         lines = [line.split() for line in path.read_text().splitlines()]
@@ -53,9 +59,25 @@ def device_size(name, device, cells):
     if not starts:
         raise CheckError(f"cell {name}: {path} has no .subckt {name}")
 
+    found = tuple(lines[starts[0]][2:])
+    missing = [port for port in ports if port not in found]
+    if missing:
+        raise CheckError(f"cell {name}: .subckt {name} in {path} has no port {', '.join(missing)}")
+    if found != ports:
+        raise CheckError(f"cell {name}: .subckt {name} in {path} has ports '{' '.join(found)}', "
+                         f"but the deck connects '{' '.join(ports)}' in that order")
+
+    body = []
     for words in lines[starts[0] + 1:]:
         if words and words[0].lower() == ".ends":
             break
+        body.append(words)
+    return body
+
+
+def device_size(name, ports, device, cells):
+    path = cell_path(name, cells)
+    for words in cell_body(name, ports, cells):
         if words and words[0] == device:
             fields = dict(word.split("=", 1) for word in words if "=" in word)
             try:
@@ -66,29 +88,33 @@ def device_size(name, device, cells):
 
 
 def cell_sizes(combinations, cells):
+    # The latch has no size that moves the fight, but its ports must still fit the deck.
+    cell_body(LATCH, LATCH_PORTS, cells)
     sizes = {}
-    for latch, freeze in combinations:
-        sizes[latch] = device_size(latch, KEEPER_DEVICE, cells)
-        sizes[freeze] = device_size(freeze, FORWARD_DEVICE, cells)
+    for pulldown, freeze in combinations:
+        sizes[pulldown] = device_size(pulldown, PULLDOWN_PORTS, KEEPER_DEVICE, cells)
+        sizes[freeze] = device_size(freeze, FREEZE_PORTS, FORWARD_DEVICE, cells)
     return sizes
 
 
 # DECK
 
-def fight_deck(template, corner, models, latch, freeze, cells=CELLS):
+def fight_deck(template, corner, models, pulldown, freeze, cells=CELLS):
     return render_deck(template, {
         "@HEADER@": corner_header(corner, models),
         "@FREEZE_FILE@": str(cell_path(freeze, cells)),
-        "@LATCH_FILE@": str(cell_path(latch, cells)),
+        "@LATCH_FILE@": str(cell_path(LATCH, cells)),
+        "@PULLDOWN_FILE@": str(cell_path(pulldown, cells)),
         "@FREEZE@": freeze,
-        "@LATCH@": latch,
+        "@LATCH@": LATCH,
+        "@PULLDOWN@": pulldown,
     })
 
 
 # RESULTS
 
-def run_name(latch, freeze, corner):
-    return f"{latch} with {freeze} at {corner}"
+def run_name(pulldown, freeze, corner):
+    return f"{pulldown} with {freeze} at {corner}"
 
 
 def run_results(run, text):
@@ -109,8 +135,8 @@ def least_margin(results):
 
 def least_margins(results):
     combinations = {}
-    for latch, freeze, corner in results:
-        combinations.setdefault((latch, freeze), {})[corner] = results[(latch, freeze, corner)]
+    for pulldown, freeze, corner in results:
+        combinations.setdefault((pulldown, freeze), {})[corner] = results[(pulldown, freeze, corner)]
     return {combination: least_margin(runs) for combination, runs in combinations.items()}
 
 
@@ -120,23 +146,23 @@ def failing_runs(results):
 
 # RUN
 
-def run_fight(latch, freeze, corner, template, models, build, cells, ngspice):
+def run_fight(pulldown, freeze, corner, template, models, build, cells, ngspice):
     name = corner["name"]
-    run = run_name(latch, freeze, name)
-    deck = fight_deck(template, corner, models, latch, freeze, cells)
-    output = run_deck(run, Path(build) / latch / freeze / name, DECK.name, deck, ngspice)
+    run = run_name(pulldown, freeze, name)
+    deck = fight_deck(template, corner, models, pulldown, freeze, cells)
+    output = run_deck(run, Path(build) / pulldown / freeze / name, DECK.name, deck, ngspice)
     return run_results(run, output)
 
 
 def run_all(corners, combinations, workers, template, models, build, cells=CELLS):
     cell_sizes(combinations, cells)
     ngspice = find_ngspice(f"no corner ran ({', '.join(corner['name'] for corner in corners)})")
-    jobs = [(latch, freeze, corner) for latch, freeze in combinations for corner in corners]
+    jobs = [(pulldown, freeze, corner) for pulldown, freeze in combinations for corner in corners]
 
     def attempt(job):
-        latch, freeze, corner = job
+        pulldown, freeze, corner = job
         try:
-            return run_fight(latch, freeze, corner, template, models, build, cells, ngspice), None
+            return run_fight(pulldown, freeze, corner, template, models, build, cells, ngspice), None
         except CheckError as error:
             return None, str(error)
 
@@ -146,7 +172,8 @@ def run_all(corners, combinations, workers, template, models, build, cells=CELLS
     errors = [error for _, error in outcomes if error]
     if errors:
         raise CheckError("\n".join(errors))
-    return {(latch, freeze, corner["name"]): values for (latch, freeze, corner), (values, _) in zip(jobs, outcomes)}
+    return {(pulldown, freeze, corner["name"]): values
+            for (pulldown, freeze, corner), (values, _) in zip(jobs, outcomes)}
 
 
 # NOTE
@@ -161,14 +188,14 @@ def verdict(margin):
 
 def failure_text(results):
     failing = {}
-    for latch, freeze, corner in failing_runs(results):
-        failing.setdefault((latch, freeze), []).append(corner)
-    return [f"{latch} with {freeze} at {', '.join(corners)}" for (latch, freeze), corners in failing.items()]
+    for pulldown, freeze, corner in failing_runs(results):
+        failing.setdefault((pulldown, freeze), []).append(corner)
+    return [f"{pulldown} with {freeze} at {', '.join(corners)}" for (pulldown, freeze), corners in failing.items()]
 
 
 def note_text(corners, combinations, sizes, results, workers):
-    cell_rows = [f"| `{latch}` | {KEEPER_DEVICE} | {size_text(sizes[latch])} | keeper's always-on pull-down |"
-                 for latch in dict.fromkeys(latch for latch, _ in combinations)]
+    cell_rows = [f"| `{pulldown}` | {KEEPER_DEVICE} | {size_text(sizes[pulldown])} | keeper's always-on pull-down |"
+                 for pulldown in dict.fromkeys(pulldown for pulldown, _ in combinations)]
     cell_rows += [f"| `{freeze}` | {FORWARD_DEVICE} | {size_text(sizes[freeze])} | forward PMOS, sets the trip |"
                   for freeze in dict.fromkeys(freeze for _, freeze in combinations)]
 
@@ -178,7 +205,7 @@ def note_text(corners, combinations, sizes, results, workers):
         corner, margin = least[combination]
         summary_rows.append(f"| `{combination[0]}` | `{combination[1]}` | {margin:.3f} | {corner} | {verdict(margin)} |")
 
-    (worst_latch, worst_freeze, worst_corner), _ = least_margin(results)
+    (worst_pulldown, worst_freeze, worst_corner), _ = least_margin(results)
     failures = failure_text(results)
     if failures:
         outcome = (f"The check fails. These combinations fall below {MARGIN_LIMIT_V} V: {'; '.join(failures)}. "
@@ -187,14 +214,14 @@ def note_text(corners, combinations, sizes, results, workers):
         outcome = "Every combination passes at every corner."
 
     sections = []
-    for latch, freeze in combinations:
+    for pulldown, freeze in combinations:
         rows = []
         for entry in corners:
-            values = results[(latch, freeze, entry["name"])]
+            values = results[(pulldown, freeze, entry["name"])]
             rows.append(f"| {entry['name']} | {values['sm_v']:.3f} | {values['trip_v']:.3f} | "
                         f"{values['margin_v']:.3f} | {verdict(values['margin_v'])} |")
         sections += [
-            f"### `{latch}` with `{freeze}`",
+            f"### `{pulldown}` with `{freeze}`",
             "",
             "| corner | sm (V) | trip (V) | margin (V) | pass |",
             "| --- | --- | --- | --- | --- |",
@@ -213,9 +240,10 @@ def note_text(corners, combinations, sizes, results, workers):
         "",
         "Two leaf variants move the fight. "
         "The keeper is weak by a long always-on NMOS in series with its pull-down, so the length of that NMOS sets how hard the keeper holds `sm` down. "
+        f"That NMOS is a leaf of its own, and each run ties one keeper pull-down leaf to the `weak` node of `{LATCH}`, which holds the keeper and the TG. "
         "The forward PMOS sets the trip. "
         "The freeze PMOS is the same in every freeze buffer and the starved path is off, so the finger count does not enter. "
-        "The table below gives the two sizes of each, and we run every latch against every freeze buffer.",
+        "The table below gives the two sizes of each, and we run every keeper pull-down against every freeze buffer.",
         "",
         "| cell | device | W/L (um) | role |",
         "| --- | --- | --- | --- |",
@@ -226,15 +254,15 @@ def note_text(corners, combinations, sizes, results, workers):
         f"The check writes this note. The figures below come from `python3 checks/reset_fight.py --workers {workers}`. "
         f"It runs `benches/reset_fight.sp` once for each combination at each corner of `signoff/tdc.limits.toml`, "
         f"{len(combinations) * len(corners)} ngspice runs with one thread each. "
-        "Each run keeps its deck and log in `build/reset_fight/<latch>/<freeze buffer>/<corner>/`.",
+        "Each run keeps its deck and log in `build/reset_fight/<keeper pull-down>/<freeze buffer>/<corner>/`.",
         "",
         "## Results",
         "",
-        "| latch | freeze buffer | least margin (V) | at corner | pass |",
+        "| keeper pull-down | freeze buffer | least margin (V) | at corner | pass |",
         "| --- | --- | --- | --- | --- |",
         *summary_rows,
         "",
-        f"The least margin of all runs is that of `{worst_latch}` with `{worst_freeze}` at {worst_corner}. {outcome}",
+        f"The least margin of all runs is that of `{worst_pulldown}` with `{worst_freeze}` at {worst_corner}. {outcome}",
         "",
         *sections,
     ))
@@ -263,12 +291,12 @@ def main(argv=None):
     NOTE.parent.mkdir(parents=True, exist_ok=True)
     NOTE.write_text(note_text(corners, COMBINATIONS, sizes, results, arguments.workers))
 
-    for (latch, freeze, corner), values in results.items():
-        print(f"{run_name(latch, freeze, corner)}: margin {values['margin_v']:.3f} V")
-    for (latch, freeze), (corner, margin) in least_margins(results).items():
-        print(f"least margin {margin:.3f} V for {run_name(latch, freeze, corner)}")
-    (latch, freeze, corner), margin = least_margin(results)
-    print(f"least margin of all {margin:.3f} V for {run_name(latch, freeze, corner)}, limit {MARGIN_LIMIT_V} V")
+    for (pulldown, freeze, corner), values in results.items():
+        print(f"{run_name(pulldown, freeze, corner)}: margin {values['margin_v']:.3f} V")
+    for (pulldown, freeze), (corner, margin) in least_margins(results).items():
+        print(f"least margin {margin:.3f} V for {run_name(pulldown, freeze, corner)}")
+    (pulldown, freeze, corner), margin = least_margin(results)
+    print(f"least margin of all {margin:.3f} V for {run_name(pulldown, freeze, corner)}, limit {MARGIN_LIMIT_V} V")
 
     failures = failure_text(results)
     if failures:

@@ -16,8 +16,8 @@ import reset_fight
 CheckError = reset_fight.CheckError
 
 
-MINIMUM = ("regeneration_latch_1", "freeze_buffer_1")
-STRONG_LONG = ("regeneration_latch_2", "freeze_buffer_1_long")
+MINIMUM = ("keeper_pulldown_1", "freeze_buffer_1")
+STRONG_LONG = ("keeper_pulldown_2", "freeze_buffer_1_long")
 
 
 def case(name):
@@ -33,12 +33,23 @@ def margins(entries):
     return {key: {"sm_v": 1.0, "trip_v": 1.0 - margin, "margin_v": margin} for key, margin in entries}
 
 
+def cells_with(tmp_path, garbled=None, left_out=None):
+    cells = tmp_path / "cells"
+    cells.mkdir()
+    names = [reset_fight.LATCH, *reset_fight.PULLDOWNS, *reset_fight.FREEZES]
+    for name in names:
+        if name != left_out:
+            source = CASES / "garbled_cells" if name == garbled else reset_fight.CELLS
+            (cells / f"{name}.spice").write_text((source / f"{name}.spice").read_text())
+    return cells
+
+
 @pytest.fixture(scope="module")
 def typical_run(tmp_path_factory):
     corner = typical_corner()
-    results = reset_fight.run_all([corner], [MINIMUM], 1, reset_fight.DECK.read_text(), reset_fight.MODELS,
-                                  tmp_path_factory.mktemp("fight"))
-    return corner, results[(*MINIMUM, "tt_27C")]
+    build = tmp_path_factory.mktemp("fight")
+    results = reset_fight.run_all([corner], [MINIMUM], 1, reset_fight.DECK.read_text(), reset_fight.MODELS, build)
+    return corner, results[(*MINIMUM, "tt_27C")], build
 
 
 # JUDGING
@@ -93,7 +104,7 @@ def test_failed_measure_fails():
 def test_margin_other_than_sm_minus_trip_fails():
     text = "sm_v = 1.569634e+00\ntrip_v = 8.830344e-01\nmargin_v = 6.966010e-01\n"
     run = reset_fight.run_name(*STRONG_LONG, "tt_27C")
-    with pytest.raises(CheckError, match="regeneration_latch_2 with freeze_buffer_1_long at tt_27C: margin_v is not"):
+    with pytest.raises(CheckError, match="keeper_pulldown_2 with freeze_buffer_1_long at tt_27C: margin_v is not"):
         reset_fight.run_results(run, text)
 
 
@@ -120,49 +131,62 @@ def test_corner_without_process_fails():
 def test_cell_sizes_read_from_the_cells():
     sizes = reset_fight.cell_sizes(reset_fight.COMBINATIONS, reset_fight.CELLS)
     assert sizes == {
-        "regeneration_latch_1": (0.42, 2.0),
-        "regeneration_latch_2": (0.42, 1.5),
+        "keeper_pulldown_1": (0.42, 2.0),
+        "keeper_pulldown_2": (0.42, 1.5),
         "freeze_buffer_1": (0.84, 0.15),
         "freeze_buffer_1_long": (1.26, 0.225),
     }
 
 
-def test_missing_cell_file_fails_before_any_run(monkeypatch, tmp_path):
-    cells = tmp_path / "cells"
-    cells.mkdir()
-    for name in ("regeneration_latch_1", "freeze_buffer_1", "freeze_buffer_1_long"):
-        (cells / f"{name}.spice").write_text((reset_fight.CELLS / f"{name}.spice").read_text())
+@pytest.mark.parametrize("name", ["regeneration_latch", "keeper_pulldown_2", "freeze_buffer_1_long"])
+def test_missing_cell_file_fails_before_any_run(monkeypatch, tmp_path, name):
+    cells = cells_with(tmp_path, left_out=name)
     monkeypatch.setenv("PATH", str(CASES / "bin"))
-    expected = f"cell regeneration_latch_2: {cells}/regeneration_latch_2.spice is missing"
-    with pytest.raises(CheckError, match=expected) as raised:
+    with pytest.raises(CheckError, match=f"cell {name}: {cells}/{name}.spice is missing") as raised:
         reset_fight.run_all([typical_corner()], reset_fight.COMBINATIONS, 1, reset_fight.DECK.read_text(),
                             reset_fight.MODELS, tmp_path / "build", cells)
     assert "ngspice" not in str(raised.value)
     assert not (tmp_path / "build").exists()
 
 
-@pytest.mark.parametrize("name, device, message", [
-    ("regeneration_latch_1", "XKW", "XKW in .* has no readable w and l"),
-    ("freeze_buffer_1", "XPO", "has no .subckt freeze_buffer_1"),
-    ("freeze_buffer_1_long", "XPO", "has no XPO in .subckt freeze_buffer_1_long"),
+@pytest.mark.parametrize("name, message", [
+    ("regeneration_latch", "has no port weak"),
+    ("keeper_pulldown_1", "XKW in .* has no readable w and l"),
+    ("keeper_pulldown_2", "has no XKW in .subckt keeper_pulldown_2"),
+    ("freeze_buffer_1", "has no .subckt freeze_buffer_1"),
+    ("freeze_buffer_1_long", "has no XPO in .subckt freeze_buffer_1_long"),
 ])
-def test_garbled_cell_fails(name, device, message):
+def test_garbled_cell_fails(tmp_path, name, message):
+    cells = cells_with(tmp_path, garbled=name)
     with pytest.raises(CheckError, match=f"cell {name}: .*{message}"):
-        reset_fight.device_size(name, device, CASES / "garbled_cells")
+        reset_fight.cell_sizes(reset_fight.COMBINATIONS, cells)
+
+
+def test_ports_out_of_order_fail(tmp_path):
+    cells = cells_with(tmp_path)
+    pulldown = cells / "keeper_pulldown_1.spice"
+    pulldown.write_text(pulldown.read_text().replace("keeper_pulldown_1 weak vdd vss", "keeper_pulldown_1 vdd weak vss"))
+    with pytest.raises(CheckError, match="cell keeper_pulldown_1: .*has ports 'vdd weak vss', but the deck connects "
+                                         "'weak vdd vss' in that order"):
+        reset_fight.cell_sizes(reset_fight.COMBINATIONS, cells)
 
 
 # DECK
 
-@pytest.mark.parametrize("latch, freeze", reset_fight.COMBINATIONS)
-def test_deck_renders_each_combination(latch, freeze):
-    deck = reset_fight.fight_deck(reset_fight.DECK.read_text(), typical_corner(), reset_fight.MODELS, latch, freeze)
+@pytest.mark.parametrize("pulldown, freeze", reset_fight.COMBINATIONS)
+def test_deck_renders_each_combination(pulldown, freeze):
+    deck = reset_fight.fight_deck(reset_fight.DECK.read_text(), typical_corner(), reset_fight.MODELS, pulldown, freeze)
     lines = deck.splitlines()
     assert [line for line in lines if line.startswith(".include")] == [
         f'.include "{reset_fight.CELLS}/{freeze}.spice"',
-        f'.include "{reset_fight.CELLS}/{latch}.spice"',
+        f'.include "{reset_fight.CELLS}/regeneration_latch.spice"',
+        f'.include "{reset_fight.CELLS}/{pulldown}.spice"',
     ]
-    instances = {line.split()[0]: line.split()[-1] for line in lines if line.startswith("X")}
-    assert instances == {"Xfight": freeze, "Xkeeper": latch, "Xtrip": freeze}
+    instances = {line.split()[0]: line.split() for line in lines if line.startswith("X")}
+    assert {name: words[-1] for name, words in instances.items()} == {
+        "Xfight": freeze, "Xkeeper": "regeneration_latch", "Xpulldown": pulldown, "Xtrip": freeze,
+    }
+    assert instances["Xkeeper"][5] == instances["Xpulldown"][1] == "weak"
     assert "@" not in deck
 
 
@@ -185,10 +209,10 @@ def test_failing_combination_is_named(monkeypatch, tmp_path, capsys):
     code, note = run_main(monkeypatch, tmp_path, fake_results((*STRONG_LONG, "sf_n40C"), 0.249, 0.251))
     error = capsys.readouterr().err
     assert code == 1
-    assert "margin below 0.25 V for regeneration_latch_2 with freeze_buffer_1_long at sf_n40C" in error
+    assert "margin below 0.25 V for keeper_pulldown_2 with freeze_buffer_1_long at sf_n40C" in error
     assert "freeze_buffer_1 at" not in error
     assert "The check fails." in note
-    assert "| `regeneration_latch_2` | `freeze_buffer_1_long` | 0.249 | sf_n40C | no |" in note
+    assert "| `keeper_pulldown_2` | `freeze_buffer_1_long` | 0.249 | sf_n40C | no |" in note
 
 
 def test_passing_check_names_each_least_margin(monkeypatch, tmp_path, capsys):
@@ -196,16 +220,17 @@ def test_passing_check_names_each_least_margin(monkeypatch, tmp_path, capsys):
     assert code == 0
     assert capsys.readouterr().err == ""
     assert "`python3 checks/reset_fight.py --workers 3`" in note
-    assert "| `regeneration_latch_1` | `freeze_buffer_1` | 0.260 | fs_125C | yes |" in note
+    assert "| `keeper_pulldown_1` | `freeze_buffer_1` | 0.260 | fs_125C | yes |" in note
     assert "Every combination passes at every corner." in note
-    assert "| `regeneration_latch_2` | XKW | 0.42/1.5 | keeper's always-on pull-down |" in note
+    assert "| `keeper_pulldown_2` | XKW | 0.42/1.5 | keeper's always-on pull-down |" in note
+    assert "| `freeze_buffer_1_long` | XPO | 1.26/0.225 | forward PMOS, sets the trip |" in note
 
 
 # NGSPICE
 
 def test_ngspice_nonzero_exit_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("PATH", str(CASES / "bin"))
-    with pytest.raises(CheckError, match="regeneration_latch_1 with freeze_buffer_1 at tt_27C: ngspice exited with 3"):
+    with pytest.raises(CheckError, match="keeper_pulldown_1 with freeze_buffer_1 at tt_27C: ngspice exited with 3"):
         reset_fight.run_all([typical_corner()], [MINIMUM], 1, reset_fight.DECK.read_text(), reset_fight.MODELS, tmp_path)
 
 
@@ -221,8 +246,15 @@ def test_zero_workers_refused():
 
 
 def test_typical_margin(typical_run):
-    _, result = typical_run
+    _, result, _ = typical_run
     assert 0.3 < result["margin_v"] < 1.2
+
+
+def test_typical_run_keeps_its_deck_and_log(typical_run):
+    _, _, build = typical_run
+    folder = build / "keeper_pulldown_1" / "freeze_buffer_1" / "tt_27C"
+    assert "Xpulldown weak vdd 0 keeper_pulldown_1" in (folder / "reset_fight.sp").read_text()
+    assert (folder / "ngspice.log").exists()
 
 
 def test_typical_margin_against_release_transient(typical_run, tmp_path):
@@ -240,7 +272,7 @@ def test_typical_margin_against_release_transient(typical_run, tmp_path):
     their difference must match the DC margin within 20 mV. A stage released
     from its passed state must then reset, so s_out ends low.
     """
-    corner, result = typical_run
+    corner, result, _ = typical_run
     deck = tmp_path / "release.sp"
     deck.write_text(reset_fight.fight_deck(case("release.sp"), corner, reset_fight.MODELS, *MINIMUM))
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True)

@@ -1,7 +1,6 @@
-.subckt regeneration_latch_1 s_out f_in fz sm vdd vss
+.subckt regeneration_latch s_out f_in fz sm vdd vss
 XKP fb s_out vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XKN fb s_out weak vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XKW weak vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.O
 XTN sm f_in fb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XTP sm fz fb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 .ends
