@@ -1,66 +1,104 @@
 # Stage cells
 
-One stage of the freeze Vernier line is five leaf cells abutted in a row. From left to right they are the fast buffer, the isolation inverter, the regeneration latch, the freeze buffer and the tap inverter. The stop line enters at the left and feeds the isolation inverter, whose output `fz` reaches both the latch and the footer of the freeze buffer. The tap inverter sits at the right edge, where the encoder will be placed.
+One stage of the freeze Vernier line is six leaf cells abutted in a row. From left to right they are the keeper pull-down, the fast buffer, the isolation inverter, the regeneration latch, the freeze buffer and the tap inverter. The stop line enters the fast buffer and goes on to the isolation inverter and to the latch's TG, which sits at the latch's left edge. The freeze control `fz` runs from the isolation inverter through the TG to the footers of the freeze buffer. The latch's keeper sits at its right edge, so `sm` and the start line output reach it from the freeze buffer next door. The tap inverter stands at the right edge, where the encoder will be placed.
 
-## Leaves
+The keeper is weak by a long always-on NMOS in series with its pull-down. That device is 1.5 or 2.0 um long and is the widest piece of the stage. Drawn inside the latch, it lay under `sm` and `fz` (and under `f` once the TG moved beside the freeze buffer). We therefore draw it as a leaf of its own at the left end, where no line net passes. Its one node, `weak`, reaches the latch on metal 4 over the `vss` rail.
 
-Each leaf has a schematic in `cells/` and a Magic Tcl drawing script in `layout/leaf/`. All devices are `sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8`.
+## Families
 
-| leaf | devices (W/L in um) |
-| --- | --- |
-| `freeze_buffer_1` | freeze PMOS 0.42/0.15, input NMOS 0.42/0.15 over a footer NMOS 0.42/0.15 gated by `fz`, forward inverter 0.84/0.15 and 0.42/0.15 |
-| `isolation_inverter_1` | 0.42/0.15 and 0.42/0.15 |
-| `regeneration_latch_1` | keeper PMOS 0.42/0.15, keeper NMOS 0.42/0.15 over an always-on NMOS 0.42/2 tied to `vdd`, TG NMOS and PMOS 0.42/0.15 |
-| `fast_buffer_1` | two inverters of one finger, 0.84/0.15 and 0.42/0.15 each |
-| `fast_buffer_3` | two inverters of three such fingers |
-| `tap_inverter` | 0.42/0.15 and 0.42/0.15 |
+Each family is one parametrised Magic Tcl script in `layout/leaf/`, and each variant is a cell of its own. `cells/variants.tcl` lists the variants with their sizes. `cells/write_cells.tcl` writes their schematics into `cells/` from the same table (`make cells`), and a test holds the committed schematics equal to what it writes. All devices are `sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8`. Sizes are W/L in um.
 
-The keeper is weak by its long pull-down, not by gate area on `s_out`, so the start line carries only minimum gates. The reset fight that sets its length is in the reset-fight note.
+| family | variants | devices |
+| --- | --- | --- |
+| freeze buffer | `freeze_buffer_1`, `_2`, `_3` | freeze PMOS 0.42/0.15; 1, 2 or 3 stacks of an input NMOS 0.42/0.15 over a footer 0.42/0.15; forward inverter NMOS 0.42/0.15 and PMOS 0.84/0.15 |
+| | `freeze_buffer_1_long`, `_2_long`, `_3_long` | the same with the longer-channel forward PMOS 1.26/0.225 |
+| | `freeze_buffer_2_footer_0p50`, `_0p60`, `_0p68`, `_0p76` | two stacks with the footer widened to 0.50, 0.60, 0.68 or 0.76 um |
+| | `freeze_buffer_2_long_footer_0p50` to `_0p76` | the same steps with the longer-channel forward PMOS |
+| fast buffer | `fast_buffer_1`, `_2`, `_3` | two inverters of 1, 2 or 3 fingers, each finger NMOS 0.42/0.15 and PMOS 0.84/0.15 |
+| | `fast_buffer_1_long`, `_2_long`, `_3_long` | the same with the edge-carrying devices, first NMOS and second PMOS, at 0.63/0.225 and 1.26/0.225 |
+| isolation inverter | `isolation_inverter_1`, `_2` | 1 or 2 fingers of NMOS 0.42/0.15 and PMOS 0.42/0.15, two fingers sharing their drain |
+| regeneration latch | `regeneration_latch` | keeper PMOS 0.42/0.15, keeper NMOS 0.42/0.15 with its source on `weak`, TG NMOS and PMOS 0.42/0.15 |
+| keeper pull-down | `keeper_pulldown_1`, `_2` | one NMOS 0.42/2.0 or 0.42/1.5 from `weak` to `vss`, gate tied to `vdd` |
+| tap inverter | `tap_inverter` | NMOS 0.42/0.15 and PMOS 0.42/0.15 |
+
+The longer-channel units are 1.5 times the minimum in W and L, and only the devices that carry the measured rising edge get them. The keeper is weak by its long pull-down, not by gate area on `s_out`, so the start line carries only minimum gates. The two keeper pull-downs are the latch's two keeper sizes. Their reset-fight margins against both forward units at the eleven corners are in the reset-fight note.
+
+The footer steps change the footer alone, whose gate is on `fz` and whose drain lies inside the stack, so `s` and `sm` keep their load. A footer wider than 0.76 um would bring the n diffusion within 0.34 um of the well, so the row has no wider step. Where the footer is wider than the input device, the shared diffusion between them jogs, and the gap between the two gates grows from 0.30 to 0.34 um.
 
 ## Ports
 
 | leaf | ports, in schematic order |
 | --- | --- |
-| `freeze_buffer_1` | `s_in fz sm s_out vdd vss` |
-| `isolation_inverter_1` | `f_in fz vdd vss` |
-| `regeneration_latch_1` | `s_out f_in fz sm vdd vss` |
-| `fast_buffer_1`, `fast_buffer_3` | `f_in f_out vdd vss` |
+| freeze buffer | `s_in fz sm s_out vdd vss` |
+| fast buffer | `f_in f_out vdd vss` |
+| isolation inverter | `f_in fz vdd vss` |
+| `regeneration_latch` | `s_out f_in fz sm weak vdd vss` |
+| keeper pull-down | `weak vdd vss` |
 | `tap_inverter` | `s_out qb vdd vss` |
 | `tdc_stage` | `s0 f0 s1 f1 qb0 vdd vss` |
-| `tdc_stage3` | `s0 f0 s1 f1 s2 f2 s3 f3 qb0 qb1 qb2 vdd vss` |
+| `tdc_stage3` and the tiles of `layout/pairs` | `s0 f0 s1 f1 s2 f2 s3 f3 qb0 qb1 qb2 vdd vss` |
 
 ## Row plan
 
 Every leaf is 4.0 um tall, with `vss` at the bottom and `vdd` at the top on metal 1. The rails stop 70 nm short of the row edge, so rows stack unflipped with metal 1 spacing between the `vdd` rail of one row and the `vss` rail of the next. Each leaf carries its own substrate and well taps under the rails, and its n-well reaches 0.19 um past both side edges so that a leaf is clean on its own.
 
-Signals between leaves run on four horizontal metal 2 tracks, which each leaf draws across its width where the net passes.
+Signals between leaves run on four horizontal metal 2 tracks.
 
 | track | centre (um) | nets |
 | --- | --- | --- |
-| t1 | 2.90 | `s_out` from the latch to the tap, `f_out` inside the fast buffer |
-| t3 | 2.05 | `fz` from the isolation inverter to the freeze buffer |
-| t2 | 1.50 | `sm` between the latch and the freeze buffer, `qb` out of the tap |
-| t4 | 1.00 | `f_in` from the fast buffer to the latch, `s_in` inside the freeze buffer |
+| t1 | 2.90 | `s_out` from the freeze buffer to the keeper and the tap, `f_out` between the drains of a fast buffer of two or three fingers |
+| t3 | 2.05 | `fz` from the isolation inverter through the TG to the footers |
+| t2 | 1.50 | `sm` from the TG to the freeze buffer, `qb` out of the tap |
+| t4 | 1.00 | `f_in` from the fast buffer to the isolation inverter and the TG, `s_in` inside the freeze buffer |
 
-The fast buffer and the freeze buffer bring their line input up from the bottom edge and their line output to the top edge on a metal 2 strap 0.30 um inside their left edge. A stage output therefore meets the input of the row above when the rows are stacked without flipping.
+The line nets cross rows on metal 2 straps. The start line's strap sits 0.30 um inside the freeze buffer's left edge, next to its input pad. The stop line's strap sits on the fast buffer's last output drain, so that the output needs no run back across the leaf. The fast buffer records that position in its `strap` property, and the tiler reads it. Two metal 3 straps over the keeper pull-down join all `vdd` rails and all `vss` rails of a tile through via1 and via2.
 
 ## Tiles
 
-`layout/tile.tcl` runs in Magic. It abuts the five leaves into `tdc_stage` and places three such rows into `tdc_stage3`, labels `s<i>`, `f<i>` and `qb<i>` in the top cell, and writes `.mag` and GDS into `build/layout/`. In `tdc_stage3` each row keeps its own rails, and two metal 3 straps over the latch's long device join all `vdd` rails and all `vss` rails through via1 and via2. The same script writes the tile schematics into `build/netlist/` from the leaf order it places, naming the inner nets of stage i `sm<i>` and `fz<i>`.
+`layout/tile.tcl` runs in Magic. With no arguments it abuts the default leaves (`keeper_pulldown_1`, `fast_buffer_1`, `isolation_inverter_1`, `regeneration_latch`, `freeze_buffer_1` and `tap_inverter`) into `tdc_stage` and places three such rows into `tdc_stage3`. With `TILE` set it builds that three-stage tile from the leaves that `layout/pairs` gives it. `make pairs` builds every tile in that file, and `make layout` builds the leaves, the default tiles and the pairs. Each tile of `layout/pairs` characterises one leaf variant, and all its other leaves are those of `tdc_stage3`. Slow-line variants meet `fast_buffer_1`, and fast-line variants meet `freeze_buffer_1`. The tiler labels `s<i>`, `f<i>` and `qb<i>` in the top cell, draws the `weak` wire of each row, and writes `.mag`, GDS and the tile schematic from the leaf order it places.
 
 ## Results
 
-The figures below come from `make signoff`, which ran `signoff run signoff/tdc.toml` on the leaves and tiles of this release. DRC, LVS and extraction pass on every cell, and the run ends in SIGNOFF OPEN with only the specification rows of `signoff/pending` open.
+The figures below come from one run of `signoff run signoff/tdc.toml` on this release. DRC, LVS and extraction pass on all 48 cells, and the run ends in SIGNOFF OPEN with only the specification rows of `signoff/pending` open.
 
 | cell | area (um²) |
 | --- | --- |
-| `freeze_buffer_1` | 10.88 |
-| `isolation_inverter_1` | 7.32 |
-| `regeneration_latch_1` | 18.28 |
-| `fast_buffer_1` | 9.06 |
-| `fast_buffer_3` | 16.10 |
+| `freeze_buffer_1`, `_2`, `_3` | 13.28, 16.84, 20.72 |
+| `freeze_buffer_2_footer_*` | 17.16 |
+| `fast_buffer_1`, `_2`, `_3` | 9.06, 12.58, 16.10 |
+| `fast_buffer_1_long`, `_2_long`, `_3_long` | 9.98, 14.10, 18.22 |
+| `isolation_inverter_1`, `_2` | 7.32, 9.08 |
+| `regeneration_latch` | 11.32 |
+| `keeper_pulldown_1`, `_2` | 14.72, 12.72 |
 | `tap_inverter` | 7.32 |
-| `tdc_stage` | 46.78 |
-| `tdc_stage3` | 140.34 |
+| `tdc_stage` | 55.42 |
+| `tdc_stage3` | 166.26 |
 
-Signoff measures the area over all drawn layers, so the n-well overhang at the ends is included. A stage with the one-finger fast buffer is 11.315 um wide between its side edges.
+Signoff measures the area over all drawn layers, so the n-well overhang at the ends is included. The longer forward PMOS adds 0.30 um² to a freeze buffer. By the sum of its leaves, the largest stage the grid allows (three stacks with the long forward unit beside a three-finger long fast buffer) comes to about 72 um², inside the 90 um² a stage of the area plan.
+
+### Wiring of the middle stage
+
+We compare the middle stage of `tdc_stage3` before and after the redraw. Both columns are the wiring figures of `python3 checks/stage_budget.py`, which sums every capacitor of `signoff extract signoff/tdc.toml tdc_stage3` that touches the node. The first column is that run on the first cells (commit cf34495). The second is the same run on this release. The default leaves have the same device sizes in both.
+
+| node | before (fF) | after (fF) | change |
+| --- | --- | --- | --- |
+| `s2` | 3.76 | 3.50 | -7 % |
+| `sm1` | 2.71 | 2.59 | -4 % |
+| `f2` | 3.32 | 3.32 | 0 |
+| `xfast1_fm` | 1.08 | 1.07 | -1 % |
+| `fz1` | 2.58 | 2.20 | -15 % |
+| `qb1` | 0.51 | 0.51 | 0 |
+
+- `fz` gains the most, since it no longer crosses the long keeper device on its way to the footers.
+- `s2` and `sm1` lose the run over the long device. `sm1` keeps 0.66 fF of coupling to `fz1`, where the two run side by side on t2 and t3 across the keeper and the stacks.
+- `f2` is unchanged. The stop line's strap at the last drain saves the output's run back across the fast buffer, and the `weak` wire that crosses the fast buffer takes about as much back in coupling (0.09 fF).
+- The `weak` node itself carries 1.68 fF of wiring. It only slows the keeper's pull-down, which is weak by design.
+
+Two other floorplans were drawn on the way. We rebuilt each at its commit and summed the wiring of `signoff extract` on its `tdc_stage3` in the same way.
+
+| floorplan | commit | `s2` | `sm1` | `f2` | `fz1` |
+| --- | --- | --- | --- | --- | --- |
+| long device in the latch, TG beside the freeze buffer | e6e67a6 | 3.85 | 2.37 | 4.10 | 2.55 |
+| keeper pull-down at the left end, `weak` on metal 4 over the `vdd` rail | 35063d9 | 3.58 | 2.58 | 3.49 | 2.23 |
+
+The first cut `sm` most but sent `f` across the whole latch. In the second, the stop line's strap still ran back across the fast buffer.
