@@ -2,7 +2,7 @@
 
 apart-time-sizer sizes timing and supply blocks on SKY130. We prove it on a 32-stage freeze Vernier time-to-digital converter built from buffer stages, and on the brown-out monitor of the 3.3 V rail that feeds it. The method follows "A CMOS 0.23pJ Freeze Vernier Time-to-Digital Converter", sections II and III.
 
-This release holds the first central cells of the converter. The leaves of one stage are drawn in Magic, abutted into a one-stage tile and a three-stage tile, and taken through DRC, LVS and extraction.
+This release holds the leaf families of the converter's stage. Each leaf comes in the variants that the sizing grid needs, drawn in Magic from one parametrised script a family. The default leaves are abutted into a one-stage tile and a three-stage tile, and every other variant gets a three-stage tile of its own. All are taken through DRC, LVS and extraction.
 
 ## Commands
 
@@ -13,6 +13,8 @@ On a fresh machine, from the project's root:
 | `make signoff` | draws every leaf, tiles the stages, writes their schematics and runs `signoff run signoff/tdc.toml` whole |
 | `make test` | the same build, then the Python tests, the reset-fight DC check of both keeper sizes against both forward units at the eleven corners, and the whole sign-off run |
 | `make budget` | extracts `tdc_stage3` and rewrites the budget note from its node capacitances and one transient at ss and 125 °C |
+| `make cells` | rewrites the leaf schematics in `cells/` from the variant table `cells/variants.tcl` |
+| `make pairs` | draws the three-stage tile of every variant listed in `layout/pairs` (`make layout` includes them) |
 
 `.ci/run` installs the Debian and Python packages first and then calls `make test`. It prints `signoff/pending` at the end.
 
@@ -28,9 +30,9 @@ Every package the specification names is served on this machine, so nothing stan
 
 | path | contents |
 | --- | --- |
-| `cells/` | leaf schematics, written apart from the layout |
-| `layout/leaf/` | one Magic Tcl drawing script per leaf, with the shared helpers in `draw.tcl` |
-| `layout/tile.tcl` | the Magic Tcl tiler for `tdc_stage` and `tdc_stage3`, which also writes their schematics |
+| `cells/` | the variant table, the schematic writer and the leaf schematics it writes, apart from the layout |
+| `layout/leaf/` | one Magic Tcl drawing script per leaf family, with the shared helpers in `draw.tcl` |
+| `layout/tile.tcl`, `layout/pairs` | the Magic Tcl tiler for `tdc_stage`, `tdc_stage3` and the tiles that `layout/pairs` lists, which also writes their schematics |
 | `benches/` | ngspice decks |
 | `checks/` | our own checks and measurements |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
