@@ -42,12 +42,19 @@ build/layout/tdc_stage3_%.mag: layout/pairs layout/tile.tcl $(LEAF_VIEWS)
 netlist: $(TILES)
 
 # CHECKS
-.PHONY: reset-fight budget
+.PHONY: reset-fight budget stage-grid
+STAGE_CORNERS ?= tt_27C
 reset-fight:
 	$(PYTHON) checks/reset_fight.py --workers 2
 
 budget: build/extracted/tdc_stage3.spice
 	$(PYTHON) checks/stage_budget.py
+
+# Free-running delays and wiring of every variant's tile. It takes about 30
+# CPU-minutes a corner, so it stays out of make test.
+stage-grid: layout
+	signoff extract signoff/tdc.toml tdc_stage3 $(PAIRS)
+	$(PYTHON) checks/stage_grid.py --corners $(STAGE_CORNERS) --workers 2
 
 build/extracted/tdc_stage3.spice: $(TILES)
 	signoff extract signoff/tdc.toml tdc_stage3

@@ -15,6 +15,7 @@ On a fresh machine, from the project's root:
 | `make budget` | extracts `tdc_stage3` and rewrites the budget note from its node capacitances and one transient at ss and 125 °C |
 | `make cells` | rewrites the leaf schematics in `cells/` from the variant table `cells/variants.tcl` |
 | `make pairs` | draws the three-stage tile of every variant listed in `layout/pairs` (`make layout` includes them) |
+| `make stage-grid` | extracts every three-stage tile and rewrites the stage-grid note from their free-running stage delays and node wiring at `STAGE_CORNERS` (default `tt_27C`) |
 
 `.ci/run` installs the Debian and Python packages first and then calls `make test`. It prints `signoff/pending` at the end.
 
