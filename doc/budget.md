@@ -14,11 +14,11 @@ At rest `s0` and `f0` are both low. The start-line nodes `s2`, `sm1` and `qb1` t
 
 | node | wiring (fF) | total, node low (fF) | total, node high (fF) | mean (fF) |
 | --- | --- | --- | --- | --- |
-| `s2` | 3.76 | 7.52 | 7.78 | 7.65 |
-| `sm1` | 2.71 | 5.97 | 5.37 | 5.67 |
+| `s2` | 3.50 | 7.25 | 7.51 | 7.38 |
+| `sm1` | 2.59 | 5.85 | 5.25 | 5.55 |
 | `f2` | 3.32 | 7.08 | 7.07 | 7.07 |
-| `xfast1_fm` | 1.08 | 3.54 | 3.64 | 3.59 |
-| `fz1` | 2.58 | 4.28 | 4.30 | 4.29 |
+| `xfast1_fm` | 1.07 | 3.52 | 3.62 | 3.57 |
+| `fz1` | 2.20 | 3.90 | 3.91 | 3.91 |
 | `qb1` | 0.51 | 1.29 | 1.33 | 1.31 |
 
 ## Cross-check
@@ -45,56 +45,56 @@ Against the AC mean of 7.07 fF the hand figure is +16%, inside the 30% that the 
 
 The deck chains 11 instances of the tile into a 33-stage line of 594 devices. Tile k takes `s(3k)` and `f(3k)` and drives `s(3k+3)` and `f(3k+3)`, so the line runs from `s0` and `f0` to `s33` and `f33` with the outputs `qb0` to `qb32`. Two ideal pulses with 20 ps edges drive the line, the start at `s0` at 100 ps and the stop at `f0` at 800 ps.
 
-The start edge leaves `s3` 296 ps before the stop reaches `f2`, so the start passes stage 1 before the stop can freeze it. The faster stop then gains on the start and freezes the start line where it overtakes it. At the end of the run 7 of the nodes `s1` to `s33` are above half the supply, so the conversion gave code 7. This is one real conversion with a frozen stage, not a full-scale one. The check fails a run whose code is 0 or 33, since an empty or full line is not a conversion.
+The start edge leaves `s3` 307 ps before the stop reaches `f2`, so the start passes stage 1 before the stop can freeze it. The faster stop then gains on the start and freezes the start line where it overtakes it. At the end of the run 8 of the nodes `s1` to `s33` are above half the supply, so the conversion gave code 8. This is one real conversion with a frozen stage, not a full-scale one. The check fails a run whose code is 0 or 33, since an empty or full line is not a conversion.
 
-The run lasts 6.50 ns, and `f33` rises 941 ps before it ends. The check fails a run in which `f33` does not rise. The print step is 5 ps. Both delays run from 0.9 V on the stage input to 0.9 V on its output, on rising edges.
+The run lasts 6.50 ns, and `f33` rises 961 ps before it ends. The check fails a run in which `f33` does not rise. The print step is 5 ps. Both delays run from 0.9 V on the stage input to 0.9 V on its output, on rising edges.
 
 | figure | value |
 | --- | --- |
-| slow delay, `s1` to `s2` | 235.7 ps |
-| fast delay, `f1` to `f2` | 147.3 ps |
-| code | 7 of 33 |
-| transient CPU time, median of 3 runs | 2.24 s |
-| transient CPU time, lowest and highest run | 1.76 s and 2.28 s |
-| model load, median of 3 runs | 3.06 s |
+| slow delay, `s1` to `s2` | 231.5 ps |
+| fast delay, `f1` to `f2` | 146.9 ps |
+| code | 8 of 33 |
+| transient CPU time, median of 3 runs | 20.68 s |
+| transient CPU time, lowest and highest run | 17.98 s and 22.23 s |
+| model load, median of 3 runs | 8.66 s |
 
 The transient CPU time is the `Transient analysis time` line and the model load the `Netlist loading time` line that `rusage all` prints after the run. The runs below also give the subcircuit expansion and netlist parsing lines, their sum with the other two, and the CPU time that the operating system reports for the whole ngspice process.
 
 | run | transient (s) | load (s) | expansion (s) | parsing (s) | sum (s) | process (s) |
 | --- | --- | --- | --- | --- | --- | --- |
-| 1 | 2.244 | 3.13 | 3.80 | 0.81 | 9.99 | 9.40 |
-| 2 | 1.765 | 3.06 | 3.65 | 0.62 | 9.10 | 8.68 |
-| 3 | 2.280 | 3.03 | 3.98 | 0.95 | 10.24 | 9.57 |
+| 1 | 22.227 | 9.05 | 13.47 | 5.37 | 50.12 | 45.28 |
+| 2 | 17.984 | 5.46 | 5.82 | 2.05 | 31.32 | 29.63 |
+| 3 | 20.675 | 8.66 | 13.29 | 4.85 | 47.48 | 43.02 |
 
 ## Cost of one conversion
 
-The core is 32 stages like those of the tile and an encoder of about 30 2:1 muxes. We assume 12 devices a mux built from our own gates, which gives the core 936 devices. We scale the transient CPU time of the line by the device ratio, core to line, and so assume that CPU time scales with device count. Device evaluation is most of the work at each time point. A conversion window is 34 fast stages at ss_125C, 5.01 ns. The run of 6.50 ns covers the window, so we take its CPU time as that of one conversion with no time ratio. Any time the run holds beyond the window makes the figure err high.
+The core is 32 stages like those of the tile and an encoder of about 30 2:1 muxes. We assume 12 devices a mux built from our own gates, which gives the core 936 devices. We scale the transient CPU time of the line by the device ratio, core to line, and so assume that CPU time scales with device count. Device evaluation is most of the work at each time point. A conversion window is 34 fast stages at ss_125C, 5.00 ns. The run of 6.50 ns covers the window, so we take its CPU time as that of one conversion with no time ratio. Any time the run holds beyond the window makes the figure err high.
 
 | figure | value |
 | --- | --- |
 | device ratio, core to line | 1.576 |
-| CPU time of one conversion | 3.5 s |
-| CPU time of one ngspice start on the core | 10.3 s |
+| CPU time of one conversion | 32.6 s |
+| CPU time of one ngspice start on the core | 37.3 s |
 
 A start is the model load plus the subcircuit expansion and netlist parsing, the last two scaled by the device ratio. A run pays it once, however many conversions it steps through.
 
 ## CI budget
 
-We price the benches of the architecture's CI estimate with the measured figures. Each bench keeps the estimate's cost of a run relative to its 15 s conversion, now 3.5 s, and pays one start for each corner, each mismatch sample and each density worker. The line bench counts its 40 mismatch samples at tt with its 11 corners, and we count 8 density workers, one for each core of an eight-core machine. Every run is priced at the ss_125C cost, the corner at which the architecture asks for this measurement.
+We price the benches of the architecture's CI estimate with the measured figures. Each bench keeps the estimate's cost of a run relative to its 15 s conversion, now 32.6 s, and pays one start for each corner, each mismatch sample and each density worker. The line bench counts its 40 mismatch samples at tt with its 11 corners, and we count 8 density workers, one for each core of an eight-core machine. Every run is priced at the ss_125C cost, the corner at which the architecture asks for this measurement.
 
 | bench | runs per corner | corners | CPU s a run | ngspice starts | CPU-minutes |
 | --- | --- | --- | --- | --- | --- |
-| line | 1 | 51 | 4.7 | 51 | 12.8 |
-| codes | 20 | 11 | 1.9 | 11 | 8.8 |
-| density | 270 | 1 | 1.9 | 8 | 9.9 |
-| energy | 2 | 11 | 5.9 | 11 | 4.1 |
-| jitter | 1 | 11 | 21.2 | 11 | 5.8 |
-| kickback and reset | 1 | 11 | 14.1 | 22 | 6.4 |
-| equal-fingers fault (line) | 1 | 11 | 4.7 | 11 | 2.8 |
-| TG-open fault (codes) | 20 | 11 | 1.9 | 11 | 8.8 |
-| total | | | | 136 | 59.2 |
+| line | 1 | 51 | 43.4 | 51 | 68.6 |
+| codes | 20 | 11 | 17.4 | 11 | 70.5 |
+| density | 270 | 1 | 17.4 | 8 | 83.2 |
+| energy | 2 | 11 | 54.3 | 11 | 26.7 |
+| jitter | 1 | 11 | 195.5 | 11 | 42.7 |
+| kickback and reset | 1 | 11 | 130.3 | 22 | 37.6 |
+| equal-fingers fault (line) | 1 | 11 | 43.4 | 11 | 14.8 |
+| TG-open fault (codes) | 20 | 11 | 17.4 | 11 | 70.5 |
+| total | | | | 136 | 414.6 |
 
-Against the 120 CPU-minute budget the benches need 59. The budget closes, with 61 CPU-minutes to spare. At the estimate's own run costs and without starts the same lines come to 152. Priced with the figures of each of the 3 runs in place of the medians, the benches need from 50.4 to 60.9 CPU-minutes, so the budget closes on every run. The no-isolation fault runs the isolation rule and the min-worst-corner fault runs the tool's tests. Neither simulates, and neither is priced. All CPU times are from this machine, and a CI machine may be slower.
+Against the 120 CPU-minute budget the benches need 415. The budget does not close. It is 295 CPU-minutes over. At the estimate's own run costs and without starts the same lines come to 152. Priced with the figures of each of the 3 runs in place of the medians, the benches need from 327.7 to 442.7 CPU-minutes, so the budget fails on every run. The no-isolation fault runs the isolation rule and the min-worst-corner fault runs the tool's tests. Neither simulates, and neither is priced. All CPU times are from this machine, and a CI machine may be slower.
 
 ## What the figures leave out
 
