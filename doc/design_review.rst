@@ -80,9 +80,11 @@ covers it.
        ``s<i+1>``. The ``reset`` bench runs a mid-scale conversion as well as a
        full-scale one.
      - The DC test of the fight at all eleven locked corners in
-       ``checks/reset_fight.py``, with its margin table in
-       ``doc/reset_fight.md``. The run-on check of the ``reset`` bench is open
-       for the core.
+       ``checks/reset_fight.py``, for both keeper pull-downs (0.42/2.0 and
+       0.42/1.5) against both forward units, with its margin table in
+       ``doc/reset_fight.md``. The least margin is 0.327 V, for the shorter
+       pull-down at sf and -40 °C. The run-on check of the ``reset`` bench is
+       open for the core.
    * - R6. The energy budget counted half the fast-line capacitance.
      - high
      - The plan took 4 fF a node, but a fast stage with a 2-finger buffer
@@ -240,19 +242,114 @@ and the architecture note now carries their fixes.
        the pending list beside the locked ``code_errors`` row and the second
        TG-open fault entry.
 
+Review after the first cells
+----------------------------
+
+A third reading worked the plan against the first extracted stage tile with
+small ngspice runs. Four findings and three measurements came of it, and the
+architecture note carries their fixes. The leaf families of this release take
+up R16, R18, M1 and M2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 9 30 25 20
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R15. The simulation price left out the reset between points.
+     - high
+     - Stepping each point with ``alterparam`` and ``reset`` costs about 5 s
+       a point on the 33-stage line, more than the conversion after it, and
+       some 890 points pay it. The plan then comes to about 166
+       CPU-minutes.
+     - The input delay is stepped by ``alter`` of the stop source and a new
+       ``tran``. Only corners and mismatch samples pay a start.
+     - Open, for the tool's ngspice driver and the measured CPU time of
+       every bench in the budget note.
+   * - R16. Whole finger widths cannot reach 15 ps within 2 ps.
+     - medium
+     - Two fingers of a wider starved path change the LSB in steps of 7 to
+       9 ps, against a 2 ps target.
+     - The footer alone is stepped around two fingers, so ``s`` and ``sm``
+       keep their load.
+     - The freeze buffer's footer comes in widths of 0.42, 0.50, 0.60, 0.68
+       and 0.76 um on two stacks. ``python3 checks/stage_grid.py`` puts the
+       slow stage at 140.3, 136.9, 133.4, 131.1 and 129.5 ps at tt, steps of
+       3.4, 3.5, 2.3 and 1.6 ps. The last steps shrink as the stage nears the
+       forward inverter's own delay, and no wider footer fits the row. With
+       ``fast_buffer_1`` the 0.60 um footer predicts 15.2 ps. The solver and
+       the re-simulation are open.
+   * - R17. The LSB/16 pair of conversions does not need the latch.
+     - high
+     - With the TG removed, ``sm`` still freezes 20 to 30 mV from the trip
+       at LSB/16, and the forward inverter and tap resolve it alone. Only
+       ``s<i+1>`` shows the fault.
+     - The pair sits at LSB/64, and the readout also takes the labelled
+       ``s<i+1>`` of the deciding stage, which must be within 10 % of a
+       rail.
+     - Open, for the ``codes`` bench and the second TG-open fault entry.
+   * - R18. Extraction doubles the mismatch walk, so ``inl_mc`` fails.
+     - high
+     - At the extracted stage delays a five-stage probe gave a stage-LSB
+       sigma of 0.46 LSB, and the 40-sample row passes only rarely.
+     - The stage-LSB sigma is a constraint of the solver, and the devices
+       that carry the measured edge get longer channels.
+     - The longer-channel units are drawn: the forward PMOS at 1.26/0.225
+       in every freeze-buffer variant, and the fast buffer's first NMOS and
+       second PMOS at 0.63/0.225 and 1.26/0.225. Their mismatch runs and the
+       ``inl_mc`` row are open.
+   * - M1. Whole finger counts are too coarse for the LSB window.
+     - measured
+     - The extracted three-stage tile gives 62 ps of LSB with one finger of
+       the starved path, 17 ps with the path doubled and 3 ps with it
+       tripled.
+     - Intermediate footer widths around two fingers, as in R16.
+     - The footer steps of R16. On the drawn leaves ``freeze_buffer_3`` is
+       only 3.2 ps faster than ``freeze_buffer_2`` at tt (137.1 against
+       140.3 ps), so the third finger is no finer a step than the footer.
+   * - M2. Wiring is about half of every line node.
+     - measured
+     - On the first stage tile the wiring of ``s``, ``f``, ``fz`` and ``sm``
+       was 3.8, 3.3, 2.6 and 2.7 fF of totals near 7.7, 7.1, 4.3 and
+       5.7 fF.
+     - The stage row is redrawn for short line wires. The solver holds
+       energy and mismatch together.
+     - The long keeper device is now a leaf of its own at the left end of
+       the stage, and the stop line's strap sits on the fast buffer's last
+       output drain. ``python3 checks/stage_budget.py`` now gives 3.50 fF on
+       ``s2``, 2.59 on ``sm1``, 3.32 on ``f2`` and 2.20 on ``fz1``. The stage
+       cell note compares them with the first cells and with the two other
+       floorplans we drew. The ``energy`` bench is open.
+   * - M3. Hosts differ in speed.
+     - measured
+     - The same 33-stage deck took 2.2 s of transient CPU on one host and
+       17.7 to 21 s on another.
+     - Budgets are priced for the slowest host seen, each host's speed is
+       named by a fixed reference run, and each bench picks its print step
+       by comparison with 5 ps.
+     - Open. On the host of this release ``python3 checks/stage_budget.py``
+       took a median of 20.7 s on the redrawn tile, and the budget note
+       prices the benches at 415 CPU-minutes. The first cells' tile in the
+       same deck at ss and 125 °C, run twice outside the check, took 23.6 s,
+       against the 2.2 s that the budget note once gave for it. The fixed
+       reference run in the note comes with the tool's ngspice driver.
+
 Open rows
 ---------
 
-R5 is the only finding covered so far, by the reset-fight DC test, and its
-run-on check still waits for the ``reset`` bench. All other rows are open,
-R12 to R14 included.
+R5 is covered by the reset-fight DC test, and its run-on check still waits
+for the ``reset`` bench. R16, R18, M1 and M2 are drawn for and wait for the
+solver, the mismatch runs and the ``energy`` bench. All other rows are open.
 
-- The first cells also draw the tap leaf of R1 and start R6 and R7 with the
+- The first cells drew the tap leaf of R1 and started R6 and R7 with the
   first extracted capacitances and CPU time.
-- The characterisation step takes R10 and the first half of R3, whose fit,
-  solver and prediction check follow after it.
-- R2, R4, R8, R9 and R11 wait for the ``codes`` bench, the ``jitter`` bench,
-  the equal-fingers fault, the BOR trip bench and the mismatch run.
+- The characterisation step takes R10, R15 and the first half of R3, whose
+  fit, solver and prediction check follow after it.
+- R2, R4, R8, R9, R11 and R17 wait for the ``codes`` bench, the ``jitter``
+  bench, the equal-fingers fault, the BOR trip bench and the mismatch run.
 - R12 waits for the bandgap reference and its spread run, R13 for the
   encoder and the ``codes`` and ``density`` benches, and R14 for the
   ``codes`` bench.
