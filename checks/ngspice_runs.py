@@ -4,6 +4,7 @@ import re
 import shutil
 import subprocess
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 CORNER_FIELDS = (("name", str), ("process", str), ("vdd", (int, float)), ("temp", (int, float)))
@@ -34,15 +35,18 @@ def check_corner(corner, name, source):
             raise CheckError(f"corner {name}: '{key}' is missing or of the wrong type in {source}")
 
 
-def load_corners(path):
+def read_limits(path):
     try:
         with open(path, "rb") as handle:
-            table = tomllib.load(handle)
+            return tomllib.load(handle)
     except FileNotFoundError:
         raise CheckError(f"limits file {path} is missing")
     except tomllib.TOMLDecodeError as error:
         raise CheckError(f"limits file {path} does not parse: {error}")
 
+
+def load_corners(path):
+    table = read_limits(path)
     corners = table.get("corner")
     if not isinstance(corners, list) or not corners:
         raise CheckError(f"limits file {path} has no [[corner]] tables")
@@ -172,3 +176,22 @@ def run_deck(run, folder, deck_name, deck_text, ngspice, log_name="ngspice.log")
     if done.returncode != 0:
         raise CheckError(f"{run}: ngspice exited with {done.returncode} ({first_error(output)})")
     return output
+
+
+# Each job's attempt returns its result or raises CheckError. Every job runs,
+# and their errors are raised together, so one failing corner does not hide
+# another.
+def run_jobs(jobs, attempt, workers):
+    def guarded(job):
+        try:
+            return attempt(job), None
+        except CheckError as error:
+            return None, str(error)
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        outcomes = list(pool.map(guarded, jobs))
+
+    errors = [error for _, error in outcomes if error]
+    if errors:
+        raise CheckError("\n".join(errors))
+    return [value for value, _ in outcomes]

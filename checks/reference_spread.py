@@ -2,12 +2,10 @@
 import argparse
 import os
 import sys
-import tomllib
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from ngspice_runs import (CheckError, check_processes, corner_header, find_ngspice, load_corners, model_sections,
-                          parse_results, read_template, render_deck, run_deck)
+                          parse_results, read_limits, read_template, render_deck, run_deck, run_jobs)
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "bor.limits.toml"
@@ -43,14 +41,7 @@ def run_corners(corners, source):
 
 
 def trip_window(path):
-    try:
-        with open(path, "rb") as handle:
-            table = tomllib.load(handle)
-    except FileNotFoundError:
-        raise CheckError(f"limits file {path} is missing")
-    except tomllib.TOMLDecodeError as error:
-        raise CheckError(f"limits file {path} does not parse: {error}")
-
+    table = read_limits(path)
     rows = [row for row in table.get("spec", []) if isinstance(row, dict) and row.get("name") == TRIP_ROW]
     if len(rows) != 1:
         raise CheckError(f"limits file {path} has {len(rows)} rows named {TRIP_ROW}, not one")
@@ -112,19 +103,11 @@ def run_all(corners, workers, template, models, build):
     def attempt(corner):
         name = corner["name"]
         deck = render_deck(template, {"@HEADER@": corner_header(corner, models)})
-        try:
-            output = run_deck(f"corner {name}", Path(build) / name, DECK.name, deck, ngspice)
-            return corner_results(name, output), None
-        except CheckError as error:
-            return None, str(error)
+        output = run_deck(f"corner {name}", Path(build) / name, DECK.name, deck, ngspice)
+        return corner_results(name, output)
 
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        outcomes = list(pool.map(attempt, corners))
-
-    errors = [error for _, error in outcomes if error]
-    if errors:
-        raise CheckError("\n".join(errors))
-    return {corner["name"]: values for corner, (values, _) in zip(corners, outcomes)}
+    values = run_jobs(corners, attempt, workers)
+    return {corner["name"]: value for corner, value in zip(corners, values)}
 
 
 # REPORT

@@ -2,11 +2,10 @@
 import argparse
 import os
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from ngspice_runs import (CheckError, check_processes, corner_header, find_ngspice, load_corners, model_sections,
-                          parse_results, read_template, render_deck, run_deck)
+                          parse_results, read_template, render_deck, run_deck, run_jobs)
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "tdc.limits.toml"
@@ -161,19 +160,10 @@ def run_all(corners, combinations, workers, template, models, build, cells=CELLS
 
     def attempt(job):
         pulldown, freeze, corner = job
-        try:
-            return run_fight(pulldown, freeze, corner, template, models, build, cells, ngspice), None
-        except CheckError as error:
-            return None, str(error)
+        return run_fight(pulldown, freeze, corner, template, models, build, cells, ngspice)
 
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        outcomes = list(pool.map(attempt, jobs))
-
-    errors = [error for _, error in outcomes if error]
-    if errors:
-        raise CheckError("\n".join(errors))
-    return {(pulldown, freeze, corner["name"]): values
-            for (pulldown, freeze, corner), (values, _) in zip(jobs, outcomes)}
+    values = run_jobs(jobs, attempt, workers)
+    return {(pulldown, freeze, corner["name"]): value for (pulldown, freeze, corner), value in zip(jobs, values)}
 
 
 # NOTE

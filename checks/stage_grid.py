@@ -4,12 +4,11 @@ import os
 import resource
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 from ngspice_runs import (CheckError, check_processes, corner_header, find_ngspice, load_corners, model_sections,
-                          parse_results, read_template, render_deck, run_deck)
+                          parse_results, read_template, render_deck, run_deck, run_jobs)
 from stage_budget import capacitors, corner_named, wiring_capacitance
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -230,22 +229,12 @@ def run_all(tiles, corners, workers, template, models, build, extracted, lines=t
     def attempt(job):
         tile, line, corner = job
         run = run_name(tile, line, corner["name"])
-        try:
-            deck = chain_deck(template, corner, models, netlist_path(tile, extracted), tile, line)
-            output = run_deck(run, Path(build) / corner["name"] / tile / line, DECK.name, deck, ngspice)
-            return chain_delay(run, output), None
-        except CheckError as error:
-            return None, str(error)
-
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        outcomes = list(pool.map(attempt, jobs))
-
-    errors = [error for _, error in outcomes if error]
-    if errors:
-        raise CheckError("\n".join(errors))
+        deck = chain_deck(template, corner, models, netlist_path(tile, extracted), tile, line)
+        output = run_deck(run, Path(build) / corner["name"] / tile / line, DECK.name, deck, ngspice)
+        return chain_delay(run, output)
 
     delays = {}
-    for (tile, line, corner), (delay, _) in zip(jobs, outcomes):
+    for (tile, line, corner), delay in zip(jobs, run_jobs(jobs, attempt, workers)):
         delays.setdefault(corner["name"], {}).setdefault(tile, {})[line] = delay
     return delays
 

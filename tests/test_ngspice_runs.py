@@ -215,3 +215,29 @@ def test_ngspice_on_a_relative_path_is_made_absolute(monkeypatch, tmp_path):
     found = ngspice_runs.find_ngspice()
     assert os.path.isabs(found)
     assert Path(found) == tmp_path / "bin" / "ngspice"
+
+
+# JOBS
+
+def test_jobs_return_their_values_in_order():
+    assert ngspice_runs.run_jobs([3, 1, 2], lambda job: job * 10, 2) == [30, 10, 20]
+
+
+def test_every_failing_job_is_named():
+    def attempt(job):
+        if job in ("ss_125C", "ff_n40C"):
+            raise CheckError(f"corner {job}: measure slow_delay failed")
+        return job
+
+    with pytest.raises(CheckError) as raised:
+        ngspice_runs.run_jobs(["tt_27C", "ss_125C", "ff_n40C"], attempt, 2)
+    assert "corner ss_125C" in str(raised.value)
+    assert "corner ff_n40C" in str(raised.value)
+
+
+def test_an_error_that_is_not_a_check_error_is_not_swallowed():
+    def attempt(job):
+        raise ValueError("not a check failure")
+
+    with pytest.raises(ValueError):
+        ngspice_runs.run_jobs(["tt_27C"], attempt, 1)
