@@ -13,7 +13,7 @@ Two leaf variants move the fight. The keeper is weak by a long always-on NMOS in
 
 ## How it runs
 
-The check writes this note. The figures below come from `python3 checks/reset_fight.py --workers 4`. It runs `benches/reset_fight.sp` once for each combination at each corner of `signoff/tdc.limits.toml`, 44 ngspice runs with one thread each. Each run keeps its deck and log in `build/reset_fight/<keeper pull-down>/<freeze buffer>/<corner>/`.
+The check writes this note. The figures below come from `python3 checks/reset_fight.py --workers 2`. It runs `benches/reset_fight.sp` once for each combination at each corner of `signoff/tdc.limits.toml`, 44 ngspice runs with one thread each. Each run keeps its deck and log in `build/reset_fight/<keeper pull-down>/<freeze buffer>/<corner>/`.
 
 ## Results
 
