@@ -11,6 +11,7 @@ namespace eval tile {
     variable order {pulldown fast isolation latch freeze tap}
     variable leaves
     variable strap
+    variable weak
     variable power
     # m3 power straps over the long pull-down device, clear of every m2 strap
     # and of the weak wire
@@ -60,7 +61,8 @@ proc tile::place {cellname x y} {
 
 # STAGE
 
-# Abuts the six leaves of one stage and returns their left edges and widths by role.
+# Abuts the six leaves of one stage and returns their left edges by role. It
+# also reads where the fast leaf's strap and the two ends of weak lie.
 proc tile::stage {cellname choice} {
     variable order
     variable leaves
@@ -68,12 +70,17 @@ proc tile::stage {cellname choice} {
         isolation [dict get $choice isolation] latch regeneration_latch freeze [dict get $choice slow] \
         tap tap_inverter]
     variable strap
+    variable weak
     set widths {}
     foreach role $order {
         lappend widths $role [width $leaves($role)]
     }
     load $leaves(fast)
     set strap [property strap]
+    foreach role {pulldown latch} {
+        load $leaves($role)
+        set weak($role) [property weak]
+    }
 
     load $cellname -force
     units internal
@@ -85,7 +92,7 @@ proc tile::stage {cellname choice} {
         lappend edges $role $x
         set x [expr {$x + $w}]
     }
-    return [list $edges $x $widths]
+    return [list $edges $x]
 }
 
 # Rectangle of a stage port in row index. The s strap sits 0.30 um inside the
@@ -157,11 +164,11 @@ proc tile::via_stack {x y} {
 # weak runs on metal 4 from the pull-down's drain to the latch's via, both on
 # t4, over the vss rail. Two levels above the line's metal 2 and over the rail,
 # it couples little to the stop line that it crosses.
-proc tile::weak_wire {edges widths y} {
+proc tile::weak_wire {edges y} {
+    variable weak
     array set left $edges
-    array set width $widths
-    set drain [expr {$left(pulldown) + 0.725}]
-    set latch [expr {$left(latch) + $width(latch) - 0.845}]
+    set drain [expr {$left(pulldown) + $weak(pulldown)}]
+    set latch [expr {$left(latch) + $weak(latch)}]
     set via [expr {$y + $leaf::track(t4)}]
     set run [expr {$y + 0.29}]
     via_stack $drain $via
@@ -197,7 +204,7 @@ proc tile::power_straps {pulldown rows} {
 
 # SCHEMATICS
 
-# the five leaves of stage i, with nets named by stage
+# the six leaves of stage i, with nets named by stage
 proc tile::stage_netlist {i} {
     variable leaves
     set next [expr {$i + 1}]
@@ -233,8 +240,8 @@ if {[catch {
     # Only the default pair saves its one-stage tile.
 
     set stagename [expr {$tilename eq "tdc_stage3" ? "tdc_stage" : "${tilename}_row"}]
-    lassign [tile::stage $stagename $choice] edges stagewidth widths
-    tile::weak_wire $edges $widths 0
+    lassign [tile::stage $stagename $choice] edges stagewidth
+    tile::weak_wire $edges 0
     if {$tilename eq "tdc_stage3"} {
         tile::line_labels $edges $stagewidth 1
         leaf::pin vdd metal1 0 [expr {$leaf::height - 0.51}] $stagewidth [expr {$leaf::height - 0.07}]
@@ -256,7 +263,7 @@ if {[catch {
         foreach {role x} $edges {
             tile::place $tile::leaves($role) $x $y
         }
-        tile::weak_wire $edges $widths $y
+        tile::weak_wire $edges $y
     }
     array set left $edges
     tile::power_straps $left(pulldown) 3

@@ -14,39 +14,39 @@ if {[catch {
         error "no variant $leafname in cells/variants.tcl"
     }
     set parameters $variants($leafname)
-    switch -- [dict get $parameters family] {
+    set family [dict get $parameters family]
+    set scripts {freeze_buffer freeze_buffer.tcl fast_buffer fast_buffer.tcl
+        isolation_inverter inverter.tcl tap_inverter inverter.tcl
+        regeneration_latch regeneration_latch.tcl keeper_pulldown keeper_pulldown.tcl}
+    if {![dict exists $scripts $family]} {
+        error "unknown family $family"
+    }
+    set script [dict get $scripts $family]
+    source [file join $here $script]
+    switch -- $family {
         freeze_buffer {
-            source [file join $here freeze_buffer.tcl]
             leaf::freeze_buffer $leafname [dict get $parameters fingers] [dict get $parameters footer] \
                 $unit(forward,[dict get $parameters forward])
         }
         fast_buffer {
-            source [file join $here fast_buffer.tcl]
             set kind [dict get $parameters unit]
             leaf::fast_buffer $leafname [dict get $parameters fingers] $unit(fast_first_n,$kind) $unit(fast_second_p,$kind)
         }
         isolation_inverter {
-            source [file join $here inverter.tcl]
             # f_in passes on to the latch, so its track spans the whole leaf
             leaf::inverter $leafname [dict get $parameters fingers] f_in a t4 "" fz t3
         }
         tap_inverter {
-            source [file join $here inverter.tcl]
             leaf::inverter $leafname 1 s_out b t1 0.46 qb t2
         }
         regeneration_latch {
-            source [file join $here regeneration_latch.tcl]
             leaf::regeneration_latch $leafname
         }
         keeper_pulldown {
-            source [file join $here keeper_pulldown.tcl]
             leaf::keeper_pulldown $leafname [dict get $parameters weak]
         }
-        default {
-            error "$leafname: unknown family [dict get $parameters family]"
-        }
     }
-    leaf::finish $folder
+    leaf::finish $folder $script
 } message]} {
     puts stderr "$leafname: $message"
     exit 1

@@ -288,12 +288,12 @@ proc leaf::rail_pins {} {
 
 # SAVE
 
-proc leaf::finish {folder} {
+proc leaf::finish {folder script} {
     variable name
     variable width
     variable height
     box values 0 0 [unit $width] [unit $height]
     property FIXED_BBOX "0 0 [unit $width] [unit $height]"
-    property generator "layout/leaf/$name.tcl"
+    property generator "layout/leaf/$script"
     save [file join $folder $name]
 }

@@ -29,4 +29,5 @@ proc leaf::keeper_pulldown {cellname weak} {
     # PORTS
     track_pin weak t4 [expr {$drain - 0.16}] [expr {$drain + 0.16}]
     rail_pins
+    property weak $drain
 }

@@ -50,4 +50,5 @@ proc leaf::regeneration_latch {cellname} {
     track_pin sm t2 [expr {$cellwidth - 0.40}] $cellwidth
     track_pin weak t4 [expr {$weak - 0.16}] [expr {$weak + 0.16}]
     rail_pins
+    property weak $weak
 }
