@@ -33,11 +33,11 @@ proc leaf::freeze_buffer {cellname fingers footer forward} {
     set last [lindex $centres end]
 
     # FORWARD COLUMNS
-    set forwardl_max [expr {max($forwardl, 0.15)}]
-    set forward [columns [expr {$last + 0.56}] [list {c} [list g $forwardl_max] {c}]]
-    lassign $forward vssf gatef outf
-    set padf [expr {$last + 0.40}]
-    set cellwidth [expr {$outf + 0.285}]
+    set forwardspan [expr {max($forwardl, 0.15)}]
+    set forward [columns [expr {$last + 0.56}] [list {c} [list g $forwardspan] {c}]]
+    lassign $forward forwardsource forwardgate forwardout
+    set forwardpad [expr {$last + 0.40}]
+    set cellwidth [expr {$forwardout + 0.285}]
     begin $cellname $cellwidth
 
     # ROWS
@@ -106,25 +106,25 @@ proc leaf::freeze_buffer {cellname fingers footer forward} {
     rect poly 0.30 [expr {$inputrow - 0.085}] [expr {[lindex $centres [lindex [lsearch -all $roles input] end]] + 0.075}] [expr {$inputrow + 0.085}]
 
     # FORWARD INVERTER
-    ndiff_strip [expr {$vssf - 0.145}] [expr {$outf + 0.145}] 0.42
-    pdiff_strip [expr {$vssf - 0.145}] [expr {$outf + 0.145}] $forwardw
-    source $vssf n 0.42
-    source $vssf p $forwardw
-    split_gate $gatef 0.15 $forwardl 0.42 $forwardw
-    drain $outf 0.42 $forwardw
+    ndiff_strip [expr {$forwardsource - 0.145}] [expr {$forwardout + 0.145}] 0.42
+    pdiff_strip [expr {$forwardsource - 0.145}] [expr {$forwardout + 0.145}] $forwardw
+    source $forwardsource n 0.42
+    source $forwardsource p $forwardw
+    split_gate $forwardgate 0.15 $forwardl 0.42 $forwardw
+    drain $forwardout 0.42 $forwardw
 
     # FORWARD GATE FROM SM
-    pad_at $padf $track(t2)
-    rect poly $padf [expr {$track(t2) - 0.165}] $gatef [expr {$track(t2) + 0.165}]
-    mcon $padf $track(t2)
-    via1 $padf $track(t2)
+    pad_at $forwardpad $track(t2)
+    rect poly $forwardpad [expr {$track(t2) - 0.165}] $forwardgate [expr {$track(t2) + 0.165}]
+    mcon $forwardpad $track(t2)
+    via1 $forwardpad $track(t2)
 
     # OUTPUT, STRAP TO THE ROW ABOVE
-    via1 $outf $track(t1)
+    via1 $forwardout $track(t1)
     strap 0.30 t1 top
 
     # TRACKS
-    track_wire t2 0 [expr {$padf + 0.16}]
+    track_wire t2 0 [expr {$forwardpad + 0.16}]
     track_wire t3 0 [expr {[lindex $centres [lindex [lsearch -all $roles footer] end]] + 0.16}]
     track_wire t1 0 $cellwidth
 
