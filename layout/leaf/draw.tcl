@@ -137,12 +137,11 @@ proc leaf::columns {first items} {
         set half [expr {$kind eq "g" ? $size / 2.0 : ($kind eq "c" ? 0.085 : 0.0)}]
         if {$previous ne ""} {
             lassign $previous pkind phalf pflag
+            # every gate stands between a contact and a node, never beside a gate
             if {$pkind eq "n" || $kind eq "n"} {
                 set gap [expr {($pflag eq "jog" || $flag eq "jog") ? 0.17 : 0.15}]
-            } elseif {$pkind eq "c" || $kind eq "c"} {
-                set gap [expr {($pflag eq "jog" || $flag eq "jog") ? 0.10 : 0.06}]
             } else {
-                set gap 0.21
+                set gap [expr {($pflag eq "jog" || $flag eq "jog") ? 0.10 : 0.06}]
             }
             set x [expr {$x + $phalf + $gap + $half}]
         }
@@ -165,10 +164,7 @@ proc leaf::device_diffusion {side x l w} {
 # poly contact pad centred on x in a pad row, with its li
 proc leaf::pad {x which} {
     variable row
-    set y $row($which)
-    rect poly [expr {$x - 0.135}] [expr {$y - 0.165}] [expr {$x + 0.135}] [expr {$y + 0.165}]
-    rect polycont [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    rect locali [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
+    pad_at $x $row($which)
 }
 
 # Gate input: a pad at x joined to the gate at gatex, brought to a metal 2
