@@ -6,7 +6,6 @@ source [file join [file dirname [info script]] draw.tcl]
 # widens and lengthens the edge-carrying devices, the first NMOS and the second
 # PMOS, so the strips jog where the inverters meet.
 proc leaf::fast_buffer {cellname fingers firstn secondp} {
-    variable row
     variable track
     lassign $firstn firstnw firstnl
     lassign $secondp secondpw secondpl
@@ -36,7 +35,6 @@ proc leaf::fast_buffer {cellname fingers firstn secondp} {
     begin $cellname $cellwidth
 
     # DEVICES
-    set shared [lindex $centres [expr {2 * $fingers}]]
     set gates(first) {}
     set gates(second) {}
     set drains(first) {}

@@ -5,7 +5,6 @@ source [file join [file dirname [info script]] draw.tcl]
 # for the keeper_pulldown leaf at the far end of the stage, which the tiler
 # reaches from the via on t4.
 proc leaf::regeneration_latch {cellname} {
-    variable row
     variable track
     set wn 0.42
     set wp 0.42
