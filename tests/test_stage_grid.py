@@ -9,6 +9,8 @@ CASES = ROOT / "tests" / "cases" / "stage_grid"
 # The checks import their shared module as a neighbour, as they do when run from checks/.
 sys.path.insert(0, str(ROOT / "checks"))
 
+import ngspice_runs
+import stage_budget
 import stage_grid
 
 CheckError = stage_grid.CheckError
@@ -351,15 +353,23 @@ def test_tile_without_netlist_stops_the_check(monkeypatch, tmp_path, capsys):
 
 # REAL CHAIN
 
-def test_typical_fast_chain(tmp_path):
-    """The fast line of the extracted tdc_stage3 at tt_27C, one run of about half a minute.
+def test_typical_chain_against_the_conversion_deck(tmp_path):
+    # A second simulation of the same stage: the budget check's conversion deck
+    # times stage 1 alone, on the first rising edges, where the chain averages
+    # stages 3 to 30. They agree within 2 % on the redrawn tile, so 4 % still
+    # catches a factor of 2, a swapped line or a falling edge.
+    netlist = stage_grid.netlist_path(stage_grid.REFERENCE, stage_grid.EXTRACTED)
+    if not netlist.exists():
+        pytest.fail(f"{netlist} is not built: run make layout and signoff extract signoff/tdc.toml tdc_stage3")
+    corner = typical_corner()
+    chain = stage_grid.run_all([REFERENCE], [corner], 2, stage_grid.read_template(stage_grid.DECK),
+                               stage_grid.MODELS, tmp_path / "chain", stage_grid.EXTRACTED)["tt_27C"]["tdc_stage3"]
 
-    The architecture gives the extracted fast stage near 120 ps at tt against
-    61 ps for the schematic, so 100 to 140 ps holds a redrawn tile and still
-    catches a factor of 2 or a deck that measures the wrong line.
-    """
-    if not stage_grid.netlist_path(stage_grid.REFERENCE, stage_grid.EXTRACTED).exists():
-        pytest.skip("build/extracted/tdc_stage3.spice is not built: run make layout and signoff extract signoff/tdc.toml tdc_stage3")
-    delays = stage_grid.run_all([REFERENCE], [typical_corner()], 1, stage_grid.read_template(stage_grid.DECK),
-                                stage_grid.MODELS, tmp_path, stage_grid.EXTRACTED, ("fast",))
-    assert 100 < delays["tt_27C"]["tdc_stage3"]["fast"] < 140
+    deck = stage_budget.tile_deck(stage_budget.TRANSIENT_DECK, corner, netlist)
+    output = ngspice_runs.run_deck("conversion tt_27C", tmp_path / "conversion", stage_budget.TRANSIENT_DECK.name,
+                                   deck, ngspice_runs.find_ngspice())
+    single = ngspice_runs.parse_results("conversion tt_27C", output, ("slow_delay_ps", "fast_delay_ps"))
+
+    assert chain["slow"] == pytest.approx(single["slow_delay_ps"], rel=0.04)
+    assert chain["fast"] == pytest.approx(single["fast_delay_ps"], rel=0.04)
+    assert chain["slow"] > chain["fast"]
