@@ -42,8 +42,9 @@ build/layout/tdc_stage3_%.mag: layout/pairs layout/tile.tcl $(LEAF_VIEWS)
 netlist: $(TILES)
 
 # CHECKS
-.PHONY: reset-fight budget stage-grid
+.PHONY: reset-fight budget stage-grid characterise
 STAGE_CORNERS ?= tt_27C
+WORKERS ?= 2
 reset-fight:
 	$(PYTHON) checks/reset_fight.py --workers 2
 
@@ -56,6 +57,12 @@ stage-grid: layout
 	signoff extract signoff/tdc.toml tdc_stage3 $(PAIRS)
 	$(PYTHON) checks/stage_grid.py --corners $(STAGE_CORNERS) --workers 2
 
+# CHARACTERISATION
+# Every line variant's tile at the eleven corners and its mismatch at tt. It
+# writes runs/stage/ and stays out of make test.
+characterise: layout
+	bin/apart-time-sizer characterise --workers $(WORKERS)
+
 build/extracted/tdc_stage3.spice: $(TILES)
 	signoff extract signoff/tdc.toml tdc_stage3
 
@@ -65,6 +72,7 @@ signoff: layout
 
 test: layout build/extracted/tdc_stage3.spice
 	$(PYTHON) -m pytest -q tests
+	tclsh tests/tcl/all.tcl
 	$(MAKE) reset-fight
 	$(MAKE) signoff
 

@@ -1,0 +1,1 @@
+package ifneeded apart 0.1 [list source [file join $dir apart.tcl]]

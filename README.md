@@ -4,6 +4,8 @@ apart-time-sizer sizes timing and supply blocks on SKY130. We prove it on a 32-s
 
 This release holds the leaf families of the converter's stage. Each leaf comes in the variants that the sizing grid needs, drawn in Magic from one parametrised script a family. The default leaves are abutted into a one-stage tile and a three-stage tile, and every other variant gets a three-stage tile of its own. All are taken through DRC, LVS and extraction.
 
+The sizing tool, `bin/apart-time-sizer`, starts with its first step. `apart-time-sizer characterise` extracts every variant's three-stage tile, measures the middle stage's delays at the eleven locked corners and each line's mismatch at tt, and writes the tables in `runs/stage/`.
+
 ## Commands
 
 On a fresh machine, from the project's root:
@@ -11,10 +13,11 @@ On a fresh machine, from the project's root:
 | command | what it does |
 | --- | --- |
 | `make signoff` | draws every leaf, tiles the stages, writes their schematics and runs `signoff run signoff/tdc.toml` whole |
-| `make test` | the same build, then the Python tests, the reset-fight DC check of both keeper sizes against both forward units at the eleven corners, and the whole sign-off run |
+| `make test` | the same build, then the Python tests, the tool's Tcl tests, the reset-fight DC check of both keeper sizes against both forward units at the eleven corners, and the whole sign-off run |
 | `make budget` | extracts `tdc_stage3` and rewrites the budget note from its node capacitances and one transient at ss and 125 °C |
 | `make cells` | rewrites the leaf schematics in `cells/` from the variant table `cells/variants.tcl` |
 | `make pairs` | draws the three-stage tile of every variant listed in `layout/pairs` (`make layout` includes them) |
+| `make characterise` | runs `bin/apart-time-sizer characterise` on every tile with `WORKERS` ngspice runs side by side (default 2) and rewrites `runs/stage/` |
 | `make stage-grid` | extracts every three-stage tile and rewrites the stage-grid note from their free-running stage delays and node wiring at `STAGE_CORNERS` (default `tt_27C`) |
 
 `.ci/run` installs the Debian and Python packages first and then calls `make test`. It prints `signoff/pending` at the end.
@@ -23,7 +26,8 @@ On a fresh machine, from the project's root:
 
 - `signoff`, the project's sign-off command. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failed only on rows that stand in `signoff/pending`.
 - Magic 8.3, Netgen, KLayout and ngspice 45, with the sky130A PDK under `PDK_ROOT` (default `/opt/pdk`).
-- Python 3.11 with pytest.
+- Python 3.11 with pytest and numpy.
+- Tcl 8.6 with tcllib and tcltest, and GNU time, which times each ngspice run of the tool.
 
 Every package the specification names is served on this machine, so nothing stands in for one.
 
@@ -34,10 +38,12 @@ Every package the specification names is served on this machine, so nothing stan
 | `cells/` | the variant table, the schematic writer and the leaf schematics it writes, apart from the layout |
 | `layout/leaf/` | one Magic Tcl drawing script per leaf family, with the shared helpers in `draw.tcl` |
 | `layout/tile.tcl`, `layout/pairs` | the Magic Tcl tiler for `tdc_stage`, `tdc_stage3` and the tiles that `layout/pairs` lists, which also writes their schematics |
+| `bin/apart-time-sizer`, `tcl/` | the sizing tool's command line and its Tcl package `apart` |
 | `benches/` | ngspice decks |
 | `checks/` | our own checks and measurements |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `tests/` | pytest tests, with our own inputs in `tests/cases/` |
+| `tests/` | pytest tests, the tool's tcltest tests in `tests/tcl/`, and our own inputs in `tests/cases/` |
+| `runs/stage/` | the characterisation tables, each headed by the command that wrote it |
 | `doc/` | design notes, the review table and the budget |
 
 Build products go under `build/`. The leaf `.mag` files are drawn there by `make layout`, so the drawing scripts are the sources.
