@@ -1,0 +1,153 @@
+import csv
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+STAGE = ROOT / "runs" / "stage"
+PAIRS = ROOT / "layout" / "pairs"
+
+sys.path.insert(0, str(ROOT / "checks"))
+
+import mismatch_check
+import stage_budget
+from ngspice_runs import load_corners
+
+LOADS_FF = ("0", "1", "2")
+
+# The tile of the default pair characterises both lines. Every other tile
+# characterises the line whose leaves differ from the default ones.
+DEFAULTS = ("freeze_buffer_1", "fast_buffer_1", "isolation_inverter_1", "keeper_pulldown_1")
+LINE_OF_FIELD = ("slow", "fast", "fast", "slow")
+
+
+def read_table(path):
+    lines = path.read_text().splitlines()
+    assert lines[0].startswith("# written by bin/apart-time-sizer characterise"), f"{path} does not name its command"
+    return list(csv.DictReader(lines[1:]))
+
+
+def expected_lines():
+    lines = {"tdc_stage3": {"slow", "fast"}}
+    for line in PAIRS.read_text().splitlines():
+        fields = line.split()
+        if not fields or fields[0].startswith("#"):
+            continue
+        lines[fields[0]] = {LINE_OF_FIELD[index] for index, leaf in enumerate(fields[1:]) if leaf != DEFAULTS[index]}
+    return lines
+
+
+def typical_rows():
+    return read_table(STAGE / "tt_27C.csv")
+
+
+# TABLES
+
+@pytest.mark.parametrize("corner", [corner["name"] for corner in load_corners(ROOT / "signoff" / "tdc.limits.toml")])
+def test_every_corner_has_every_tile(corner):
+    rows = read_table(STAGE / f"{corner}.csv")
+    found = {}
+    for row in rows:
+        found.setdefault(row["tile"], set()).add((row["line"], row["edge"], row["extra_load_ff"]))
+    expected = {tile: {(line, edge, load) for line in lines for edge in ("rise", "fall") for load in LOADS_FF}
+                for tile, lines in expected_lines().items()}
+    assert found == expected
+
+
+def test_mismatch_table_covers_every_tile():
+    rows = read_table(STAGE / "mismatch.csv")
+    assert {(row["tile"], row["line"]) for row in rows} == {(tile, line) for tile in expected_lines()
+                                                              for line in ("slow", "fast", "lsb")}
+    assert {row["samples"] for row in rows} == {"24"}
+
+
+# SECOND SIMULATION OF THE DELAYS
+# The chain of the mismatch runs is another deck: eleven tiles, the kit's
+# mismatch section, free-running stages 1 to 31. Its mean stage delay must
+# agree with the middle stage of the tile at tt within 1 %. The chain's mean
+# lies at least 1.27 % from every tile's falling delay, so a swapped edge
+# fails.
+
+def test_middle_stage_against_the_chain():
+    chain = {(row["tile"], row["line"]): float(row["mean_ps"]) for row in read_table(STAGE / "mismatch.csv")}
+    for row in typical_rows():
+        if row["edge"] != "rise" or row["extra_load_ff"] != "0":
+            continue
+        mean = chain[(row["tile"], row["line"])]
+        assert float(row["delay_ps"]) == pytest.approx(mean, rel=0.01), (row["tile"], row["line"])
+
+
+# SECOND SIMULATION OF THE CURRENTS
+# One device of each kind at the bias of the probe leaves: gate at a rail and
+# drain at half the supply. The fast buffer's second PMOS and NMOS and the
+# freeze PMOS are single devices in the one-finger leaves.
+
+DEVICE_DECK = """one device of each kind at the probe bias
+.lib "{models}" tt
+.temp 27
+Vhalf half 0 0.9
+Vsupply vdd 0 1.8
+XP2 half 0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XN2 half vdd 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XPF freeze_half 0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+Vfreeze freeze_half 0 0.9
+.control
+set num_threads=1
+op
+let p2_ua = abs(@m.xp2.msky130_fd_pr__pfet_01v8[id]) * 1e6
+let n2_ua = abs(@m.xn2.msky130_fd_pr__nfet_01v8[id]) * 1e6
+let freeze_ua = abs(i(vfreeze)) * 1e6
+echo "p2_ua = $&p2_ua"
+echo "n2_ua = $&n2_ua"
+echo "freeze_ua = $&freeze_ua"
+.endc
+.end
+"""
+
+
+def test_drive_currents_against_single_devices(tmp_path):
+    deck = tmp_path / "devices.sp"
+    deck.write_text(DEVICE_DECK.format(models=stage_budget.MODELS))
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    values = {}
+    for line in done.stdout.splitlines():
+        name, _, value = line.partition(" = ")
+        if name in ("p2_ua", "n2_ua", "freeze_ua"):
+            values[name] = float(value)
+    assert set(values) == {"p2_ua", "n2_ua", "freeze_ua"}
+
+    currents = {(row["line"], row["edge"]): float(row["current_ua"]) for row in typical_rows()
+                if row["tile"] == "tdc_stage3"}
+    assert currents[("fast", "rise")] == pytest.approx(values["p2_ua"], rel=0.02)
+    assert currents[("fast", "fall")] == pytest.approx(values["n2_ua"], rel=0.02)
+    assert currents[("slow", "fall")] == pytest.approx(values["freeze_ua"], rel=0.02)
+
+
+# HAND CALCULATION OF THE NODE CAPACITANCE
+# The budget note's upper estimate of f2 from device sizes and wiring lies
+# about 16 % over the AC figure.
+
+def test_node_capacitance_against_the_hand_figure():
+    netlist = stage_budget.read_netlist(stage_budget.NETLIST)
+    models = stage_budget.read_models(stage_budget.MODELS, "tt")
+    hand = stage_budget.hand_capacitance(netlist, "f2", lambda kind, width, length: stage_budget.model_card(models, kind, width, length))
+    measured = {float(row["node_ff"]) for row in typical_rows() if row["tile"] == "tdc_stage3" and row["node"] == "f2"}
+    assert len(measured) == 1
+    assert abs(stage_budget.cross_check(hand["total"], measured.pop() * 1e-15)) < stage_budget.CROSS_CHECK_TOLERANCE
+
+
+# MISMATCH OF THE DEFAULT PAIR
+# numpy recomputes the sigmas from the raw arrivals, and the stage LSB of the
+# pair measured sample by sample must match the two line sigmas added in
+# quadrature.
+
+def test_numpy_recomputes_the_default_pair():
+    assert mismatch_check.main(["--stage-folder", str(STAGE), "--tile", "tdc_stage3"]) == 0
+
+
+def test_quadrature_on_the_default_pair():
+    row = next(row for row in read_table(STAGE / "mismatch.csv") if row["tile"] == "tdc_stage3" and row["line"] == "lsb")
+    assert float(row["sigma_ps"]) == pytest.approx(float(row["quadrature_ps"]), rel=0.10)

@@ -1,0 +1,97 @@
+# Stage characterisation
+
+The converter's LSB is the difference of two stage delays, one on each line, and the slow line's delay depends only on its own variant and loads, the fast line's only on its own. The sizing tool therefore measures each line variant once, in a three-stage tile with a fixed partner, and predicts every pair from the two. This note describes that first step of the tool, `apart-time-sizer characterise`, and what it measured. The tables themselves are in `runs/stage/`, and `runs/stage/summary.md` gathers them.
+
+## How it runs
+
+`make characterise` (or `bin/apart-time-sizer characterise --workers N`) takes the tiles in this order.
+
+1. It reads the eleven corners from `signoff/tdc.limits.toml` through Python's tomllib, so no second copy of the corner table exists.
+2. It runs `signoff extract signoff/tdc.toml` on `tdc_stage3` and on every tile of `layout/pairs`, 21 tiles in all. `tdc_stage3` characterises both lines. Every other tile characterises the line whose leaves differ from those of `tdc_stage3`, with the isolation inverter counted on the stop line and the keeper pull-down on the start line.
+3. It runs the host's reference run alone, then every delay run and every mismatch run side by side, at most N at a time. Each run is one ngspice 45 in batch with one thread in its own folder under `build/characterise/`, and loads the models once.
+4. It writes one delay table a corner, `runs/stage/<corner>.csv`, the mismatch table `runs/stage/mismatch.csv`, the raw arrivals of each tile in `runs/stage/arrivals/`, the CPU times in `runs/stage/cpu.csv` and the summary. Each file begins with the command that wrote it.
+
+The run that wrote the tables took 21 minutes of wall time with 6 workers, on a host whose reference run took 4.74 s of transient CPU. The budget note prices its CPU time on the slowest host seen.
+
+The driver stops with an error that names the run on a non-zero exit of ngspice, a failed measure, a result line that does not parse, a missing result or a missing corner. Every run goes to its end first, so one error does not hide another.
+
+### Corner headers
+
+Each deck starts with a header that repeats the section of `libs.tech/combined/sky130.lib.spice` for the corner's process, with absolute paths. A corner that names its own resistor and capacitor corner, as the brown-out monitor's crossings do, gets that corner's parameter files in place of the section's own. That pairs ss or ff transistors with low or high resistors, which no section of the library does. A mismatch sample takes the `_mm` section and sets `.options seed`.
+
+## Delay runs
+
+One run a tile and a corner, on `benches/stage3_characterise.sp`. The extracted tile is driven by two ideal pulses with 20 ps edges. The start line rises at 100 ps and falls 1.5 ns later, and only then does the stop line rise and fall. The two lines are never high together, so no stage freezes and each falling edge is a free-running reset edge. The middle stage's delay runs from half the supply on `s1` to half the supply on `s2`, and likewise from `f1` to `f2`.
+
+| column | meaning |
+| --- | --- |
+| `edge` | `rise` for the measured conversion edge, `fall` for the reset edge |
+| `extra_load_ff` | a capacitor of 0, 1 or 2 fF on the node that the line's current charges, stepped by `alter` in the loaded circuit |
+| `delay_ps` | the middle stage's delay |
+| `node`, `node_ff` | `sm1` for the start line and `f2` for the stop line, with the node's small-signal capacitance at 100 MHz, the mean of the node at rest and with its own line passed |
+| `swing_v` | the highest less the lowest voltage of that node during the run |
+| `current_ua` | the drive current of the line's own leaf schematic with the node held at half the supply: the starved path on the start line's rising edge, the freeze PMOS on its falling edge, and the fast buffer's second PMOS and NMOS on the stop line |
+
+The swing comes to a little more than the supply, since the node overshoots both rails by some tens of millivolts when its neighbours switch.
+
+## Mismatch runs
+
+One run a tile and a seed, with seeds 1 to 24 at tt_27C, on `benches/stage3_mismatch.sp`. The deck chains eleven copies of the tile into a 33-stage line and loads the kit's `tt_mm` section once. Its first point launches the start line alone and its second the stop line alone, each by `alter` of both pulse sources and a new `tran` that halts once the last node has crossed. Each point prints its rising arrivals at nodes 1 to 33.
+
+Stage k runs from node k to node k + 1. We keep stages 1 to 31, away from the ideal input edge and the unloaded end. A line's stage sigma is the root of the mean, over those stages, of each stage's sample variance over the seeds. The `lsb` row takes the slow stage less the fast stage, seed by seed, and sets the two line sigmas added in quadrature beside it.
+
+Every tile uses the same 24 seeds. Samples of two variants are therefore drawn alike where their netlists place devices alike, which makes the comparison of two variants less noisy than independent draws would. The accumulated sigma over many stages, which the INL yield needs, can be taken from the raw arrivals and is not in the table.
+
+## Print step
+
+We ran `tdc_stage3` at tt_27C and ss_125C with a print step of 5 ps and of 20 ps, and two mismatch seeds at tt (`bin/apart-time-sizer characterise --tiles tdc_stage3 --corners tt_27C,ss_125C --seeds 2 --step S`).
+
+| corner | middle-stage rising delay | 5 ps | 20 ps |
+| --- | --- | --- | --- |
+| tt_27C | start line (ps) | 178.37 | 178.87 |
+| tt_27C | stop line (ps) | 118.27 | 119.23 |
+| ss_125C | start line (ps) | 231.46 | 231.97 |
+| ss_125C | stop line (ps) | 145.15 | 146.00 |
+| tt_27C | mismatch sigma of the start line, 2 seeds (ps) | 8.533 | 8.506 |
+| tt_27C | mismatch sigma of the stop line, 2 seeds (ps) | 7.192 | 7.087 |
+| tt_27C | CPU time of the delay run (s) | 1.9 | 0.9 |
+| tt_27C | CPU time of the two mismatch runs (s) | 25.0 | 13.2 |
+
+At 20 ps every delay of the two runs comes out 0.2 to 1.0 ps longer, at both edges and all three loads, the stop line's more than the start line's, so the LSB falls by about 0.5 ps. That is a third of the 1.5 ps within which the solver's prediction must hold, for half the CPU time. We keep 5 ps for every run of this step.
+
+## Results
+
+All figures of this section come from the run `bin/apart-time-sizer characterise --workers 6` whose tables are in `runs/stage/`, and `runs/stage/summary.md` lists them tile by tile.
+
+- At tt the start line's rising delay runs from 129.6 ps (`freeze_buffer_2_footer_0p76`) to 209.9 ps (`freeze_buffer_1_long`), and the stop line's from 80.7 ps (`fast_buffer_3`) to 135.9 ps (`fast_buffer_1_long`). They agree within 0.3 ps with the free-running chains of the stage grid note.
+- The start line's reset edge slows as fingers are added, from 204.5 ps at one finger to 248.3 ps at three, since the freeze PMOS stays one unit while `sm` grows. The reset bench will see it.
+- Each femtofarad on `sm1` adds 14.4 ps at one finger and 6.5 ps at three. The drive current at half the supply predicts 9.2 ps for one finger through C V / (2 I), so the current during the edge is well below the DC figure and the fit must carry that factor.
+- Over the corners the default pair's LSB runs from 44.2 ps at ff_n40C to 86.3 ps at ss_125C. The pair `freeze_buffer_2_footer_0p60` with `fast_buffer_1` gives 15.3 ps at tt and stays between 11.8 ps (ff_125C) and 19.3 ps (ss_n40C), inside 6 to 30 ps. The long fast unit follows the corners differently from the minimum one and is fastest at fs_n40C.
+- The long unit of the fast buffer halves the stop line's mismatch, from 6.56 to 2.89 ps at one finger, 3.13 to 1.49 ps at two and 2.38 to 1.15 ps at three. The long forward PMOS does not lower the start line's, which goes from 8.88 to 9.87 ps at one finger and from 5.20 to 5.71 ps at two. The start line's sigma falls with fingers instead, to 4.34 ps at three and to 4.72 ps for the widest footer at two.
+- The isolation inverter of two fingers slows the stop line to 132.6 ps at tt and raises its sigma to 7.46 ps.
+
+### Outlook for the solver
+
+A stage-LSB sigma of 0.3 LSB at 15 ps is 4.5 ps, less than the start line's own sigma in every variant near that delay. Taking the pairs from the chains' mean delays and the line sigmas in quadrature, no pair of the present grid with an LSB of 10 to 20 ps at tt stays at or below 0.3 LSB. The nearest is `freeze_buffer_2_long_footer_0p60` with `fast_buffer_1_long`, 19.1 ps and 0.32 LSB. Pairs of two-finger footers with the two- or three-finger long fast buffer reach 0.15 to 0.18 LSB, but at 28 to 33 ps. The grid lacks a stop-line variant between 101 and 136 ps with the long unit's low sigma, and the solver step has to take that up.
+
+## Checks
+
+Each kind of figure in the tables is compared once with a second simulation or a hand calculation, in `tests/test_characterisation.py` and the tool's tcltest tests, which `make test` runs.
+
+| figure | compared with | agreement |
+| --- | --- | --- |
+| rising delay at tt | the mean stage delay of the same tile's 24-seed chain, another deck | -0.47 to +0.28 % over the 21 tiles, against 1 % allowed |
+| drive currents | one device of each kind at the same bias, `tests/test_characterisation.py` | within 2 % |
+| node capacitance of `f2` | the budget note's hand figure from device sizes and wiring | inside its 30 % |
+| mismatch sigmas | `checks/mismatch_check.py`, numpy on the raw arrivals | to the printed digit on all 21 tiles, against 2 % allowed |
+| stage-LSB sigma | the two line sigmas in quadrature | 0.977 to 1.035 of the quadrature sum over the 21 tiles, 0.980 on `tdc_stage3` |
+| a point stepped by `alter` | a fresh run of the same point, tcltest `characterise-3.1` | same to the printed digit |
+
+The chain's mean lies at least 1.27 % from every tile's falling delay, so a swapped edge fails the first row, and a swapped line or a factor of 2 fails every row. The quadrature rows say only that the two lines' samples are independent, as they must be when each line is launched alone and the lines share no device.
+
+## What it leaves out
+
+- The fit and the solver. The tables give each line's delay against its load, its node capacitance and its current, but no pair is predicted here.
+- Wire resistance. signoff extracts capacitance only.
+- Mismatch at other corners, and more than 24 samples.
+- Energy. The node capacitances are in the tables, and the energy prediction comes with the solver.
