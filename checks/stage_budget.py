@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import argparse
 import ast
+import csv
 import math
 import os
 import re
@@ -20,6 +21,8 @@ TRANSIENT_DECK = ROOT / "benches" / "stage3_transient.sp"
 NETLIST = ROOT / "build" / "extracted" / "tdc_stage3.spice"
 BUILD = ROOT / "build" / "stage_budget"
 NOTE = ROOT / "doc" / "budget.md"
+HOSTS = ROOT / "runs" / "hosts.csv"
+CHARACTERISATION_CPU = ROOT / "runs" / "stage" / "cpu.csv"
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
 
 TYPICAL = "tt_27C"
@@ -512,6 +515,71 @@ def spread(figures):
     return min(figures), max(figures)
 
 
+# HOSTS
+# Each host is named by the median transient CPU time of the reference run,
+# the transient deck of this check at ss_125C. runs/hosts.csv keeps the hosts
+# seen before, each with the run that measured it.
+
+def table_rows(path, columns, what):
+    try:
+        lines = [line for line in Path(path).read_text().splitlines() if line.strip() and not line.startswith("#")]
+    except FileNotFoundError:
+        raise CheckError(f"{what} {path} is missing")
+    rows = list(csv.reader(lines))
+    if not rows or tuple(rows[0]) != columns:
+        raise CheckError(f"{what} {path} does not begin with the columns {','.join(columns)}")
+    if len(rows) < 2:
+        raise CheckError(f"{what} {path} holds no rows")
+    for number, row in enumerate(rows[1:], 1):
+        if len(row) != len(columns):
+            raise CheckError(f"{what} {path}: row {number} has {len(row)} fields, not {len(columns)}")
+    return [dict(zip(columns, row)) for row in rows[1:]]
+
+
+def seconds(field, where):
+    try:
+        value = float(field)
+    except ValueError:
+        raise CheckError(f"{where}: '{field}' is not a number of seconds")
+    if not math.isfinite(value) or value <= 0:
+        raise CheckError(f"{where}: {field} s is not a positive time")
+    return value
+
+
+def read_hosts(path=HOSTS):
+    rows = table_rows(path, ("reference_s", "run"), "host list")
+    return [(seconds(row["reference_s"], f"{path} row {number}"), row["run"])
+            for number, row in enumerate(rows, 1)]
+
+
+def slowest_host(hosts):
+    if not hosts:
+        raise CheckError("no host to price for")
+    return max(hosts, key=lambda host: host[0])
+
+
+def on_host(cpu_s, measured_reference_s, host_reference_s):
+    return cpu_s * host_reference_s / measured_reference_s
+
+
+# The tool's characterisation writes its CPU times with the reference run of
+# the host it ran on.
+def read_characterisation_cpu(path=CHARACTERISATION_CPU):
+    rows = table_rows(path, ("runs", "corner", "count", "measure", "cpu_s"), "characterisation CPU table")
+    reference = [row for row in rows if row["runs"] == "reference"]
+    if len(reference) != 1 or reference[0]["measure"] != "transient":
+        raise CheckError(f"characterisation CPU table {path} needs one reference row of transient CPU time")
+    delay = {row["corner"]: seconds(row["cpu_s"], f"{path} corner {row['corner']}")
+             for row in rows if row["runs"] == "delay"}
+    mismatch = [row for row in rows if row["runs"] == "mismatch"]
+    if not delay or len(mismatch) != 1:
+        raise CheckError(f"characterisation CPU table {path} needs delay rows and one mismatch row")
+    tiles = {int(row["count"]) for row in rows if row["runs"] == "delay"}
+    return {"reference_s": seconds(reference[0]["cpu_s"], f"{path} reference"), "delay": delay,
+            "tiles": tiles.pop() if len(tiles) == 1 else None,
+            "mismatch_runs": int(mismatch[0]["count"]), "mismatch_s": seconds(mismatch[0]["cpu_s"], f"{path} mismatch")}
+
+
 def read_netlist(path):
     try:
         return path.read_text()
@@ -725,6 +793,59 @@ def budget_section(facts):
     )
 
 
+def host_section(facts):
+    here = facts["transient"]["tran_cpu_s"]
+    slowest_s, slowest_run = facts["slowest"]
+    rows = [f"| {reference:.2f} | {run} |" for reference, run in facts["hosts"]]
+    total = facts["cost"]["total_minutes"]
+    if slowest_s > here:
+        pricing = (f"The slowest host seen took {slowest_s:.2f} s, {slowest_s / here:.1f} times this one. "
+                   f"Priced there, the benches above need {facts['slowest_minutes']:.0f} CPU-minutes against the {BUDGET_CPU_MINUTES}.")
+    else:
+        pricing = (f"This host is the slowest seen, so the benches above need {total:.0f} CPU-minutes on it "
+                   f"against the {BUDGET_CPU_MINUTES}.")
+    return (
+        "## Hosts",
+        "",
+        f"We name a host's speed by the median transient CPU time of the {SLOW} runs above, the reference run. "
+        f"The hosts seen before are kept in `{HOSTS.relative_to(ROOT)}`, each with the run that measured it. "
+        "The first host ran the deck on the first cells' tile and the others on the redrawn tile, "
+        "which took about 12 % less transient CPU time than the first tile on the same host.",
+        "",
+        "| reference run (s) | measured by |",
+        "| --- | --- |",
+        *rows,
+        f"| {here:.2f} | this run |",
+        "",
+        pricing,
+        "",
+    )
+
+
+def characterisation_section(facts):
+    cpu = facts["characterisation"]
+    slowest_s = facts["slowest"][0]
+    corner, corner_s = max(cpu["delay"].items(), key=lambda item: item[1])
+    tiles = f"{cpu['tiles']} tiles" if cpu["tiles"] else "its tiles"
+    slow_corner = on_host(corner_s, cpu["reference_s"], slowest_s)
+    slow_mismatch = on_host(cpu["mismatch_s"], cpu["reference_s"], slowest_s)
+    return (
+        "## Characterisation",
+        "",
+        f"`bin/apart-time-sizer characterise` runs outside CI and writes its CPU times to `{CHARACTERISATION_CPU.relative_to(ROOT)}`, "
+        "with the reference run of the host it ran on, "
+        f"which took {cpu['reference_s']:.2f} s there. Each figure is the CPU time of the whole ngspice processes, model loads included.",
+        "",
+        "| runs | on its host (CPU-minutes) | on the slowest host seen (CPU-minutes) |",
+        "| --- | --- | --- |",
+        f"| delays of {tiles} at one corner, the costliest ({corner}) | {corner_s / 60:.1f} | {slow_corner / 60:.1f} |",
+        f"| delays of {tiles} at all {len(cpu['delay'])} corners | {sum(cpu['delay'].values()) / 60:.1f} "
+        f"| {on_host(sum(cpu['delay'].values()), cpu['reference_s'], slowest_s) / 60:.1f} |",
+        f"| mismatch, {cpu['mismatch_runs']} runs | {cpu['mismatch_s'] / 60:.1f} | {slow_mismatch / 60:.1f} |",
+        "",
+    )
+
+
 def omissions():
     return (
         "## What the figures leave out",
@@ -741,7 +862,8 @@ def omissions():
 
 def note_text(facts):
     return "\n".join((*introduction(facts), *capacitance_section(facts), *cross_check_section(facts),
-                      *transient_section(facts), *cost_section(facts), *budget_section(facts), *omissions()))
+                      *transient_section(facts), *cost_section(facts), *budget_section(facts), *host_section(facts),
+                      *characterisation_section(facts), *omissions()))
 
 
 # MAIN
@@ -767,17 +889,23 @@ def measure():
     hand = hand_capacitance(netlist, CROSS_CHECK_NODE, card_for)
     error = cross_check(hand["total"], rows[CROSS_CHECK_NODE]["mean"])
 
+    hosts = read_hosts()
+    characterisation = read_characterisation_cpu()
+
     runs = run_transients(slow, NETLIST, ngspice, BUILD)
     transient = medians(runs)
     tile_devices = len(devices(netlist))
     run_totals = [costs(run, tile_devices)["total_minutes"] for run in runs]
+    cost = costs(transient, tile_devices)
+    slowest = slowest_host(hosts + [(transient["tran_cpu_s"], "this run")])
 
     return {
         "capacitance": rows, "frequency_mhz": capacitance["frequency_hz"] / 1e6, "process": typical["process"],
         "hand": hand, "cards": cards, "cross_check_error": error,
         "transient": transient, "transient_runs": runs,
         "tile_devices": tile_devices, "stage_devices": stage_devices(tile_devices),
-        "cost": costs(transient, tile_devices),
+        "cost": cost, "hosts": hosts, "slowest": slowest, "characterisation": characterisation,
+        "slowest_minutes": on_host(cost["total_minutes"], transient["tran_cpu_s"], slowest[0]),
         "tran_cpu_spread": spread([run["tran_cpu_s"] for run in runs]), "total_spread": spread(run_totals),
     }
 
@@ -805,8 +933,11 @@ def main(argv=None):
           f"CI {cost['total_minutes']:.1f} of {BUDGET_CPU_MINUTES} CPU-minutes, "
           f"{facts['total_spread'][0]:.1f} to {facts['total_spread'][1]:.1f} over the runs")
 
-    if cost["total_minutes"] > BUDGET_CPU_MINUTES:
-        print(f"stage_budget: the benches need {cost['total_minutes']:.0f} CPU-minutes, over the {BUDGET_CPU_MINUTES}", file=sys.stderr)
+    print(f"slowest host seen {facts['slowest'][0]:.2f} s, benches there {facts['slowest_minutes']:.1f} CPU-minutes")
+
+    if max(cost["total_minutes"], facts["slowest_minutes"]) > BUDGET_CPU_MINUTES:
+        print(f"stage_budget: on the slowest host seen the benches need {facts['slowest_minutes']:.0f} CPU-minutes, "
+              f"over the {BUDGET_CPU_MINUTES}", file=sys.stderr)
         return 1
     return 0
 

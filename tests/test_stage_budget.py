@@ -289,3 +289,95 @@ def test_typical_capacitance_run(tmp_path):
     assert 7e-15 < hand["total"] < 9.5e-15
     assert abs(stage_budget.cross_check(hand["total"], rows["f2"]["mean"])) < 0.3
     assert 5e-15 < rows["f2"]["mean"] < 9e-15
+
+
+# HOSTS
+
+def write(tmp_path, name, text):
+    path = tmp_path / name
+    path.write_text(text)
+    return path
+
+
+def test_hosts_are_read(tmp_path):
+    path = write(tmp_path, "hosts.csv", "reference_s,run\n2.24,first\n20.68,second\n")
+    assert stage_budget.read_hosts(path) == [(2.24, "first"), (20.68, "second")]
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "does not begin with the columns"),
+    ("reference_s,run\n", "holds no rows"),
+    ("reference_s,run\nfast,first\n", "is not a number"),
+    ("reference_s,run\n0,first\n", "not a positive time"),
+    ("reference_s,run\n2.24\n", "has 1 fields"),
+    ("seconds,run\n2.24,first\n", "does not begin with the columns"),
+])
+def test_garbled_host_list_fails(tmp_path, text, message):
+    with pytest.raises(CheckError, match=message):
+        stage_budget.read_hosts(write(tmp_path, "hosts.csv", text))
+
+
+def test_missing_host_list_fails(tmp_path):
+    with pytest.raises(CheckError, match="is missing"):
+        stage_budget.read_hosts(tmp_path / "hosts.csv")
+
+
+@pytest.mark.parametrize("hosts", [[(2.0, "a"), (20.0, "b")], [(20.0, "b"), (2.0, "a")]])
+def test_slowest_host_in_either_order(hosts):
+    assert stage_budget.slowest_host(hosts) == (20.0, "b")
+
+
+def test_no_host_fails():
+    with pytest.raises(CheckError):
+        stage_budget.slowest_host([])
+
+
+def test_cost_on_another_host_by_hand():
+    # 60 s measured where the reference took 5 s is 240 s where it takes 20 s.
+    assert stage_budget.on_host(60.0, 5.0, 20.0) == pytest.approx(240.0)
+
+
+# CHARACTERISATION CPU
+
+CPU_TABLE = ("# written by bin/apart-time-sizer characterise\n"
+             "runs,corner,count,measure,cpu_s\n"
+             "reference,ss_125C,1,transient,5.80\n"
+             "delay,tt_27C,22,process,40.0\n"
+             "delay,ss_125C,22,process,55.0\n"
+             "mismatch,tt_27C,528,process,6600.0\n")
+
+
+def test_characterisation_cpu_is_read(tmp_path):
+    cpu = stage_budget.read_characterisation_cpu(write(tmp_path, "cpu.csv", CPU_TABLE))
+    assert cpu["reference_s"] == 5.8
+    assert cpu["delay"] == {"tt_27C": 40.0, "ss_125C": 55.0}
+    assert (cpu["tiles"], cpu["mismatch_runs"], cpu["mismatch_s"]) == (22, 528, 6600.0)
+
+
+@pytest.mark.parametrize("line", ["reference,ss_125C,1,transient,5.80\n", "mismatch,tt_27C,528,process,6600.0\n"])
+def test_characterisation_cpu_without_a_row_fails(tmp_path, line):
+    with pytest.raises(CheckError, match="needs"):
+        stage_budget.read_characterisation_cpu(write(tmp_path, "cpu.csv", CPU_TABLE.replace(line, "")))
+
+
+def test_characterisation_reference_of_process_time_fails(tmp_path):
+    text = CPU_TABLE.replace("reference,ss_125C,1,transient", "reference,ss_125C,1,process")
+    with pytest.raises(CheckError, match="reference row"):
+        stage_budget.read_characterisation_cpu(write(tmp_path, "cpu.csv", text))
+
+
+def test_characterisation_garbled_time_fails(tmp_path):
+    text = CPU_TABLE.replace("40.0", "forty")
+    with pytest.raises(CheckError, match="not a number"):
+        stage_budget.read_characterisation_cpu(write(tmp_path, "cpu.csv", text))
+
+
+def test_costliest_corner_in_either_order(tmp_path):
+    for first, second in (("40.0", "55.0"), ("55.0", "40.0")):
+        text = CPU_TABLE.replace("22,process,40.0", f"22,process,{first}", 1)
+        text = text.replace("ss_125C,22,process,55.0", f"ss_125C,22,process,{second}")
+        facts = {"characterisation": stage_budget.read_characterisation_cpu(write(tmp_path, "cpu.csv", text)),
+                 "slowest": (23.2, "slow")}
+        section = "\n".join(stage_budget.characterisation_section(facts))
+        corner = "ss_125C" if second == "55.0" else "tt_27C"
+        assert f"the costliest ({corner}) | 0.9 | 3.7 |" in section
