@@ -53,9 +53,11 @@ covers it.
      - We characterise and fit on the middle stage of an extracted three-stage
        tile of each candidate pair. The prediction check also holds the LSB
        within 1.5 ps at every corner.
-     - Open. Characterisation of every candidate pair on extracted
-       three-stage tiles comes next, and after it the fit, the solver and the
-       prediction check with ``runs/prediction.md`` and its test.
+     - Half done. ``bin/apart-time-sizer characterise`` measures the middle
+       stage of every variant's extracted three-stage tile at the eleven
+       corners, with both edges and three load steps, into ``runs/stage/``.
+       The fit, the solver and the prediction check with
+       ``runs/prediction.md`` and its test are open.
    * - R4. The jitter bench pooled falling and rising edges and sat on a
        freeze point.
      - high
@@ -145,9 +147,12 @@ covers it.
      - The tool builds corner headers from the combined library's parameter
        files, with fet parameters from one corner and resistor and capacitor
        parameters from another.
-     - Open, for the corner headers of the characterisation step, whose test
-       requires the ss header with low resistors to give a lower
-       ``res_xhigh_po`` value than the ss header with nominal ones.
+     - The tool's corner headers repeat the corner's section of the combined
+       library and swap in the resistor and capacitor parameter files that
+       the corner names. The tcltest ``corners-3.1`` measures one
+       ``res_xhigh_po_0p35`` resistor under ss at 27 °C with low and with
+       nominal resistors and requires the low one to be lower. It gives
+       62.5 against 73.5 kohm.
    * - R11. The mismatch budget was optimistic.
      - low
      - The kit gives about 55 mV of threshold sigma for a 0.42/0.15
@@ -267,8 +272,11 @@ up R16, R18, M1 and M2.
        CPU-minutes.
      - The input delay is stepped by ``alter`` of the stop source and a new
        ``tran``. Only corners and mismatch samples pay a start.
-     - Open, for the tool's ngspice driver and the measured CPU time of
-       every bench in the budget note.
+     - The tool's ngspice driver loads the models once a run and steps each
+       point by ``alter`` and a new ``tran``. In the tcltest
+       ``characterise-3.1`` a stop edge stepped from 3.1 to 3.4 ns gives the
+       same fast-stage delay as a fresh run at 3.4 ns to the printed digit.
+       The measured CPU time of every bench is open until the benches exist.
    * - R16. Whole finger widths cannot reach 15 ps within 2 ps.
      - medium
      - Two fingers of a wider starved path change the LSB in steps of 7 to
@@ -299,8 +307,12 @@ up R16, R18, M1 and M2.
        that carry the measured edge get longer channels.
      - The longer-channel units are drawn: the forward PMOS at 1.26/0.225
        in every freeze-buffer variant, and the fast buffer's first NMOS and
-       second PMOS at 0.63/0.225 and 1.26/0.225. Their mismatch runs and the
-       ``inl_mc`` row are open.
+       second PMOS at 0.63/0.225 and 1.26/0.225. The mismatch runs of the
+       characterisation step (24 seeds at tt) show the long fast-buffer unit
+       halving the fast stage's sigma, from 6.56 to 2.89 ps at one finger.
+       The long forward PMOS does not help the slow stage, whose sigma rises
+       from 8.88 to 9.87 ps at one finger and from 5.20 to 5.71 ps at two,
+       while the stage slows by about 17 %. The ``inl_mc`` row is open.
    * - M1. Whole finger counts are too coarse for the LSB window.
      - measured
      - The extracted three-stage tile gives 62 ps of LSB with one finger of
@@ -330,24 +342,59 @@ up R16, R18, M1 and M2.
      - Budgets are priced for the slowest host seen, each host's speed is
        named by a fixed reference run, and each bench picks its print step
        by comparison with 5 ps.
-     - Open. On the host of this release ``python3 checks/stage_budget.py``
-       took a median of 20.7 s on the redrawn tile, and the budget note
-       prices the benches at 415 CPU-minutes. The first cells' tile in the
-       same deck at ss and 125 °C, run twice outside the check, took 23.6 s,
-       against the 2.2 s that the budget note once gave for it. The fixed
-       reference run in the note comes with the tool's ngspice driver.
+     - The budget note names each host by the median transient CPU time of
+       its ss and 125 °C deck, lists the hosts seen in ``runs/hosts.csv``
+       (2.24 s on the first cells' tile, 20.68 s on the redrawn one) and
+       prices the benches for the slowest, now at 428 CPU-minutes against
+       the 120. The host of the characterisation step took 5.71 s there,
+       and the tool's own reference run of the same deck took 4.74 s on it,
+       so one host's figure moves by about 20 % from run to run. The
+       characterisation step chose 5 ps by the comparison with 20 ps. The
+       benches' own print steps are open.
+
+Characterisation
+----------------
+
+The tool's first step measured every variant's tile. One measurement changes
+the plan of the solver step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 9 30 25 20
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - M4. No pair of the present grid meets the sigma row near 15 ps.
+     - measured
+     - At 0.3 LSB a 15 ps LSB allows 4.5 ps of stage-LSB sigma, and the
+       start line alone gives 4.34 to 9.87 ps over its variants (24 seeds at
+       tt). With the line sigmas in quadrature no pair with an LSB of 10 to
+       20 ps at tt stays at or below 0.3 LSB. The nearest is
+       ``freeze_buffer_2_long_footer_0p60`` with ``fast_buffer_1_long``,
+       19.1 ps and 0.32 LSB. Pairs near 30 ps reach 0.15 LSB.
+     - The long fast-buffer unit lowers the stop line's sigma to 1.2 to
+       2.9 ps, but its variants sit at 98, 101 and 136 ps. A stop-line
+       variant between 101 and 136 ps with that unit, or a start line whose
+       sigma falls below 4 ps, would open pairs near 15 ps.
+     - Open, for the solver step, which must list the pairs that this row
+       blocks.
 
 Open rows
 ---------
 
 R5 is covered by the reset-fight DC test, and its run-on check still waits
-for the ``reset`` bench. R16, R18, M1 and M2 are drawn for and wait for the
-solver, the mismatch runs and the ``energy`` bench. All other rows are open.
+for the ``reset`` bench. R10 is covered by the tool's corner headers and
+their test. R16, R18, M1 and M2 are drawn for and measured, and wait for the
+solver and the ``energy`` bench. All other rows are open.
 
 - The first cells drew the tap leaf of R1 and started R6 and R7 with the
   first extracted capacitances and CPU time.
-- The characterisation step takes R10, R15 and the first half of R3, whose
-  fit, solver and prediction check follow after it.
+- The characterisation step covered the driver half of R15 and the first
+  half of R3. The fit, the solver and the prediction check follow, and M4
+  is theirs.
 - R2, R4, R8, R9, R11 and R17 wait for the ``codes`` bench, the ``jitter``
   bench, the equal-fingers fault, the BOR trip bench and the mismatch run.
 - R12 waits for the bandgap reference and its spread run, R13 for the
