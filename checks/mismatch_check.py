@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ngspice_runs import CheckError
+from ngspice_runs import CheckError, finite
 
 ROOT = Path(__file__).resolve().parent.parent
 STAGE_FOLDER = ROOT / "runs" / "stage"
@@ -96,16 +96,6 @@ def read_lines(path, kind):
     except csv.Error as error:
         raise CheckError(f"{kind} {path} does not parse as CSV: {error}")
     return lines[0][len(WRITTEN_BY):].strip(), fields
-
-
-def finite(field, where):
-    try:
-        value = float(field)
-    except ValueError:
-        raise CheckError(f"{where} '{field}' is not a number")
-    if not math.isfinite(value):
-        raise CheckError(f"{where} is {field}, not a finite number")
-    return value
 
 
 def whole(field, where):

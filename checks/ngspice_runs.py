@@ -105,6 +105,16 @@ def render_deck(template, fills):
 
 # RESULTS
 
+def finite(field, where):
+    try:
+        value = float(field)
+    except ValueError:
+        raise CheckError(f"{where} '{field}' is not a number")
+    if not math.isfinite(value):
+        raise CheckError(f"{where} is {field}, not a finite number")
+    return value
+
+
 def parse_results(run, text, names):
     values = {}
     for line in text.splitlines():

@@ -12,7 +12,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ngspice_runs import (FAILED_MEASURE, CheckError, check_corner, check_processes, corner_header, find_ngspice,
-                          load_corners, model_sections, parse_results, read_template, render_deck, run_deck)
+                          finite, load_corners, model_sections, parse_results, read_template, render_deck, run_deck)
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "tdc.limits.toml"
@@ -537,11 +537,8 @@ def table_rows(path, columns, what):
 
 
 def seconds(field, where):
-    try:
-        value = float(field)
-    except ValueError:
-        raise CheckError(f"{where}: '{field}' is not a number of seconds")
-    if not math.isfinite(value) or value <= 0:
+    value = finite(field, f"{where}:")
+    if value <= 0:
         raise CheckError(f"{where}: {field} s is not a positive time")
     return value
 
