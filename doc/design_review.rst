@@ -355,8 +355,8 @@ up R16, R18, M1 and M2.
 Characterisation
 ----------------
 
-The tool's first step measured every variant's tile. One measurement changes
-the plan of the solver step.
+The tool's first step measured every variant's tile. Two measurements change
+the plan of the fit and the solver.
 
 .. list-table::
    :header-rows: 1
@@ -381,6 +381,22 @@ the plan of the solver step.
        sigma falls below 4 ps, would open pairs near 15 ps.
      - Open, for the solver step, which must list the pairs that this row
        blocks.
+   * - M5. One t0 a line does not hold the delay model within 3 %.
+     - measured
+     - A least-squares fit of t = t0 + k C V / (2 I) to every variant of a
+       line at one corner, with C the node's capacitance plus the extra
+       load, V the swing and I the drive current of the tables, leaves worst
+       residuals of 3.9 to 10.6 % at tt_27C, ss_125C and ff_n40C, and 3.1 to
+       6.1 % with one fit for each unit. The forward inverter and the fast
+       buffer's first inverter give each variant a t0 of its own. We ran this
+       fit in numpy on the tables of ``runs/stage``, outside the tool.
+     - Each variant alone is linear in the extra load to within 0.12 % of its
+       delay at every corner. The current that its slope implies is 0.40 to
+       0.85 of the table's current on the start line's rising edge, 0.72 to
+       0.97 on its falling edge, and 1.10 to 1.21 and 0.95 to 1.13 on the stop
+       line's two edges. The fit can take t0 and I for each variant from its
+       own load steps, with C from the extracted node.
+     - Open, for the fit step.
 
 Open rows
 ---------
@@ -394,7 +410,7 @@ solver and the ``energy`` bench. All other rows are open.
   first extracted capacitances and CPU time.
 - The characterisation step covered the driver half of R15 and the first
   half of R3. The fit, the solver and the prediction check follow, and M4
-  is theirs.
+  and M5 are theirs.
 - R2, R4, R8, R9, R11 and R17 wait for the ``codes`` bench, the ``jitter``
   bench, the equal-fingers fault, the BOR trip bench and the mismatch run.
 - R12 waits for the bandgap reference and its spread run, R13 for the

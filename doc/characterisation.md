@@ -74,6 +74,8 @@ All figures of this section come from the run `bin/apart-time-sizer characterise
 
 A stage-LSB sigma of 0.3 LSB at 15 ps is 4.5 ps, less than the start line's own sigma in every variant near that delay. Taking the pairs from the chains' mean delays and the line sigmas in quadrature, no pair of the present grid with an LSB of 10 to 20 ps at tt stays at or below 0.3 LSB. The nearest is `freeze_buffer_2_long_footer_0p60` with `fast_buffer_1_long`, 19.1 ps and 0.32 LSB. Pairs of two-finger footers with the two- or three-finger long fast buffer reach 0.15 to 0.18 LSB, but at 28 to 33 ps. The grid lacks a stop-line variant between 101 and 136 ps with the long unit's low sigma, and the solver step has to take that up.
 
+Each variant's delay is linear in the extra load to within 0.12 % at every corner, but one t0 for all the variants of a line does not fit them within 3 %, since the forward inverter and the fast buffer's first inverter differ between variants. The review table holds the figures as M5.
+
 ## Checks
 
 Each kind of figure in the tables is compared once with a second simulation or a hand calculation, in `tests/test_characterisation.py` and the tool's tcltest tests, which `make test` runs.
