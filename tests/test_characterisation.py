@@ -13,30 +13,25 @@ sys.path.insert(0, str(ROOT / "checks"))
 
 import mismatch_check
 import stage_budget
+import stage_grid
 from ngspice_runs import load_corners
 
 LOADS_FF = ("0", "1", "2")
+LINE_NAMES = {"start": "slow", "stop": "fast"}
 
-# The tile of the default pair characterises both lines. Every other tile
-# characterises the line whose leaves differ from the default ones.
-DEFAULTS = ("freeze_buffer_1", "fast_buffer_1", "isolation_inverter_1", "keeper_pulldown_1")
-LINE_OF_FIELD = ("slow", "fast", "fast", "slow")
+
+# The stage grid's own reader of layout/pairs, apart from the tool's.
+def expected_lines():
+    lines = {stage_grid.REFERENCE: {"slow", "fast"}}
+    for tile in stage_grid.read_pairs(PAIRS):
+        lines[tile.name] = {LINE_NAMES[stage_grid.LINE_OF_LEAF[kind]] for kind in stage_grid.changed_leaves(tile)}
+    return lines
 
 
 def read_table(path):
     lines = path.read_text().splitlines()
     assert lines[0].startswith("# written by bin/apart-time-sizer characterise"), f"{path} does not name its command"
     return list(csv.DictReader(lines[1:]))
-
-
-def expected_lines():
-    lines = {"tdc_stage3": {"slow", "fast"}}
-    for line in PAIRS.read_text().splitlines():
-        fields = line.split()
-        if not fields or fields[0].startswith("#"):
-            continue
-        lines[fields[0]] = {LINE_OF_FIELD[index] for index, leaf in enumerate(fields[1:]) if leaf != DEFAULTS[index]}
-    return lines
 
 
 def typical_rows():
