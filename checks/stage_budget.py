@@ -543,6 +543,12 @@ def seconds(field, where):
     return value
 
 
+def run_count(field, where):
+    if not field.isdigit() or int(field) < 1:
+        raise CheckError(f"{where}: '{field}' is not a count of runs")
+    return int(field)
+
+
 def read_hosts(path=HOSTS):
     rows = table_rows(path, ("reference_s", "run"), "host list")
     return [(seconds(row["reference_s"], f"{path} row {number}"), row["run"])
@@ -571,10 +577,10 @@ def read_characterisation_cpu(path=CHARACTERISATION_CPU):
     mismatch = [row for row in rows if row["runs"] == "mismatch"]
     if not delay or len(mismatch) != 1:
         raise CheckError(f"characterisation CPU table {path} needs delay rows and one mismatch row")
-    tiles = {int(row["count"]) for row in rows if row["runs"] == "delay"}
+    tiles = {run_count(row["count"], f"{path} corner {row['corner']}") for row in rows if row["runs"] == "delay"}
     return {"reference_s": seconds(reference[0]["cpu_s"], f"{path} reference"), "delay": delay,
             "tiles": tiles.pop() if len(tiles) == 1 else None,
-            "mismatch_runs": int(mismatch[0]["count"]), "mismatch_s": seconds(mismatch[0]["cpu_s"], f"{path} mismatch")}
+            "mismatch_runs": run_count(mismatch[0]["count"], f"{path} mismatch"), "mismatch_s": seconds(mismatch[0]["cpu_s"], f"{path} mismatch")}
 
 
 def read_netlist(path):

@@ -381,3 +381,9 @@ def test_costliest_corner_in_either_order(tmp_path):
         section = "\n".join(stage_budget.characterisation_section(facts))
         corner = "ss_125C" if second == "55.0" else "tt_27C"
         assert f"the costliest ({corner}) | 0.9 | 3.7 |" in section
+
+
+@pytest.mark.parametrize("old, new", [("mismatch,tt_27C,528", "mismatch,tt_27C,many"), ("delay,tt_27C,22", "delay,tt_27C,0")])
+def test_characterisation_garbled_count_fails(tmp_path, old, new):
+    with pytest.raises(CheckError, match="not a count of runs"):
+        stage_budget.read_characterisation_cpu(write(tmp_path, "cpu.csv", CPU_TABLE.replace(old, new)))
