@@ -8,7 +8,16 @@ TILES = build/layout/tdc_stage.mag build/layout/tdc_stage3.mag
 PAIRS := $(shell awk '$$1 !~ /^\#/ && NF {print $$1}' layout/pairs)
 PAIR_VIEWS = $(PAIRS:%=build/layout/%.mag)
 
-.PHONY: all cells layout pairs netlist signoff test clean
+.PHONY: sizes all cells layout pairs netlist signoff test clean
+
+# MAIN JOB
+# The stage pair from the characterisation, which runs again only when one of
+# its inputs changed. The inputs are compared by content, since a checkout
+# gives every file a new time.
+sizes: stage-data
+	bin/apart-time-sizer fit
+	bin/apart-time-sizer solve
+
 all: layout netlist
 
 # SCHEMATICS
@@ -62,6 +71,23 @@ stage-grid: layout
 # writes runs/stage/ and stays out of make test.
 characterise: layout
 	bin/apart-time-sizer characterise --workers $(WORKERS)
+	bin/apart-time-sizer capacitance --workers $(WORKERS)
+
+CHARACTERISE_INPUTS = $(sort $(wildcard cells/*.spice layout/leaf/*.tcl)) layout/tile.tcl layout/pairs \
+	benches/stage3_characterise.sp benches/stage3_mismatch.sp benches/stage3_transient.sp benches/stage3_nodes.sp \
+	tcl/characterise.tcl tcl/ngspice.tcl tcl/corners.tcl tcl/tiles.tcl tcl/energy.tcl signoff/tdc.limits.toml
+
+.PHONY: stage-data stage-inputs
+stage-data:
+	@if sha256sum $(CHARACTERISE_INPUTS) | cmp -s - runs/stage/inputs.sha256; then \
+		echo "runs/stage is up to date with its inputs"; \
+	else \
+		$(MAKE) characterise && $(MAKE) stage-inputs; \
+	fi
+
+# Records the inputs that runs/stage was made from.
+stage-inputs:
+	sha256sum $(CHARACTERISE_INPUTS) > runs/stage/inputs.sha256
 
 build/extracted/tdc_stage3.spice: $(TILES)
 	signoff extract signoff/tdc.toml tdc_stage3
@@ -71,7 +97,7 @@ signoff: layout
 	signoff run signoff/tdc.toml
 
 test: layout build/extracted/tdc_stage3.spice
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -rxX tests
 	tclsh tests/tcl/all.tcl
 	$(MAKE) reset-fight
 	$(MAKE) signoff

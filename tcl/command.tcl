@@ -7,7 +7,23 @@ commands:
                  --corners a,b  --tiles a,b  --workers N  --step 5p
                  --seeds N  --output runs/stage  --mismatch yes|no
   report         rewrites summary.md from the tables that characterise wrote
-                 --output runs/stage}
+                 --output runs/stage
+  capacitance    small-signal capacitance of the nodes that each line of every
+                 tile's middle stage charges, into nodes.csv
+                 --corners tt_27C  --tiles a,b  --workers N  --output runs/stage
+  fit            the delay model of every variant at every corner
+                 --input runs/stage  --output runs/stage/model.json
+  solve          the pair of slow and fast variants inside every limit
+                 --model runs/stage/model.json  --mismatch runs/stage/mismatch.csv
+                 --nodes runs/stage/nodes.csv  --pairs layout/pairs
+                 --output build/sizes.tcl  --report runs/solve.md
+  energy         whole-cycle energy of a chain of the solved pair's tiles
+                 against the prediction from node capacitances
+                 --sizes build/sizes.tcl  --workers N  --output runs/energy.md
+  predict        the solved pair's tile re-simulated at every corner against
+                 the prediction, with its mismatch at tt
+                 --sizes build/sizes.tcl  --workers N  --seeds N
+                 --output runs/prediction.md}
 }
 
 proc apart::command::main {arguments} {
@@ -16,6 +32,11 @@ proc apart::command::main {arguments} {
     switch -- $command {
         characterise {apart::characterise::main $arguments}
         report {apart::characterise::report $arguments}
+        capacitance {apart::energy::capacitance_main $arguments}
+        fit {apart::fit::main $arguments}
+        solve {apart::solve::main $arguments}
+        energy {apart::energy::main $arguments}
+        predict {apart::predict::main $arguments}
         help - -h - --help {puts $usage}
         default {error "unknown command '$command'\n$usage"}
     }

@@ -1,0 +1,9 @@
+# the sizes give no corners
+set sizes {
+    slow freeze_buffer_2_footer_0p60
+    fast fast_buffer_1
+    within no
+    energy_pj 2.61
+    sigma_ps 8.05
+    sigma_lsb 0.51
+}

@@ -4,7 +4,11 @@ apart-time-sizer sizes timing and supply blocks on SKY130. We prove it on a 32-s
 
 This release holds the leaf families of the converter's stage. Each leaf comes in the variants that the sizing grid needs, drawn in Magic from one parametrised script a family. The default leaves are abutted into a one-stage tile and a three-stage tile, and every other variant gets a three-stage tile of its own. All are taken through DRC, LVS and extraction.
 
-The sizing tool, `bin/apart-time-sizer`, starts with its first step. `apart-time-sizer characterise` extracts every variant's three-stage tile, measures the middle stage's delays at the eleven locked corners and each line's mismatch at tt, and writes the tables in `runs/stage/`.
+The sizing tool, `bin/apart-time-sizer`, now runs its first three steps. `characterise` extracts every variant's three-stage tile, measures the middle stage's delays at the eleven locked corners and each line's mismatch at tt, and writes the tables in `runs/stage/`. `fit` fits the delay model of every variant at every corner into `runs/stage/model.json`. `solve` predicts the LSB, energy and mismatch of every pair of a slow and a fast variant, picks the pair, and writes `build/sizes.tcl` and the report `runs/solve.md`.
+
+## Main job
+
+`make`, from the project's root, is the main job. It runs the characterisation again only when one of its inputs has changed (their checksums are in `runs/stage/inputs.sha256`), then fits and solves, and prints the chosen pair with its predicted LSB at every corner, its energy and its sigma. While no pair lies inside every limit, it prints the nearest pair and fails with the rows that block each pair.
 
 ## Commands
 
@@ -12,12 +16,13 @@ On a fresh machine, from the project's root:
 
 | command | what it does |
 | --- | --- |
+| `make` | the main job above |
 | `make signoff` | draws every leaf, tiles the stages, writes their schematics and runs `signoff run signoff/tdc.toml` whole |
 | `make test` | the same build, then the Python tests, the tool's Tcl tests, the reset-fight DC check of both keeper sizes against both forward units at the eleven corners, and the whole sign-off run |
 | `make budget` | extracts `tdc_stage3` and rewrites the budget note from its node capacitances and one transient at ss and 125 °C |
 | `make cells` | rewrites the leaf schematics in `cells/` from the variant table `cells/variants.tcl` |
 | `make pairs` | draws the three-stage tile of every variant listed in `layout/pairs` (`make layout` includes them) |
-| `make characterise` | runs `bin/apart-time-sizer characterise` on every tile with `WORKERS` ngspice runs side by side (default 2) and rewrites `runs/stage/` |
+| `make characterise` | runs `bin/apart-time-sizer characterise` and `capacitance` on every tile with `WORKERS` ngspice runs side by side (default 2) and rewrites `runs/stage/` |
 | `make stage-grid` | extracts every three-stage tile and rewrites the stage-grid note from their free-running stage delays and node wiring at `STAGE_CORNERS` (default `tt_27C`) |
 
 `.ci/run` installs the Debian and Python packages first and then calls `make test`. It prints `signoff/pending` at the end.
@@ -43,7 +48,8 @@ Every package the specification names is served on this machine, so nothing stan
 | `checks/` | our own checks and measurements |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest tests, the tool's tcltest tests in `tests/tcl/`, and our own inputs in `tests/cases/` |
-| `runs/stage/` | the characterisation tables, each headed by the command that wrote it |
+| `runs/stage/` | the characterisation tables and the delay model, each headed by the command that wrote it |
+| `runs/` | the solver's report, the re-simulation of the chosen pair and the energy check |
 | `doc/` | design notes, the review table and the budget |
 
 Build products go under `build/`. The leaf `.mag` files are drawn there by `make layout`, so the drawing scripts are the sources.
