@@ -85,6 +85,16 @@ stage-data:
 		$(MAKE) characterise && $(MAKE) stage-inputs; \
 	fi
 
+# CHECKS OF THE CHOSEN PAIR
+# Its own tile at every corner with its mismatch, and a whole cycle of a
+# chain of its tiles, each against the solver's prediction.
+.PHONY: prediction energy
+prediction: sizes
+	bin/apart-time-sizer predict --workers $(WORKERS)
+
+energy: sizes
+	bin/apart-time-sizer energy --workers $(WORKERS)
+
 # Records the inputs that runs/stage was made from.
 stage-inputs:
 	sha256sum $(CHARACTERISE_INPUTS) > runs/stage/inputs.sha256

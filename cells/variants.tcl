@@ -6,10 +6,22 @@
 # devices that carry the measured rising edge get them.
 set unit(forward,minimum) {0.84 0.15}
 set unit(forward,long) {1.26 0.225}
+set unit(input,minimum) {0.42 0.15}
 set unit(fast_first_n,minimum) {0.42 0.15}
 set unit(fast_first_n,long) {0.63 0.225}
 set unit(fast_second_p,minimum) {0.84 0.15}
 set unit(fast_second_p,long) {1.26 0.225}
+set unit(fast_first_p,minimum) {0.84 0.15}
+set unit(fast_first_p,long) {0.84 0.15}
+set unit(fast_second_n,minimum) {0.42 0.15}
+set unit(fast_second_n,long) {0.42 0.15}
+
+# The matched unit puts all four devices of the fast buffer at the long unit,
+# so that the thresholds of both inverters come from long devices as well.
+set unit(fast_first_p,matched) {1.26 0.225}
+set unit(fast_first_n,matched) {0.63 0.225}
+set unit(fast_second_p,matched) {1.26 0.225}
+set unit(fast_second_n,matched) {0.63 0.225}
 
 # FREEZE BUFFER
 variant freeze_buffer_1 freeze_buffer fingers 1 footer {0.42 0.15} forward minimum
@@ -31,6 +43,23 @@ variant freeze_buffer_2_long_footer_0p60 freeze_buffer fingers 2 footer {0.60 0.
 variant freeze_buffer_2_long_footer_0p68 freeze_buffer fingers 2 footer {0.68 0.15} forward long
 variant freeze_buffer_2_long_footer_0p76 freeze_buffer fingers 2 footer {0.76 0.15} forward long
 
+# LONG FOOTERS
+# The footer is lengthened at the widest step, so that a device of more gate
+# area sets the stack's current. Its gate is on fz, so s and sm keep their
+# load here too.
+variant freeze_buffer_3_long_footer_0p76 freeze_buffer fingers 3 footer {0.76 0.15} forward long
+variant freeze_buffer_3_long_footer_0p76_by_0p225 freeze_buffer fingers 3 footer {0.76 0.225} forward long
+variant freeze_buffer_3_long_footer_0p76_by_0p30 freeze_buffer fingers 3 footer {0.76 0.30} forward long
+variant freeze_buffer_2_long_footer_0p76_by_0p30 freeze_buffer fingers 2 footer {0.76 0.30} forward long
+
+# LONG INPUT DEVICES
+# The footer's length left the start line's sigma where it was, so the input
+# device, whose gate is on s_in, gets the gate area instead.
+variant freeze_buffer_3_long_footer_0p76_input_0p63_by_0p225 freeze_buffer fingers 3 footer {0.76 0.15} forward long input {0.63 0.225}
+variant freeze_buffer_4_long_footer_0p76_input_0p63_by_0p225 freeze_buffer fingers 4 footer {0.76 0.15} forward long input {0.63 0.225}
+variant freeze_buffer_3_long_footer_0p76_input_0p50_by_0p18 freeze_buffer fingers 3 footer {0.76 0.15} forward long input {0.50 0.18}
+variant freeze_buffer_3_long_footer_0p76_input_0p63_by_0p20 freeze_buffer fingers 3 footer {0.76 0.15} forward long input {0.63 0.20}
+
 # FAST BUFFER
 variant fast_buffer_1 fast_buffer fingers 1 unit minimum
 variant fast_buffer_2 fast_buffer fingers 2 unit minimum
@@ -38,6 +67,7 @@ variant fast_buffer_3 fast_buffer fingers 3 unit minimum
 variant fast_buffer_1_long fast_buffer fingers 1 unit long
 variant fast_buffer_2_long fast_buffer fingers 2 unit long
 variant fast_buffer_3_long fast_buffer fingers 3 unit long
+variant fast_buffer_1_matched fast_buffer fingers 1 unit matched
 
 # ISOLATION INVERTER AND TAP
 variant isolation_inverter_1 isolation_inverter fingers 1

@@ -29,11 +29,12 @@ proc fingers {count} {
 
 proc freeze_buffer {p} {
     global unit
+    set input [expr {[dict exists $p input] ? [dict get $p input] : $unit(input,minimum)}]
     set text "* freeze inverter, pull-down starved by the footer\n"
     append text [fet XPF sm s_in vdd vdd pfet {0.42 0.15}]
     foreach letter [fingers [dict get $p fingers]] {
         set stack [expr {$letter eq "" ? "stack" : "stack_[string tolower $letter]"}]
-        append text [fet XNI$letter sm s_in $stack vss nfet {0.42 0.15}]
+        append text [fet XNI$letter sm s_in $stack vss nfet $input]
         append text [fet XNF$letter $stack fz vss vss nfet [dict get $p footer]]
     }
     append text "\n* forward inverter\n"
@@ -47,10 +48,10 @@ proc fast_buffer {p} {
     set kind [dict get $p unit]
     set letters [fingers [dict get $p fingers]]
     set text ""
-    foreach letter $letters {append text [fet XP1$letter fm f_in vdd vdd pfet {0.84 0.15}]}
+    foreach letter $letters {append text [fet XP1$letter fm f_in vdd vdd pfet $unit(fast_first_p,$kind)]}
     foreach letter $letters {append text [fet XN1$letter fm f_in vss vss nfet $unit(fast_first_n,$kind)]}
     foreach letter $letters {append text [fet XP2$letter f_out fm vdd vdd pfet $unit(fast_second_p,$kind)]}
-    foreach letter $letters {append text [fet XN2$letter f_out fm vss vss nfet {0.42 0.15}]}
+    foreach letter $letters {append text [fet XN2$letter f_out fm vss vss nfet $unit(fast_second_n,$kind)]}
     return [list "f_in f_out vdd vss" $text]
 }
 

@@ -108,10 +108,14 @@ def changed_leaves(tile):
     return [kind for kind in LEAVES if tile.leaf(kind) != DEFAULTS[kind]]
 
 
+# A pair tile holds a slow and a fast variant together, for the
+# re-simulation of a chosen pair, and measures both lines.
 def characterised(tile):
     if tile == REFERENCE_TILE:
         return [(DEFAULTS["slow"], "start"), (DEFAULTS["fast"], "stop")]
     changed = changed_leaves(tile)
+    if changed == ["slow", "fast"]:
+        return [(tile.leaf("slow"), "start"), (tile.leaf("fast"), "stop")]
     if len(changed) != 1:
         leaves = ", ".join(tile.leaf(kind) for kind in changed) or "none"
         raise CheckError(f"tile {tile.name}: changes {len(changed)} leaves of {REFERENCE} ({leaves}), "

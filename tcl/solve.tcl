@@ -98,9 +98,12 @@ proc apart::solve::excess {value min max} {
 # OPTIONS
 # One line variant of one tile, with its predicted rising delay at every
 # corner and its mismatch sigma. The pairs keep the default isolation and
-# pull-down leaves, so only tiles with those count.
+# pull-down leaves, so only tiles with those count. Each variant is taken
+# from the tile where the other line has its default leaf. A tile that holds
+# two chosen variants is there for the re-simulation of that pair.
 proc apart::solve::options {tiles model corner_names sigmas} {
     set defaults $apart::tiles::defaults
+    set other {slow fast fast slow}
     set options {slow {} fast {}}
     foreach tile $tiles {
         if {[dict get $tile isolation] ne [dict get $defaults isolation]
@@ -109,6 +112,10 @@ proc apart::solve::options {tiles model corner_names sigmas} {
         }
         set name [dict get $tile name]
         foreach line [dict get $tile lines] {
+            set partner [dict get $other $line]
+            if {[dict get $tile $partner] ne [dict get $defaults $partner]} {
+                continue
+            }
             set delays {}
             foreach corner $corner_names {
                 if {![dict exists $model $corner $name $line rise]} {

@@ -23,6 +23,7 @@ ISOLATION_TILE = Tile("tdc_stage3_isolation_inverter_2", "freeze_buffer_1", "fas
                       "keeper_pulldown_1")
 PULLDOWN_TILE = Tile("tdc_stage3_keeper_pulldown_2", "freeze_buffer_1", "fast_buffer_1", "isolation_inverter_1",
                      "keeper_pulldown_2")
+PAIR_TILE = Tile("tdc_stage3_pair", "freeze_buffer_2", "fast_buffer_2", "isolation_inverter_1", "keeper_pulldown_1")
 TILES = [REFERENCE, SLOW_TILE, FAST_TILE, ISOLATION_TILE, PULLDOWN_TILE]
 
 # Every line within 0.1 % of tdc_stage3 except the one each tile changes.
@@ -82,10 +83,11 @@ def test_missing_pairs_file_fails(tmp_path):
         stage_grid.read_pairs(tmp_path / "pairs")
 
 
-def test_every_tile_of_the_project_characterises_one_variant():
+def test_every_tile_of_the_project_characterises_one_variant_or_a_pair():
     tiles = stage_grid.read_pairs(stage_grid.PAIRS)
     for tile in tiles:
-        assert len(stage_grid.characterised(tile)) == 1
+        found = stage_grid.characterised(tile)
+        assert len(found) == 1 or [line for _, line in found] == ["start", "stop"]
 
 
 # WHAT EACH TILE CHARACTERISES
@@ -96,11 +98,12 @@ def test_each_tile_characterises_its_changed_leaf():
     assert stage_grid.characterised(FAST_TILE) == [("fast_buffer_2", "stop")]
     assert stage_grid.characterised(ISOLATION_TILE) == [("isolation_inverter_2", "stop")]
     assert stage_grid.characterised(PULLDOWN_TILE) == [("keeper_pulldown_2", "start")]
+    assert stage_grid.characterised(PAIR_TILE) == [("freeze_buffer_2", "start"), ("fast_buffer_2", "stop")]
 
 
-def test_tile_that_changes_two_leaves_fails():
-    tile = Tile("tdc_stage3_both", "freeze_buffer_2", "fast_buffer_2", "isolation_inverter_1", "keeper_pulldown_1")
-    with pytest.raises(CheckError, match=r"tile tdc_stage3_both: changes 2 leaves .*\(freeze_buffer_2, fast_buffer_2\)"):
+def test_tile_that_changes_two_leaves_other_than_a_pair_fails():
+    tile = Tile("tdc_stage3_both", "freeze_buffer_2", "fast_buffer_1", "isolation_inverter_2", "keeper_pulldown_1")
+    with pytest.raises(CheckError, match=r"tile tdc_stage3_both: changes 2 leaves .*\(freeze_buffer_2, isolation_inverter_2\)"):
         stage_grid.characterised(tile)
 
 

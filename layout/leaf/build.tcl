@@ -25,12 +25,14 @@ if {[catch {
     source [file join $here $script]
     switch -- $family {
         freeze_buffer {
+            set input [expr {[dict exists $parameters input] ? [dict get $parameters input] : $unit(input,minimum)}]
             leaf::freeze_buffer $leafname [dict get $parameters fingers] [dict get $parameters footer] \
-                $unit(forward,[dict get $parameters forward])
+                $unit(forward,[dict get $parameters forward]) $input
         }
         fast_buffer {
             set kind [dict get $parameters unit]
-            leaf::fast_buffer $leafname [dict get $parameters fingers] $unit(fast_first_n,$kind) $unit(fast_second_p,$kind)
+            leaf::fast_buffer $leafname [dict get $parameters fingers] $unit(fast_first_p,$kind) $unit(fast_first_n,$kind) \
+                $unit(fast_second_p,$kind) $unit(fast_second_n,$kind)
         }
         isolation_inverter {
             # f_in passes on to the latch, so its track spans the whole leaf

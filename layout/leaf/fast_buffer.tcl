@@ -4,13 +4,15 @@ source [file join [file dirname [info script]] draw.tcl]
 # column between them. The first inverter starts on a drain when n is odd and
 # on a source when n is even, so that both meet on a source. The long unit
 # widens and lengthens the edge-carrying devices, the first NMOS and the second
-# PMOS, so the strips jog where the inverters meet.
-proc leaf::fast_buffer {cellname fingers firstn secondp} {
+# PMOS, so the strips jog where the inverters meet. The matched unit gives all
+# four devices the long size, and its strips run straight.
+proc leaf::fast_buffer {cellname fingers firstp firstn secondp secondn} {
     variable track
     lassign $firstn firstnw firstnl
     lassign $secondp secondpw secondpl
-    set firstp {0.84 0.15}
-    set secondn {0.42 0.15}
+    # shared source columns take the narrower of the devices they serve
+    set sourcenw [expr {min($firstnw, [lindex $secondn 0])}]
+    set sourcepw [expr {min([lindex $firstp 0], $secondpw)}]
     set jog [expr {$firstnw != [lindex $secondn 0] || $secondpw != [lindex $firstp 0] ? "jog" : ""}]
     set firstl [expr {max($firstnl, [lindex $firstp 1])}]
     set secondl [expr {max($secondpl, [lindex $secondn 1])}]
@@ -51,10 +53,10 @@ proc leaf::fast_buffer {cellname fingers firstn secondp} {
                 lappend gates($stage) $x
             }
             source {
-                rect ndiff [expr {$x - 0.145}] 0.70 [expr {$x + 0.145}] 1.12
-                rect pdiff [expr {$x - 0.145}] 2.46 [expr {$x + 0.145}] 3.30
-                source $x n 0.42
-                source $x p 0.84
+                rect ndiff [expr {$x - 0.145}] 0.70 [expr {$x + 0.145}] [expr {0.70 + $sourcenw}]
+                rect pdiff [expr {$x - 0.145}] [expr {3.30 - $sourcepw}] [expr {$x + 0.145}] 3.30
+                source $x n $sourcenw
+                source $x p $sourcepw
             }
             default {
                 lassign [set ${role}n] nw nl

@@ -3,11 +3,11 @@ source [file join [file dirname [info script]] draw.tcl]
 # The starved stacks come first, each an input NMOS over a footer, with the
 # sm drains shared between pairs of fingers. The forward inverter stands on
 # strips of its own at the right, so that its gate pad clears the last footer.
-proc leaf::freeze_buffer {cellname fingers footer forward} {
+proc leaf::freeze_buffer {cellname fingers footer forward input} {
     variable track
     lassign $footer footerw footerl
     lassign $forward forwardw forwardl
-    set inputw 0.42
+    lassign $input inputw inputl
     set freezew 0.42
     set jog [expr {$footerw != $inputw ? "jog" : ""}]
 
@@ -20,11 +20,11 @@ proc leaf::freeze_buffer {cellname fingers footer forward} {
     for {set i 0} {$i < $fingers} {incr i} {
         if {$kind eq "sm"} {
             # footer pads either side of a shared source need the wider gap
-            lappend items [list g 0.15] [list n 0 $jog] [list g $footerl] [list c 0 jog]
+            lappend items [list g $inputl] [list n 0 $jog] [list g $footerl] [list c 0 jog]
             lappend roles input node footer vss
             set kind vss
         } else {
-            lappend items [list g $footerl] [list n 0 $jog] [list g 0.15] [list c]
+            lappend items [list g $footerl] [list n 0 $jog] [list g $inputl] [list c]
             lappend roles footer node input sm
             set kind sm
         }
@@ -51,8 +51,8 @@ proc leaf::freeze_buffer {cellname fingers footer forward} {
     foreach role $roles x $centres index [lsearch -all $roles *] {
         switch -- $role {
             input {
-                device_diffusion n $x 0.15 $inputw
-                rect poly [expr {$x - 0.075}] 0.57 [expr {$x + 0.075}] [expr {$inputrow + 0.085}]
+                device_diffusion n $x $inputl $inputw
+                gate_poly $x $inputl 0.57 [expr {$inputrow + 0.085}]
                 # the first input gate next to an sm drain also carries the freeze PMOS
                 if {$freezegate eq ""} {
                     set freezegate $x

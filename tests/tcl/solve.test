@@ -119,6 +119,26 @@ namespace eval apart_test::solve {
         apart::solve::options $tiles $model {tt_27C ss_125C} {}
     } -returnCodes error -result {the model has no slow line of tdc_stage3 at tt_27C}
 
+    # A tile of two chosen variants is not an option of either line.
+    test solve-4.7 {each variant comes from the tile where the other line is the default} -body {
+        set tiles [list \
+            [dict create name tdc_stage3 slow freeze_buffer_1 fast fast_buffer_1 \
+                isolation isolation_inverter_1 pulldown keeper_pulldown_1 lines {slow fast}] \
+            [dict create name tdc_stage3_pair slow freeze_buffer_2 fast fast_buffer_2 \
+                isolation isolation_inverter_1 pulldown keeper_pulldown_1 lines {fast slow}]]
+        set model [apart::fit::read [apart_test::case one_corner.model.json] tt_27C]
+        dict set model tt_27C tdc_stage3 [dict get $model tt_27C tile]
+        dict set model tt_27C tdc_stage3 fast [dict get $model tt_27C tile slow]
+        foreach edge {rise fall} {
+            dict set model tt_27C tdc_stage3 slow $edge variant freeze_buffer_1
+            dict set model tt_27C tdc_stage3 fast $edge variant fast_buffer_1
+        }
+        set options [apart::solve::options $tiles $model tt_27C \
+            {tdc_stage3 {slow 5.0 fast 3.0} tdc_stage3_pair {slow 4.0 fast 2.0}}]
+        list [lmap option [dict get $options slow] {dict get $option tile}] \
+            [lmap option [dict get $options fast] {dict get $option tile}]
+    } -result {tdc_stage3 tdc_stage3}
+
     test solve-4.2 {the solver stops on a model without a corner of the limits} -body {
         apart::solve::main [list --model [apart_test::case one_corner.model.json] \
             --output [file join [temporaryDirectory] sizes.tcl] --report [file join [temporaryDirectory] solve.md]]

@@ -8,7 +8,7 @@ namespace eval apart_test::tiles {
         variable pairs
         set tiles [apart::tiles::read $pairs]
         list [llength $tiles] [lindex $tiles 0]
-    } -result {21 {name tdc_stage3 lines {slow fast} slow freeze_buffer_1 fast fast_buffer_1 isolation isolation_inverter_1 pulldown keeper_pulldown_1}}
+    } -result {32 {name tdc_stage3 lines {slow fast} slow freeze_buffer_1 fast fast_buffer_1 isolation isolation_inverter_1 pulldown keeper_pulldown_1}}
 
     test tiles-1.2 {each tile characterises the line of the leaf it changes} -body {
         variable pairs
@@ -17,6 +17,12 @@ namespace eval apart_test::tiles {
             dict get [lindex [apart::tiles::choose $tiles [list $name]] 0] lines
         }
     } -result {slow fast fast slow}
+
+    test tiles-1.3 {a pair tile characterises both lines} -body {
+        variable pairs
+        set tiles [apart::tiles::read $pairs]
+        dict get [lindex [apart::tiles::choose $tiles tdc_stage3_pair_input_0p63_by_0p20_fast_1_long] 0] lines
+    } -result {fast slow}
 
     test tiles-1.3 {a line with four fields fails and names its line} -body {
         apart::tiles::read [apart_test::case garbled.pairs]

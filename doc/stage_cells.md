@@ -14,8 +14,14 @@ Each family is one parametrised Magic Tcl script in `layout/leaf/`, and each var
 | | `freeze_buffer_1_long`, `_2_long`, `_3_long` | the same with the longer-channel forward PMOS 1.26/0.225 |
 | | `freeze_buffer_2_footer_0p50`, `_0p60`, `_0p68`, `_0p76` | two stacks with the footer widened to 0.50, 0.60, 0.68 or 0.76 um |
 | | `freeze_buffer_2_long_footer_0p50` to `_0p76` | the same steps with the longer-channel forward PMOS |
+| | `freeze_buffer_3_long_footer_0p76` | three stacks with the longer-channel forward PMOS and the footer at 0.76 um |
+| | `freeze_buffer_3_long_footer_0p76_by_0p225`, `_by_0p30` | the same footer lengthened to 0.225 or 0.30 um |
+| | `freeze_buffer_2_long_footer_0p76_by_0p30` | two stacks with the longer-channel forward PMOS and a footer of 0.76/0.30 |
+| | `freeze_buffer_3_long_footer_0p76_input_0p63_by_0p225`, `_0p63_by_0p20`, `_0p50_by_0p18` | three stacks with the longer-channel forward PMOS, the footer at 0.76 um and an input NMOS of 0.63/0.225, 0.63/0.20 or 0.50/0.18 |
+| | `freeze_buffer_4_long_footer_0p76_input_0p63_by_0p225` | four such stacks with the input NMOS at 0.63/0.225 |
 | fast buffer | `fast_buffer_1`, `_2`, `_3` | two inverters of 1, 2 or 3 fingers, each finger NMOS 0.42/0.15 and PMOS 0.84/0.15 |
 | | `fast_buffer_1_long`, `_2_long`, `_3_long` | the same with the edge-carrying devices, first NMOS and second PMOS, at 0.63/0.225 and 1.26/0.225 |
+| | `fast_buffer_1_matched` | one finger with all four devices at the long unit, each NMOS 0.63/0.225 and each PMOS 1.26/0.225 |
 | isolation inverter | `isolation_inverter_1`, `_2` | 1 or 2 fingers of NMOS 0.42/0.15 and PMOS 0.42/0.15, two fingers sharing their drain |
 | regeneration latch | `regeneration_latch` | keeper PMOS 0.42/0.15, keeper NMOS 0.42/0.15 with its source on `weak`, TG NMOS and PMOS 0.42/0.15 |
 | keeper pull-down | `keeper_pulldown_1`, `_2` | one NMOS 0.42/2.0 or 0.42/1.5 from `weak` to `vss`, gate tied to `vdd` |
@@ -24,6 +30,8 @@ Each family is one parametrised Magic Tcl script in `layout/leaf/`, and each var
 The longer-channel units are 1.5 times the minimum in W and L, and only the devices that carry the measured rising edge get them. The keeper is weak by its long pull-down, not by gate area on `s_out`, so the start line carries only minimum gates. The two keeper pull-downs are the latch's two keeper sizes. Their reset-fight margins against both forward units at the eleven corners are in the reset-fight note.
 
 The footer steps change the footer alone, whose gate is on `fz` and whose drain lies inside the stack, so `s` and `sm` keep their load. A footer wider than 0.76 um would bring the n diffusion within 0.34 um of the well, so the row has no wider step. Where the footer is wider than the input device, the shared diffusion between them jogs, and the gap between the two gates grows from 0.30 to 0.34 um.
+
+The footer is also stepped in length at its widest, which again leaves `s` and `sm` as they were. The input NMOS of a stack may be longer and wider than the minimum. Its gate is on `s_in`, so it adds load to the start line of the stage before, and its drain adds to `sm`. An input 0.76 um wide broke the li spacing and the poly contact spacing beside the footer pads, so the input stops at 0.63 um. The freeze PMOS keeps its size on the first input gate. The matched fast buffer has equal widths in both inverters, so its strips run straight.
 
 ## Ports
 
@@ -55,26 +63,33 @@ The line nets cross rows on metal 2 straps. The start line's strap sits 0.30 um 
 
 ## Tiles
 
-`layout/tile.tcl` runs in Magic. With no arguments it abuts the default leaves (`keeper_pulldown_1`, `fast_buffer_1`, `isolation_inverter_1`, `regeneration_latch`, `freeze_buffer_1` and `tap_inverter`) into `tdc_stage` and places three such rows into `tdc_stage3`. With `TILE` set it builds that three-stage tile from the leaves that `layout/pairs` gives it. `make pairs` builds every tile in that file, and `make layout` builds the leaves, the default tiles and the pairs. Each tile of `layout/pairs` characterises one leaf variant, and all its other leaves are those of `tdc_stage3`. Slow-line variants meet `fast_buffer_1`, and fast-line variants meet `freeze_buffer_1`. The tiler labels `s<i>`, `f<i>` and `qb<i>` in the top cell, draws the `weak` wire of each row, and writes `.mag`, GDS and the tile schematic from the leaf order it places.
+`layout/tile.tcl` runs in Magic. With no arguments it abuts the default leaves (`keeper_pulldown_1`, `fast_buffer_1`, `isolation_inverter_1`, `regeneration_latch`, `freeze_buffer_1` and `tap_inverter`) into `tdc_stage` and places three such rows into `tdc_stage3`. With `TILE` set it builds that three-stage tile from the leaves that `layout/pairs` gives it. `make pairs` builds every tile in that file, and `make layout` builds the leaves, the default tiles and the pairs. Each tile of `layout/pairs` characterises one leaf variant, and all its other leaves are those of `tdc_stage3`. Slow-line variants meet `fast_buffer_1`, and fast-line variants meet `freeze_buffer_1`. The tiles under the file's solved pair candidates are the exception, since each holds a slow and a fast variant together. The tiler labels `s<i>`, `f<i>` and `qb<i>` in the top cell, draws the `weak` wire of each row, and writes `.mag`, GDS and the tile schematic from the leaf order it places.
 
 ## Results
 
-The figures below come from one run of `signoff run signoff/tdc.toml` on this release. DRC, LVS and extraction pass on all 48 cells, and the run ends in SIGNOFF OPEN with only the specification rows of `signoff/pending` open.
+The figures below come from one run of `signoff run signoff/tdc.toml` on the release before the long footers and longer input devices. DRC, LVS and extraction passed on all 48 cells then, and the run ended in SIGNOFF OPEN with only the specification rows of `signoff/pending` open. The added leaves and tiles were then taken through `signoff run signoff/tdc.toml --only drc,lvs,pex`, which passes on all 68 cells, and their areas come from that run.
 
 | cell | area (um²) |
 | --- | --- |
 | `freeze_buffer_1`, `_2`, `_3` | 13.28, 16.84, 20.72 |
 | `freeze_buffer_2_footer_*` | 17.16 |
+| `freeze_buffer_3_long_footer_0p76` | 21.50 |
+| `freeze_buffer_3_long_footer_0p76_by_0p225`, `_by_0p30` | 22.40, 23.30 |
+| `freeze_buffer_2_long_footer_0p76_by_0p30` | 18.66 |
+| `freeze_buffer_3_long_footer_0p76_input_0p50_by_0p18`, `_0p63_by_0p20`, `_0p63_by_0p225` | 21.86, 22.10, 22.40 |
+| `freeze_buffer_4_long_footer_0p76_input_0p63_by_0p225` | 26.42 |
 | `fast_buffer_1`, `_2`, `_3` | 9.06, 12.58, 16.10 |
 | `fast_buffer_1_long`, `_2_long`, `_3_long` | 9.98, 14.10, 18.22 |
+| `fast_buffer_1_matched` | 9.66 |
 | `isolation_inverter_1`, `_2` | 7.32, 9.08 |
 | `regeneration_latch` | 11.32 |
 | `keeper_pulldown_1`, `_2` | 14.72, 12.72 |
 | `tap_inverter` | 7.32 |
 | `tdc_stage` | 55.42 |
 | `tdc_stage3` | 166.26 |
+| `tdc_stage3_pair_input_0p50_by_0p18_fast_1_long`, `tdc_stage3_pair_input_0p63_by_0p20_fast_1_long` | 194.76, 195.48 |
 
-Signoff measures the area over all drawn layers, so the n-well overhang at the ends is included. The longer forward PMOS adds 0.30 um² to a freeze buffer. By the sum of its leaves, the largest stage the grid allows (three stacks with the long forward unit beside a three-finger long fast buffer) comes to about 72 um², inside the 90 um² a stage of the area plan.
+Signoff measures the area over all drawn layers, so the n-well overhang at the ends is included. The longer forward PMOS adds 0.30 um² to a freeze buffer. By the sum of its leaves, the largest stage the grid allows (four long-input stacks with the long forward unit beside a three-finger long fast buffer) comes to about 78 um², inside the 90 um² a stage of the area plan.
 
 ### Wiring of the middle stage
 
