@@ -53,11 +53,14 @@ covers it.
      - We characterise and fit on the middle stage of an extracted three-stage
        tile of each candidate pair. The prediction check also holds the LSB
        within 1.5 ps at every corner.
-     - Half done. ``bin/apart-time-sizer characterise`` measures the middle
-       stage of every variant's extracted three-stage tile at the eleven
-       corners, with both edges and three load steps, into ``runs/stage/``.
-       The fit, the solver and the prediction check with
-       ``runs/prediction.md`` and its test are open.
+     - ``bin/apart-time-sizer characterise`` measures the middle stage of
+       every variant's extracted three-stage tile at the eleven corners, and
+       ``fit`` and ``solve`` predict every pair from those tiles.
+       ``bin/apart-time-sizer predict`` puts the chosen pair into one tile
+       and writes ``runs/prediction.md``. For the nearest pair every delay
+       lands within 0.6 % and the LSB within +0.36 to +0.74 ps at every
+       corner, no miss, and ``tests/test_prediction.py`` decides every miss
+       again from the figures.
    * - R4. The jitter bench pooled falling and rising edges and sat on a
        freeze point.
      - high
@@ -124,8 +127,10 @@ covers it.
      - Finger variants are spaced 1 and 3, and the solver predicts the fault's
        LSB at every corner. The fault names only rows that it leaves by more
        than the model error, and a fault still not caught is a listed miss.
-     - Open, for the equal-fingers fault entry and the solver's printed
-       prediction of it.
+     - The solver prints the fault's LSB at every corner and names the rows
+       it leaves by more than 1.5 ps. For the nearest pair the fault puts
+       ``fast_buffer_2_long`` on the stop line and gives 54.3 ps at tt, which
+       leaves every LSB row. The fault entry itself is open.
    * - R9. The brown-out trip point had no reference.
      - medium, every row stretch
      - A divider into a Schmitt trigger trips where the thick-oxide threshold
@@ -288,8 +293,9 @@ up R16, R18, M1 and M2.
        slow stage at 140.3, 136.9, 133.4, 131.1 and 129.5 ps at tt, steps of
        3.4, 3.5, 2.3 and 1.6 ps. The last steps shrink as the stage nears the
        forward inverter's own delay, and no wider footer fits the row. With
-       ``fast_buffer_1`` the 0.60 um footer predicts 15.2 ps. The solver and
-       the re-simulation are open.
+       ``fast_buffer_1`` the 0.60 um footer gives 15.3 ps at tt, and
+       ``runs/solve.md`` lists the footer steps of every pair. That pair
+       misses only the sigma bound.
    * - R17. The LSB/16 pair of conversions does not need the latch.
      - high
      - With the TG removed, ``sm`` still freezes 20 to 30 mV from the trip
@@ -312,7 +318,9 @@ up R16, R18, M1 and M2.
        halving the fast stage's sigma, from 6.56 to 2.89 ps at one finger.
        The long forward PMOS does not help the slow stage, whose sigma rises
        from 8.88 to 9.87 ps at one finger and from 5.20 to 5.71 ps at two,
-       while the stage slows by about 17 %. The ``inl_mc`` row is open.
+       while the stage slows by about 17 %. A longer stack input NMOS does
+       (M4). The solver holds every pair to 0.3 LSB. The ``inl_mc`` row is
+       open.
    * - M1. Whole finger counts are too coarse for the LSB window.
      - measured
      - The extracted three-stage tile gives 62 ps of LSB with one finger of
@@ -379,8 +387,13 @@ the plan of the fit and the solver.
        2.9 ps, but its variants sit at 98, 101 and 136 ps. A stop-line
        variant between 101 and 136 ps with that unit, or a start line whose
        sigma falls below 4 ps, would open pairs near 15 ps.
-     - Open, for the solver step, which must list the pairs that this row
-       blocks.
+     - Four rounds of start-line variants (the sizing note lists them). A
+       longer stack input NMOS of 0.50/0.18 or 0.63/0.20 brings the start
+       line to 3.1 and 2.6 ps and lets it follow the long fast buffer over the
+       corners. With ``fast_buffer_1_long`` these pairs give 16.6 and 17.9 ps
+       at tt, stay inside 6 to 30 ps and reach 0.26 and 0.22 LSB, but the
+       energy row then blocks them (M7). ``solve`` lists the rows that block
+       each of the 154 pairs.
    * - M5. One t0 a line does not hold the delay model within 3 %.
      - measured
      - A least-squares fit of t = t0 + k C V / (2 I) to every variant of a
@@ -396,21 +409,71 @@ the plan of the fit and the solver.
        0.97 on its falling edge, and 1.10 to 1.21 and 0.95 to 1.13 on the stop
        line's two edges. The fit can take t0 and I for each variant from its
        own load steps, with C from the extracted node.
-     - Open, for the fit step.
+     - ``bin/apart-time-sizer fit`` takes t0 and I for each tile, line and
+       edge at each corner. The worst residual over all 33 tiles is 0.13 %.
+       numpy's least squares gives the same coefficients. The fitted current
+       of ``fast_buffer_1`` at tt lies 11.8 % above its DC figure on the
+       rising edge and 1.1 % on the falling edge, inside 20 %. The fitted C
+       of ``sm1`` from the footer steps comes out 35 % above the extracted
+       node, a listed miss, since the steps move t0 as well as I.
+
+Sizing
+------
+
+The fit, the solver and the two checks of the chosen pair gave two more
+measurements.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 9 30 25 20
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - M6. The stop line depends a little on its partner.
+     - measured
+     - Each line is predicted from the tile where the other line has its
+       default leaf. In the pair tile of ``freeze_buffer_2_long_footer_0p60``
+       with ``fast_buffer_1_long`` the stop line runs 0.30 to 0.54 % faster
+       than in its own tile, and the start line 0.03 % faster, so the LSB
+       comes out 0.36 to 0.74 ps above the prediction. In the two long-input
+       pair tiles, whose three wide footers load ``fz`` more, the stop line
+       runs 0.51 to 0.88 % faster and the LSB gains 0.69 to 1.26 ps.
+     - The LSB is held within 1.5 ps by the re-simulation of the pair's own
+       tile, so a pair needs a tile of its own before it is chosen.
+     - ``runs/prediction.md`` and ``tests/test_prediction.py``. The
+       prediction does not yet correct for the partner.
+   * - M7. The energy row leaves no room for the matching the sigma asks.
+     - measured
+     - C V² of the middle stage's nodes predicts 2.98 pJ a conversion for the
+       nearest pair, and a whole cycle of a chain of its tiles gives
+       3.09 pJ, since the start line comes out 6.5 % under the sum and the
+       stop line 9.7 % over it. The long-input pairs, which meet every other
+       limit, predict 3.28 and 3.36 pJ, and two stacks of minimum devices
+       already come to 2.87 pJ, all before the encoder.
+     - The next round narrows what loads ``fz``, ``sm`` and ``s``, which
+       needs a freeze-buffer script that draws an input wider than its
+       footer, and the encoder's share has to be known.
+     - ``runs/energy.md``, ``runs/solve.md`` and the row
+       ``sizing:tdc:stage_pair`` of ``signoff/pending``.
 
 Open rows
 ---------
 
 R5 is covered by the reset-fight DC test, and its run-on check still waits
 for the ``reset`` bench. R10 is covered by the tool's corner headers and
-their test. R16, R18, M1 and M2 are drawn for and measured, and wait for the
-solver and the ``energy`` bench. All other rows are open.
+their test. R18, M1 and M2 are drawn for and measured, and wait for a pair
+inside every limit and for the ``energy`` bench of the core. All other rows
+are open.
 
 - The first cells drew the tap leaf of R1 and started R6 and R7 with the
   first extracted capacitances and CPU time.
-- The characterisation step covered the driver half of R15 and the first
-  half of R3. The fit, the solver and the prediction check follow, and M4
-  and M5 are theirs.
+- The characterisation step covered the driver half of R15, and the sizing
+  step covers R3, R16 and M5 with the fit, the solver and the prediction
+  check. M4 moved from the sigma row to the energy row (M7), and no pair
+  lies inside every limit yet.
 - R2, R4, R8, R9, R11 and R17 wait for the ``codes`` bench, the ``jitter``
   bench, the equal-fingers fault, the BOR trip bench and the mismatch run.
 - R12 waits for the bandgap reference and its spread run, R13 for the

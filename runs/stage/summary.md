@@ -43,6 +43,8 @@ Delays with no extra load, the delay added by each femtofarad on the line's node
 | tdc_stage3_pair_input_0p50_by_0p18_fast_1_long | slow | freeze_buffer_3_long_footer_0p76_input_0p50_by_0p18 | 152.43 | 285.05 | 5.60 | sm1 | 8.131 | 410.766 | 61.165 |
 | tdc_stage3_pair_input_0p63_by_0p20_fast_1_long | fast | fast_buffer_1_long | 135.00 | 133.93 | 7.34 | f2 | 8.146 | 118.189 | 164.113 |
 | tdc_stage3_pair_input_0p63_by_0p20_fast_1_long | slow | freeze_buffer_3_long_footer_0p76_input_0p63_by_0p20 | 153.69 | 302.15 | 5.16 | sm1 | 8.821 | 477.049 | 61.165 |
+| tdc_stage3_pair_2_long_footer_0p60_fast_1_long | fast | fast_buffer_1_long | 135.34 | 134.11 | 7.35 | f2 | 8.145 | 118.189 | 164.113 |
+| tdc_stage3_pair_2_long_footer_0p60_fast_1_long | slow | freeze_buffer_2_long_footer_0p60 | 155.57 | 241.79 | 8.23 | sm1 | 6.850 | 227.952 | 61.165 |
 
 ## Rising delay at every corner
 
@@ -85,6 +87,8 @@ Middle-stage rising delay in ps with no extra load.
 | tdc_stage3_pair_input_0p50_by_0p18_fast_1_long | slow | 152.43 | 153.79 | 148.65 | 181.33 | 178.38 | 131.08 | 125.63 | 164.04 | 150.82 | 147.70 | 148.92 |
 | tdc_stage3_pair_input_0p63_by_0p20_fast_1_long | fast | 135.00 | 134.00 | 134.99 | 152.76 | 154.38 | 117.26 | 118.13 | 144.34 | 138.79 | 127.20 | 133.11 |
 | tdc_stage3_pair_input_0p63_by_0p20_fast_1_long | slow | 153.69 | 155.56 | 149.34 | 177.98 | 172.15 | 135.28 | 129.24 | 168.44 | 153.84 | 146.88 | 147.12 |
+| tdc_stage3_pair_2_long_footer_0p60_fast_1_long | fast | 135.34 | 134.33 | 135.32 | 153.06 | 154.70 | 117.62 | 118.48 | 144.82 | 139.20 | 127.48 | 133.40 |
+| tdc_stage3_pair_2_long_footer_0p60_fast_1_long | slow | 155.57 | 155.31 | 153.61 | 185.90 | 187.41 | 130.34 | 127.83 | 159.51 | 150.24 | 155.83 | 160.26 |
 
 ## Mismatch at tt_27C
 
@@ -124,3 +128,4 @@ Stage sigmas in ps from `bin/apart-time-sizer characterise --workers 7`, pooled 
 | tdc_stage3_keeper_pulldown_2 | 24 | 8.956 | 6.295 | 60.31 | 11.159 | 10.947 |
 | tdc_stage3_pair_input_0p50_by_0p18_fast_1_long | 24 | 3.136 | 2.839 | 17.41 | 4.164 | 4.230 |
 | tdc_stage3_pair_input_0p63_by_0p20_fast_1_long | 24 | 2.487 | 2.840 | 18.65 | 3.824 | 3.775 |
+| tdc_stage3_pair_2_long_footer_0p60_fast_1_long | 24 | 5.435 | 2.771 | 20.12 | 6.082 | 6.101 |

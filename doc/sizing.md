@@ -1,0 +1,103 @@
+# Stage sizing
+
+The converter's stage pairs one start-line variant of the freeze buffer with one stop-line variant of the fast buffer. Its LSB is the difference of their rising delays. This note covers the tool's second and third steps, `apart-time-sizer fit` and `apart-time-sizer solve`, the pair they chose, and the two runs that check the prediction on the chosen pair.
+
+## Delay model
+
+The model is t = t0 + C V / (2 I) for the middle stage of a variant's three-stage tile, one fit for each tile, line and edge at each corner. C is the node's own capacitance from the characterisation (`sm1` on the start line, `f2` on the stop line) plus the extra load of the point, and V is the node's swing in that point. Taken with C V as the variable, the model is linear in t0 and 1 / (2 I), and `math::linearalgebra::leastSquaresSVD` of tcllib fits the three load steps. The fit writes `runs/stage/model.json` with both coefficients, the DC current of the tables beside the fitted one, the delay the model gives with no extra load and the residual of every point.
+
+A worst residual above 3 % of the delay stops the fit with an error that names the tile, line and edge. One t0 for all variants of a line leaves up to 10.6 % (finding M5 of the review table), so every variant keeps its own t0 and I.
+
+## Solver
+
+`solve` reads the model, the mismatch table, the node table and the locked limits. Each slow variant comes from its own tile, whose stop line is `fast_buffer_1`, and each fast variant from the tile whose start line is `freeze_buffer_1`. Pairs keep the default isolation inverter and keeper pull-down. For every pair it predicts the following.
+
+| figure | how |
+| --- | --- |
+| LSB at every corner | the slow variant's rising delay less the fast variant's, both from the model with no extra load |
+| worst corner | the corner whose LSB lies furthest outside 6 to 30 ps, or nearest to its edge when all lie inside, picked by one procedure |
+| energy per conversion | C V² at tt over uniform input delays, 32 stages of the stop line and half of them of the start line, from `runs/stage/nodes.csv` |
+| stage-LSB sigma | the slow variant's and the fast variant's sigmas of the mismatch table, added in quadrature, and divided by the LSB at tt |
+
+Each node of the energy sum comes from the tile of the variant that sets it. `sm1`, `s2`, `qb1` and the keeper node belong to the start line's variant, `xfast1_fm` and `f2` to the stop line's. `fz1` is a stop-line node but carries the footers' gates, so it too comes from the start line's tile.
+
+A pair is inside the limits when its tt LSB lies in the `lsb_typ` window, its worst corner in the `lsb` window, its energy at or under the `energy` row and its sigma at or under 0.3 LSB. The windows and the energy bound are read from the locked limits. Pairs inside rank by their tt LSB's distance from 15 ps, then by the worst corner's margin. Pairs outside rank behind them by their largest excess over a bound, as a share of that bound. The solver writes the first pair to `build/sizes.tcl` and all of them to `runs/solve.md`. When no pair is inside, it still writes the nearest pair, marked `within no`, and stops with an error that lists the rows and corners blocking every pair.
+
+The solver also predicts the equal-fingers fault. It gives the fast buffer the chosen start line's finger count in the chosen fast unit and names the rows whose window that LSB leaves by more than the 1.5 ps model error.
+
+## Result
+
+The figures of this section come from `bin/apart-time-sizer solve` on the tables of `bin/apart-time-sizer characterise --workers 7` and `bin/apart-time-sizer capacitance --workers 7`, and `runs/solve.md` lists every pair.
+
+No pair of the grid lies inside every limit, and `make` fails with the rows that block each of the 154 pairs (22 start-line variants against 7 stop-line variants). The nearest pair, by its largest excess over a bound, is `freeze_buffer_2_long_footer_0p60` with `fast_buffer_1_long`. Its sizes are in `build/sizes.tcl` with `within no`.
+
+| corner | slow (ps) | fast (ps) | LSB (ps) |
+| --- | --- | --- | --- |
+| tt_27C | 155.62 | 135.87 | 19.75 |
+| tt_n40C | 155.35 | 134.91 | 20.45 |
+| tt_125C | 153.67 | 135.82 | 17.84 |
+| ss_n40C | 185.95 | 153.56 | 32.39 |
+| ss_125C | 187.48 | 155.17 | 32.31 |
+| ff_n40C | 130.38 | 118.22 | 12.16 |
+| ff_125C | 127.87 | 119.00 | 8.87 |
+| sf_n40C | 159.56 | 145.61 | 13.95 |
+| sf_125C | 150.29 | 139.83 | 10.46 |
+| fs_n40C | 155.90 | 127.91 | 27.99 |
+| fs_125C | 160.31 | 133.82 | 26.49 |
+
+It misses the `lsb` row at ss_n40C by 2.4 ps and the sigma bound with 6.15 ps, or 0.311 LSB. Its energy is 2.98 pJ.
+
+The pairs that come nearest on each row are these.
+
+| slow | fast | tt LSB (ps) | corners (ps) | energy (pJ) | sigma (LSB) | misses |
+| --- | --- | --- | --- | --- | --- | --- |
+| `freeze_buffer_3_long_footer_0p76_input_0p50_by_0p18` | `fast_buffer_1_long` | 16.62 | 6.67 to 27.83 | 3.28 | 0.257 | energy |
+| `freeze_buffer_3_long_footer_0p76_input_0p63_by_0p20` | `fast_buffer_1_long` | 17.87 | 10.28 to 24.47 | 3.36 | 0.218 | energy |
+| `freeze_buffer_2_long_footer_0p68` | `fast_buffer_1_long` | 16.97 | 6.40 to 29.13 | 2.99 | 0.361 | sigma |
+| `freeze_buffer_2_footer_0p60` | `fast_buffer_1` | 15.31 | 11.83 to 19.32 | 2.68 | 0.529 | sigma |
+
+The longer stack input brings the start line's sigma down to 2.6 to 3.1 ps and makes the start line follow the long fast buffer over the corners, but its gates, the long forward PMOS and three wide footers add about 0.3 pJ. The row stays open in `signoff/pending` with these figures.
+
+## Attempts on the sigma and energy rows
+
+Before this step no pair near 15 ps met the sigma bound (finding M4 of the review table). We made four rounds of start-line variants, each chosen from what the one before measured at tt with 24 seeds, against `fast_buffer_1_long` at 135.9 ps and 2.89 ps.
+
+1. Longer footers, 0.76 um wide and 0.225 or 0.30 um long, with three stacks. The start line's sigma stayed at 4.4 to 4.5 ps, so the footer does not set it.
+2. A longer stack input NMOS, 0.63/0.225, in three and four stacks. The sigma fell to 2.6 ps and the line followed the long fast buffer over the corners, but at 159 ps it gave 23.3 ps at tt. A fourth stack changed neither figure.
+3. Shorter long inputs, 0.50/0.18 and 0.63/0.20. These gave the two long-input pairs of the table above, inside the LSB windows and the sigma bound at 3.28 and 3.36 pJ.
+4. Two stacks of long inputs with the minimum footer and forward PMOS, in four sizes, to take gate area off `fz`, `sm` and `s`. All four failed DRC, because the family script draws an input no wider than its footer, so none was kept. Extracted as drawn, they came to 2.92 to 2.98 pJ, and the one inside the typical window and the sigma bound (input 0.63/0.25, 16.1 ps and 0.24 LSB) reached 30.95 ps at ss_n40C.
+
+Two stacks of minimum devices, `freeze_buffer_2` with the long fast buffer, already come to 2.87 pJ by the same sum. The energy row therefore leaves almost no room for the gate area that the sigma bound asks of the start line, before the encoder adds its own share.
+
+## Equal-fingers fault
+
+For the nearest pair the fault puts `fast_buffer_2_long` on the stop line. The model predicts 54.3 ps at tt and 37.9 to 72.9 ps over the corners, so the fault leaves `lsb_typ` and `lsb` at every corner by far more than the 1.5 ps model error.
+
+## Checks of the nearest pair
+
+The three-stage tile `tdc_stage3_pair_2_long_footer_0p60_fast_1_long` holds the nearest pair, so that both predictions meet in one tile.
+
+- `bin/apart-time-sizer predict --workers 7` re-simulated that tile at every corner and wrote `runs/prediction.md`. Every delay lands within 0.6 % of its prediction and the LSB 0.36 to 0.74 ps above it, so no corner misses the 10 % or the 1.5 ps bound. The stop line runs slightly faster beside the long-forward start line than beside `freeze_buffer_1`, which is finding M6 of the review table.
+- The same command ran 24 mismatch seeds of a chain of eleven of these tiles. The stage-LSB sigma came out 6.08 ps against the predicted 6.15 ps.
+- `bin/apart-time-sizer energy` ran a whole cycle of each line on that chain at tt and wrote `runs/energy.md`. The start line takes 64.2 fJ a stage against 68.7 fJ predicted and the stop line 64.5 against 58.8 fJ, so a conversion costs 3.09 pJ against the predicted 2.98 pJ, within the 15 % bound but above the energy row (finding M7).
+
+## Checks of the tool
+
+| figure | compared with | agreement |
+| --- | --- | --- |
+| fit coefficients | numpy's least squares on the same rows, `tests/test_model.py` | within 0.01 % on every tile, line, edge and corner |
+| fitted current of `fast_buffer_1` at tt | the drain current of its second inverter at an operating point with `f` at half the supply | 11.8 % above on the rising edge and 1.1 % on the falling edge, against 20 % |
+| fitted C of `sm1` | the extracted node, from the footer steps of `freeze_buffer_2` | 35 % above, a listed miss, since the footer steps move t0 as well as the current |
+| LSB of the chosen pair | the measured zero-load delays of the two tiles, `tests/test_solve.py` | within 0.3 ps at every corner |
+| energy and sigma of the chosen pair | the node table and the mismatch table by hand, `tests/test_solve.py` | to the printed digit |
+| node capacitance of `sm1` | a hand sum of the extracted wiring and the device capacitances, made once outside the repository | the hand sum is 6.4 % above the table's 5.55 fF |
+| worst-corner pick | the tcltest `solve-worst-1.1` with unequal values in both orders, and the fault `min_worst_corner` | the fault fails that test in `signoff run` |
+
+A swapped edge fails the first row, since the rising and falling fits of every tile differ in t0 by at least 1.98 ps. A factor of 2 in the fitted current fails the first two rows.
+
+## What it leaves out
+
+- The encoder's energy. Every energy figure here covers the two lines only.
+- Energy at other corners than tt, and mismatch at other corners and with more than 24 seeds.
+- The partner of each line in the prediction. A pair is checked in a tile of its own only once it is chosen.
+- A freeze-buffer script that draws an input wider than its footer, which the fourth round needed.
