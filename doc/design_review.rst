@@ -457,7 +457,7 @@ measurements.
        needs a freeze-buffer script that draws an input wider than its
        footer, and the encoder's share has to be known.
      - ``runs/energy.md``, ``runs/solve.md`` and the row
-       ``sizing:tdc:stage_pair`` of ``signoff/pending``.
+       ``unbuilt:tdc:stage_pair`` of ``signoff/pending``.
 
 Open rows
 ---------
