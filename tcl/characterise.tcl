@@ -164,13 +164,7 @@ proc apart::characterise::mismatch_run {tile corner seed step folder} {
     for {set node 1} {$node <= $nodes} {incr node} {
         lappend arrivals "meas tran arrival_$node when v(\{\$line\}$node)=$half rise=1"
     }
-    set launched "\[ 0 $vdd 100p 20p 20p 20n 40n \]"
-    set held "\[ 0 $vdd 1u 20p 20p 20n 40n \]"
-    set points [list \
-        [list "alter @vstart\[pulse\] = $launched" "alter @vstop\[pulse\] = $held" "set line = s" \
-            "echo \"start_launched = 1\""] \
-        [list "alter @vstart\[pulse\] = $held" "alter @vstop\[pulse\] = $launched" "set line = f" \
-            "echo \"start_launched = 0\""]]
+    set points [launch_points "\[ 0 $vdd 100p 20p 20p 20n 40n \]" $vdd]
 
     set fills [dict create \
         @HEADER@ [apart::corners::header $corner -seed $seed] \
@@ -187,6 +181,18 @@ proc apart::characterise::mismatch_run {tile corner seed step folder} {
         names {} \
         point_names [list start_launched {*}[lmap node [lsequence $nodes] {string cat arrival_ $node}]] \
         points 2]
+}
+
+# Two points, the first launching the start line alone with the pulse
+# launched and the second the stop line alone. The other source holds its
+# edge past the end of any run.
+proc apart::characterise::launch_points {launched vdd} {
+    set held "\[ 0 $vdd 1u 20p 20p 20n 40n \]"
+    return [list \
+        [list "alter @vstart\[pulse\] = $launched" "alter @vstop\[pulse\] = $held" "set line = s" \
+            "echo \"start_launched = 1\""] \
+        [list "alter @vstart\[pulse\] = $held" "alter @vstop\[pulse\] = $launched" "set line = f" \
+            "echo \"start_launched = 0\""]]
 }
 
 proc apart::characterise::lsequence {count} {
@@ -292,16 +298,8 @@ proc apart::characterise::main {arguments} {
     variable reference_tile
     variable reference_corner
 
-    set options [dict create --corners "" --tiles "" --workers 2 --step $step --seeds $seeds --output $output --mismatch yes]
-    foreach {option value} $arguments {
-        if {![dict exists $options $option]} {
-            error "characterise takes [join [dict keys $options] {, }], not '$option'"
-        }
-        if {$value eq ""} {
-            error "characterise: $option needs a value"
-        }
-        dict set options $option $value
-    }
+    set options [apart::command::options characterise $arguments \
+        [dict create --corners "" --tiles "" --workers 2 --step $step --seeds $seeds --output $output --mismatch yes]]
     if {[dict get $options --mismatch] ni {yes no}} {
         error "characterise: --mismatch takes yes or no"
     }
@@ -417,13 +415,7 @@ proc apart::characterise::main {arguments} {
 proc apart::characterise::report {arguments} {
     variable limits
     variable output
-    set options [dict create --output $output]
-    foreach {option value} $arguments {
-        if {![dict exists $options $option] || $value eq ""} {
-            error "report takes --output FOLDER, not '$option $value'"
-        }
-        dict set options $option $value
-    }
+    set options [apart::command::options report $arguments [dict create --output $output]]
     cd $apart::root
     set names [lmap corner [apart::corners::read $limits] {dict get $corner name}]
     summary [dict get $options --output] $names

@@ -26,6 +26,21 @@ commands:
                  --output runs/prediction.md}
 }
 
+# Options come as --name value pairs, each with its default in defaults.
+proc apart::command::options {command arguments defaults} {
+    set options $defaults
+    foreach {option value} $arguments {
+        if {![dict exists $options $option]} {
+            error "$command takes [join [dict keys $options] {, }], not '$option'"
+        }
+        if {$value eq ""} {
+            error "$command: $option needs a value"
+        }
+        dict set options $option $value
+    }
+    return $options
+}
+
 proc apart::command::main {arguments} {
     variable usage
     set arguments [lassign $arguments command]

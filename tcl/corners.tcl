@@ -17,13 +17,7 @@ proc apart::corners::models {} {
 # TABLE
 # tomllib reads the locked file, so the corner table is never copied.
 proc apart::corners::read_table {limits} {
-    if {![file isfile $limits]} {
-        error "limits file $limits is missing"
-    }
     set script {
-import json, sys, tomllib
-with open(sys.argv[1], "rb") as handle:
-    table = tomllib.load(handle)
 corners = table.get("corner", [])
 for number, corner in enumerate(corners if isinstance(corners, list) else [], 1):
     for key, kinds in (("name", str), ("process", str), ("vdd", (int, float)), ("temp", (int, float))):
@@ -32,7 +26,21 @@ for number, corner in enumerate(corners if isinstance(corners, list) else [], 1)
             sys.exit(f"[[corner]] number {number}: '{key}' is of the wrong type")
 json.dump({"kit": table.get("kit", ""), "corner": corners}, sys.stdout)
 }
-    if {[catch {exec python3 -c $script $limits 2>@1} text]} {
+    return [toml_json $script $limits]
+}
+
+# Runs a Python script on the limits file, loaded as table, and reads the
+# JSON it prints.
+proc apart::corners::toml_json {script limits} {
+    if {![file isfile $limits]} {
+        error "limits file $limits is missing"
+    }
+    set head {
+import json, sys, tomllib
+with open(sys.argv[1], "rb") as handle:
+    table = tomllib.load(handle)
+}
+    if {[catch {exec python3 -c "$head$script" $limits 2>@1} text]} {
         # exec ends its message with a line of its own after python's
         set text [regsub {child process exited abnormally$} [string trim $text] ""]
         set last [lindex [split [string trim $text] \n] end]

@@ -32,20 +32,6 @@ namespace eval apart::energy {
     variable bound 0.15
 }
 
-proc apart::energy::options {command arguments defaults} {
-    set options $defaults
-    foreach {option value} $arguments {
-        if {![dict exists $options $option]} {
-            error "$command takes [join [dict keys $options] {, }], not '$option'"
-        }
-        if {$value eq ""} {
-            error "$command: $option needs a value"
-        }
-        dict set options $option $value
-    }
-    return $options
-}
-
 proc apart::energy::template {name} {
     return [apart::characterise::source_text [file join $apart::root benches $name]]
 }
@@ -126,13 +112,7 @@ proc apart::energy::chain_run {tile corner folder} {
     set vdd [dict get $corner vdd]
 
     set width_ns [expr {$reset_ns - $rise_ns}]
-    set launched "\[ 0 $vdd ${rise_ns}n 20p 20p ${width_ns}n 40n \]"
-    set held "\[ 0 $vdd 1u 20p 20p 20n 40n \]"
-    set points [list \
-        [list "alter @vstart\[pulse\] = $launched" "alter @vstop\[pulse\] = $held" "set line = s" \
-            "echo \"start_launched = 1\""] \
-        [list "alter @vstart\[pulse\] = $held" "alter @vstop\[pulse\] = $launched" "set line = f" \
-            "echo \"start_launched = 0\""]]
+    set points [apart::characterise::launch_points "\[ 0 $vdd ${rise_ns}n 20p 20p ${width_ns}n 40n \]" $vdd]
 
     set fills [dict create \
         @HEADER@ [apart::corners::header $corner] \
@@ -238,7 +218,7 @@ proc apart::energy::capacitance_main {arguments} {
     variable output
     variable corner
     variable columns
-    set options [options capacitance $arguments \
+    set options [apart::command::options capacitance $arguments \
         [dict create --corners $corner --tiles "" --workers 2 --output $output]]
     set command [join [list bin/apart-time-sizer capacitance {*}$arguments]]
 
@@ -306,7 +286,7 @@ proc apart::energy::main {arguments} {
     variable stages
     variable bound
     variable columns
-    set options [options energy $arguments \
+    set options [apart::command::options energy $arguments \
         [dict create --sizes $apart::solve::sizes --workers 2 --output $report]]
     set command [join [list bin/apart-time-sizer energy {*}$arguments]]
 

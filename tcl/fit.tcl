@@ -170,10 +170,7 @@ proc apart::fit::read {path corner_names} {
     if {![file isfile $path]} {
         error "model $path is missing: run apart-time-sizer fit first"
     }
-    set handle [open $path]
-    set text [::read $handle]
-    close $handle
-    if {[catch {json::json2dict $text} model] || [catch {dict get $model corners} corners]} {
+    if {[catch {json::json2dict [apart::characterise::source_text $path]} model] || [catch {dict get $model corners} corners]} {
         error "model $path does not read as the fit's JSON"
     }
     foreach corner $corner_names {
@@ -211,13 +208,7 @@ proc apart::fit::main {arguments} {
     variable limits
     variable input
     variable output
-    set options [dict create --input $input --output $output]
-    foreach {option value} $arguments {
-        if {![dict exists $options $option] || $value eq ""} {
-            error "fit takes --input FOLDER and --output FILE, not '$option $value'"
-        }
-        dict set options $option $value
-    }
+    set options [apart::command::options fit $arguments [dict create --input $input --output $output]]
     cd $apart::root
 
     set model [dict create]

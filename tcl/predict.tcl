@@ -103,16 +103,8 @@ proc apart::predict::main {arguments} {
     variable sizes
     variable output
 
-    set options [dict create --sizes $sizes --workers 2 --seeds $apart::characterise::seeds --output $output]
-    foreach {option value} $arguments {
-        if {![dict exists $options $option]} {
-            error "predict takes [join [dict keys $options] {, }], not '$option'"
-        }
-        if {$value eq ""} {
-            error "predict: $option needs a value"
-        }
-        dict set options $option $value
-    }
+    set options [apart::command::options predict $arguments \
+        [dict create --sizes $sizes --workers 2 --seeds $apart::characterise::seeds --output $output]]
     if {![string is integer -strict [dict get $options --seeds]] || [dict get $options --seeds] < 2} {
         error "predict: --seeds takes a whole number of at least 2"
     }

@@ -29,24 +29,14 @@ namespace eval apart::solve {
 # The rows that bound a stage pair, read from the locked limits through
 # tomllib: lsb_typ and lsb in ps, energy in pJ.
 proc apart::solve::limits {path} {
-    if {![file isfile $path]} {
-        error "limits file $path is missing"
-    }
     set script {
-import json, sys, tomllib
-with open(sys.argv[1], "rb") as handle:
-    table = tomllib.load(handle)
 rows = {}
 for row in table.get("spec", []):
     if isinstance(row, dict) and row.get("name") in ("lsb_typ", "lsb", "energy"):
         rows[row["name"]] = {key: row[key] for key in ("min", "max", "corners") if key in row}
 json.dump(rows, sys.stdout)
 }
-    if {[catch {exec python3 -c $script $path 2>@1} text]} {
-        set text [regsub {child process exited abnormally$} [string trim $text] ""]
-        error "limits file $path does not parse: [lindex [split [string trim $text] \n] end]"
-    }
-    set rows [json::json2dict $text]
+    set rows [apart::corners::toml_json $script $path]
     foreach {row keys} {lsb_typ {min max corners} lsb {min max} energy {max}} {
         foreach key $keys {
             if {![dict exists $rows $row $key]} {
@@ -487,13 +477,8 @@ proc apart::solve::main {arguments} {
     variable stages
     variable typical_corner
 
-    set options [dict create --model $model --mismatch $mismatch --nodes $nodes --pairs $pairs --output $sizes --report $report]
-    foreach {option value} $arguments {
-        if {![dict exists $options $option] || $value eq ""} {
-            error "solve takes [join [dict keys $options] {, }] with a value, not '$option $value'"
-        }
-        dict set options $option $value
-    }
+    set options [apart::command::options solve $arguments \
+        [dict create --model $model --mismatch $mismatch --nodes $nodes --pairs $pairs --output $sizes --report $report]]
     set command [join [list bin/apart-time-sizer solve {*}$arguments]]
     cd $apart::root
 

@@ -1,13 +1,10 @@
 import csv
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-TOOL = ROOT / "bin" / "apart-time-sizer"
 PREDICTION = ROOT / "runs" / "prediction.csv"
 ENERGY = ROOT / "runs" / "energy.md"
 
@@ -19,28 +16,14 @@ DELAY_LIMIT_PCT = 10.0
 LSB_LIMIT_PS = 1.5
 
 
-@pytest.fixture(scope="module")
-def sizes(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("sizes")
-    path = folder / "sizes.tcl"
-    subprocess.run([str(TOOL), "solve", "--output", str(path), "--report", str(folder / "solve.md")],
-                   capture_output=True, text=True)
-    text = path.read_text()
-    pair = dict(re.findall(r"^    (slow|fast) (\S+)$", text, re.M))
-    corners = {name: dict(zip(("slow_ps", "fast_ps", "lsb_ps"), map(float, values)))
-               for name, *values in re.findall(
-                   r"^        (\w+) \{slow_ps (\S+) fast_ps (\S+) lsb_ps (\S+)\}$", text, re.M)}
-    return pair, corners
-
-
 def prediction_rows():
     lines = PREDICTION.read_text().splitlines()
     assert lines[0].startswith("# written by bin/apart-time-sizer predict")
     return list(csv.DictReader(lines[1:]))
 
 
-def test_prediction_is_of_the_solved_pair(sizes):
-    pair, corners = sizes
+def test_prediction_is_of_the_solved_pair(solved):
+    pair, corners = solved["pair"], solved["corners"]
     note = PREDICTION.with_suffix(".md").read_text()
     assert f"| start line (slow) | `{pair['slow']}` |" in note
     assert f"| stop line (fast) | `{pair['fast']}` |" in note
@@ -69,7 +52,7 @@ def test_misses_follow_the_limits():
         assert row["misses"].split() == expected, row["corner"]
 
 
-def test_energy_check_is_of_the_solved_pair(sizes):
-    pair, _ = sizes
+def test_energy_check_is_of_the_solved_pair(solved):
+    pair = solved["pair"]
     text = ENERGY.read_text()
     assert f"`{pair['slow']}` on the start line and `{pair['fast']}` on the stop line" in text

@@ -1,20 +1,17 @@
 import csv
 import math
-import re
-import subprocess
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 STAGE = ROOT / "runs" / "stage"
-TOOL = ROOT / "bin" / "apart-time-sizer"
 REPORT = ROOT / "runs" / "solve.md"
 
 STAGES = 32
 SUPPLY_V = 1.8
 TYPICAL = "tt_27C"
-SLOW_NODES = ("sm1", "s2", "qb1", "xlatch1_fb", "fz1")
+START_NODES = ("sm1", "s2", "qb1", "xlatch1_fb")
 FAST_NODES = ("xfast1_fm", "f2")
 
 
@@ -23,38 +20,18 @@ def read_table(path):
     return list(csv.DictReader(lines))
 
 
-@pytest.fixture(scope="module")
-def solved(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("solve")
-    sizes = folder / "sizes.tcl"
-    report = folder / "solve.md"
-    result = subprocess.run([str(TOOL), "solve", "--output", str(sizes), "--report", str(report)],
-                            capture_output=True, text=True)
-    return result, sizes, report
-
-
-def sizes_of(path):
-    text = path.read_text()
-    pair = dict(re.findall(r"^    (slow|fast|within|energy_pj|sigma_ps|sigma_lsb) (\S+)$", text, re.M))
-    corners = {name: dict(zip(("slow_ps", "fast_ps", "lsb_ps"), map(float, values)))
-               for name, *values in re.findall(
-                   r"^        (\w+) \{slow_ps (\S+) fast_ps (\S+) lsb_ps (\S+)\}$", text, re.M)}
-    return pair, corners
-
-
 def test_solve_ends_as_its_report_says(solved):
-    result, sizes, report = solved
-    text = report.read_text()
+    result = solved["result"]
+    text = solved["report"].read_text()
     within = "No pair lies inside every limit" not in text
     assert result.returncode == (0 if within else 1), result.stderr
     if not within:
         assert "no pair lies inside every limit" in result.stderr
-    assert sizes_of(sizes)[0]["within"] == ("yes" if within else "no")
+    assert solved["pair"]["within"] == ("yes" if within else "no")
 
 
 def test_committed_report_is_what_solve_writes(solved):
-    _, _, report = solved
-    body = report.read_text().split("\n", 3)[3]
+    body = solved["report"].read_text().split("\n", 3)[3]
     assert REPORT.read_text().split("\n", 3)[3] == body
 
 
@@ -73,8 +50,7 @@ def tile_of(line, variant):
 
 
 def test_pair_lsb_against_measured_delays(solved):
-    _, sizes, _ = solved
-    pair, corners = sizes_of(sizes)
+    pair, corners = solved["pair"], solved["corners"]
     slow_tile = tile_of("slow", pair["slow"])
     fast_tile = tile_of("fast", pair["fast"])
     for corner, figures in corners.items():
@@ -85,21 +61,19 @@ def test_pair_lsb_against_measured_delays(solved):
 
 
 def test_pair_energy_by_hand(solved):
-    _, sizes, _ = solved
-    pair, _ = sizes_of(sizes)
+    pair = solved["pair"]
     nodes = {(row["tile"], row["node"]): float(row["node_ff"]) for row in read_table(STAGE / "nodes.csv")
              if row["corner"] == TYPICAL}
     slow_tile = tile_of("slow", pair["slow"])
     fast_tile = tile_of("fast", pair["fast"])
-    start = sum(nodes[(slow_tile, node)] for node in ("sm1", "s2", "qb1", "xlatch1_fb"))
+    start = sum(nodes[(slow_tile, node)] for node in START_NODES)
     stop = nodes[(slow_tile, "fz1")] + sum(nodes[(fast_tile, node)] for node in FAST_NODES)
     energy_pj = STAGES * (stop + start / 2) * SUPPLY_V ** 2 / 1000
     assert float(pair["energy_pj"]) == pytest.approx(energy_pj, abs=0.002)
 
 
 def test_pair_sigma_in_quadrature(solved):
-    _, sizes, _ = solved
-    pair, corners = sizes_of(sizes)
+    pair, corners = solved["pair"], solved["corners"]
     sigma = {(row["tile"], row["line"]): float(row["sigma_ps"]) for row in read_table(STAGE / "mismatch.csv")}
     quadrature = math.hypot(sigma[(tile_of("slow", pair["slow"]), "slow")],
                             sigma[(tile_of("fast", pair["fast"]), "fast")])
