@@ -54,17 +54,17 @@ The run lasts 6.50 ns, and `f33` rises 961 ps before it ends. The check fails a 
 | slow delay, `s1` to `s2` | 231.5 ps |
 | fast delay, `f1` to `f2` | 146.9 ps |
 | code | 8 of 33 |
-| transient CPU time, median of 3 runs | 5.71 s |
-| transient CPU time, lowest and highest run | 5.57 s and 6.19 s |
-| model load, median of 3 runs | 3.83 s |
+| transient CPU time, median of 3 runs | 7.51 s |
+| transient CPU time, lowest and highest run | 7.10 s and 8.94 s |
+| model load, median of 3 runs | 5.04 s |
 
 The transient CPU time is the `Transient analysis time` line and the model load the `Netlist loading time` line that `rusage all` prints after the run. The runs below also give the subcircuit expansion and netlist parsing lines, their sum with the other two, and the CPU time that the operating system reports for the whole ngspice process.
 
 | run | transient (s) | load (s) | expansion (s) | parsing (s) | sum (s) | process (s) |
 | --- | --- | --- | --- | --- | --- | --- |
-| 1 | 5.574 | 3.83 | 4.85 | 1.73 | 15.99 | 14.48 |
-| 2 | 6.186 | 3.89 | 3.65 | 1.17 | 14.89 | 13.94 |
-| 3 | 5.706 | 3.65 | 3.94 | 1.01 | 14.31 | 13.52 |
+| 1 | 7.513 | 5.04 | 5.08 | 1.33 | 18.96 | 17.89 |
+| 2 | 8.937 | 4.48 | 5.82 | 1.86 | 21.09 | 19.50 |
+| 3 | 7.096 | 5.87 | 7.42 | 2.79 | 23.17 | 20.63 |
 
 ## Cost of one conversion
 
@@ -73,28 +73,28 @@ The core is 32 stages like those of the tile and an encoder of about 30 2:1 muxe
 | figure | value |
 | --- | --- |
 | device ratio, core to line | 1.576 |
-| CPU time of one conversion | 9.0 s |
-| CPU time of one ngspice start on the core | 11.9 s |
+| CPU time of one conversion | 11.8 s |
+| CPU time of one ngspice start on the core | 17.1 s |
 
 A start is the model load plus the subcircuit expansion and netlist parsing, the last two scaled by the device ratio. A run pays it once, however many conversions it steps through.
 
 ## CI budget
 
-We price the benches of the architecture's CI estimate with the measured figures. Each bench keeps the estimate's cost of a run relative to its 15 s conversion, now 9.0 s, and pays one start for each corner, each mismatch sample and each density worker. The line bench counts its 40 mismatch samples at tt with its 11 corners, and we count 8 density workers, one for each core of an eight-core machine. Every run is priced at the ss_125C cost, the corner at which the architecture asks for this measurement.
+We price the benches of the architecture's CI estimate with the measured figures. Each bench keeps the estimate's cost of a run relative to its 15 s conversion, now 11.8 s, and pays one start for each corner, each mismatch sample and each density worker. The line bench counts its 40 mismatch samples at tt with its 11 corners, and we count 8 density workers, one for each core of an eight-core machine. Every run is priced at the ss_125C cost, the corner at which the architecture asks for this measurement.
 
 | bench | runs per corner | corners | CPU s a run | ngspice starts | CPU-minutes |
 | --- | --- | --- | --- | --- | --- |
-| line | 1 | 51 | 12.0 | 51 | 20.3 |
-| codes | 20 | 11 | 4.8 | 11 | 19.8 |
-| density | 270 | 1 | 4.8 | 8 | 23.2 |
-| energy | 2 | 11 | 15.0 | 11 | 7.7 |
-| jitter | 1 | 11 | 54.0 | 11 | 12.1 |
-| kickback and reset | 1 | 11 | 36.0 | 22 | 11.0 |
-| equal-fingers fault (line) | 1 | 11 | 12.0 | 11 | 4.4 |
-| TG-open fault (codes) | 20 | 11 | 4.8 | 11 | 19.8 |
-| total | | | | 136 | 118.1 |
+| line | 1 | 51 | 15.8 | 51 | 28.0 |
+| codes | 20 | 11 | 6.3 | 11 | 26.3 |
+| density | 270 | 1 | 6.3 | 8 | 30.7 |
+| energy | 2 | 11 | 19.7 | 11 | 10.4 |
+| jitter | 1 | 11 | 71.0 | 11 | 16.2 |
+| kickback and reset | 1 | 11 | 47.4 | 22 | 15.0 |
+| equal-fingers fault (line) | 1 | 11 | 15.8 | 11 | 6.0 |
+| TG-open fault (codes) | 20 | 11 | 6.3 | 11 | 26.3 |
+| total | | | | 136 | 158.8 |
 
-Against the 120 CPU-minute budget the benches need 118. The budget closes, with 2 CPU-minutes to spare. At the estimate's own run costs and without starts the same lines come to 152. Priced with the figures of each of the 3 runs in place of the medians, the benches need from 117.1 to 124.8 CPU-minutes, so whether the budget closes depends on the run. The no-isolation fault runs the isolation rule and the min-worst-corner fault runs the tool's tests. Neither simulates, and neither is priced. All CPU times are from this machine, and a CI machine may be slower.
+Against the 120 CPU-minute budget the benches need 159. The budget does not close. It is 39 CPU-minutes over. At the estimate's own run costs and without starts the same lines come to 152. Priced with the figures of each of the 3 runs in place of the medians, the benches need from 154.3 to 180.3 CPU-minutes, so the budget fails on every run. The no-isolation fault runs the isolation rule and the min-worst-corner fault runs the tool's tests. Neither simulates, and neither is priced. All CPU times are from this machine, and a CI machine may be slower.
 
 ## Hosts
 
@@ -104,19 +104,19 @@ We name a host's speed by the median transient CPU time of the ss_125C runs abov
 | --- | --- |
 | 2.24 | make budget on the first cells' tile (the budget note of commit dac08e5) |
 | 20.68 | make budget on the redrawn tile (the budget note of commit a40de92) |
-| 5.71 | this run |
+| 7.51 | this run |
 
-The slowest host seen took 20.68 s, 3.6 times this one. Priced there, the benches above need 428 CPU-minutes against the 120.
+The slowest host seen took 20.68 s, 2.8 times this one. Priced there, the benches above need 437 CPU-minutes against the 120.
 
 ## Characterisation
 
-`bin/apart-time-sizer characterise` runs outside CI and writes its CPU times to `runs/stage/cpu.csv`, with the reference run of the host it ran on, which took 4.74 s there. Each figure is the CPU time of the whole ngspice processes, model loads included.
+`bin/apart-time-sizer characterise` runs outside CI and writes its CPU times to `runs/stage/cpu.csv`, with the reference run of the host it ran on, which took 5.41 s there. Each figure is the CPU time of the whole ngspice processes, model loads included.
 
 | runs | on its host (CPU-minutes) | on the slowest host seen (CPU-minutes) |
 | --- | --- | --- |
-| delays of 21 tiles at one corner, the costliest (ff_n40C) | 0.7 | 3.1 |
-| delays of 21 tiles at all 11 corners | 7.5 | 32.7 |
-| mismatch, 504 runs | 112.6 | 491.1 |
+| delays of 33 tiles at one corner, the costliest (ff_n40C) | 1.4 | 5.4 |
+| delays of 33 tiles at all 11 corners | 14.6 | 55.6 |
+| mismatch, 792 runs | 249.5 | 953.9 |
 
 ## What the figures leave out
 
