@@ -86,11 +86,12 @@ stage-data:
 	fi
 
 # CHECKS OF THE CHOSEN PAIR
-# Its own tile at every corner with its mismatch, and a whole cycle of a
-# chain of its tiles, each against the solver's prediction.
+# Its own tile at every corner with its mismatch, from the characterisation,
+# and a whole cycle of a chain of its tiles, each against the solver's
+# prediction.
 .PHONY: prediction energy
 prediction: sizes
-	bin/apart-time-sizer predict --workers $(WORKERS)
+	bin/apart-time-sizer predict
 
 energy: sizes
 	bin/apart-time-sizer energy --workers $(WORKERS)

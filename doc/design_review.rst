@@ -56,8 +56,10 @@ covers it.
      - ``bin/apart-time-sizer characterise`` measures the middle stage of
        every variant's extracted three-stage tile at the eleven corners, and
        ``fit`` and ``solve`` predict every pair from those tiles.
-       ``bin/apart-time-sizer predict`` puts the chosen pair into one tile
-       and writes ``runs/prediction.md``. For the nearest pair every delay
+       The chosen pair gets a tile of its own in ``layout/pairs``, which the
+       characterisation simulates like every other, and
+       ``bin/apart-time-sizer predict`` compares it with the prediction in
+       ``runs/prediction.md``. For the nearest pair every delay
        lands within 0.6 % and the LSB within +0.36 to +0.74 ps at every
        corner, no miss, and ``tests/test_prediction.py`` decides every miss
        again from the figures.

@@ -20,9 +20,9 @@ commands:
   energy         whole-cycle energy of a chain of the solved pair's tiles
                  against the prediction from node capacitances
                  --sizes build/sizes.tcl  --workers N  --output runs/energy.md
-  predict        the solved pair's tile re-simulated at every corner against
-                 the prediction, with its mismatch at tt
-                 --sizes build/sizes.tcl  --workers N  --seeds N
+  predict        the solved pair's own tile at every corner and its mismatch
+                 at tt, from the characterisation, against the prediction
+                 --sizes build/sizes.tcl  --input runs/stage
                  --output runs/prediction.md}
 }
 

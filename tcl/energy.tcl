@@ -250,20 +250,6 @@ proc apart::energy::capacitance_main {arguments} {
 }
 
 # ENERGY COMMAND
-# The tile of layout/pairs that holds the solved pair with the default
-# isolation inverter and keeper pull-down
-proc apart::energy::pair_tile {tiles slow fast} {
-    set defaults $apart::tiles::defaults
-    foreach tile $tiles {
-        if {[dict get $tile slow] eq $slow && [dict get $tile fast] eq $fast
-                && [dict get $tile isolation] eq [dict get $defaults isolation]
-                && [dict get $tile pulldown] eq [dict get $defaults pulldown]} {
-            return $tile
-        }
-    }
-    error "no tile of layout/pairs holds the pair $slow with $fast and the default isolation inverter and keeper pull-down"
-}
-
 proc apart::energy::has_nodes {path tile corner} {
     if {![file isfile $path]} {
         return 0
@@ -293,7 +279,7 @@ proc apart::energy::main {arguments} {
     cd $apart::root
     set sizes [apart::solve::read_sizes [dict get $options --sizes]]
     set typical [apart::corners::named [apart::corners::read $limits] $corner]
-    set tile [pair_tile [apart::tiles::read $pairs] [dict get $sizes slow] [dict get $sizes fast]]
+    set tile [apart::tiles::pair [apart::tiles::read $pairs] [dict get $sizes slow] [dict get $sizes fast]]
     set name [dict get $tile name]
     apart::characterise::extract [list $tile]
 

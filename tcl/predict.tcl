@@ -10,28 +10,6 @@ namespace eval apart::predict {
     variable figures {slow_ps fast_ps lsb_ps}
 }
 
-# PAIR TILE
-# The tile of layout/pairs with the pair's two line leaves and the default
-# isolation and pull-down leaves. The default pair is tdc_stage3 itself,
-# which apart::tiles::read puts first.
-proc apart::predict::pair_tile {tiles slow fast} {
-    set wanted [dict merge $apart::tiles::defaults [dict create slow $slow fast $fast]]
-    foreach tile $tiles {
-        set same 1
-        dict for {leaf variant} $wanted {
-            if {[dict get $tile $leaf] ne $variant} {
-                set same 0
-                break
-            }
-        }
-        if {$same} {
-            return $tile
-        }
-    }
-    error "no tile holds the pair $slow with $fast beside the default isolation and pull-down leaves:\
-        add its tile to layout/pairs and draw it with make pairs"
-}
-
 # COMPARISON
 proc apart::predict::figure {side corner figures key} {
     if {[catch {dict exists $figures $key} present] || !$present} {
@@ -98,16 +76,59 @@ proc apart::predict::compare {predicted simulated} {
     return $rows
 }
 
+# TABLE ROWS
+# The pair's own tile is a tile of layout/pairs, so the characterisation
+# has already simulated it at every corner and with its mismatch seeds. Its
+# rows are taken from those tables rather than simulated again.
+proc apart::predict::tile_delays {folder tile corner_names} {
+    set simulated {}
+    foreach corner $corner_names {
+        set path [file join $folder $corner.csv]
+        foreach row [apart::characterise::read_table $path] {
+            if {[dict get $row tile] eq $tile && [dict get $row edge] eq "rise" && [dict get $row extra_load_ff] == 0} {
+                dict set simulated $corner [dict get $row line]_ps [dict get $row delay_ps]
+            }
+        }
+        foreach line {slow fast} {
+            if {![dict exists $simulated $corner ${line}_ps]} {
+                error "$path holds no $line line of $tile: characterise the tiles of layout/pairs first"
+            }
+        }
+        dict set simulated $corner lsb_ps [format %.2f \
+            [expr {[dict get $simulated $corner slow_ps] - [dict get $simulated $corner fast_ps]}]]
+    }
+    return $simulated
+}
+
+proc apart::predict::tile_mismatch {path tile} {
+    set found {}
+    foreach row [apart::characterise::read_table $path] {
+        if {[dict get $row tile] eq $tile} {
+            dict set found [dict get $row line] $row
+        }
+    }
+    foreach line {slow fast lsb} {
+        if {![dict exists $found $line]} {
+            error "$path holds no $line row of $tile: characterise the tiles of layout/pairs first"
+        }
+    }
+    return [dict create \
+        samples [dict get $found lsb samples] \
+        slow_sigma_ps [dict get $found slow sigma_ps] \
+        fast_sigma_ps [dict get $found fast sigma_ps] \
+        stages [dict get $found lsb stages] \
+        lsb_mean_ps [dict get $found lsb mean_ps] \
+        lsb_sigma_ps [dict get $found lsb sigma_ps] \
+        quadrature_ps [dict get $found lsb quadrature_ps]]
+}
+
 # COMMAND
 proc apart::predict::main {arguments} {
     variable sizes
     variable output
 
     set options [apart::command::options predict $arguments \
-        [dict create --sizes $sizes --workers 2 --seeds $apart::characterise::seeds --output $output]]
-    if {![string is integer -strict [dict get $options --seeds]] || [dict get $options --seeds] < 2} {
-        error "predict: --seeds takes a whole number of at least 2"
-    }
+        [dict create --sizes $sizes --input $apart::characterise::output --output $output]]
     set note [dict get $options --output]
     if {[file extension $note] ne ".md"} {
         error "predict: --output takes a .md file, and the .csv of the same name goes beside it"
@@ -124,63 +145,18 @@ proc apart::predict::main {arguments} {
         }
     }
     set locked [apart::corners::read $apart::characterise::limits]
-    set corners [lmap name [dict keys $predicted] {apart::corners::named $locked $name}]
-    set tile [pair_tile [apart::tiles::read $apart::characterise::pairs] [dict get $solved slow] [dict get $solved fast]]
+    foreach name [dict keys $predicted] {
+        apart::corners::named $locked $name
+    }
+    set tile [apart::tiles::pair [apart::tiles::read $apart::characterise::pairs] [dict get $solved slow] [dict get $solved fast]]
     set name [dict get $tile name]
 
-    # Both lines are measured here, whichever line the tile characterises.
-    dict set tile lines {slow fast}
-    apart::characterise::extract [list $tile]
-
-    # RUNS
-    set folder [file join build predict]
-    set step $apart::characterise::step
-    set seeds [dict get $options --seeds]
+    set folder [dict get $options --input]
+    set rows [compare $predicted [tile_delays $folder $name [dict keys $predicted]]]
+    set mismatch_path [file join $folder mismatch.csv]
+    set mismatch [tile_mismatch $mismatch_path $name]
     set mismatch_corner [apart::corners::named $locked $apart::characterise::mismatch_corner]
-    set runs {}
-    foreach corner $corners {
-        lappend runs [apart::characterise::delay_run $tile $corner $step \
-            [file join $folder delay $name [dict get $corner name]]]
-    }
-    for {set seed 1} {$seed <= $seeds} {incr seed} {
-        lappend runs [apart::characterise::mismatch_run $tile $mismatch_corner $seed $step \
-            [file join $folder mismatch $name seed_$seed]]
-    }
-    set results [apart::ngspice::run_all $runs [dict get $options --workers]]
-
-    # DELAYS
-    set simulated {}
-    foreach corner $corners {
-        set corner_name [dict get $corner name]
-        set rows [apart::characterise::delay_rows $tile $corner [dict get $results "$name at $corner_name"]]
-        foreach row $rows {
-            lassign $row - line - edge load delay
-            if {$edge eq "rise" && $load == 0} {
-                dict set simulated $corner_name ${line}_ps $delay
-            }
-        }
-        set lsb [expr {[dict get $simulated $corner_name slow_ps] - [dict get $simulated $corner_name fast_ps]}]
-        dict set simulated $corner_name lsb_ps [format %.2f $lsb]
-    }
-    set rows [compare $predicted $simulated]
-
-    # MISMATCH
-    set samples {}
-    for {set seed 1} {$seed <= $seeds} {incr seed} {
-        lassign [dict get $results "$name, seed $seed" points] slow fast
-        if {[dict get $slow start_launched] != 1 || [dict get $fast start_launched] != 0} {
-            error "$name, seed $seed: the points did not launch the start line first and the stop line second"
-        }
-        lappend samples [dict create slow [apart::characterise::arrivals $slow] fast [apart::characterise::arrivals $fast]]
-    }
-    lassign [apart::characterise::mismatch_rows $tile $samples] slow_row fast_row lsb_row
-    set mismatch [dict create \
-        slow_sigma_ps [lindex $slow_row 6] \
-        fast_sigma_ps [lindex $fast_row 6] \
-        stages [lindex $lsb_row 4] \
-        lsb_mean_ps [lindex $lsb_row 5] \
-        lsb_sigma_ps [lindex $lsb_row 6] \
-        quadrature_ps [lindex $lsb_row 7]]
+    set source [apart::characterise::command_of [file join $folder $apart::characterise::mismatch_corner.csv]]
 
     # OUTPUT
     set header {corner predicted_slow_ps simulated_slow_ps slow_error_pct predicted_fast_ps simulated_fast_ps
@@ -194,7 +170,7 @@ proc apart::predict::main {arguments} {
         dict get $corner name
     }]
     write_note $note $command [dict get $options --sizes] $solved $name $rows $unpredicted \
-        $mismatch_corner $seeds $mismatch
+        $mismatch_corner $mismatch $source
     puts "wrote $note"
 
     set missed [lmap row $rows {
@@ -209,15 +185,15 @@ proc apart::predict::main {arguments} {
 }
 
 # NOTE
-proc apart::predict::write_note {path command sizes_path solved tile rows unpredicted mismatch_corner seeds mismatch} {
+proc apart::predict::write_note {path command sizes_path solved tile rows unpredicted mismatch_corner mismatch source} {
     variable delay_limit_pct
     variable lsb_limit_ps
     set limit_pct [format %g $delay_limit_pct]
     set limit_ps [format %g $lsb_limit_ps]
 
     set lines [list "# Prediction of the solved pair" "" \
-        "We put the solver's two line variants into one extracted three-stage tile and simulate its middle stage at every corner of the sizes. The solver predicts each line from that variant's own tile, where the other line is the default partner, and this run checks that both predictions hold when the two variants share a tile. Each rising delay must come within $limit_pct % of its prediction and the LSB, the slow less the fast rising delay, within $limit_ps ps." "" \
-        "Written by `$command` from `$sizes_path`." "" \
+        "The solver's two line variants share one extracted three-stage tile of `layout/pairs`, whose middle stage `$source` simulated at every corner with its mismatch seeds. The solver predicts each line from that variant's own tile, where the other line is the default partner, and this note checks that both predictions hold when the two variants share a tile. Each rising delay must come within $limit_pct % of its prediction and the LSB, the slow less the fast rising delay, within $limit_ps ps." "" \
+        "Written by `$command` from `$sizes_path` and the characterisation tables." "" \
         "## Pair" "" \
         [apart::characterise::markdown_row {item value}] \
         [apart::characterise::markdown_row {--- ---}] \
@@ -242,7 +218,7 @@ proc apart::predict::write_note {path command sizes_path solved tile rows unpred
     }
     lappend lines ""
     if {[llength $unpredicted]} {
-        lappend lines "The sizes give no prediction at [join $unpredicted {, }], so this run left [expr {[llength $unpredicted] > 1 ? "them" : "it"}] out." ""
+        lappend lines "The sizes give no prediction at [join $unpredicted {, }], so this note leaves [expr {[llength $unpredicted] > 1 ? "them" : "it"}] out." ""
     }
 
     # MISSES
@@ -269,7 +245,7 @@ proc apart::predict::write_note {path command sizes_path solved tile rows unpred
     # gets its sigmas in ps only, and its delay rows show the swap.
     set predicted_ps [dict get $solved sigma_ps]
     set mean_ps [dict get $mismatch lsb_mean_ps]
-    set text "$seeds seeds of a chain of eleven pair tiles, pooled over stages 1 to [dict get $mismatch stages]. The start line's stage sigma is [dict get $mismatch slow_sigma_ps] ps and the stop line's [dict get $mismatch fast_sigma_ps] ps. The stage LSB is measured seed by seed and set beside the two line sigmas in quadrature."
+    set text "[dict get $mismatch samples] seeds of a chain of eleven pair tiles, pooled over stages 1 to [dict get $mismatch stages]. The start line's stage sigma is [dict get $mismatch slow_sigma_ps] ps and the stop line's [dict get $mismatch fast_sigma_ps] ps. The stage LSB is measured seed by seed and set beside the two line sigmas in quadrature."
     if {$mean_ps > 0} {
         append text " A simulated sigma in LSB is taken of the chain's mean stage LSB, [format %.2f $mean_ps] ps."
     } else {

@@ -257,31 +257,23 @@ proc apart::solve::rank {judged} {
 # EQUAL FINGERS
 # The fault gives the fast buffer the slow line's finger count in the chosen
 # fast unit. Its LSB comes from the same model.
+# The variant table is a Tcl script of variant commands, read here as
+# cells/write_cells.tcl reads it, in an interpreter of its own.
 proc apart::solve::variant_table {path} {
-    if {![file isfile $path]} {
-        error "variant table $path is missing"
+    set reader [interp create -safe]
+    $reader eval {
+        set table {}
+        proc variant {name family args} {
+            global table
+            dict set table $name [dict create family $family {*}$args]
+        }
     }
-    set table {}
-    set handle [open $path]
-    set number 0
-    foreach line [split [::read $handle] \n] {
-        incr number
-        if {[regexp {^\s*variant\s} $line] && [catch {llength $line}]} {
-            close $handle
-            error "$path line $number does not read as a list"
-        }
-        if {![regexp {^\s*variant\s} $line]} {
-            continue
-        }
-        set words $line
-        set parameters [lrange $words 3 end]
-        if {[llength $parameters] % 2} {
-            close $handle
-            error "$path line $number: parameters come in name and value pairs"
-        }
-        dict set table [lindex $words 1] [dict merge [dict create family [lindex $words 2]] $parameters]
+    if {[catch {$reader eval [apart::characterise::source_text $path]} message]} {
+        interp delete $reader
+        error "variant table $path does not read: $message"
     }
-    close $handle
+    set table [$reader eval {set table}]
+    interp delete $reader
     return $table
 }
 

@@ -72,3 +72,24 @@ proc apart::tiles::choose {tiles names} {
     }
     return $chosen
 }
+
+# The tile that holds a pair of line variants beside the default isolation
+# and pull-down leaves, tdc_stage3 itself for the default pair.
+proc apart::tiles::pair {tiles slow fast} {
+    variable defaults
+    set wanted [dict merge $defaults [dict create slow $slow fast $fast]]
+    foreach tile $tiles {
+        set same 1
+        dict for {leaf variant} $wanted {
+            if {[dict get $tile $leaf] ne $variant} {
+                set same 0
+                break
+            }
+        }
+        if {$same} {
+            return $tile
+        }
+    }
+    error "no tile of layout/pairs holds the pair $slow with $fast beside the default isolation and pull-down leaves:\
+        add its tile to layout/pairs and draw it with make pairs"
+}

@@ -204,11 +204,11 @@ exit 3}]
     # COMMANDS
     test energy-4.1 {a pair that no tile holds fails before any run} -body {
         apart::energy::main [list --sizes [apart_test::case no_tile.sizes.tcl] --output [file join [temporaryDirectory] energy.md]]
-    } -returnCodes error -result {no tile of layout/pairs holds the pair freeze_buffer_1 with fast_buffer_9 and the default isolation inverter and keeper pull-down}
+    } -returnCodes error -match glob -result {no tile of layout/pairs holds the pair freeze_buffer_1 with fast_buffer_9 beside the default isolation and pull-down leaves:*add its tile to layout/pairs*}
 
     test energy-4.2 {the pair of tdc_stage3 is tdc_stage3 itself} -body {
         variable root
-        set tile [apart::energy::pair_tile [apart::tiles::read [file join $root layout pairs]] freeze_buffer_1 fast_buffer_1]
+        set tile [apart::tiles::pair [apart::tiles::read [file join $root layout pairs]] freeze_buffer_1 fast_buffer_1]
         dict get $tile name
     } -result tdc_stage3
 

@@ -67,18 +67,18 @@ namespace eval apart_test::predict {
 
     test predict-2.1 {the default pair is tdc_stage3} -body {
         variable tiles
-        dict get [apart::predict::pair_tile $tiles freeze_buffer_1 fast_buffer_1] name
+        dict get [apart::tiles::pair $tiles freeze_buffer_1 fast_buffer_1] name
     } -result tdc_stage3
 
     test predict-2.2 {a pair with a tile of its own in layout/pairs gets that tile} -body {
         variable tiles
-        dict get [apart::predict::pair_tile $tiles freeze_buffer_2_footer_0p60 fast_buffer_1] name
+        dict get [apart::tiles::pair $tiles freeze_buffer_2_footer_0p60 fast_buffer_1] name
     } -result tdc_stage3_freeze_buffer_2_footer_0p60
 
     test predict-2.3 {a pair that no tile holds fails and names the pair} -body {
         variable tiles
-        apart::predict::pair_tile $tiles freeze_buffer_3 fast_buffer_2
-    } -returnCodes error -match glob -result {no tile holds the pair freeze_buffer_3 with fast_buffer_2 *add its tile to layout/pairs*}
+        apart::tiles::pair $tiles freeze_buffer_3 fast_buffer_2
+    } -returnCodes error -match glob -result {no tile of layout/pairs holds the pair freeze_buffer_3 with fast_buffer_2 beside the default isolation and pull-down leaves:*add its tile to layout/pairs*}
 
     # SIZES
     test predict-3.1 {a sizes file that does not read as Tcl fails} -body {
@@ -91,9 +91,23 @@ namespace eval apart_test::predict {
 
     # OPTIONS
     # Each fails before the sizes are read, so no run starts.
-    test predict-4.1 {one mismatch seed is too few} -body {
-        apart::predict::main {--seeds 1}
-    } -returnCodes error -result {predict: --seeds takes a whole number of at least 2}
+    # CHARACTERISATION TABLES
+    test predict-4.1 {the pair tile's rows come from the characterisation tables} -body {
+        variable root
+        set delays [apart::predict::tile_delays [file join $root runs stage] tdc_stage3 tt_27C]
+        set mismatch [apart::predict::tile_mismatch [file join $root runs stage mismatch.csv] tdc_stage3]
+        list [dict get $delays tt_27C] [dict get $mismatch samples] [dict get $mismatch lsb_sigma_ps]
+    } -result {{slow_ps 178.37 fast_ps 118.27 lsb_ps 60.10} 24 10.819}
+
+    test predict-4.4 {a tile the delay table lacks fails} -body {
+        variable root
+        apart::predict::tile_delays [file join $root runs stage] tdc_stage3_absent tt_27C
+    } -returnCodes error -match glob -result {*/tt_27C.csv holds no slow line of tdc_stage3_absent: characterise the tiles of layout/pairs first}
+
+    test predict-4.5 {a tile the mismatch table lacks fails} -body {
+        variable root
+        apart::predict::tile_mismatch [file join $root runs stage mismatch.csv] tdc_stage3_absent
+    } -returnCodes error -match glob -result {*/mismatch.csv holds no slow row of tdc_stage3_absent: characterise the tiles of layout/pairs first}
 
     test predict-4.2 {an output that is not a .md file fails} -body {
         apart::predict::main {--output runs/prediction.csv}

@@ -199,7 +199,18 @@ namespace eval apart_test::solve {
     test solve-5.5 {a garbled variant line is an error} -body {
         set path [makeFile "variant fast_buffer_1 fast_buffer fingers 1 unit \{minimum\n" variants.tcl [apart_test::folder solve_5_5]]
         apart::solve::variant_table $path
-    } -returnCodes error -match glob -result {* line 1 does not read as a list}
+    } -returnCodes error -match glob -result {variant table */variants.tcl does not read: missing close-brace}
+
+    test solve-5.6 {a variant with a parameter but no value is an error} -body {
+        set path [makeFile "variant fast_buffer_1 fast_buffer fingers 1 unit\n" variants.tcl [apart_test::folder solve_5_6]]
+        apart::solve::variant_table $path
+    } -returnCodes error -match glob -result {variant table */variants.tcl does not read: wrong # args: should be "dict create ?key value ...?"}
+
+    test solve-5.7 {the variant table reads as the schematic writer reads it} -body {
+        variable root
+        set table [apart::solve::variant_table [file join $root cells variants.tcl]]
+        list [dict get $table freeze_buffer_2_long_footer_0p60] [dict get $table fast_buffer_1_long]
+    } -result {{family freeze_buffer fingers 2 footer {0.60 0.15} forward long} {family fast_buffer fingers 1 unit long}}
 }
 
 apart_test::finish

@@ -77,8 +77,8 @@ For the nearest pair the fault puts `fast_buffer_2_long` on the stop line. The m
 
 The three-stage tile `tdc_stage3_pair_2_long_footer_0p60_fast_1_long` holds the nearest pair, so that both predictions meet in one tile.
 
-- `bin/apart-time-sizer predict --workers 7` re-simulated that tile at every corner and wrote `runs/prediction.md`. Every delay lands within 0.6 % of its prediction and the LSB 0.36 to 0.74 ps above it, so no corner misses the 10 % or the 1.5 ps bound. The stop line runs slightly faster beside the long-forward start line than beside `freeze_buffer_1`, which is finding M6 of the review table.
-- The same command ran 24 mismatch seeds of a chain of eleven of these tiles. The stage-LSB sigma came out 6.08 ps against the predicted 6.15 ps.
+- The characterisation simulates that tile at every corner like every tile of `layout/pairs`, and `bin/apart-time-sizer predict` compares its rows with the prediction in `runs/prediction.md`. A separate run of the same deck gave the same delays to the printed digit, so the command reads the tables and does not simulate again. Every delay lands within 0.6 % of its prediction and the LSB 0.36 to 0.74 ps above it, so no corner misses the 10 % or the 1.5 ps bound. The stop line runs slightly faster beside the long-forward start line than beside `freeze_buffer_1`, which is finding M6 of the review table.
+- The 24 mismatch seeds of a chain of eleven of these tiles give a stage-LSB sigma of 6.08 ps against the predicted 6.15 ps.
 - `bin/apart-time-sizer energy` ran a whole cycle of each line on that chain at tt and wrote `runs/energy.md`. The start line takes 64.2 fJ a stage against 68.7 fJ predicted and the stop line 64.5 against 58.8 fJ, so a conversion costs 3.09 pJ against the predicted 2.98 pJ, within the 15 % bound but above the energy row (finding M7).
 
 ## Checks of the tool

@@ -1,8 +1,8 @@
 # Prediction of the solved pair
 
-We put the solver's two line variants into one extracted three-stage tile and simulate its middle stage at every corner of the sizes. The solver predicts each line from that variant's own tile, where the other line is the default partner, and this run checks that both predictions hold when the two variants share a tile. Each rising delay must come within 10 % of its prediction and the LSB, the slow less the fast rising delay, within 1.5 ps.
+The solver's two line variants share one extracted three-stage tile of `layout/pairs`, whose middle stage `bin/apart-time-sizer characterise --workers 7` simulated at every corner with its mismatch seeds. The solver predicts each line from that variant's own tile, where the other line is the default partner, and this note checks that both predictions hold when the two variants share a tile. Each rising delay must come within 10 % of its prediction and the LSB, the slow less the fast rising delay, within 1.5 ps.
 
-Written by `bin/apart-time-sizer predict --workers 7` from `build/sizes.tcl`.
+Written by `bin/apart-time-sizer predict` from `build/sizes.tcl` and the characterisation tables.
 
 ## Pair
 
