@@ -26,7 +26,8 @@ cells:
 	tclsh cells/write_cells.tcl
 
 # LAYOUT
-layout: $(LEAF_VIEWS) $(TILES) pairs
+ENCODER_LEAVES = select_inverter transmission_mux code_nor enable_nand enable_driver
+layout: $(LEAF_VIEWS) $(TILES) build/layout/tdc_encoder.mag pairs
 pairs: $(PAIR_VIEWS)
 
 build/layout/leaf/%.mag: cells/variants.tcl $(wildcard layout/leaf/*.tcl)
@@ -46,6 +47,12 @@ build/layout/tdc_stage3_%.mag: layout/pairs layout/tile.tcl $(LEAF_VIEWS)
 	@rm -f $@
 	cd build/layout && TILE=tdc_stage3_$* $(MAGIC) $(CURDIR)/layout/tile.tcl </dev/null >tdc_stage3_$*.log 2>&1 \
 		|| { cat tdc_stage3_$*.log; exit 1; }
+
+build/layout/tdc_encoder.mag: layout/encoder.tcl cells/encoder.tcl $(ENCODER_LEAVES:%=build/layout/leaf/%.mag)
+	@mkdir -p build/layout
+	@rm -f $@
+	cd build/layout && $(MAGIC) $(CURDIR)/layout/encoder.tcl </dev/null >tdc_encoder.log 2>&1 \
+		|| { cat tdc_encoder.log; exit 1; }
 
 # NETLISTS
 netlist: $(TILES)
@@ -73,7 +80,11 @@ characterise: layout
 	bin/apart-time-sizer characterise --workers $(WORKERS)
 	bin/apart-time-sizer capacitance --workers $(WORKERS)
 
-CHARACTERISE_INPUTS = $(sort $(wildcard cells/*.spice layout/leaf/*.tcl)) layout/tile.tcl layout/pairs \
+# The encoder's own gates do not reach a stage tile, so they stay out of the
+# stage data's inputs.
+ENCODER_SOURCES = cells/encoder.tcl cells/tdc_encoder.spice cells/select_inverter.spice cells/transmission_mux.spice \
+	cells/code_nor.spice cells/enable_nand.spice cells/enable_driver.spice layout/leaf/transmission_mux.tcl layout/leaf/nor.tcl
+CHARACTERISE_INPUTS = $(sort $(filter-out $(ENCODER_SOURCES),$(wildcard cells/*.spice layout/leaf/*.tcl))) layout/tile.tcl layout/pairs \
 	benches/stage3_characterise.sp benches/stage3_mismatch.sp benches/stage3_transient.sp benches/stage3_nodes.sp \
 	tcl/characterise.tcl tcl/ngspice.tcl tcl/corners.tcl tcl/tiles.tcl tcl/energy.tcl signoff/tdc.limits.toml
 
@@ -95,6 +106,23 @@ prediction: sizes
 
 energy: sizes
 	bin/apart-time-sizer energy --workers $(WORKERS)
+
+# ENCODER
+# All 33 codes, their edges and the energy of a whole cycle on the extracted
+# encoder behind 32 extracted tap gates, at every corner.
+.PHONY: encoder
+ENCODER_INPUTS = $(ENCODER_SOURCES) cells/tap_gate.spice cells/variants.tcl layout/encoder.tcl layout/leaf/draw.tcl \
+	layout/leaf/inverter.tcl layout/leaf/nand.tcl benches/encoder_codes.sp tcl/encoder.tcl tcl/ngspice.tcl tcl/corners.tcl \
+	signoff/tdc.limits.toml
+encoder: build/extracted/tdc_encoder.spice build/extracted/tap_gate.spice
+	bin/apart-time-sizer encoder --workers $(WORKERS)
+	sha256sum $(ENCODER_INPUTS) > runs/encoder.inputs.sha256
+
+build/extracted/tdc_encoder.spice: build/layout/tdc_encoder.mag
+	signoff extract signoff/tdc.toml tdc_encoder
+
+build/extracted/tap_gate.spice: build/layout/leaf/tap_gate.mag
+	signoff extract signoff/tdc.toml tap_gate
 
 # Records the inputs that runs/stage was made from.
 stage-inputs:

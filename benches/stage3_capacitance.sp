@@ -11,7 +11,8 @@ small-signal node capacitance of the middle stage of the extracted three-stage t
 Vsupply vdd 0 {vdd}
 Vstart s0 0 0
 Vstop f0 0 0
-Xtile s0 f0 s1 f1 s2 f2 s3 f3 qb0 qb1 qb2 vdd 0 tdc_stage3
+* en stays low while the line fills, so the tile sees it tied to ground.
+Xtile s0 f0 s1 f1 s2 f2 s3 f3 qb0 qb1 qb2 0 vdd 0 tdc_stage3
 
 * PROBES
 * ngspice names a net inside an instance <instance>.<net> when it flattens the
@@ -28,8 +29,6 @@ Rprobe_xfast1_fm xtile.xfast1_fm probe_xfast1_fm 1e12
 Vprobe_xfast1_fm probe_xfast1_fm 0 dc 0 ac 0
 Rprobe_fz1 xtile.fz1 probe_fz1 1e12
 Vprobe_fz1 probe_fz1 0 dc 0 ac 0
-Rprobe_qb1 qb1 probe_qb1 1e12
-Vprobe_qb1 probe_qb1 0 dc 0 ac 0
 
 .control
 set num_threads=1
@@ -56,12 +55,11 @@ foreach state rest start stop
   let v_f2 = v(f2)
   let v_xfast1_fm = v(xtile.xfast1_fm)
   let v_fz1 = v(xtile.fz1)
-  let v_qb1 = v(qb1)
 
   * ONE NODE AT A TIME
   * The probe source takes the node's own operating voltage, so the operating
   * point does not move when it closes and only its AC current is new.
-  foreach node s2 sm1 f2 xfast1_fm fz1 qb1
+  foreach node s2 sm1 f2 xfast1_fm fz1
     setplot $operating_plot
     let node_v = v_$node
     echo "v_{$node}_{$state} = $&node_v"

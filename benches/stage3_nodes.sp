@@ -10,7 +10,8 @@ small-signal capacitance of the nodes that each line of the middle stage charges
 Vsupply vdd 0 {vdd}
 Vstart s0 0 0
 Vstop f0 0 0
-Xtile s0 f0 s1 f1 s2 f2 s3 f3 qb0 qb1 qb2 vdd 0 @CELL@
+* en stays low while the line fills, so the tile sees it tied to ground.
+Xtile s0 f0 s1 f1 s2 f2 s3 f3 qb0 qb1 qb2 0 vdd 0 @CELL@
 
 * PROBES
 * ngspice names a net inside an instance <instance>.<net> when it flattens the
@@ -21,8 +22,6 @@ Rprobe_sm1 xtile.sm1 probe_sm1 1e12
 Vprobe_sm1 probe_sm1 0 dc 0 ac 0
 Rprobe_s2 s2 probe_s2 1e12
 Vprobe_s2 probe_s2 0 dc 0 ac 0
-Rprobe_qb1 qb1 probe_qb1 1e12
-Vprobe_qb1 probe_qb1 0 dc 0 ac 0
 Rprobe_xlatch1_fb xtile.xlatch1_fb probe_xlatch1_fb 1e12
 Vprobe_xlatch1_fb probe_xlatch1_fb 0 dc 0 ac 0
 Rprobe_xfast1_fm xtile.xfast1_fm probe_xfast1_fm 1e12
@@ -50,12 +49,11 @@ foreach state rest passed
   set operating_plot = $curplot
   let v_sm1 = v(xtile.sm1)
   let v_s2 = v(s2)
-  let v_qb1 = v(qb1)
   let v_xlatch1_fb = v(xtile.xlatch1_fb)
 
   * The probe source takes the node's own operating voltage, so the operating
   * point does not move when it closes and only its AC current is new.
-  foreach node sm1 s2 qb1 xlatch1_fb
+  foreach node sm1 s2 xlatch1_fb
     setplot $operating_plot
     let node_v = v_$node
     echo "v_{$node}_{$state} = $&node_v"

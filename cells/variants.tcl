@@ -69,10 +69,13 @@ variant fast_buffer_2_long fast_buffer fingers 2 unit long
 variant fast_buffer_3_long fast_buffer fingers 3 unit long
 variant fast_buffer_1_matched fast_buffer fingers 1 unit matched
 
-# ISOLATION INVERTER AND TAP
+# ISOLATION INVERTER AND TAP GATE
+# The tap gate puts the same minimum device pair on s_out as an inverter
+# would, and holds qb high while en is low, so the encoder sees the
+# thermometer only once the conversion is over.
 variant isolation_inverter_1 isolation_inverter fingers 1
 variant isolation_inverter_2 isolation_inverter fingers 2
-variant tap_inverter tap_inverter
+variant tap_gate tap_gate
 
 # LATCH AND ITS KEEPER PULL-DOWN
 # The keeper is weak by a long always-on NMOS, drawn as a leaf of its own at
@@ -80,3 +83,13 @@ variant tap_inverter tap_inverter
 variant regeneration_latch regeneration_latch
 variant keeper_pulldown_1 keeper_pulldown weak {0.42 2.0}
 variant keeper_pulldown_2 keeper_pulldown weak {0.42 1.5}
+
+# ENCODER
+# Minimum gates throughout, since every node of the evaluated path is paid
+# for once a conversion. Only the en driver, which charges the column's en
+# wire and its 32 tap-gate inputs, has more than one finger.
+variant select_inverter select_inverter
+variant transmission_mux transmission_mux
+variant code_nor code_nor
+variant enable_nand enable_nand
+variant enable_driver enable_driver fingers 2

@@ -77,10 +77,55 @@ proc keeper_pulldown {p} {
     return [list "weak vdd vss" [fet XKW weak vdd vss vss nfet [dict get $p weak]]]
 }
 
-proc tap_inverter {p} {
-    set text [fet XP qb s_out vdd vdd pfet {0.42 0.15}]
-    append text [fet XN qb s_out vss vss nfet {0.42 0.15}]
-    return [list "s_out qb vdd vss" $text]
+# en sits next to the output, so s_out drives the bottom device as an
+# inverter's NMOS would
+proc tap_gate {p} {
+    set text [fet XPS qb s_out vdd vdd pfet {0.42 0.15}]
+    append text [fet XPE qb en vdd vdd pfet {0.42 0.15}]
+    append text [fet XNE qb en stack vss nfet {0.42 0.15}]
+    append text [fet XNS stack s_out vss vss nfet {0.42 0.15}]
+    return [list "s_out en qb vdd vss" $text]
+}
+
+# ENCODER GATES
+
+proc select_inverter {p} {
+    set text [fet XP q qb vdd vdd pfet {0.42 0.15}]
+    append text [fet XN q qb vss vss nfet {0.42 0.15}]
+    return [list "qb q vdd vss" $text]
+}
+
+# out follows upper while sel is high and lower while it is low
+proc transmission_mux {p} {
+    set text [fet XNU out sel upper vss nfet {0.42 0.15}]
+    append text [fet XPU out selb upper vdd pfet {0.42 0.15}]
+    append text [fet XNL out selb lower vss nfet {0.42 0.15}]
+    append text [fet XPL out sel lower vdd pfet {0.42 0.15}]
+    return [list "lower upper sel selb out vdd vss" $text]
+}
+
+proc code_nor {p} {
+    set text [fet XPA stack a vdd vdd pfet {0.42 0.15}]
+    append text [fet XPB y b stack vdd pfet {0.42 0.15}]
+    append text [fet XNA y a vss vss nfet {0.42 0.15}]
+    append text [fet XNB y b vss vss nfet {0.42 0.15}]
+    return [list "a b y vdd vss" $text]
+}
+
+proc enable_nand {p} {
+    set text [fet XPS enb start vdd vdd pfet {0.42 0.15}]
+    append text [fet XPD enb done vdd vdd pfet {0.42 0.15}]
+    append text [fet XND enb done stack vss nfet {0.42 0.15}]
+    append text [fet XNS stack start vss vss nfet {0.42 0.15}]
+    return [list "start done enb vdd vss" $text]
+}
+
+proc enable_driver {p} {
+    set letters [fingers [dict get $p fingers]]
+    set text ""
+    foreach letter $letters {append text [fet XP$letter en enb vdd vdd pfet {0.84 0.15}]}
+    foreach letter $letters {append text [fet XN$letter en enb vss vss nfet {0.42 0.15}]}
+    return [list "enb en vdd vss" $text]
 }
 
 # WRITE
@@ -91,3 +136,9 @@ foreach name $order {
     puts -nonewline $handle "* Written by cells/write_cells.tcl from cells/variants.tcl\n.subckt $name $ports\n$body.ends\n"
     close $handle
 }
+
+# ENCODER
+source [file join $here encoder.tcl]
+set handle [open [file join $folder tdc_encoder.spice] w]
+puts -nonewline $handle "* Written by cells/write_cells.tcl from cells/encoder.tcl\n[encoder::netlist]"
+close $handle

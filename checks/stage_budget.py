@@ -37,7 +37,6 @@ NODES = (
     ("f2", "stop"),
     ("xfast1_fm", "stop"),
     ("fz1", "stop"),
-    ("qb1", "start"),
 )
 STATES = ("rest", "start", "stop")
 RAIL_FRACTION = 0.1
@@ -633,7 +632,7 @@ def capacitance_section(facts):
         "so it adds to Re(I) only, while its drain junction and overlap are part of the node and count in Im(I).",
         "",
         "At rest `s0` and `f0` are both low. "
-        "The start-line nodes `s2`, `sm1` and `qb1` take their other level with `s0` high and `f0` low, "
+        "The start-line nodes `s2` and `sm1` take their other level with `s0` high and `f0` low, "
         "and the fast-line nodes `f2`, `xfast1_fm` and `fz1` with `f0` high and `s0` low. "
         "Start and stop are never high together, so no passed stage is frozen with its TG closed, which would add the keeper node to `sm1`. "
         f"The check requires each node to sit within {RAIL_FRACTION:.0%} of a rail in both states and each total to exceed its wiring. "

@@ -24,7 +24,8 @@ covers it.
      - One identical minimum tap inverter per stage drives ``qb<i>``, the only
        encoder load on the line. The ``line``, ``jitter`` and ``kickback``
        benches run on ``tdc_core``.
-     - Open. The minimum tap inverter is drawn as its own leaf, one per
+     - Open. The tap gate of R19, which puts the same minimum pair on
+       ``s<i+1>`` as the inverter did, is drawn as its own leaf, one per
        stage. The ``line`` bench on the extracted core at every corner and the
        test that keeps the extracted capacitance of every ``s<i>`` within 5 %
        of their mean need the 32-stage line.
@@ -461,6 +462,126 @@ measurements.
      - ``runs/energy.md``, ``runs/solve.md`` and the row
        ``unbuilt:tdc:stage_pair`` of ``signoff/pending``.
 
+Review of the encoder
+---------------------
+
+A fourth reading worked the encoder, the energy row and the code's timing
+against the architecture with logic-level counts and small runs. It gave
+six findings and one measurement, and the architecture note carries their
+fixes. The encoder step takes up R19 and R22 and measures the encoder's
+share of the energy row (M9).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 9 30 25 20
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R19. An encoder that follows the thermometer spends the energy row.
+     - high
+     - A static mux tree on ``qb`` counts through every code while the line
+       fills and toggles again while the start line resets from its first
+       stage. A logic-level count of the tree gives 66 rising node edges for
+       code 16 and 68 on average over the codes, against 13 and 16 when it
+       evaluates once, so at 3 to 5 fF a node it costs 0.66 to 1.1 pJ a
+       conversion.
+     - The tap stage is ``qb<i> = NAND(s<i+1>, en)``, with ``en`` rising
+       after ``done`` and falling with ``start``, so the encoder evaluates
+       once a conversion. The encoder with ``en`` gets at most 0.30 pJ at
+       every corner.
+     - Built. Every stage tile has the tap gate, and ``en`` is made in the
+       encoder. ``bin/apart-time-sizer encoder`` on the extracted encoder
+       behind 32 extracted tap gates counts at most one rising and one
+       falling edge of every code bit at every code and corner, and measures
+       0.87 to 0.98 pJ a conversion, over the share (M9). The ``energy`` row
+       of the core waits for the tiled core.
+   * - R20. The energy row holds at every corner, and C V² misses part of
+       it.
+     - high
+     - The nearest pair's chain takes 3.09 pJ at tt and 3.00 to 3.31 pJ over
+       the eleven corners, the most at ff and 125 °C, before the encoder.
+       C V² of its nodes gives 2.95 pJ, so short-circuit current, the reset
+       fight and leakage add 5 % at tt and 12 % at ff and 125 °C.
+     - The lines are held to 2.65 pJ at their worst corner. The solver
+       scales each corner's C V² by the measured ratio of a chain at that
+       corner, and the chosen pair's chain is measured at every corner.
+     - Open. The solver still holds the lines to the whole 3 pJ at tt, and
+       ``bin/apart-time-sizer energy`` runs the chain at tt only. The lean
+       stage pair takes this up.
+   * - R21. The start line's reset can lose the race to the stop line's.
+     - high
+     - Stage k gets its footer back when ``f<k>`` falls. At code 31 the
+       start reset must cross 31 stages first, with about 31 LSB of head
+       start, so a falling start stage that averages 2.5 ps over a falling
+       stop stage plus the LSB lets the frozen stage run on for codes 23 to
+       31.
+     - The falling start stage, measured with the stop high, must be no
+       slower than the falling stop stage plus the LSB at every corner, as a
+       constraint of the solver. The ``reset`` bench adds a code-31
+       conversion.
+     - Open. The characterisation measures both falling edges, and the
+       solver's constraint and the ``reset`` bench are not built.
+   * - R22. The code is cleared when ``start`` falls.
+     - high
+     - ``en`` falls with ``start``, which falls up to 34 LSB before
+       ``stop``. A code read just before ``stop`` falls reads 0 or bits on
+       their way to 0.
+     - ``code`` is valid from ``done`` plus the ``en`` and encoder delays
+       until ``start`` falls. W min per corner includes the largest input
+       delay, and the datasheet and the Verilog model give the over-range
+       limit. The ``codes`` bench reads inside that window.
+     - Measured for the encoder alone. The encoder run gives the ``en``
+       and encoder delays at every corner, and the code is valid 1.02 to
+       1.73 ns after ``done`` (the encoder note). ``en`` falls 71 to 141 ps
+       after the start line's first reset edge, which costs toggles and no
+       code. W min, the datasheet and the ``codes`` bench are open.
+   * - R23. A coarse print step moves the far transitions.
+     - high
+     - At 50 ps the LSB moved by 0.7 ps against 5 ps, so transition 31 moves
+       by about 20 ps.
+     - Each bench is held to what it gates by a comparison with a 5 ps run.
+     - The encoder run compares 20 ps with 5 ps at tt and ff_n40C on all 33
+       codes: the same codes and edges, energy within 0.7 %. The other
+       benches are open.
+   * - R24. Eight bisection steps cannot place three LSB/64 pairs.
+     - medium
+     - A pair at LSB/64 straddles its transition only if the bracket is no
+       wider than LSB/32, which takes 13 to 15 halvings. With 8 a good core
+       fails ``code_errors`` a quarter to half of the time.
+     - Each bisection starts from the ``line`` arrivals and goes to LSB/32
+       before its pair is placed, about 35 conversions a corner.
+     - Open, for the ``codes`` bench.
+   * - M8. The CI budget on the slowest host.
+     - measured
+     - Priced from a 33-stage conversion at 5 ps, the benches and faults come
+       to about 290 CPU-minutes on the slowest host seen, against the 90 left
+       after the build and tests.
+     - Benches are cut in their own methods, never in corners, seeds or rows.
+       A total over the budget is a listed miss naming the benches that break
+       it.
+     - The encoder run takes 173 to 204 CPU-seconds a corner on this host
+       (reference run 10.56 s), about 34 CPU-minutes for the eleven corners,
+       and stays out of ``make test``, which reads its committed results.
+       The budget note does not price it yet.
+   * - M9. The tap gates and ``en`` alone take more than the encoder's share.
+     - measured
+     - At tt and code 21 the 21 ``qb`` nets that fall carry 154 fF and
+       ``en`` 63 fF of the 410 fF that toggles. Each ``qb`` carries about
+       7 fF and ``en`` takes 28 fF of tap-gate inputs and 33 fF of the tap
+       gates' own straps. Over uniform codes ``en`` and the ``qb`` nets alone
+       come to about 0.6 pJ, twice the 0.30 pJ share, and the extracted
+       encoder takes 0.87 to 0.98 pJ, the most at ff_125C.
+     - No floorplan of the tree closes the gap. The share needs a smaller
+       ``en`` load and fewer or lighter ``qb`` nets, or the lines must leave
+       more of the row. With the lines at 3.02 pJ the core now needs about
+       1 pJ more than the row allows.
+     - ``runs/encoder.md``, the expected failure in
+       ``tests/test_encoder.py`` and the row ``tdc:spec:energy`` of
+       ``signoff/pending``.
+
 Open rows
 ---------
 
@@ -479,5 +600,8 @@ are open.
 - R2, R4, R8, R9, R11 and R17 wait for the ``codes`` bench, the ``jitter``
   bench, the equal-fingers fault, the BOR trip bench and the mismatch run.
 - R12 waits for the bandgap reference and its spread run, R13 for the
-  encoder and the ``codes`` and ``density`` benches, and R14 for the
-  ``codes`` bench.
+  ``codes`` and ``density`` benches on the core, and R14 for the ``codes``
+  bench. The encoder's own check of R13 runs on all 33 codes.
+- The encoder step covers R19 and measures M9, and R22 and R23 for the
+  encoder alone. R20, R21 and R24 wait for the lean stage pair, the
+  solver's reset constraint and the ``codes`` bench.

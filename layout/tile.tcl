@@ -68,15 +68,18 @@ proc tile::stage {cellname choice} {
     variable leaves
     array set leaves [list pulldown [dict get $choice pulldown] fast [dict get $choice fast] \
         isolation [dict get $choice isolation] latch regeneration_latch freeze [dict get $choice slow] \
-        tap tap_inverter]
+        tap tap_gate]
     variable strap
     variable weak
+    variable en
     set widths {}
     foreach role $order {
         lappend widths $role [width $leaves($role)]
     }
     load $leaves(fast)
     set strap [property strap]
+    load $leaves(tap)
+    set en [property en]
     foreach role {pulldown latch} {
         load $leaves($role)
         set weak($role) [property weak]
@@ -142,7 +145,16 @@ proc tile::line_ports {rows} {
     for {set i 0} {$i < $rows} {incr i} {
         lappend ports qb$i
     }
-    return [concat $ports vdd vss]
+    return [concat $ports en vdd vss]
+}
+
+# The tap leaves' m3 straps abut into one en column over all rows, which
+# takes one label in the top cell.
+proc tile::en_label {edges rows} {
+    variable en
+    array set left $edges
+    set x [expr {$left(tap) + $en}]
+    leaf::pin en metal3 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] [expr {$rows * $leaf::height}]
 }
 
 proc tile::save_views {cellname} {
@@ -213,7 +225,7 @@ proc tile::stage_netlist {i} {
     append text "xisolation$i f$i fz$i vdd vss $leaves(isolation)\n"
     append text "xlatch$i s$next f$i fz$i sm$i weak$i vdd vss $leaves(latch)\n"
     append text "xfreeze$i s$i fz$i sm$i s$next vdd vss $leaves(freeze)\n"
-    append text "xtap$i s$next qb$i vdd vss $leaves(tap)\n"
+    append text "xtap$i s$next en qb$i vdd vss $leaves(tap)\n"
     return $text
 }
 
@@ -244,6 +256,7 @@ if {[catch {
     tile::weak_wire $edges 0
     if {$tilename eq "tdc_stage3"} {
         tile::line_labels $edges $stagewidth 1
+        tile::en_label $edges 1
         leaf::pin vdd metal1 0 [expr {$leaf::height - 0.51}] $stagewidth [expr {$leaf::height - 0.07}]
         leaf::pin vss metal1 0 0.07 $stagewidth 0.51
         property FIXED_BBOX "0 0 [leaf::unit $stagewidth] [leaf::unit $leaf::height]"
@@ -268,6 +281,7 @@ if {[catch {
     array set left $edges
     tile::power_straps $left(pulldown) 3
     tile::line_labels $edges $stagewidth 3
+    tile::en_label $edges 3
     set top [expr {3 * $leaf::height}]
     set x $left(pulldown)
     leaf::pin vdd metal3 [expr {$x + $tile::power(vdd) - 0.20}] [expr {$top - 0.60}] [expr {$x + $tile::power(vdd) + 0.20}] [expr {$top - 0.07}]

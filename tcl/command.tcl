@@ -20,6 +20,11 @@ commands:
   energy         whole-cycle energy of a chain of the solved pair's tiles
                  against the prediction from node capacitances
                  --sizes build/sizes.tcl  --workers N  --output runs/energy.md
+  encoder        every code of the encoder and its tap gates at the locked
+                 corners, with edges, energy, delays and the C V^2 check at tt
+                 --corners a,b  --workers N  --step 20p  --compare yes|no
+                 --netlist build/extracted/tdc_encoder.spice
+                 --taps build/extracted/tap_gate.spice  --output runs/encoder.md
   predict        the solved pair's own tile at every corner and its mismatch
                  at tt, from the characterisation, against the prediction
                  --sizes build/sizes.tcl  --input runs/stage
@@ -51,6 +56,7 @@ proc apart::command::main {arguments} {
         fit {apart::fit::main $arguments}
         solve {apart::solve::main $arguments}
         energy {apart::energy::main $arguments}
+        encoder {apart::encoder::main $arguments}
         predict {apart::predict::main $arguments}
         help - -h - --help {puts $usage}
         default {error "unknown command '$command'\n$usage"}

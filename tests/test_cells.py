@@ -94,10 +94,12 @@ def test_every_line_variant_has_a_tile():
 
 def test_signoff_lists_every_leaf_and_tile():
     rows = pair_rows()
-    expected = variants() + DEFAULT_TILES + [row[0] for row in rows]
+    expected = variants() + ["tdc_encoder"] + DEFAULT_TILES + [row[0] for row in rows]
     table = configuration()
     assert table["library"]["cells"] == expected
     cells = {entry["name"]: entry for entry in table["cell"]}
+    assert cells["tdc_encoder"]["layout"] == "build/layout/tdc_encoder.mag"
+    assert cells["tdc_encoder"]["schematic"] == "cells/tdc_encoder.spice"
     for name in DEFAULT_TILES + [row[0] for row in rows]:
         assert cells[name]["layout"] == f"build/layout/{name}.mag"
         assert cells[name]["schematic"] == f"build/netlist/{name}.spice"

@@ -46,7 +46,7 @@ def test_missing_cpu_time_fails():
 
 
 def test_missing_capacitance_fails():
-    with pytest.raises(CheckError, match="run capacitance: no cap_qb1_stop_ff in the ngspice output"):
+    with pytest.raises(CheckError, match="run capacitance: no cap_fz1_stop_ff in the ngspice output"):
         stage_budget.parse_results("run capacitance", case("capacitance_missing.out"), stage_budget.CAPACITANCE_NAMES)
 
 

@@ -16,8 +16,10 @@ if {[catch {
     set parameters $variants($leafname)
     set family [dict get $parameters family]
     set scripts {freeze_buffer freeze_buffer.tcl fast_buffer fast_buffer.tcl
-        isolation_inverter inverter.tcl tap_inverter inverter.tcl
-        regeneration_latch regeneration_latch.tcl keeper_pulldown keeper_pulldown.tcl}
+        isolation_inverter inverter.tcl tap_gate nand.tcl
+        regeneration_latch regeneration_latch.tcl keeper_pulldown keeper_pulldown.tcl
+        select_inverter inverter.tcl transmission_mux transmission_mux.tcl code_nor nor.tcl
+        enable_nand nand.tcl enable_driver inverter.tcl}
     if {![dict exists $scripts $family]} {
         error "unknown family $family"
     }
@@ -38,14 +40,29 @@ if {[catch {
             # f_in passes on to the latch, so its track spans the whole leaf
             leaf::inverter $leafname [dict get $parameters fingers] f_in a t4 "" fz t3
         }
-        tap_inverter {
-            leaf::inverter $leafname 1 s_out b t1 0.46 qb t2
+        tap_gate {
+            leaf::tap_gate $leafname
         }
         regeneration_latch {
             leaf::regeneration_latch $leafname
         }
         keeper_pulldown {
             leaf::keeper_pulldown $leafname [dict get $parameters weak]
+        }
+        select_inverter {
+            leaf::select_inverter $leafname
+        }
+        transmission_mux {
+            leaf::transmission_mux $leafname
+        }
+        code_nor {
+            leaf::code_nor $leafname
+        }
+        enable_nand {
+            leaf::enable_nand $leafname
+        }
+        enable_driver {
+            leaf::enable_driver $leafname [dict get $parameters fingers]
         }
     }
     leaf::finish $folder $script

@@ -5,7 +5,7 @@ namespace eval apart_test::energy {
     variable root $apart_test::root
 
     # HAND TABLE
-    # tdc_hand at tt_27C: the start line's nodes add up to 5 + 7 + 1 + 2 =
+    # tdc_hand at tt_27C: the start line's nodes add up to 5 + 7 + 3 =
     # 15 fF and the stop line's to 3 + 7 + 4 = 14 fF. At 1.8 V that is
     # 15 x 3.24 = 48.6 fJ and 14 x 3.24 = 45.36 fJ. The other tile and the
     # other corner must not count.
@@ -13,8 +13,7 @@ namespace eval apart_test::energy {
     variable hand {
 tdc_hand,tt_27C,slow,sm1,4.5,5.5,5.0
 tdc_hand,tt_27C,slow,s2,7.0,7.0,7.0
-tdc_hand,tt_27C,slow,qb1,1.0,1.0,1.0
-tdc_hand,tt_27C,slow,xlatch1_fb,1.0,3.0,2.0
+tdc_hand,tt_27C,slow,xlatch1_fb,2.0,4.0,3.0
 tdc_hand,tt_27C,fast,xfast1_fm,3.0,3.0,3.0
 tdc_hand,tt_27C,fast,f2,7.0,7.0,7.0
 tdc_hand,tt_27C,fast,fz1,4.0,4.0,4.0
@@ -62,8 +61,8 @@ tdc_other,tt_27C,fast,f2,70.0,70.0,70.0
     } -returnCodes error -result {the node table holds 0 rows of fz1 on the fast line of tdc_hand at tt_27C, not 1}
 
     test energy-1.6 {a node capacitance of zero fails} -body {
-        apart::energy::predicted_fj [table zero qb1,1.0,1.0,1.0 qb1,0.0,0.0,0.0] tdc_hand tt_27C 1.8
-    } -returnCodes error -result {the node table gives qb1 of tdc_hand at tt_27C a capacitance of 0.0 fF}
+        apart::energy::predicted_fj [table zero xlatch1_fb,2.0,4.0,3.0 xlatch1_fb,0.0,0.0,0.0] tdc_hand tt_27C 1.8
+    } -returnCodes error -result {the node table gives xlatch1_fb of tdc_hand at tt_27C a capacitance of 0.0 fF}
 
     test energy-1.7 {a node capacitance just below zero fails} -body {
         apart::energy::predicted_fj [table negative fz1,4.0,4.0,4.0 fz1,0.1,-0.1,-0.001] tdc_hand tt_27C 1.8
@@ -87,7 +86,7 @@ tdc_other,tt_27C,fast,f2,70.0,70.0,70.0
     # and at the other rail with its line passed.
     proc results {args} {
         set common {}
-        foreach {node rest passed rest_v} {sm1 5.25 5.85 1.8 s2 7.25 7.51 0 qb1 1.33 1.29 1.8
+        foreach {node rest passed rest_v} {sm1 5.25 5.85 1.8 s2 7.25 7.51 0
                 xlatch1_fb 1.83 6.60 1.8 xfast1_fm 3.62 3.52 1.8 f2 7.08 7.07 0 fz1 3.91 3.90 1.8} {
             dict set common ${node}_rest_ff $rest
             dict set common ${node}_passed_ff $passed
@@ -97,12 +96,12 @@ tdc_other,tt_27C,fast,f2,70.0,70.0,70.0
         return [dict create common [dict merge $common $args] points {}]
     }
 
-    test energy-2.1 {a nodes run gives seven rows, each the mean of the node at rest and passed} -body {
+    test energy-2.1 {a nodes run gives six rows, each the mean of the node at rest and passed} -body {
         variable corner
         variable tile
         set rows [apart::energy::nodes_rows $tile $corner [results]]
         list [llength $rows] [lindex $rows 0] [lindex $rows end]
-    } -result {7 {tdc_stage3 tt_27C slow sm1 5.250 5.850 5.550} {tdc_stage3 tt_27C fast fz1 3.910 3.900 3.905}}
+    } -result {6 {tdc_stage3 tt_27C slow sm1 5.250 5.850 5.550} {tdc_stage3 tt_27C fast fz1 3.910 3.900 3.905}}
 
     test energy-2.2 {a node capacitance of zero in a nodes run fails and names the run} -body {
         variable corner
@@ -113,8 +112,8 @@ tdc_other,tt_27C,fast,f2,70.0,70.0,70.0
     test energy-2.3 {a node that does not change level when its line passes fails} -body {
         variable corner
         variable tile
-        apart::energy::nodes_rows $tile $corner [results v_qb1_passed 1.79]
-    } -returnCodes error -result {tdc_stage3 nodes at tt_27C: qb1 stays high when its line passes}
+        apart::energy::nodes_rows $tile $corner [results v_sm1_passed 1.79]
+    } -returnCodes error -result {tdc_stage3 nodes at tt_27C: sm1 stays high when its line passes}
 
     test energy-2.4 {a stand-in ngspice that fails stops the nodes run} -setup {
         set saved $apart::ngspice::program

@@ -97,7 +97,7 @@ namespace eval apart_test::predict {
         set delays [apart::predict::tile_delays [file join $root runs stage] tdc_stage3 tt_27C]
         set mismatch [apart::predict::tile_mismatch [file join $root runs stage mismatch.csv] tdc_stage3]
         list [dict get $delays tt_27C] [dict get $mismatch samples] [dict get $mismatch lsb_sigma_ps]
-    } -result {{slow_ps 178.37 fast_ps 118.27 lsb_ps 60.10} 24 10.819}
+    } -result {{slow_ps 176.56 fast_ps 118.28 lsb_ps 58.28} 24 10.853}
 
     test predict-4.4 {a tile the delay table lacks fails} -body {
         variable root

@@ -1,0 +1,91 @@
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "checks"))
+import encoder_logic  # noqa: E402
+
+CASES = ROOT / "tests" / "cases" / "encoder_logic"
+
+
+@pytest.fixture(scope="module")
+def devices():
+    return encoder_logic.encoder_devices(None, [])
+
+
+def swapped_copy(tmp_path):
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "cells", copy / "cells")
+    subprocess.run(["patch", "-p1", "-s", "-i", str(ROOT / "tests" / "faults" / "encoder_swapped_bits.patch")],
+                   cwd=copy, check=True)
+    return copy / "cells"
+
+
+# CODES
+
+def test_every_code_of_the_schematic_is_right(devices):
+    assert encoder_logic.wrong_codes(devices) == []
+
+
+def test_the_code_stays_zero_until_en(devices):
+    assert encoder_logic.read_code(devices, 32, start=0) == 0
+    assert encoder_logic.read_code(devices, 32, done=0) == 0
+
+
+def test_full_scale_forces_the_lower_bits(devices):
+    assert encoder_logic.read_code(devices, 31) == 31
+    assert encoder_logic.read_code(devices, 32) == 32
+
+
+def test_swapped_bits_give_wrong_codes_in_both_orders(tmp_path):
+    cells = swapped_copy(tmp_path)
+    others = [path for path in sorted(cells.glob("*.spice")) if path.name != "tdc_encoder.spice"]
+    misses = encoder_logic.wrong_codes(encoder_logic.encoder_devices(cells / "tdc_encoder.spice", others))
+    assert (4, 8, [2, 3]) in misses
+    assert (8, 4, [2, 3]) in misses
+    assert all(code not in (0, 1, 2, 3, 16, 32) for code, _, _ in misses)
+
+
+def test_the_command_fails_on_the_swapped_copy(tmp_path):
+    cells = swapped_copy(tmp_path)
+    others = [str(path) for path in sorted(cells.glob("*.spice")) if path.name != "tdc_encoder.spice"]
+    result = subprocess.run([sys.executable, str(ROOT / "checks" / "encoder_logic.py"),
+                             str(cells / "tdc_encoder.spice"), *others], capture_output=True, text=True)
+    assert result.returncode == 1
+    assert "code 4 read as 8, bits 2,3 differ" in result.stdout
+
+
+# INPUTS
+
+def test_a_garbled_netlist_fails():
+    with pytest.raises(encoder_logic.NetlistError, match="four nodes"):
+        encoder_logic.read_subcircuits([CASES / "garbled.spice"])
+
+
+def test_a_missing_netlist_fails(tmp_path):
+    result = subprocess.run([sys.executable, str(ROOT / "checks" / "encoder_logic.py"), str(tmp_path / "none.spice")],
+                            capture_output=True, text=True)
+    assert result.returncode == 2
+
+
+def test_a_floating_gate_leaves_the_output_undecided():
+    subcircuits = encoder_logic.read_subcircuits([CASES / "floating.spice"])
+    devices = encoder_logic.flatten(subcircuits, "floating_inverter", ["a", "y", "vdd", "vss"])
+    assert encoder_logic.evaluate(devices, {"a": 1}).get("y") is None
+    assert encoder_logic.evaluate(devices, {"a": 0})["y"] == 1
+
+
+def test_a_fight_is_an_error():
+    devices = [("p", "y", "a", "vdd"), ("n", "y", "b", "vss")]
+    with pytest.raises(encoder_logic.NetlistError, match="fight"):
+        encoder_logic.evaluate(devices, {"a": 0, "b": 1})
+
+
+def test_the_cascaded_tree_kept_for_comparison_gives_every_code():
+    others = [path for path in sorted((ROOT / "cells").glob("*.spice")) if path.name != "tdc_encoder.spice"]
+    devices = encoder_logic.encoder_devices(CASES / "cascaded_tdc_encoder.spice", others)
+    assert encoder_logic.wrong_codes(devices) == []

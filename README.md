@@ -2,7 +2,7 @@
 
 apart-time-sizer sizes timing and supply blocks on SKY130. We prove it on a 32-stage freeze Vernier time-to-digital converter built from buffer stages, and on the brown-out monitor of the 3.3 V rail that feeds it. The method follows "A CMOS 0.23pJ Freeze Vernier Time-to-Digital Converter", sections II and III.
 
-This release holds the leaf families of the converter's stage. Each leaf comes in the variants that the sizing grid needs, drawn in Magic from one parametrised script a family. The default leaves are abutted into a one-stage tile and a three-stage tile, and every other variant gets a three-stage tile of its own. All are taken through DRC, LVS and extraction.
+This release holds the leaf families of the converter's stage and its encoder. Each leaf comes in the variants that the sizing grid needs, drawn in Magic from one parametrised script a family. The default leaves are abutted into a one-stage tile and a three-stage tile, and every other variant gets a three-stage tile of its own. All are taken through DRC, LVS and extraction. The encoder `tdc_encoder` is a column of its own gate leaves beside the line, and every stage's tap is a gate that the encoder's `en` opens once a conversion is over (doc/encoder.md).
 
 The sizing tool, `bin/apart-time-sizer`, now runs its first three steps. `characterise` extracts every variant's three-stage tile, measures the middle stage's delays at the eleven locked corners and each line's mismatch at tt, and writes the tables in `runs/stage/`. `fit` fits the delay model of every variant at every corner into `runs/stage/model.json`. `solve` predicts the LSB, energy and mismatch of every pair of a slow and a fast variant, picks the pair, and writes `build/sizes.tcl` and the report `runs/solve.md`.
 
@@ -23,6 +23,7 @@ On a fresh machine, from the project's root:
 | `make cells` | rewrites the leaf schematics in `cells/` from the variant table `cells/variants.tcl` |
 | `make pairs` | draws the three-stage tile of every variant listed in `layout/pairs` (`make layout` includes them) |
 | `make characterise` | runs `bin/apart-time-sizer characterise` and `capacitance` on every tile with `WORKERS` ngspice runs side by side (default 2) and rewrites `runs/stage/` |
+| `make encoder` | runs `bin/apart-time-sizer encoder` on the extracted encoder and 32 extracted tap gates at the eleven corners, rewrites `runs/encoder.md` and `runs/encoder.csv` with every code, its edges and energy, and records the inputs in `runs/encoder.inputs.sha256` |
 | `make stage-grid` | extracts every three-stage tile and rewrites the stage-grid note from their free-running stage delays and node wiring at `STAGE_CORNERS` (default `tt_27C`) |
 
 `.ci/run` installs the Debian and Python packages first and then calls `make test`. It prints `signoff/pending` at the end.
@@ -42,6 +43,7 @@ Every package the specification names is served on this machine, so nothing stan
 | --- | --- |
 | `cells/` | the variant table, the schematic writer and the leaf schematics it writes, apart from the layout |
 | `layout/leaf/` | one Magic Tcl drawing script per leaf family, with the shared helpers in `draw.tcl` |
+| `cells/encoder.tcl`, `layout/encoder.tcl` | the encoder's mux tree, from which the schematic writer and the Magic Tcl assembly of `tdc_encoder` both work |
 | `layout/tile.tcl`, `layout/pairs` | the Magic Tcl tiler for `tdc_stage`, `tdc_stage3` and the tiles that `layout/pairs` lists, which also writes their schematics |
 | `bin/apart-time-sizer`, `tcl/` | the sizing tool's command line and its Tcl package `apart` |
 | `benches/` | ngspice decks |
@@ -49,7 +51,7 @@ Every package the specification names is served on this machine, so nothing stan
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest tests, the tool's tcltest tests in `tests/tcl/`, and our own inputs in `tests/cases/` |
 | `runs/stage/` | the characterisation tables and the delay model, each headed by the command that wrote it |
-| `runs/` | the solver's report, the re-simulation of the chosen pair and the energy check |
+| `runs/` | the solver's report, the re-simulation of the chosen pair, the energy check and the encoder run |
 | `doc/` | design notes, the review table and the budget |
 
 Build products go under `build/`. The leaf `.mag` files are drawn there by `make layout`, so the drawing scripts are the sources.

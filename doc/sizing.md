@@ -19,7 +19,7 @@ A worst residual above 3 % of the delay stops the fit with an error that names t
 | energy per conversion | C V² at tt over uniform input delays, 32 stages of the stop line and half of them of the start line, from `runs/stage/nodes.csv` |
 | stage-LSB sigma | the slow variant's and the fast variant's sigmas of the mismatch table, added in quadrature, and divided by the LSB at tt |
 
-Each node of the energy sum comes from the tile of the variant that sets it. `sm1`, `s2`, `qb1` and the keeper node belong to the start line's variant, `xfast1_fm` and `f2` to the stop line's. `fz1` is a stop-line node but carries the footers' gates, so it too comes from the start line's tile.
+Each node of the energy sum comes from the tile of the variant that sets it. `sm1`, `s2` and the keeper node belong to the start line's variant, `xfast1_fm` and `f2` to the stop line's. `fz1` is a stop-line node but carries the footers' gates, so it too comes from the start line's tile. `qb1` is not in the sum. The tap gate holds it high while the line fills, and its charge, paid once `en` rises, is the encoder's (the encoder note).
 
 A pair is inside the limits when its tt LSB lies in the `lsb_typ` window, its worst corner in the `lsb` window, its energy at or under the `energy` row and its sigma at or under 0.3 LSB. The windows and the energy bound are read from the locked limits. Pairs inside rank by their tt LSB's distance from 15 ps, then by the worst corner's margin. Pairs outside rank behind them by their largest excess over a bound, as a share of that bound. The solver writes the first pair to `build/sizes.tcl` and all of them to `runs/solve.md`. When no pair is inside, it still writes the nearest pair, marked `within no`, and stops with an error that lists the rows and corners blocking every pair.
 
@@ -27,34 +27,34 @@ The solver also predicts the equal-fingers fault. It gives the fast buffer the c
 
 ## Result
 
-The figures of this section come from `bin/apart-time-sizer solve` on the tables of `bin/apart-time-sizer characterise --workers 7` and `bin/apart-time-sizer capacitance --workers 7`, and `runs/solve.md` lists every pair.
+The figures of this section come from `bin/apart-time-sizer solve` on the tables of `bin/apart-time-sizer characterise --workers 6` and `bin/apart-time-sizer capacitance --workers 6`, run on the tiles with the tap gate, and `runs/solve.md` lists every pair.
 
 No pair of the grid lies inside every limit, and `make` fails with the rows that block each of the 154 pairs (22 start-line variants against 7 stop-line variants). The nearest pair, by its largest excess over a bound, is `freeze_buffer_2_long_footer_0p60` with `fast_buffer_1_long`. Its sizes are in `build/sizes.tcl` with `within no`.
 
 | corner | slow (ps) | fast (ps) | LSB (ps) |
 | --- | --- | --- | --- |
-| tt_27C | 155.62 | 135.87 | 19.75 |
-| tt_n40C | 155.35 | 134.91 | 20.45 |
-| tt_125C | 153.67 | 135.82 | 17.84 |
-| ss_n40C | 185.95 | 153.56 | 32.39 |
-| ss_125C | 187.48 | 155.17 | 32.31 |
-| ff_n40C | 130.38 | 118.22 | 12.16 |
-| ff_125C | 127.87 | 119.00 | 8.87 |
-| sf_n40C | 159.56 | 145.61 | 13.95 |
-| sf_125C | 150.29 | 139.83 | 10.46 |
-| fs_n40C | 155.90 | 127.91 | 27.99 |
-| fs_125C | 160.31 | 133.82 | 26.49 |
+| tt_27C | 154.07 | 135.88 | 18.19 |
+| tt_n40C | 153.67 | 134.92 | 18.75 |
+| tt_125C | 152.26 | 135.83 | 16.42 |
+| ss_n40C | 184.16 | 153.57 | 30.59 |
+| ss_125C | 185.94 | 155.18 | 30.75 |
+| ff_n40C | 128.81 | 118.22 | 10.59 |
+| ff_125C | 126.59 | 119.01 | 7.57 |
+| sf_n40C | 157.44 | 145.62 | 11.82 |
+| sf_125C | 148.74 | 139.84 | 8.90 |
+| fs_n40C | 154.39 | 127.92 | 26.48 |
+| fs_125C | 158.92 | 133.83 | 25.09 |
 
-It misses the `lsb` row at ss_n40C by 2.4 ps and the sigma bound with 6.15 ps, or 0.311 LSB. Its energy is 2.98 pJ.
+It misses the `lsb` row at ss_125C by 0.75 ps and the sigma bound with 5.90 ps, or 0.324 LSB. Its energy is 2.92 pJ. With the tap inverter, in the characterisation of commit 9d8d438, the same pair gave 19.75 ps at tt, 32.39 ps at ss_n40C and 2.98 pJ, since `qb` loaded `s` and switched with the line.
 
 The pairs that come nearest on each row are these.
 
 | slow | fast | tt LSB (ps) | corners (ps) | energy (pJ) | sigma (LSB) | misses |
 | --- | --- | --- | --- | --- | --- | --- |
-| `freeze_buffer_3_long_footer_0p76_input_0p50_by_0p18` | `fast_buffer_1_long` | 16.62 | 6.67 to 27.83 | 3.28 | 0.257 | energy |
-| `freeze_buffer_3_long_footer_0p76_input_0p63_by_0p20` | `fast_buffer_1_long` | 17.87 | 10.28 to 24.47 | 3.36 | 0.218 | energy |
-| `freeze_buffer_2_long_footer_0p68` | `fast_buffer_1_long` | 16.97 | 6.40 to 29.13 | 2.99 | 0.361 | sigma |
-| `freeze_buffer_2_footer_0p60` | `fast_buffer_1` | 15.31 | 11.83 to 19.32 | 2.68 | 0.529 | sigma |
+| `freeze_buffer_3_long_footer_0p76_input_0p50_by_0p18` | `fast_buffer_1_long` | 15.20 | 5.50 to 26.30 | 3.22 | 0.279 | lsb at ff_125C, energy |
+| `freeze_buffer_3_long_footer_0p76_input_0p63_by_0p20` | `fast_buffer_1_long` | 16.62 | 9.11 to 23.41 | 3.29 | 0.237 | energy |
+| `freeze_buffer_2_long_footer_0p68` | `fast_buffer_1_long` | 15.40 | 5.12 to 27.35 | 2.93 | 0.381 | lsb at ff_125C, sigma |
+| `freeze_buffer_2_footer_0p60` | `fast_buffer_1` | 13.80 | 10.64 to 17.73 | 2.61 | 0.595 | sigma |
 
 The longer stack input brings the start line's sigma down to 2.6 to 3.1 ps and makes the start line follow the long fast buffer over the corners, but its gates, the long forward PMOS and three wide footers add about 0.3 pJ. The row stays open in `signoff/pending` with these figures.
 
@@ -64,22 +64,22 @@ Before this step no pair near 15 ps met the sigma bound (finding M4 of the revie
 
 1. Longer footers, 0.76 um wide and 0.225 or 0.30 um long, with three stacks. The start line's sigma stayed at 4.4 to 4.5 ps, so the footer does not set it.
 2. A longer stack input NMOS, 0.63/0.225, in three and four stacks. The sigma fell to 2.6 ps and the line followed the long fast buffer over the corners, but at 159 ps it gave 23.3 ps at tt. A fourth stack changed neither figure.
-3. Shorter long inputs, 0.50/0.18 and 0.63/0.20. These gave the two long-input pairs of the table above, inside the LSB windows and the sigma bound at 3.28 and 3.36 pJ.
+3. Shorter long inputs, 0.50/0.18 and 0.63/0.20. These gave the two long-input pairs of the table above, inside the LSB windows and the sigma bound at 3.28 and 3.36 pJ with the tap inverter. With the tap gate the 0.50/0.18 pair runs 1.4 ps faster and leaves the `lsb` window at ff_125C.
 4. Two stacks of long inputs with the minimum footer and forward PMOS, in four sizes, to take gate area off `fz`, `sm` and `s`. All four failed DRC, because the family script draws an input no wider than its footer, so none was kept. Extracted as drawn, they came to 2.92 to 2.98 pJ, and the one inside the typical window and the sigma bound (input 0.63/0.25, 16.1 ps and 0.24 LSB) reached 30.95 ps at ss_n40C.
 
-Two stacks of minimum devices, `freeze_buffer_2` with the long fast buffer, already come to 2.87 pJ by the same sum. The energy row therefore leaves almost no room for the gate area that the sigma bound asks of the start line, before the encoder adds its own share.
+Two stacks of minimum devices, `freeze_buffer_2` with the long fast buffer, already come to 2.80 pJ by the same sum. The energy row therefore leaves almost no room for the gate area that the sigma bound asks of the start line, before the encoder adds its own share.
 
 ## Equal-fingers fault
 
-For the nearest pair the fault puts `fast_buffer_2_long` on the stop line. The model predicts 54.3 ps at tt and 37.9 to 72.9 ps over the corners, so the fault leaves `lsb_typ` and `lsb` at every corner by far more than the 1.5 ps model error.
+For the nearest pair the fault puts `fast_buffer_2_long` on the stop line. The model predicts 52.8 ps at tt and 36.6 to 71.1 ps over the corners, so the fault leaves `lsb_typ` and `lsb` at every corner by far more than the 1.5 ps model error.
 
 ## Checks of the nearest pair
 
 The three-stage tile `tdc_stage3_pair_2_long_footer_0p60_fast_1_long` holds the nearest pair, so that both predictions meet in one tile.
 
-- The characterisation simulates that tile at every corner like every tile of `layout/pairs`, and `bin/apart-time-sizer predict` compares its rows with the prediction in `runs/prediction.md`. A separate run of the same deck gave the same delays to the printed digit, so the command reads the tables and does not simulate again. Every delay lands within 0.6 % of its prediction and the LSB 0.36 to 0.74 ps above it, so no corner misses the 10 % or the 1.5 ps bound. The stop line runs slightly faster beside the long-forward start line than beside `freeze_buffer_1`, which is finding M6 of the review table.
-- The 24 mismatch seeds of a chain of eleven of these tiles give a stage-LSB sigma of 6.08 ps against the predicted 6.15 ps.
-- `bin/apart-time-sizer energy` ran a whole cycle of each line on that chain at tt and wrote `runs/energy.md`. The start line takes 64.2 fJ a stage against 68.7 fJ predicted and the stop line 64.5 against 58.8 fJ, so a conversion costs 3.09 pJ against the predicted 2.98 pJ, within the 15 % bound but above the energy row (finding M7).
+- The characterisation simulates that tile at every corner like every tile of `layout/pairs`, and `bin/apart-time-sizer predict` compares its rows with the prediction in `runs/prediction.md`. A separate run of the same deck gave the same delays to the printed digit, so the command reads the tables and does not simulate again. Every delay lands within 0.6 % of its prediction and the LSB 0.37 to 0.76 ps above it, so no corner misses the 10 % or the 1.5 ps bound. The stop line runs slightly faster beside the long-forward start line than beside `freeze_buffer_1`, which is finding M6 of the review table.
+- The 24 mismatch seeds of a chain of eleven of these tiles give a stage-LSB sigma of 5.65 ps against the predicted 5.90 ps.
+- `bin/apart-time-sizer energy` ran a whole cycle of each line on that chain at tt and wrote `runs/energy.md`. The start line takes 59.5 fJ a stage against 64.6 fJ predicted and the stop line 64.5 against 58.8 fJ, so a conversion costs 3.02 pJ against the predicted 2.92 pJ, within the 15 % bound but above the energy row (finding M7). With the tap inverter the start line took 64.2 fJ a stage and the conversion 3.09 pJ.
 
 ## Checks of the tool
 
@@ -97,7 +97,7 @@ A swapped edge fails the first row, since the rising and falling fits of every t
 
 ## What it leaves out
 
-- The encoder's energy. Every energy figure here covers the two lines only.
+- The encoder's energy. Every energy figure here covers the two lines only. The encoder with `en` takes 0.87 to 0.98 pJ a conversion on its own (the encoder note).
 - Energy at other corners than tt, and mismatch at other corners and with more than 24 seeds.
 - The partner of each line in the prediction. A pair is checked in a tile of its own only once it is chosen.
 - A freeze-buffer script that draws an input wider than its footer, which the fourth round needed.

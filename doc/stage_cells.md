@@ -1,6 +1,6 @@
 # Stage cells
 
-One stage of the freeze Vernier line is six leaf cells abutted in a row. From left to right they are the keeper pull-down, the fast buffer, the isolation inverter, the regeneration latch, the freeze buffer and the tap inverter. The stop line enters the fast buffer and goes on to the isolation inverter and to the latch's TG, which sits at the latch's left edge. The freeze control `fz` runs from the isolation inverter through the TG to the footers of the freeze buffer. The latch's keeper sits at its right edge, so `sm` and the start line output reach it from the freeze buffer next door. The tap inverter stands at the right edge, where the encoder will be placed.
+One stage of the freeze Vernier line is six leaf cells abutted in a row. From left to right they are the keeper pull-down, the fast buffer, the isolation inverter, the regeneration latch, the freeze buffer and the tap gate. The stop line enters the fast buffer and goes on to the isolation inverter and to the latch's TG, which sits at the latch's left edge. The freeze control `fz` runs from the isolation inverter through the TG to the footers of the freeze buffer. The latch's keeper sits at its right edge, so `sm` and the start line output reach it from the freeze buffer next door. The tap gate stands at the right edge, next to the encoder. It gives `qb = NAND(s_out, en)`, so `qb` stays high while the line fills and the encoder sees the thermometer only once `en` rises after the conversion (the encoder note).
 
 The keeper is weak by a long always-on NMOS in series with its pull-down. That device is 1.5 or 2.0 um long and is the widest piece of the stage. Drawn inside the latch, it lay under `sm` and `fz` (and under `f` once the TG moved beside the freeze buffer). We therefore draw it as a leaf of its own at the left end, where no line net passes. Its one node, `weak`, reaches the latch on metal 4 over the `vss` rail.
 
@@ -25,7 +25,7 @@ Each family is one parametrised Magic Tcl script in `layout/leaf/`, and each var
 | isolation inverter | `isolation_inverter_1`, `_2` | 1 or 2 fingers of NMOS 0.42/0.15 and PMOS 0.42/0.15, two fingers sharing their drain |
 | regeneration latch | `regeneration_latch` | keeper PMOS 0.42/0.15, keeper NMOS 0.42/0.15 with its source on `weak`, TG NMOS and PMOS 0.42/0.15 |
 | keeper pull-down | `keeper_pulldown_1`, `_2` | one NMOS 0.42/2.0 or 0.42/1.5 from `weak` to `vss`, gate tied to `vdd` |
-| tap inverter | `tap_inverter` | NMOS 0.42/0.15 and PMOS 0.42/0.15 |
+| tap gate | `tap_gate` | NAND2 of minimum devices, NMOS 0.42/0.15 and PMOS 0.42/0.15. `s_out` drives the NMOS at the bottom of the stack and one PMOS, as a minimum inverter's pair would, and `en` the NMOS next to the output and the other PMOS |
 
 The longer-channel units are 1.5 times the minimum in W and L, and only the devices that carry the measured rising edge get them. The keeper is weak by its long pull-down, not by gate area on `s_out`, so the start line carries only minimum gates. The two keeper pull-downs are the latch's two keeper sizes. Their reset-fight margins against both forward units at the eleven corners are in the reset-fight note.
 
@@ -42,9 +42,9 @@ The footer is also stepped in length at its widest, which again leaves `s` and `
 | isolation inverter | `f_in fz vdd vss` |
 | `regeneration_latch` | `s_out f_in fz sm weak vdd vss` |
 | keeper pull-down | `weak vdd vss` |
-| `tap_inverter` | `s_out qb vdd vss` |
-| `tdc_stage` | `s0 f0 s1 f1 qb0 vdd vss` |
-| `tdc_stage3` and the tiles of `layout/pairs` | `s0 f0 s1 f1 s2 f2 s3 f3 qb0 qb1 qb2 vdd vss` |
+| `tap_gate` | `s_out en qb vdd vss` |
+| `tdc_stage` | `s0 f0 s1 f1 qb0 en vdd vss` |
+| `tdc_stage3` and the tiles of `layout/pairs` | `s0 f0 s1 f1 s2 f2 s3 f3 qb0 qb1 qb2 en vdd vss` |
 
 ## Row plan
 
@@ -54,16 +54,16 @@ Signals between leaves run on four horizontal metal 2 tracks.
 
 | track | centre (um) | nets |
 | --- | --- | --- |
-| t1 | 2.90 | `s_out` from the freeze buffer to the keeper and the tap, `f_out` between the drains of a fast buffer of two or three fingers |
+| t1 | 2.90 | `s_out` from the freeze buffer to the keeper and the tap gate, `f_out` between the drains of a fast buffer of two or three fingers |
 | t3 | 2.05 | `fz` from the isolation inverter through the TG to the footers |
-| t2 | 1.50 | `sm` from the TG to the freeze buffer, `qb` out of the tap |
+| t2 | 1.50 | `sm` from the TG to the freeze buffer, `qb` out of the tap gate |
 | t4 | 1.00 | `f_in` from the fast buffer to the isolation inverter and the TG, `s_in` inside the freeze buffer |
 
-The line nets cross rows on metal 2 straps. The start line's strap sits 0.30 um inside the freeze buffer's left edge, next to its input pad. The stop line's strap sits on the fast buffer's last output drain, so that the output needs no run back across the leaf. The fast buffer records that position in its `strap` property, and the tiler reads it. Two metal 3 straps over the keeper pull-down join all `vdd` rails and all `vss` rails of a tile through via1 and via2.
+The line nets cross rows on metal 2 straps. The start line's strap sits 0.30 um inside the freeze buffer's left edge, next to its input pad. The stop line's strap sits on the fast buffer's last output drain, so that the output needs no run back across the leaf. The fast buffer records that position in its `strap` property, and the tiler reads it. Two metal 3 straps over the keeper pull-down join all `vdd` rails and all `vss` rails of a tile through via1 and via2. `en` runs on a metal 3 strap over the tap gate from the bottom to the top of the row, so the rows of a column join it by abutment. It drops to its gate through via2 and via1 between the `s_out` and `qb` tracks.
 
 ## Tiles
 
-`layout/tile.tcl` runs in Magic. With no arguments it abuts the default leaves (`keeper_pulldown_1`, `fast_buffer_1`, `isolation_inverter_1`, `regeneration_latch`, `freeze_buffer_1` and `tap_inverter`) into `tdc_stage` and places three such rows into `tdc_stage3`. With `TILE` set it builds that three-stage tile from the leaves that `layout/pairs` gives it. `make pairs` builds every tile in that file, and `make layout` builds the leaves, the default tiles and the pairs. Each tile of `layout/pairs` characterises one leaf variant, and all its other leaves are those of `tdc_stage3`. Slow-line variants meet `fast_buffer_1`, and fast-line variants meet `freeze_buffer_1`. The tiles under the file's solved pair candidates are the exception, since each holds a slow and a fast variant together. The tiler labels `s<i>`, `f<i>` and `qb<i>` in the top cell, draws the `weak` wire of each row, and writes `.mag`, GDS and the tile schematic from the leaf order it places.
+`layout/tile.tcl` runs in Magic. With no arguments it abuts the default leaves (`keeper_pulldown_1`, `fast_buffer_1`, `isolation_inverter_1`, `regeneration_latch`, `freeze_buffer_1` and `tap_gate`) into `tdc_stage` and places three such rows into `tdc_stage3`. With `TILE` set it builds that three-stage tile from the leaves that `layout/pairs` gives it. `make pairs` builds every tile in that file, and `make layout` builds the leaves, the default tiles and the pairs. Each tile of `layout/pairs` characterises one leaf variant, and all its other leaves are those of `tdc_stage3`. Slow-line variants meet `fast_buffer_1`, and fast-line variants meet `freeze_buffer_1`. The tiles under the file's solved pair candidates are the exception, since each holds a slow and a fast variant together. The tiler labels `s<i>`, `f<i>`, `qb<i>` and `en` in the top cell, draws the `weak` wire of each row, and writes `.mag`, GDS and the tile schematic from the leaf order it places.
 
 ## Results
 
