@@ -61,9 +61,8 @@ def test_mismatch_table_covers_every_tile():
 # SECOND SIMULATION OF THE DELAYS
 # The chain of the mismatch runs is another deck: eleven tiles, the kit's
 # mismatch section, free-running stages 1 to 31. Its mean stage delay must
-# agree with the middle stage of the tile at tt within 1 %. The chain's mean
-# lies at least 1.27 % from every tile's falling delay, so a swapped edge
-# fails.
+# agree with the middle stage of the tile at tt within 1 %. A swapped edge
+# fails only where the chain's mean lies more than 1 % from the falling delay.
 
 def test_middle_stage_against_the_chain():
     chain = {(row["tile"], row["line"]): float(row["mean_ps"]) for row in read_table(STAGE / "mismatch.csv")}
@@ -72,6 +71,17 @@ def test_middle_stage_against_the_chain():
             continue
         mean = chain[(row["tile"], row["line"])]
         assert float(row["delay_ps"]) == pytest.approx(mean, rel=0.01), (row["tile"], row["line"])
+
+
+@pytest.mark.xfail(strict=True, reason="the stop line of the three pair tiles falls 0.84 to 1.00 % from its "
+                   "chain's rising mean, inside the 1 % bound, so a swapped edge passes there")
+def test_a_swapped_edge_fails_against_the_chain_on_every_tile():
+    chain = {(row["tile"], row["line"]): float(row["mean_ps"]) for row in read_table(STAGE / "mismatch.csv")}
+    for row in typical_rows():
+        if row["edge"] != "fall" or row["extra_load_ff"] != "0":
+            continue
+        mean = chain[(row["tile"], row["line"])]
+        assert float(row["delay_ps"]) != pytest.approx(mean, rel=0.01), (row["tile"], row["line"])
 
 
 # SECOND SIMULATION OF THE CURRENTS

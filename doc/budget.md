@@ -1,6 +1,6 @@
 # Budget from the extracted stage tile
 
-The TDC line is 32 copies of one stage. This note gives the node capacitances of that stage and the simulation cost of one conversion, both from the extracted three-stage tile `tdc_stage3` in `build/extracted/tdc_stage3.spice`. This is a flat Magic extraction of the tile layout with wiring capacitance only, and `build/netlist/tdc_stage3.spice` is its schematic. It holds 54 devices, 18 a stage, with the present leaves `freeze_buffer_1` and `fast_buffer_1` on the two lines. The capacitances and the stage delays are taken on the middle stage of a tile, stage 1, so that its inputs come from a real stage 0 and its outputs drive a real stage 2. The cost is taken on a line of 11 tiles, 33 stages in all.
+The TDC line is 32 copies of one stage. This note gives the node capacitances of that stage and the simulation cost of one conversion, both from the extracted three-stage tile `tdc_stage3` in `build/extracted/tdc_stage3.spice`. This is a flat Magic extraction of the tile layout with wiring capacitance only, and `build/netlist/tdc_stage3.spice` is its schematic. It holds 60 devices, 20 a stage, with the present leaves `freeze_buffer_1` and `fast_buffer_1` on the two lines. The capacitances and the stage delays are taken on the middle stage of a tile, stage 1, so that its inputs come from a real stage 0 and its outputs drive a real stage 2. The cost is taken on a line of 11 tiles, 33 stages in all.
 
 ## How it runs
 
@@ -10,16 +10,15 @@ The check writes this note. All figures come from one run of `python3 checks/sta
 
 The wiring column is the sum of every extracted capacitor that touches the node, whatever the net on its other side. The totals come from small-signal AC runs at tt_27C that add gate and junction capacitance to the wiring. The tile sits in a static state and a probe source takes the node's operating-point voltage, read from an `op` just before, with 1 V of AC on top. C is Im(I)/(2 pi f) at 100 MHz. The node's own driver stays connected. Its output conductance carries a current in phase with the probe voltage, so it adds to Re(I) only, while its drain junction and overlap are part of the node and count in Im(I).
 
-At rest `s0` and `f0` are both low. The start-line nodes `s2`, `sm1` and `qb1` take their other level with `s0` high and `f0` low, and the fast-line nodes `f2`, `xfast1_fm` and `fz1` with `f0` high and `s0` low. Start and stop are never high together, so no passed stage is frozen with its TG closed, which would add the keeper node to `sm1`. The check requires each node to sit within 10% of a rail in both states and each total to exceed its wiring. The figures are from the capacitance run, logged in `build/stage_budget/capacitance/ngspice.log`.
+At rest `s0` and `f0` are both low. The start-line nodes `s2` and `sm1` take their other level with `s0` high and `f0` low, and the fast-line nodes `f2`, `xfast1_fm` and `fz1` with `f0` high and `s0` low. Start and stop are never high together, so no passed stage is frozen with its TG closed, which would add the keeper node to `sm1`. The check requires each node to sit within 10% of a rail in both states and each total to exceed its wiring. The figures are from the capacitance run, logged in `build/stage_budget/capacitance/ngspice.log`.
 
 | node | wiring (fF) | total, node low (fF) | total, node high (fF) | mean (fF) |
 | --- | --- | --- | --- | --- |
-| `s2` | 3.50 | 7.25 | 7.51 | 7.38 |
-| `sm1` | 2.59 | 5.85 | 5.25 | 5.55 |
-| `f2` | 3.32 | 7.08 | 7.07 | 7.07 |
+| `s2` | 3.56 | 7.30 | 7.58 | 7.44 |
+| `sm1` | 2.60 | 5.86 | 5.26 | 5.56 |
+| `f2` | 3.32 | 7.08 | 7.07 | 7.08 |
 | `xfast1_fm` | 1.07 | 3.52 | 3.62 | 3.57 |
-| `fz1` | 2.20 | 3.90 | 3.91 | 3.91 |
-| `qb1` | 0.51 | 1.29 | 1.33 | 1.31 |
+| `fz1` | 2.20 | 3.90 | 3.92 | 3.91 |
 
 ## Cross-check
 
@@ -39,62 +38,62 @@ We compare the AC mean of `f2` with a hand calculation from the device sizes in 
 | junction | 0.82 |
 | total | 8.20 |
 
-Against the AC mean of 7.07 fF the hand figure is +16%, inside the 30% that the check allows. A factor of 2 either way fails it.
+Against the AC mean of 7.08 fF the hand figure is +16%, inside the 30% that the check allows. A factor of 2 either way fails it.
 
 ## Transient at ss_125C
 
-The deck chains 11 instances of the tile into a 33-stage line of 594 devices. Tile k takes `s(3k)` and `f(3k)` and drives `s(3k+3)` and `f(3k+3)`, so the line runs from `s0` and `f0` to `s33` and `f33` with the outputs `qb0` to `qb32`. Two ideal pulses with 20 ps edges drive the line, the start at `s0` at 100 ps and the stop at `f0` at 800 ps.
+The deck chains 11 instances of the tile into a 33-stage line of 660 devices. Tile k takes `s(3k)` and `f(3k)` and drives `s(3k+3)` and `f(3k+3)`, so the line runs from `s0` and `f0` to `s33` and `f33` with the outputs `qb0` to `qb32`. Two ideal pulses with 20 ps edges drive the line, the start at `s0` at 100 ps and the stop at `f0` at 800 ps.
 
-The start edge leaves `s3` 307 ps before the stop reaches `f2`, so the start passes stage 1 before the stop can freeze it. The faster stop then gains on the start and freezes the start line where it overtakes it. At the end of the run 8 of the nodes `s1` to `s33` are above half the supply, so the conversion gave code 8. This is one real conversion with a frozen stage, not a full-scale one. The check fails a run whose code is 0 or 33, since an empty or full line is not a conversion.
+The start edge leaves `s3` 310 ps before the stop reaches `f2`, so the start passes stage 1 before the stop can freeze it. The faster stop then gains on the start and freezes the start line where it overtakes it. At the end of the run 8 of the nodes `s1` to `s33` are above half the supply, so the conversion gave code 8. This is one real conversion with a frozen stage, not a full-scale one. The check fails a run whose code is 0 or 33, since an empty or full line is not a conversion.
 
-The run lasts 6.50 ns, and `f33` rises 961 ps before it ends. The check fails a run in which `f33` does not rise. The print step is 5 ps. Both delays run from 0.9 V on the stage input to 0.9 V on its output, on rising edges.
+The run lasts 6.50 ns, and `f33` rises 960 ps before it ends. The check fails a run in which `f33` does not rise. The print step is 5 ps. Both delays run from 0.9 V on the stage input to 0.9 V on its output, on rising edges.
 
 | figure | value |
 | --- | --- |
-| slow delay, `s1` to `s2` | 231.5 ps |
+| slow delay, `s1` to `s2` | 229.6 ps |
 | fast delay, `f1` to `f2` | 146.9 ps |
 | code | 8 of 33 |
-| transient CPU time, median of 3 runs | 7.51 s |
-| transient CPU time, lowest and highest run | 7.10 s and 8.94 s |
-| model load, median of 3 runs | 5.04 s |
+| transient CPU time, median of 3 runs | 17.17 s |
+| transient CPU time, lowest and highest run | 15.32 s and 17.34 s |
+| model load, median of 3 runs | 5.63 s |
 
 The transient CPU time is the `Transient analysis time` line and the model load the `Netlist loading time` line that `rusage all` prints after the run. The runs below also give the subcircuit expansion and netlist parsing lines, their sum with the other two, and the CPU time that the operating system reports for the whole ngspice process.
 
 | run | transient (s) | load (s) | expansion (s) | parsing (s) | sum (s) | process (s) |
 | --- | --- | --- | --- | --- | --- | --- |
-| 1 | 7.513 | 5.04 | 5.08 | 1.33 | 18.96 | 17.89 |
-| 2 | 8.937 | 4.48 | 5.82 | 1.86 | 21.09 | 19.50 |
-| 3 | 7.096 | 5.87 | 7.42 | 2.79 | 23.17 | 20.63 |
+| 1 | 15.318 | 5.40 | 8.20 | 3.46 | 32.38 | 29.31 |
+| 2 | 17.167 | 6.24 | 11.78 | 4.77 | 39.95 | 35.70 |
+| 3 | 17.341 | 5.63 | 10.82 | 5.02 | 38.81 | 34.34 |
 
 ## Cost of one conversion
 
-The core is 32 stages like those of the tile and an encoder of about 30 2:1 muxes. We assume 12 devices a mux built from our own gates, which gives the core 936 devices. We scale the transient CPU time of the line by the device ratio, core to line, and so assume that CPU time scales with device count. Device evaluation is most of the work at each time point. A conversion window is 34 fast stages at ss_125C, 5.00 ns. The run of 6.50 ns covers the window, so we take its CPU time as that of one conversion with no time ratio. Any time the run holds beyond the window makes the figure err high.
+The core is 32 stages like those of the tile and an encoder of about 30 2:1 muxes. We assume 12 devices a mux built from our own gates, which gives the core 1000 devices. We scale the transient CPU time of the line by the device ratio, core to line, and so assume that CPU time scales with device count. Device evaluation is most of the work at each time point. A conversion window is 34 fast stages at ss_125C, 5.00 ns. The run of 6.50 ns covers the window, so we take its CPU time as that of one conversion with no time ratio. Any time the run holds beyond the window makes the figure err high.
 
 | figure | value |
 | --- | --- |
-| device ratio, core to line | 1.576 |
-| CPU time of one conversion | 11.8 s |
-| CPU time of one ngspice start on the core | 17.1 s |
+| device ratio, core to line | 1.515 |
+| CPU time of one conversion | 26.0 s |
+| CPU time of one ngspice start on the core | 29.2 s |
 
 A start is the model load plus the subcircuit expansion and netlist parsing, the last two scaled by the device ratio. A run pays it once, however many conversions it steps through.
 
 ## CI budget
 
-We price the benches of the architecture's CI estimate with the measured figures. Each bench keeps the estimate's cost of a run relative to its 15 s conversion, now 11.8 s, and pays one start for each corner, each mismatch sample and each density worker. The line bench counts its 40 mismatch samples at tt with its 11 corners, and we count 8 density workers, one for each core of an eight-core machine. Every run is priced at the ss_125C cost, the corner at which the architecture asks for this measurement.
+We price the benches of the architecture's CI estimate with the measured figures. Each bench keeps the estimate's cost of a run relative to its 15 s conversion, now 26.0 s, and pays one start for each corner, each mismatch sample and each density worker. The line bench counts its 40 mismatch samples at tt with its 11 corners, and we count 8 density workers, one for each core of an eight-core machine. Every run is priced at the ss_125C cost, the corner at which the architecture asks for this measurement.
 
 | bench | runs per corner | corners | CPU s a run | ngspice starts | CPU-minutes |
 | --- | --- | --- | --- | --- | --- |
-| line | 1 | 51 | 15.8 | 51 | 28.0 |
-| codes | 20 | 11 | 6.3 | 11 | 26.3 |
-| density | 270 | 1 | 6.3 | 8 | 30.7 |
-| energy | 2 | 11 | 19.7 | 11 | 10.4 |
-| jitter | 1 | 11 | 71.0 | 11 | 16.2 |
-| kickback and reset | 1 | 11 | 47.4 | 22 | 15.0 |
-| equal-fingers fault (line) | 1 | 11 | 15.8 | 11 | 6.0 |
-| TG-open fault (codes) | 20 | 11 | 6.3 | 11 | 26.3 |
-| total | | | | 136 | 158.8 |
+| line | 1 | 51 | 34.7 | 51 | 54.3 |
+| codes | 20 | 11 | 13.9 | 11 | 56.2 |
+| density | 270 | 1 | 13.9 | 8 | 66.3 |
+| energy | 2 | 11 | 43.4 | 11 | 21.3 |
+| jitter | 1 | 11 | 156.1 | 11 | 34.0 |
+| kickback and reset | 1 | 11 | 104.0 | 22 | 29.8 |
+| equal-fingers fault (line) | 1 | 11 | 34.7 | 11 | 11.7 |
+| TG-open fault (codes) | 20 | 11 | 13.9 | 11 | 56.2 |
+| total | | | | 136 | 329.9 |
 
-Against the 120 CPU-minute budget the benches need 159. The budget does not close. It is 39 CPU-minutes over. At the estimate's own run costs and without starts the same lines come to 152. Priced with the figures of each of the 3 runs in place of the medians, the benches need from 154.3 to 180.3 CPU-minutes, so the budget fails on every run. The no-isolation fault runs the isolation rule and the min-worst-corner fault runs the tool's tests. Neither simulates, and neither is priced. All CPU times are from this machine, and a CI machine may be slower.
+Against the 120 CPU-minute budget the benches need 330. The budget does not close. It is 210 CPU-minutes over. At the estimate's own run costs and without starts the same lines come to 152. Priced with the figures of each of the 3 runs in place of the medians, the benches need from 287.5 to 334.5 CPU-minutes, so the budget fails on every run. The no-isolation fault runs the isolation rule and the min-worst-corner fault runs the tool's tests. Neither simulates, and neither is priced. All CPU times are from this machine, and a CI machine may be slower.
 
 ## Hosts
 
@@ -104,19 +103,19 @@ We name a host's speed by the median transient CPU time of the ss_125C runs abov
 | --- | --- |
 | 2.24 | make budget on the first cells' tile (the budget note of commit dac08e5) |
 | 20.68 | make budget on the redrawn tile (the budget note of commit a40de92) |
-| 7.51 | this run |
+| 17.17 | this run |
 
-The slowest host seen took 20.68 s, 2.8 times this one. Priced there, the benches above need 437 CPU-minutes against the 120.
+The slowest host seen took 20.68 s, 1.2 times this one. Priced there, the benches above need 397 CPU-minutes against the 120.
 
 ## Characterisation
 
-`bin/apart-time-sizer characterise` runs outside CI and writes its CPU times to `runs/stage/cpu.csv`, with the reference run of the host it ran on, which took 5.41 s there. Each figure is the CPU time of the whole ngspice processes, model loads included.
+`bin/apart-time-sizer characterise` runs outside CI and writes its CPU times to `runs/stage/cpu.csv`, with the reference run of the host it ran on, which took 10.56 s there. Each figure is the CPU time of the whole ngspice processes, model loads included.
 
 | runs | on its host (CPU-minutes) | on the slowest host seen (CPU-minutes) |
 | --- | --- | --- |
-| delays of 33 tiles at one corner, the costliest (ff_n40C) | 1.4 | 5.4 |
-| delays of 33 tiles at all 11 corners | 14.6 | 55.6 |
-| mismatch, 792 runs | 249.5 | 953.9 |
+| delays of 33 tiles at one corner, the costliest (ss_n40C) | 2.8 | 5.5 |
+| delays of 33 tiles at all 11 corners | 29.0 | 56.8 |
+| mismatch, 792 runs | 648.4 | 1269.8 |
 
 ## What the figures leave out
 

@@ -11,7 +11,7 @@ The converter's LSB is the difference of two stage delays, one on each line, and
 3. It runs the host's reference run alone, then every delay run and every mismatch run side by side, at most N at a time. Each run is one ngspice 45 in batch with one thread in its own folder under `build/characterise/`, and loads the models once.
 4. It writes one delay table a corner, `runs/stage/<corner>.csv`, the mismatch table `runs/stage/mismatch.csv`, the raw arrivals of each tile in `runs/stage/arrivals/`, the CPU times in `runs/stage/cpu.csv` and the summary. Each file begins with the command that wrote it.
 
-The run that wrote the tables took 38 minutes of wall time with 7 workers, on a host whose reference run took 5.41 s of transient CPU. The budget note prices its CPU time on the slowest host seen. `make characterise` also runs `bin/apart-time-sizer capacitance`, which writes `runs/stage/nodes.csv`, the capacitance of each node that a line charges in the middle stage, for the energy prediction of the sizing note.
+The run that wrote the tables, on the tiles with the tap gate and `en` tied low, took 115 minutes of wall time with 6 workers beside other work, on a host whose reference run took 10.56 s of transient CPU. The budget note prices its CPU time on the slowest host seen. `make characterise` also runs `bin/apart-time-sizer capacitance`, which writes `runs/stage/nodes.csv`, the capacitance of each node that a line charges in the middle stage, for the energy prediction of the sizing note.
 
 The driver stops with an error that names the run on a non-zero exit of ngspice, a failed measure, a result line that does not parse, a missing result or a missing corner. Every run goes to its end first, so one error does not hide another.
 
@@ -61,14 +61,14 @@ At 20 ps every delay of the two runs comes out 0.2 to 1.0 ps longer, at both edg
 
 ## Results
 
-All figures of this section come from the run `bin/apart-time-sizer characterise --workers 7` whose tables are in `runs/stage/`, and `runs/stage/summary.md` lists them tile by tile.
+All figures of this section come from the run `bin/apart-time-sizer characterise --workers 6` whose tables are in `runs/stage/`, and `runs/stage/summary.md` lists them tile by tile.
 
-- At tt the start line's rising delay runs from 129.6 ps (`freeze_buffer_2_footer_0p76`) to 209.9 ps (`freeze_buffer_1_long`), and the stop line's from 80.7 ps (`fast_buffer_3`) to 160.1 ps (`fast_buffer_1_matched`, all four devices at the long size). They agree within 0.3 ps with the free-running chains of the stage grid note.
-- The start line's reset edge slows as fingers are added, from 204.5 ps at one finger to 248.3 ps at three, since the freeze PMOS stays one unit while `sm` grows. The reset bench will see it.
-- Each femtofarad on `sm1` adds 14.4 ps at one finger and 6.5 ps at three. The drive current at half the supply predicts 9.2 ps for one finger through C V / (2 I), so the current during the edge is well below the DC figure and the fit must carry that factor.
-- Over the corners the default pair's LSB runs from 44.2 ps at ff_n40C to 86.3 ps at ss_125C. The pair `freeze_buffer_2_footer_0p60` with `fast_buffer_1` gives 15.3 ps at tt and stays between 11.8 ps (ff_125C) and 19.3 ps (ss_n40C), inside 6 to 30 ps. The long fast unit follows the corners differently from the minimum one and is fastest at fs_n40C.
-- The long unit of the fast buffer halves the stop line's mismatch, from 6.56 to 2.89 ps at one finger, 3.13 to 1.49 ps at two and 2.38 to 1.15 ps at three. The long forward PMOS does not lower the start line's, which goes from 8.88 to 9.87 ps at one finger and from 5.20 to 5.71 ps at two. The start line's sigma falls with fingers instead, to 4.34 ps at three and to 4.72 ps for the widest footer at two. A longer footer leaves it at 4.4 to 4.5 ps, and a longer stack input NMOS brings it to 2.6 ps (0.63/0.20 and 0.63/0.225) and 3.1 ps (0.50/0.18).
-- The isolation inverter of two fingers slows the stop line to 132.6 ps at tt and raises its sigma to 7.46 ps.
+- At tt the start line's rising delay runs from 128.2 ps (`freeze_buffer_2_footer_0p76`) to 208.2 ps (`freeze_buffer_1_long`), and the stop line's from 80.7 ps (`fast_buffer_3`) to 160.1 ps (`fast_buffer_1_matched`, all four devices at the long size). They agree within 0.3 ps with the free-running chains of the stage grid note.
+- The start line's reset edge slows as fingers are added, from 203.6 ps at one finger to 247.4 ps at three, since the freeze PMOS stays one unit while `sm` grows. The reset bench will see it.
+- Each femtofarad on `sm1` adds 14.3 ps at one finger and 6.4 ps at three. The drive current at half the supply predicts 9.2 ps for one finger through C V / (2 I), so the current during the edge is well below the DC figure and the fit must carry that factor.
+- Over the corners the default pair's LSB runs from 42.4 ps at ff_n40C to 84.4 ps at ss_125C. The pair `freeze_buffer_2_footer_0p60` with `fast_buffer_1` gives 13.8 ps at tt and stays between 10.6 ps (ff_125C) and 17.7 ps (ss_125C), inside 6 to 30 ps. The long fast unit follows the corners differently from the minimum one and is fastest at fs_n40C.
+- The long unit of the fast buffer halves the stop line's mismatch, from 6.63 to 2.90 ps at one finger, 3.23 to 1.51 ps at two and 2.37 to 1.15 ps at three. The long forward PMOS does not lower the start line's, which goes from 8.70 to 9.97 ps at one finger and from 4.99 to 5.34 ps at two. The start line's sigma falls with fingers instead, to 4.05 ps at three and to 4.81 ps for the widest footer at two. A longer footer leaves it at 4.4 to 4.5 ps, and a longer stack input NMOS brings it to 2.6 ps (0.63/0.20 and 0.63/0.225) and 3.1 ps (0.50/0.18).
+- The isolation inverter of two fingers slows the stop line to 132.6 ps at tt and raises its sigma to 7.73 ps.
 
 ### What the sizing step takes from here
 
@@ -80,14 +80,14 @@ Each kind of figure in the tables is compared once with a second simulation or a
 
 | figure | compared with | agreement |
 | --- | --- | --- |
-| rising delay at tt | the mean stage delay of the same tile's 24-seed chain, another deck | -0.47 to +0.28 % over the 33 tiles, against 1 % allowed |
+| rising delay at tt | the mean stage delay of the same tile's 24-seed chain, another deck | -0.51 to +0.15 % over the 33 tiles, against 1 % allowed |
 | drive currents | one device of each kind at the same bias, `tests/test_characterisation.py` | within 2 % |
 | node capacitance of `f2` | the budget note's hand figure from device sizes and wiring | inside its 30 % |
 | mismatch sigmas | `checks/mismatch_check.py`, numpy on the raw arrivals | to the printed digit on all 33 tiles, against 2 % allowed |
-| stage-LSB sigma | the two line sigmas in quadrature | 0.977 to 1.035 of the quadrature sum over the 33 tiles, 0.980 on `tdc_stage3` |
+| stage-LSB sigma | the two line sigmas in quadrature | 0.969 to 1.027 of the quadrature sum over the 33 tiles, 0.992 on `tdc_stage3` |
 | a point stepped by `alter` | a fresh run of the same point, tcltest `characterise-3.1` | same to the printed digit |
 
-The chain's mean lies at least 1.27 % from every tile's falling delay, so a swapped edge fails the first row, and a swapped line or a factor of 2 fails every row. The quadrature rows say only that the two lines' samples are independent, as they must be when each line is launched alone and the lines share no device.
+The chain's mean lies more than 1 % from the falling delay of every tile but the three pair tiles, whose stop line falls 0.84 to 1.00 % from it. A swapped edge therefore fails the first row except on those tiles, a listed miss in `tests/test_characterisation.py`, and a swapped line or a factor of 2 fails every row. The quadrature rows say only that the two lines' samples are independent, as they must be when each line is launched alone and the lines share no device.
 
 ## What it leaves out
 

@@ -15,7 +15,7 @@ The architecture's first tree selected each lower bit by the code bits above it.
 | thermometer selects (this encoder) | 0.335 | 314 |
 | code-bit selects (the architecture's first tree) | 0.316 | 955 |
 
-In the schematic the code-bit tree is cheaper, because it has five select inverters against sixteen. Its selects, however, are code bits that each span the whole column to reach 4 to 15 muxes, in both polarities, and they switch on about half of all conversions. The thermometer selects stay in their own rows. The code-bit tree also has to settle bit by bit, which made it three times slower, and its lower bits rose and fell back at 9 of the 33 codes against 1 here. We therefore draw the thermometer-select tree.
+In the schematic the code-bit tree is cheaper, because it has five select inverters against sixteen. Its selects, however, are code bits that each span the whole column to reach 4 to 8 muxes, in both polarities, and they switch on about half of all conversions. The thermometer selects stay in their own rows. The code-bit tree also has to settle bit by bit, which made it three times slower, and its lower bits rose and fell back at 9 of the 33 codes against 1 here. We therefore draw the thermometer-select tree.
 
 ## Leaves
 
@@ -61,7 +61,7 @@ The slow stage runs 1.8 ps faster, since `qb` no longer swings against the gate 
 
 ## Timing of en
 
-`en = AND(start, done)`. It rises after `done`, the stop line's last output, and falls with `start`, before the start line's reset ripple reaches the taps. The code is valid from `done` plus the `en` and encoder delays until `start` falls.
+`en = AND(start, done)`. It rises after `done`, the stop line's last output, and falls with `start`. It is meant to fall before the start line's reset ripple reaches the taps. The code is valid from `done` plus the `en` and encoder delays until `start` falls.
 
 The table gives both delays at every corner from the encoder run, with the falling stage delay of the nearest pair's start line from the characterisation (`runs/stage`, tile `tdc_stage3_pair_2_long_footer_0p60_fast_1_long`). The margin is the time from `en` falling at the far tap to the start line's first reset edge, `s1` falling.
 
@@ -118,11 +118,11 @@ The same command probes every net of the encoder and the tap gates at tt in the 
 
 `en` alone is 15 % of the sum. Its 32 tap-gate inputs give about 28 fF, as the schematic shows, and the tap gates' own metal 3 straps about 33 fF more. Each `qb` carries about 7 fF, of which 0.6 fF is in the tap gate and the rest is the encoder's inputs and wiring.
 
-A switch-level check, `python3 checks/encoder_logic.py`, evaluates the committed schematics of the encoder and the tap gate on all 33 codes in a second way. It runs in `make test` with a planted swap of `code2` and `code3`, which it must catch as code 4 read as 8 and code 8 read as 4.
+A switch-level check, `python3 checks/encoder_logic.py`, evaluates the committed schematics of the encoder and the tap gate on all 33 codes in a second way. It runs in `make test`, and the sign-off fault `encoder_swapped_bits` plants a swap of `code2` and `code3` in a copy of the schematic, which the check must catch as code 4 read as 8 and code 8 read as 4.
 
 ## Open items
 
-- The energy share. `en` and the `qb` nets alone come to about 0.6 pJ over uniform codes, twice the share, before any mux switches (review M9). No floorplan of the tree closes that, so the next step is the tap and the `en` net themselves, or a share that the lines make room for.
+- The energy share. By C V² `en` and the `qb` nets alone come to about 0.6 pJ over uniform codes, twice the share, before any mux switches (review M9). No floorplan of the tree closes that, so the next step is the tap and the `en` net themselves, or a share that the lines make room for.
 - The `en` wire along the line. The testbench drives the tap gates straight from the encoder's `en` net, so the `en` delays and the margin leave out the run along the column until the core is tiled. The tap gates' own straps, 128 um in all, are in the figures.
 - The race with the reset ripple. `en` falls 71 to 141 ps after the start line's first reset edge, so a faster `start` to `en` path is wanted, which the driver and the `en` wire along the column decide together.
 - The encoder delay, up to 1.34 ns at ss on the extracted netlist against 0.41 ns on the schematic. It enters W min in the datasheet, which is not written yet.

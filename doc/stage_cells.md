@@ -67,7 +67,7 @@ The line nets cross rows on metal 2 straps. The start line's strap sits 0.30 um 
 
 ## Results
 
-The figures below come from one run of `signoff run signoff/tdc.toml` on the release before the long footers and longer input devices. DRC, LVS and extraction passed on all 48 cells then, and the run ended in SIGNOFF OPEN with only the specification rows of `signoff/pending` open. The added leaves and tiles were then taken through `signoff run signoff/tdc.toml --only drc,lvs,pex`, which passes on all 69 cells with the third pair tile, and their areas come from that run.
+The figures below come from one run of `signoff run signoff/tdc.toml` on the release before the long footers and longer input devices. DRC, LVS and extraction passed on all 48 cells then, and the run ended in SIGNOFF OPEN with only the specification rows of `signoff/pending` open. The added leaves and tiles were then taken through `signoff run signoff/tdc.toml --only drc,lvs,pex`, which passes on all 69 cells with the third pair tile, and their areas come from that run. The tap gate and the tiles that hold it come from `make test` on a fresh clone of the encoder's release, where DRC, LVS and extraction pass on all 75 cells.
 
 | cell | area (um²) |
 | --- | --- |
@@ -84,12 +84,12 @@ The figures below come from one run of `signoff run signoff/tdc.toml` on the rel
 | `isolation_inverter_1`, `_2` | 7.32, 9.08 |
 | `regeneration_latch` | 11.32 |
 | `keeper_pulldown_1`, `_2` | 14.72, 12.72 |
-| `tap_inverter` | 7.32 |
-| `tdc_stage` | 55.42 |
-| `tdc_stage3` | 166.26 |
-| `tdc_stage3_pair_input_0p50_by_0p18_fast_1_long`, `tdc_stage3_pair_input_0p63_by_0p20_fast_1_long`, `tdc_stage3_pair_2_long_footer_0p60_fast_1_long` | 194.76, 195.48, 181.56 |
+| `tap_gate` | 10.24 |
+| `tdc_stage` | 58.34 |
+| `tdc_stage3` | 175.02 |
+| `tdc_stage3_pair_input_0p50_by_0p18_fast_1_long`, `tdc_stage3_pair_input_0p63_by_0p20_fast_1_long`, `tdc_stage3_pair_2_long_footer_0p60_fast_1_long` | 203.52, 204.24, 190.32 |
 
-Signoff measures the area over all drawn layers, so the n-well overhang at the ends is included. The longer forward PMOS adds 0.30 um² to a freeze buffer. By the sum of its leaves, the largest stage the grid allows (four long-input stacks with the long forward unit beside a three-finger long fast buffer) comes to about 78 um², inside the 90 um² a stage of the area plan.
+Signoff measures the area over all drawn layers, so the n-well overhang at the ends is included. The longer forward PMOS adds 0.30 um² to a freeze buffer. By the sum of its leaves, the largest stage the grid allows (four long-input stacks with the long forward unit beside a three-finger long fast buffer) comes to about 81 um² with the tap gate, inside the 90 um² a stage of the area plan.
 
 ### Wiring of the middle stage
 
