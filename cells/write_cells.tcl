@@ -77,14 +77,22 @@ proc keeper_pulldown {p} {
     return [list "weak vdd vss" [fet XKW weak vdd vss vss nfet [dict get $p weak]]]
 }
 
-# en sits next to the output, so s_out drives the bottom device as an
-# inverter's NMOS would
+# A minimum NAND2. The top input sits next to the output, so the bottom
+# input drives its NMOS as an inverter's would. Each device is named by the
+# first letter of its input.
+proc nand2 {bottom top output} {
+    set low [string toupper [string index $bottom 0]]
+    set high [string toupper [string index $top 0]]
+    set text [fet XP$low $output $bottom vdd vdd pfet {0.42 0.15}]
+    append text [fet XP$high $output $top vdd vdd pfet {0.42 0.15}]
+    append text [fet XN$high $output $top stack vss nfet {0.42 0.15}]
+    append text [fet XN$low stack $bottom vss vss nfet {0.42 0.15}]
+    return [list "$bottom $top $output vdd vss" $text]
+}
+
+# en sits next to the output, so s_out keeps the load of an inverter
 proc tap_gate {p} {
-    set text [fet XPS qb s_out vdd vdd pfet {0.42 0.15}]
-    append text [fet XPE qb en vdd vdd pfet {0.42 0.15}]
-    append text [fet XNE qb en stack vss nfet {0.42 0.15}]
-    append text [fet XNS stack s_out vss vss nfet {0.42 0.15}]
-    return [list "s_out en qb vdd vss" $text]
+    return [nand2 s_out en qb]
 }
 
 # ENCODER GATES
@@ -113,11 +121,7 @@ proc code_nor {p} {
 }
 
 proc enable_nand {p} {
-    set text [fet XPS enb start vdd vdd pfet {0.42 0.15}]
-    append text [fet XPD enb done vdd vdd pfet {0.42 0.15}]
-    append text [fet XND enb done stack vss nfet {0.42 0.15}]
-    append text [fet XNS stack start vss vss nfet {0.42 0.15}]
-    return [list "start done enb vdd vss" $text]
+    return [nand2 start done enb]
 }
 
 proc enable_driver {p} {

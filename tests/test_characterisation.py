@@ -64,23 +64,22 @@ def test_mismatch_table_covers_every_tile():
 # agree with the middle stage of the tile at tt within 1 %. A swapped edge
 # fails only where the chain's mean lies more than 1 % from the falling delay.
 
-def test_middle_stage_against_the_chain():
+def against_the_chain(edge):
     chain = {(row["tile"], row["line"]): float(row["mean_ps"]) for row in read_table(STAGE / "mismatch.csv")}
     for row in typical_rows():
-        if row["edge"] != "rise" or row["extra_load_ff"] != "0":
-            continue
-        mean = chain[(row["tile"], row["line"])]
+        if row["edge"] == edge and row["extra_load_ff"] == "0":
+            yield row, chain[(row["tile"], row["line"])]
+
+
+def test_middle_stage_against_the_chain():
+    for row, mean in against_the_chain("rise"):
         assert float(row["delay_ps"]) == pytest.approx(mean, rel=0.01), (row["tile"], row["line"])
 
 
 @pytest.mark.xfail(strict=True, reason="the stop line of the three pair tiles falls 0.84 to 1.00 % from its "
                    "chain's rising mean, inside the 1 % bound, so a swapped edge passes there")
 def test_a_swapped_edge_fails_against_the_chain_on_every_tile():
-    chain = {(row["tile"], row["line"]): float(row["mean_ps"]) for row in read_table(STAGE / "mismatch.csv")}
-    for row in typical_rows():
-        if row["edge"] != "fall" or row["extra_load_ff"] != "0":
-            continue
-        mean = chain[(row["tile"], row["line"])]
+    for row, mean in against_the_chain("fall"):
         assert float(row["delay_ps"]) != pytest.approx(mean, rel=0.01), (row["tile"], row["line"])
 
 
