@@ -48,16 +48,7 @@ The cell is 9.13 um wide and 128 um tall, 1217 um² by signoff's measure. With 3
 
 The tap gate replaces the tap inverter in every stage tile. `s_out` drives the bottom NMOS and one PMOS, both minimum like the inverter's pair, so every `s<i+1>` keeps its gate load. `en` drives the NMOS next to the output and the other PMOS. The cell is 0.73 um wider than the inverter, and `en` runs on a metal 3 strap over it from row to row. While the line fills `en` is low, so `qb` stays high and its charge moves from the line to the encoder. The characterisation ties `en` low for that reason.
 
-The characterisation ran again on every tile with the tap gate (`bin/apart-time-sizer characterise --workers 6`, reference run 10.56 s on this host). The middle stage of `tdc_stage3` at tt with no extra load:
-
-| edge | tap inverter, commit 9d8d438 (ps) | tap gate, `en` low (ps) |
-| --- | --- | --- |
-| slow line, rising | 178.37 | 176.56 |
-| slow line, falling | 204.49 | 203.62 |
-| fast line, rising | 118.27 | 118.28 |
-| fast line, falling | 111.43 | 111.44 |
-
-The slow stage runs 1.8 ps faster, since `qb` no longer swings against the gate of `s`. The nearest pair's LSB at tt fell from 19.75 to 18.19 ps in the solver for the same reason.
+The characterisation ran again on every tile with the tap gate. The stage-cell note gives the middle stage of `tdc_stage3` before and after, 1.8 ps faster on the slow line's rising edge, and the nearest pair's LSB at tt fell from 19.75 to 18.19 ps in the solver.
 
 ## Timing of en
 

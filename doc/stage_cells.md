@@ -91,6 +91,19 @@ The figures below come from one run of `signoff run signoff/tdc.toml` on the rel
 
 Signoff measures the area over all drawn layers, so the n-well overhang at the ends is included. The longer forward PMOS adds 0.30 um² to a freeze buffer. By the sum of its leaves, the largest stage the grid allows (four long-input stacks with the long forward unit beside a three-finger long fast buffer) comes to about 81 um² with the tap gate, inside the 90 um² a stage of the area plan.
 
+### Tap gate
+
+The tap gate took the tap inverter's place in every tile, and `bin/apart-time-sizer characterise --workers 6` ran again on all of them (reference run 10.56 s on this host). The middle stage of `tdc_stage3` at tt with no extra load, the first column from the characterisation of commit 9d8d438:
+
+| edge | tap inverter (ps) | tap gate, `en` low (ps) |
+| --- | --- | --- |
+| slow line, rising | 178.37 | 176.56 |
+| slow line, falling | 204.49 | 203.62 |
+| fast line, rising | 118.27 | 118.28 |
+| fast line, falling | 111.43 | 111.44 |
+
+The slow stage runs 1.8 ps faster, since `qb` no longer swings against the gate of `s` while `en` is low. The stop line does not see the tap.
+
 ### Wiring of the middle stage
 
 We compare the middle stage of `tdc_stage3` before and after the redraw. Both columns are the wiring figures of `python3 checks/stage_budget.py`, which sums every capacitor of `signoff extract signoff/tdc.toml tdc_stage3` that touches the node. The first column is that run on the first cells (commit cf34495). The second is the same run on this release. The default leaves have the same device sizes in both.
