@@ -115,6 +115,6 @@ A switch-level check, `python3 checks/encoder_logic.py`, evaluates the committed
 
 - The energy share. By C V² `en` and the `qb` nets alone come to about 0.6 pJ over uniform codes, twice the share, before any mux switches (review M9). No floorplan of the tree closes that, so the next step is the tap and the `en` net themselves, or a share that the lines make room for.
 - The `en` wire along the line. The testbench drives the tap gates straight from the encoder's `en` net, so the `en` delays and the margin leave out the run along the column until the core is tiled. The tap gates' own straps, 128 um in all, are in the figures.
-- The race with the reset ripple. `en` falls 71 to 141 ps after the start line's first reset edge, so a faster `start` to `en` path is wanted, which the driver and the `en` wire along the column decide together.
+- The race with the reset ripple. `en` falls 71 to 141 ps after the start line's first reset edge. We widened the gates in a copy of the extracted netlist and ran the same command at tt_27C, ff_125C, ff_n40C and ss_125C. A driver three times as wide alone left `en` falling 325 ps after `start` at tt, since the NAND's rising `enb` then sets the edge. With the NAND's `start` PMOS doubled as well, `en` fell 207, 185, 185 and 239 ps after `start`, ahead of the first reset edge by 34, 2, 4 and 71 ps, for 3 % more energy. Both gates share their drawing scripts with the stage leaves, whose change would call for a new characterisation, so the resize waits for the next change of the stage, together with the `en` wire along the column.
 - The encoder delay, up to 1.34 ns at ss on the extracted netlist against 0.41 ns on the schematic. It enters W min in the datasheet, which is not written yet.
 - The encoder stands alone here. The `codes` and `density` benches on the core, and the code-density check of a falling code (review R13), wait for the tiled core.
