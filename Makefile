@@ -82,8 +82,8 @@ characterise: layout
 
 # The encoder's own gates do not reach a stage tile, so they stay out of the
 # stage data's inputs.
-ENCODER_SOURCES = cells/encoder.tcl cells/tdc_encoder.spice cells/select_inverter.spice cells/transmission_mux.spice \
-	cells/code_nor.spice cells/enable_nand.spice cells/enable_driver.spice layout/leaf/transmission_mux.tcl layout/leaf/nor.tcl
+ENCODER_SOURCES = cells/encoder.tcl cells/tdc_encoder.spice $(ENCODER_LEAVES:%=cells/%.spice) \
+	layout/leaf/transmission_mux.tcl layout/leaf/nor.tcl
 CHARACTERISE_INPUTS = $(sort $(filter-out $(ENCODER_SOURCES),$(wildcard cells/*.spice layout/leaf/*.tcl))) layout/tile.tcl layout/pairs \
 	benches/stage3_characterise.sp benches/stage3_mismatch.sp benches/stage3_transient.sp benches/stage3_nodes.sp \
 	tcl/characterise.tcl tcl/ngspice.tcl tcl/corners.tcl tcl/tiles.tcl tcl/energy.tcl signoff/tdc.limits.toml

@@ -4,12 +4,10 @@ import re
 import sys
 from pathlib import Path
 
+from ngspice_runs import CheckError
+
 ROOT = Path(__file__).resolve().parent.parent
 DEVICE = re.compile(r"sky130_fd_pr__([np])fet_01v8$")
-
-
-class NetlistError(Exception):
-    pass
 
 
 # NETLISTS
@@ -18,7 +16,11 @@ def read_subcircuits(paths):
     subcircuits = {}
     for path in paths:
         name = None
-        for number, raw in enumerate(Path(path).read_text().splitlines(), 1):
+        try:
+            text = Path(path).read_text()
+        except FileNotFoundError:
+            raise CheckError(f"{path} is missing")
+        for number, raw in enumerate(text.splitlines(), 1):
             line = raw.strip()
             if not line or line.startswith("*"):
                 continue
@@ -26,41 +28,41 @@ def read_subcircuits(paths):
             keyword = fields[0].lower()
             if keyword == ".subckt":
                 if name is not None or len(fields) < 2:
-                    raise NetlistError(f"{path}:{number}: unexpected .subckt")
+                    raise CheckError(f"{path}:{number}: unexpected .subckt")
                 name = fields[1]
                 subcircuits[name] = {"ports": fields[2:], "devices": [], "instances": []}
             elif keyword == ".ends":
                 if name is None:
-                    raise NetlistError(f"{path}:{number}: .ends outside a subcircuit")
+                    raise CheckError(f"{path}:{number}: .ends outside a subcircuit")
                 name = None
             elif keyword.startswith("x") and name is not None:
                 parameters = [field for field in fields[1:] if "=" in field]
                 nodes = [field for field in fields[1:] if "=" not in field]
                 if not nodes:
-                    raise NetlistError(f"{path}:{number}: instance without a cell")
+                    raise CheckError(f"{path}:{number}: instance without a cell")
                 match = DEVICE.match(nodes[-1])
                 if match:
                     if len(nodes) != 5:
-                        raise NetlistError(f"{path}:{number}: a transistor needs four nodes")
+                        raise CheckError(f"{path}:{number}: a transistor needs four nodes")
                     drain, gate, source, _ = nodes[:4]
                     subcircuits[name]["devices"].append((match.group(1), drain, gate, source))
                 else:
                     if parameters:
-                        raise NetlistError(f"{path}:{number}: parameters on a subcircuit of ours")
+                        raise CheckError(f"{path}:{number}: parameters on a subcircuit of ours")
                     subcircuits[name]["instances"].append((fields[0], nodes[:-1], nodes[-1]))
             else:
-                raise NetlistError(f"{path}:{number}: cannot read '{line}'")
+                raise CheckError(f"{path}:{number}: cannot read '{line}'")
         if name is not None:
-            raise NetlistError(f"{path}: {name} has no .ends")
+            raise CheckError(f"{path}: {name} has no .ends")
     return subcircuits
 
 
 def flatten(subcircuits, name, nets, prefix=""):
     if name not in subcircuits:
-        raise NetlistError(f"no subcircuit {name}")
+        raise CheckError(f"no subcircuit {name}")
     cell = subcircuits[name]
     if len(nets) != len(cell["ports"]):
-        raise NetlistError(f"{prefix or name}: {len(nets)} nodes for {len(cell['ports'])} ports of {name}")
+        raise CheckError(f"{prefix or name}: {len(nets)} nodes for {len(cell['ports'])} ports of {name}")
     mapping = dict(zip(cell["ports"], nets))
 
     def net(node):
@@ -106,7 +108,7 @@ def evaluate(devices, inputs):
                         stack.append(other)
             seen |= group
             if len(drivers) > 1:
-                raise NetlistError(f"fight on {sorted(group)[0]}")
+                raise CheckError(f"fight on {sorted(group)[0]}")
             level = drivers.pop() if drivers else None
             for node in group:
                 if values.get(node) != level:
@@ -114,13 +116,13 @@ def evaluate(devices, inputs):
                     changed = True
         if not changed:
             return values
-    raise NetlistError("the network did not settle")
+    raise CheckError("the network did not settle")
 
 
 # THERMOMETER THROUGH THE TAP GATES
 
-def encoder_devices(encoder, taps):
-    subcircuits = read_subcircuits(sorted((ROOT / "cells").glob("*.spice")) if encoder is None else [encoder] + taps)
+def encoder_devices(paths=None):
+    subcircuits = read_subcircuits(paths or sorted((ROOT / "cells").glob("*.spice")))
     devices = []
     for i in range(32):
         devices += flatten(subcircuits, "tap_gate", [f"s{i + 1}", "en", f"qb{i}", "vdd", "vss"], f"xtap{i}.")
@@ -135,7 +137,7 @@ def read_code(devices, code, start=1, done=1):
     values = evaluate(devices, inputs)
     bits = [values.get(f"code{bit}") for bit in range(6)]
     if None in bits:
-        raise NetlistError(f"code {code}: bit {bits.index(None)} undecided")
+        raise CheckError(f"code {code}: bit {bits.index(None)} undecided")
     return sum(bit << index for index, bit in enumerate(bits))
 
 
@@ -153,8 +155,7 @@ def main():
     parser = argparse.ArgumentParser(description="switch-level check of the encoder schematic on all 33 codes")
     parser.add_argument("netlists", nargs="*", help="netlists holding tdc_encoder, its leaves and tap_gate (default cells/)")
     arguments = parser.parse_args()
-    paths = [Path(path) for path in arguments.netlists]
-    devices = encoder_devices(paths[0] if paths else None, paths[1:])
+    devices = encoder_devices([Path(path) for path in arguments.netlists])
     misses = wrong_codes(devices)
     for code, read, differing in misses:
         print(f"code {code} read as {read}, bits {','.join(map(str, differing))} differ")
@@ -168,6 +169,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (NetlistError, OSError) as error:
+    except CheckError as error:
         print(f"encoder_logic: {error}", file=sys.stderr)
         sys.exit(2)

@@ -11,6 +11,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+import encoder_logic
 from ngspice_runs import (FAILED_MEASURE, CheckError, check_corner, check_processes, corner_header, find_ngspice,
                           finite, load_corners, model_sections, parse_results, read_template, render_deck, run_deck)
 
@@ -55,8 +56,6 @@ TILE_STAGES = 3
 LINE_TILES = 11
 LINE_STAGES = LINE_TILES * TILE_STAGES
 CORE_STAGES = 32
-ENCODER_MUXES = 30
-MUX_DEVICES = 12
 WINDOW_STAGES = 34
 
 # CI BUDGET
@@ -392,8 +391,15 @@ def node_capacitances(values, vdd, netlist):
 
 # CONVERSION COST
 
-def core_devices(stage_devices, stages=CORE_STAGES, muxes=ENCODER_MUXES, mux_devices=MUX_DEVICES):
-    return stages * stage_devices + muxes * mux_devices
+def core_devices(stage_devices, encoder_devices, stages=CORE_STAGES):
+    return stages * stage_devices + encoder_devices
+
+
+# The encoder's transistors, from its committed schematic and leaves
+def encoder_device_count(paths=None):
+    subcircuits = encoder_logic.read_subcircuits(paths or sorted((ROOT / "cells").glob("*.spice")))
+    ports = subcircuits["tdc_encoder"]["ports"]
+    return len(encoder_logic.flatten(subcircuits, "tdc_encoder", ports))
 
 
 def stage_devices(tile_devices, tile_stages=TILE_STAGES):
@@ -442,14 +448,15 @@ def estimate_minutes(bench):
 
 
 def costs(transient, tile_devices):
-    core = core_devices(stage_devices(tile_devices))
+    encoder = encoder_device_count()
+    core = core_devices(stage_devices(tile_devices), encoder)
     line = line_devices(tile_devices)
     ratio = core / line
     window = conversion_window_ns(transient["fast_delay_ps"])
     conversion = conversion_cost(transient["tran_cpu_s"], transient["simulated_ns"], line, core, window)
     start = start_cost(transient["load_s"], transient["expansion_s"], transient["parsing_s"], ratio)
     priced = [(bench, bench_minutes(bench, conversion, start)) for bench in ESTIMATE]
-    return {"core_devices": core, "line_devices": line, "device_ratio": ratio, "window_ns": window,
+    return {"encoder_devices": encoder, "core_devices": core, "line_devices": line, "device_ratio": ratio, "window_ns": window,
             "time_ratio": time_ratio(window, transient["simulated_ns"]), "conversion_s": conversion,
             "start_s": start, "priced": priced, "total_minutes": sum(minutes for _, minutes in priced)}
 
@@ -735,8 +742,8 @@ def cost_section(facts):
     return (
         "## Cost of one conversion",
         "",
-        f"The core is {CORE_STAGES} stages like those of the tile and an encoder of about {ENCODER_MUXES} 2:1 muxes. "
-        f"We assume {MUX_DEVICES} devices a mux built from our own gates, which gives the core {cost['core_devices']} devices. "
+        f"The core is {CORE_STAGES} stages like those of the tile and the encoder `tdc_encoder` of {cost['encoder_devices']} devices "
+        f"from its schematic in `cells/`, {cost['core_devices']} devices in all. "
         f"We scale the transient CPU time of the line by the device ratio, core to line, and so assume that CPU time scales with device count. "
         "Device evaluation is most of the work at each time point. "
         f"A conversion window is {WINDOW_STAGES} fast stages at {SLOW}, {cost['window_ns']:.2f} ns. {timing}",
@@ -855,7 +862,6 @@ def omissions():
         "- Wire resistance. signoff extracts capacitance only (`c`), so the tile has no RC delay on its wires and the transient cost has no resistor nodes.",
         "- Bias between the rails. The AC totals are small-signal values at the two rails, and a switching node passes through mid-rail, where gate capacitance differs.",
         "- The solved sizes. The window follows the fast delay of the present leaf pair and moves with the finger counts the solver picks.",
-        "- The encoder netlist. Its device count is an assumption until it is drawn.",
         "- Activity. The start line stays low past the stage where the stop overtook it, so a conversion with a larger code switches more nodes, "
         "which may add Newton iterations at a time point.",
         "",

@@ -58,6 +58,14 @@ def test_mismatch_table_covers_every_tile():
     assert {row["samples"] for row in rows} == {"24"}
 
 
+# The tables are of the present sources, by the checksums that `make`
+# compares before it characterises again.
+def test_the_tables_are_of_the_present_sources():
+    result = subprocess.run(["sha256sum", "--check", "--quiet", "runs/stage/inputs.sha256"], cwd=ROOT,
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+
+
 # SECOND SIMULATION OF THE DELAYS
 # The chain of the mismatch runs is another deck: eleven tiles, the kit's
 # mismatch section, free-running stages 1 to 31. Its mean stage delay must

@@ -60,9 +60,3 @@ def test_the_encoder_stays_within_its_share_at_every_corner():
     energies = mean_energy_pj(rows())
     assert set(energies) == set(locked_corners())
     assert max(energies.values()) <= SHARE_PJ
-
-
-def test_the_stage_data_is_of_the_present_sources():
-    result = subprocess.run(["sha256sum", "--check", "--quiet", "runs/stage/inputs.sha256"], cwd=ROOT,
-                            capture_output=True, text=True)
-    assert result.returncode == 0, result.stdout + result.stderr

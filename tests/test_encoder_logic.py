@@ -14,7 +14,7 @@ CASES = ROOT / "tests" / "cases" / "encoder_logic"
 
 @pytest.fixture(scope="module")
 def devices():
-    return encoder_logic.encoder_devices(None, [])
+    return encoder_logic.encoder_devices()
 
 
 def swapped_copy(tmp_path):
@@ -43,8 +43,7 @@ def test_full_scale_forces_the_lower_bits(devices):
 
 def test_swapped_bits_give_wrong_codes_in_both_orders(tmp_path):
     cells = swapped_copy(tmp_path)
-    others = [path for path in sorted(cells.glob("*.spice")) if path.name != "tdc_encoder.spice"]
-    misses = encoder_logic.wrong_codes(encoder_logic.encoder_devices(cells / "tdc_encoder.spice", others))
+    misses = encoder_logic.wrong_codes(encoder_logic.encoder_devices(sorted(cells.glob("*.spice"))))
     assert (4, 8, [2, 3]) in misses
     assert (8, 4, [2, 3]) in misses
     assert all(code not in (0, 1, 2, 3, 16, 32) for code, _, _ in misses)
@@ -52,9 +51,8 @@ def test_swapped_bits_give_wrong_codes_in_both_orders(tmp_path):
 
 def test_the_command_fails_on_the_swapped_copy(tmp_path):
     cells = swapped_copy(tmp_path)
-    others = [str(path) for path in sorted(cells.glob("*.spice")) if path.name != "tdc_encoder.spice"]
     result = subprocess.run([sys.executable, str(ROOT / "checks" / "encoder_logic.py"),
-                             str(cells / "tdc_encoder.spice"), *others], capture_output=True, text=True)
+                             *map(str, sorted(cells.glob("*.spice")))], capture_output=True, text=True)
     assert result.returncode == 1
     assert "code 4 read as 8, bits 2,3 differ" in result.stdout
 
@@ -62,7 +60,7 @@ def test_the_command_fails_on_the_swapped_copy(tmp_path):
 # INPUTS
 
 def test_a_garbled_netlist_fails():
-    with pytest.raises(encoder_logic.NetlistError, match="four nodes"):
+    with pytest.raises(encoder_logic.CheckError, match="four nodes"):
         encoder_logic.read_subcircuits([CASES / "garbled.spice"])
 
 
@@ -81,11 +79,11 @@ def test_a_floating_gate_leaves_the_output_undecided():
 
 def test_a_fight_is_an_error():
     devices = [("p", "y", "a", "vdd"), ("n", "y", "b", "vss")]
-    with pytest.raises(encoder_logic.NetlistError, match="fight"):
+    with pytest.raises(encoder_logic.CheckError, match="fight"):
         encoder_logic.evaluate(devices, {"a": 0, "b": 1})
 
 
 def test_the_cascaded_tree_kept_for_comparison_gives_every_code():
     others = [path for path in sorted((ROOT / "cells").glob("*.spice")) if path.name != "tdc_encoder.spice"]
-    devices = encoder_logic.encoder_devices(CASES / "cascaded_tdc_encoder.spice", others)
+    devices = encoder_logic.encoder_devices([CASES / "cascaded_tdc_encoder.spice", *others])
     assert encoder_logic.wrong_codes(devices) == []

@@ -199,11 +199,11 @@ def test_total_below_wiring_fails():
 # EXTRAPOLATION
 
 def test_conversion_cost_by_hand():
-    # 54 devices make 18 a stage and 32 x 18 + 30 x 12 = 936 in the core.
-    # Eleven tiles make a line of 594. 34 stages of 150 ps are 5.1 ns, which
-    # a 6.5 ns run covers, so 2.0 s of line transient becomes
-    # 2.0 x 936 / 594 = 3.1515 s.
-    core = stage_budget.core_devices(stage_budget.stage_devices(54))
+    # 54 devices make 18 a stage and 32 x 18 + 360 = 936 in the core with an
+    # encoder of 360. Eleven tiles make a line of 594. 34 stages of 150 ps
+    # are 5.1 ns, which a 6.5 ns run covers, so 2.0 s of line transient
+    # becomes 2.0 x 936 / 594 = 3.1515 s.
+    core = stage_budget.core_devices(stage_budget.stage_devices(54), 360)
     line = stage_budget.line_devices(54)
     window = stage_budget.conversion_window_ns(150)
     assert core == 936
@@ -223,12 +223,14 @@ def test_conversion_cost_of_a_short_run():
 
 
 def test_costs_of_the_parsed_run():
-    # 1.97231 x 936 / 594 = 3.1079 s. Start 3.16976 + (3.67688 + 0.688546) x 936 / 594 = 10.0486 s.
+    # The core is 32 x 18 + 164 = 740 devices with the drawn encoder.
+    # 1.97231 x 740 / 594 = 2.4571 s. Start 3.16976 + (3.67688 + 0.688546) x 740 / 594 = 8.6082 s.
     cost = stage_budget.costs(line_values(), 54)
     assert cost["line_devices"] == 594
+    assert cost["core_devices"] == 740
     assert cost["time_ratio"] == 1
-    assert cost["conversion_s"] == pytest.approx(3.107882, rel=1e-5)
-    assert cost["start_s"] == pytest.approx(10.048613, rel=1e-5)
+    assert cost["conversion_s"] == pytest.approx(2.457087, rel=1e-5)
+    assert cost["start_s"] == pytest.approx(8.608169, rel=1e-5)
 
 
 def test_tile_with_a_partial_stage_fails():
@@ -387,3 +389,17 @@ def test_costliest_corner_in_either_order(tmp_path):
 def test_characterisation_garbled_count_fails(tmp_path, old, new):
     with pytest.raises(CheckError, match="not a count of runs"):
         stage_budget.read_characterisation_cpu(write(tmp_path, "cpu.csv", CPU_TABLE.replace(old, new)))
+
+
+# ENCODER DEVICES
+# 16 select inverters of 2, 26 muxes of 4, 5 NORs of 4, the enable NAND of 4
+# and its driver of 4 make 164 transistors.
+
+def test_encoder_devices_by_hand():
+    assert stage_budget.encoder_device_count() == 16 * 2 + 26 * 4 + 5 * 4 + 4 + 4
+
+
+def test_a_missing_encoder_schematic_fails(tmp_path):
+    with pytest.raises(CheckError):
+        stage_budget.encoder_device_count([tmp_path / "tdc_encoder.spice"])
+

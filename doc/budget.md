@@ -53,47 +53,47 @@ The run lasts 6.50 ns, and `f33` rises 960 ps before it ends. The check fails a 
 | slow delay, `s1` to `s2` | 229.6 ps |
 | fast delay, `f1` to `f2` | 146.9 ps |
 | code | 8 of 33 |
-| transient CPU time, median of 3 runs | 17.17 s |
-| transient CPU time, lowest and highest run | 15.32 s and 17.34 s |
-| model load, median of 3 runs | 5.63 s |
+| transient CPU time, median of 3 runs | 16.89 s |
+| transient CPU time, lowest and highest run | 16.46 s and 19.48 s |
+| model load, median of 3 runs | 6.05 s |
 
 The transient CPU time is the `Transient analysis time` line and the model load the `Netlist loading time` line that `rusage all` prints after the run. The runs below also give the subcircuit expansion and netlist parsing lines, their sum with the other two, and the CPU time that the operating system reports for the whole ngspice process.
 
 | run | transient (s) | load (s) | expansion (s) | parsing (s) | sum (s) | process (s) |
 | --- | --- | --- | --- | --- | --- | --- |
-| 1 | 15.318 | 5.40 | 8.20 | 3.46 | 32.38 | 29.31 |
-| 2 | 17.167 | 6.24 | 11.78 | 4.77 | 39.95 | 35.70 |
-| 3 | 17.341 | 5.63 | 10.82 | 5.02 | 38.81 | 34.34 |
+| 1 | 16.459 | 7.18 | 10.78 | 4.54 | 38.96 | 34.92 |
+| 2 | 19.483 | 6.05 | 11.25 | 4.68 | 41.47 | 37.26 |
+| 3 | 16.890 | 5.99 | 11.58 | 4.95 | 39.41 | 34.88 |
 
 ## Cost of one conversion
 
-The core is 32 stages like those of the tile and an encoder of about 30 2:1 muxes. We assume 12 devices a mux built from our own gates, which gives the core 1000 devices. We scale the transient CPU time of the line by the device ratio, core to line, and so assume that CPU time scales with device count. Device evaluation is most of the work at each time point. A conversion window is 34 fast stages at ss_125C, 5.00 ns. The run of 6.50 ns covers the window, so we take its CPU time as that of one conversion with no time ratio. Any time the run holds beyond the window makes the figure err high.
+The core is 32 stages like those of the tile and the encoder `tdc_encoder` of 164 devices from its schematic in `cells/`, 804 devices in all. We scale the transient CPU time of the line by the device ratio, core to line, and so assume that CPU time scales with device count. Device evaluation is most of the work at each time point. A conversion window is 34 fast stages at ss_125C, 5.00 ns. The run of 6.50 ns covers the window, so we take its CPU time as that of one conversion with no time ratio. Any time the run holds beyond the window makes the figure err high.
 
 | figure | value |
 | --- | --- |
-| device ratio, core to line | 1.515 |
-| CPU time of one conversion | 26.0 s |
-| CPU time of one ngspice start on the core | 29.2 s |
+| device ratio, core to line | 1.218 |
+| CPU time of one conversion | 20.6 s |
+| CPU time of one ngspice start on the core | 25.5 s |
 
 A start is the model load plus the subcircuit expansion and netlist parsing, the last two scaled by the device ratio. A run pays it once, however many conversions it steps through.
 
 ## CI budget
 
-We price the benches of the architecture's CI estimate with the measured figures. Each bench keeps the estimate's cost of a run relative to its 15 s conversion, now 26.0 s, and pays one start for each corner, each mismatch sample and each density worker. The line bench counts its 40 mismatch samples at tt with its 11 corners, and we count 8 density workers, one for each core of an eight-core machine. Every run is priced at the ss_125C cost, the corner at which the architecture asks for this measurement.
+We price the benches of the architecture's CI estimate with the measured figures. Each bench keeps the estimate's cost of a run relative to its 15 s conversion, now 20.6 s, and pays one start for each corner, each mismatch sample and each density worker. The line bench counts its 40 mismatch samples at tt with its 11 corners, and we count 8 density workers, one for each core of an eight-core machine. Every run is priced at the ss_125C cost, the corner at which the architecture asks for this measurement.
 
 | bench | runs per corner | corners | CPU s a run | ngspice starts | CPU-minutes |
 | --- | --- | --- | --- | --- | --- |
-| line | 1 | 51 | 34.7 | 51 | 54.3 |
-| codes | 20 | 11 | 13.9 | 11 | 56.2 |
-| density | 270 | 1 | 13.9 | 8 | 66.3 |
-| energy | 2 | 11 | 43.4 | 11 | 21.3 |
-| jitter | 1 | 11 | 156.1 | 11 | 34.0 |
-| kickback and reset | 1 | 11 | 104.0 | 22 | 29.8 |
-| equal-fingers fault (line) | 1 | 11 | 34.7 | 11 | 11.7 |
-| TG-open fault (codes) | 20 | 11 | 13.9 | 11 | 56.2 |
-| total | | | | 136 | 329.9 |
+| line | 1 | 51 | 27.4 | 51 | 45.0 |
+| codes | 20 | 11 | 11.0 | 11 | 44.9 |
+| density | 270 | 1 | 11.0 | 8 | 52.8 |
+| energy | 2 | 11 | 34.3 | 11 | 17.2 |
+| jitter | 1 | 11 | 123.4 | 11 | 27.3 |
+| kickback and reset | 1 | 11 | 82.3 | 22 | 24.4 |
+| equal-fingers fault (line) | 1 | 11 | 27.4 | 11 | 9.7 |
+| TG-open fault (codes) | 20 | 11 | 11.0 | 11 | 44.9 |
+| total | | | | 136 | 266.2 |
 
-Against the 120 CPU-minute budget the benches need 330. The budget does not close. It is 210 CPU-minutes over. At the estimate's own run costs and without starts the same lines come to 152. Priced with the figures of each of the 3 runs in place of the medians, the benches need from 287.5 to 334.5 CPU-minutes, so the budget fails on every run. The no-isolation fault runs the isolation rule and the min-worst-corner fault runs the tool's tests. Neither simulates, and neither is priced. All CPU times are from this machine, and a CI machine may be slower.
+Against the 120 CPU-minute budget the benches need 266. The budget does not close. It is 146 CPU-minutes over. At the estimate's own run costs and without starts the same lines come to 152. Priced with the figures of each of the 3 runs in place of the medians, the benches need from 261.8 to 298.2 CPU-minutes, so the budget fails on every run. The no-isolation fault runs the isolation rule and the min-worst-corner fault runs the tool's tests. Neither simulates, and neither is priced. All CPU times are from this machine, and a CI machine may be slower.
 
 ## Hosts
 
@@ -103,9 +103,9 @@ We name a host's speed by the median transient CPU time of the ss_125C runs abov
 | --- | --- |
 | 2.24 | make budget on the first cells' tile (the budget note of commit dac08e5) |
 | 20.68 | make budget on the redrawn tile (the budget note of commit a40de92) |
-| 17.17 | this run |
+| 16.89 | this run |
 
-The slowest host seen took 20.68 s, 1.2 times this one. Priced there, the benches above need 397 CPU-minutes against the 120.
+The slowest host seen took 20.68 s, 1.2 times this one. Priced there, the benches above need 326 CPU-minutes against the 120.
 
 ## Characterisation
 
@@ -122,5 +122,4 @@ The slowest host seen took 20.68 s, 1.2 times this one. Priced there, the benche
 - Wire resistance. signoff extracts capacitance only (`c`), so the tile has no RC delay on its wires and the transient cost has no resistor nodes.
 - Bias between the rails. The AC totals are small-signal values at the two rails, and a switching node passes through mid-rail, where gate capacitance differs.
 - The solved sizes. The window follows the fast delay of the present leaf pair and moves with the finger counts the solver picks.
-- The encoder netlist. Its device count is an assumption until it is drawn.
 - Activity. The start line stays low past the stage where the stop overtook it, so a conversion with a larger code switches more nodes, which may add Newton iterations at a time point.
