@@ -8,6 +8,7 @@ from ngspice_runs import CheckError
 
 ROOT = Path(__file__).resolve().parent.parent
 DEVICE = re.compile(r"sky130_fd_pr__([np])fet_01v8$")
+IDLE_CODE = 0
 
 
 # NETLISTS
@@ -151,19 +152,31 @@ def wrong_codes(devices):
     return misses
 
 
+def idle_failures(devices):
+    # en is AND(start, done), so a full thermometer must read 0 with either one low.
+    failures = []
+    for low in ("start", "done"):
+        read = read_code(devices, 32, **{low: 0})
+        if read != IDLE_CODE:
+            failures.append(f"code 32 with {low} low reads {read} where {IDLE_CODE} is expected")
+    return failures
+
+
 def main():
     parser = argparse.ArgumentParser(description="switch-level check of the encoder schematic on all 33 codes")
     parser.add_argument("netlists", nargs="*", help="netlists holding tdc_encoder, its leaves and tap_gate (default cells/)")
     arguments = parser.parse_args()
     devices = encoder_devices([Path(path) for path in arguments.netlists])
+
     misses = wrong_codes(devices)
-    for code, read, differing in misses:
-        print(f"code {code} read as {read}, bits {','.join(map(str, differing))} differ")
-    idle = read_code(devices, 32, start=0)
-    if idle != 0:
-        print(f"code 32 with en low reads {idle}, not 0")
+    failures = [f"code {code} read as {read}, bits {','.join(map(str, differing))} differ"
+                for code, read, differing in misses]
+    failures += idle_failures(devices)
+
+    for failure in failures:
+        print(failure)
     print(f"{33 - len(misses)} of 33 codes right")
-    return 1 if misses or idle != 0 else 0
+    return 1 if failures else 0
 
 
 if __name__ == "__main__":

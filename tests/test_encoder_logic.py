@@ -57,6 +57,29 @@ def test_the_command_fails_on_the_swapped_copy(tmp_path):
     assert "code 4 read as 8, bits 2,3 differ" in result.stdout
 
 
+# COMMAND OUTPUT
+
+def run_command(*netlists):
+    return subprocess.run([sys.executable, str(ROOT / "checks" / "encoder_logic.py"), *map(str, netlists)],
+                          capture_output=True, text=True)
+
+
+def test_a_clean_run_prints_only_the_count():
+    result = run_command()
+    assert (result.returncode, result.stdout, result.stderr) == (0, "33 of 33 codes right\n", "")
+
+
+def test_an_ungated_tap_gate_fails_the_idle_code():
+    others = [path for path in sorted((ROOT / "cells").glob("*.spice")) if path.name != "tap_gate.spice"]
+    result = run_command(*others, CASES / "ungated_tap_gate.spice")
+    assert result.returncode == 1
+    assert result.stdout.splitlines() == [
+        "code 32 with start low reads 32 where 0 is expected",
+        "code 32 with done low reads 32 where 0 is expected",
+        "33 of 33 codes right",
+    ]
+
+
 # INPUTS
 
 def test_a_garbled_netlist_fails():
