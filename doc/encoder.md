@@ -109,7 +109,7 @@ The same command probes every net of the encoder and the tap gates at tt in the 
 
 `en` alone is 15 % of the sum. Its 32 tap-gate inputs give about 28 fF, as the schematic shows, and the tap gates' own metal 3 straps about 33 fF more. Each `qb` carries about 7 fF, of which 0.6 fF is in the tap gate and the rest is the encoder's inputs and wiring.
 
-A switch-level check, `python3 checks/encoder_logic.py`, evaluates the committed schematics of the encoder and the tap gate on all 33 codes in a second way. It runs in `make test`, and the sign-off fault `encoder_swapped_bits` plants a swap of `code2` and `code3` in a copy of the schematic, which the check must catch as code 4 read as 8 and code 8 read as 4.
+A switch-level check, `python3 checks/encoder_logic.py`, evaluates the committed schematics of the encoder and the tap gate on all 33 codes in a second way. It also reads a full thermometer once with `start` low and once with `done` low, and each must give code 0. It runs in `make test`, and the sign-off fault `encoder_swapped_bits` plants a swap of `code2` and `code3` in a copy of the schematic, which the check must catch as code 4 read as 8 and code 8 read as 4.
 
 ## Open items
 
