@@ -180,8 +180,12 @@ def read_mismatch(path):
         row = Row(variant, whole(samples, f"{where}: samples"), whole(stages, f"{where}: stages"),
                   finite(mean, f"{where}: mean_ps"), finite(sigma, f"{where}: sigma_ps"), quadrature_value,
                   {"mean_ps": mean, "sigma_ps": sigma, "quadrature_ps": quadrature})
-        if row.sigma < 0 or (quadrature_value is not None and quadrature_value < 0):
-            raise CheckError(f"{where}: a sigma is negative")
+        # Every device of both lines has mismatch, so a sigma of 0 is a value the
+        # run lost, not a measurement.
+        for column, value in (("sigma_ps", row.sigma), ("quadrature_ps", quadrature_value)):
+            if value is not None and value <= 0:
+                raise CheckError(f"{where}: the {line} row of tile {tile} has {column} {row.texts[column]}, "
+                                 "and a sigma must be above 0")
         table[tile][line] = row
     return command, table
 

@@ -27,7 +27,8 @@ STAGES = range(1, 32)
 # offset by 0, 5, -3 ps, which no stage delay sees, and stage 32, to the
 # unloaded node 33, takes 150 + 40 i (slow) and 80 + 30 i (fast), which must
 # not count. cases/mismatch/calm_slow swaps the two noises: slow takes w, fast
-# takes c_k u.
+# takes c_k u. cases/mismatch/quiet scales both noises by 1/1000, so its
+# sigmas are a few thousandths of a ps.
 U = (-2, 0, 2)
 W = (1, 1, -2)
 
@@ -43,6 +44,7 @@ CALM_SIGMA = math.sqrt(3)  # 1.7321
 # (-5, -1, 6) on even stages, variance (25 + 1 + 36) / 2 = 31.
 LSB_SIGMA = math.sqrt((16 * 13 + 15 * 31) / 31)  # 4.6594, where the quadrature gives 3.5786
 QUADRATURE = math.sqrt(NOISY_SIGMA ** 2 + CALM_SIGMA ** 2)
+QUIET = 1e-3
 
 
 def stage_folder(tmp_path, base="hand", arrivals=None, table=None, tile=TILE):
@@ -91,8 +93,9 @@ def field(folder, line, column, tile=TILE):
 
 # THE HAND CASE
 
-def test_hand_case_file_holds_the_stages_described():
-    with open(CASES / "hand" / "arrivals" / f"{TILE}.csv") as handle:
+@pytest.mark.parametrize("base, scale", (("hand", 1), ("quiet", QUIET)))
+def test_hand_case_file_holds_the_stages_described(base, scale):
+    with open(CASES / base / "arrivals" / f"{TILE}.csv") as handle:
         rows = list(csv.reader(handle))[2:]
     arrivals = {(int(row[0]), row[1]): [float(value) for value in row[2:]] for row in rows}
     for seed in (1, 2, 3):
@@ -101,8 +104,8 @@ def test_hand_case_file_holds_the_stages_described():
             c = 1 if k % 2 else 2
             slow = arrivals[(seed, "slow")][k] - arrivals[(seed, "slow")][k - 1]
             fast = arrivals[(seed, "fast")][k] - arrivals[(seed, "fast")][k - 1]
-            assert slow == pytest.approx(180 + 3 * (k % 3) + c * u, abs=1e-9)
-            assert fast == pytest.approx(120 + w, abs=1e-9)
+            assert slow == pytest.approx(180 + 3 * (k % 3) + scale * c * u, abs=1e-9)
+            assert fast == pytest.approx(120 + scale * w, abs=1e-9)
 
 
 def test_hand_case_recomputes_to_the_hand_values():
@@ -130,6 +133,12 @@ def test_calm_slow_case_passes(tmp_path, capsys):
     code, out, err = run(stage_folder(tmp_path, "calm_slow"), capsys)
     assert (code, err) == (0, "")
     assert f"slow mean  183.000 ps (table 183.00), sigma  {CALM_SIGMA:.4f} ps" in out
+
+
+def test_quiet_case_passes_with_sigmas_of_a_few_thousandths(tmp_path, capsys):
+    code, out, err = run(stage_folder(tmp_path, "quiet"), capsys)
+    assert (code, err) == (0, "")
+    assert f"slow and fast in quadrature {QUIET * QUADRATURE:.4f} ps (table 0.004)" in out
 
 
 def test_rows_in_any_order_pass(tmp_path, capsys):
@@ -270,11 +279,34 @@ def test_empty_arrivals_file_fails(tmp_path, capsys):
     ("row_twice", r"lists tile tdc_hand's fast row twice"),
     ("lsb_variant", r"the lsb row's variant is fast_buffer_1\+freeze_buffer_1, not freeze_buffer_1\+fast_buffer_1"),
     ("wrong_header", r"header is tile,line,variant,samples,stages,mean_ps,stdev_ps,quadrature_ps, not"),
+    ("zero_sigma", r"line 3: the slow row of tile tdc_hand has sigma_ps 0\.000, and a sigma must be above 0"),
+    ("zero_quadrature", r"line 5: the lsb row of tile tdc_hand has quadrature_ps 0\.000, and a sigma must be above 0"),
+    ("negative_quadrature", r"line 5: the lsb row of tile tdc_hand has quadrature_ps -0\.001, and a sigma must be above 0"),
 ])
 def test_bad_mismatch_table_fails(tmp_path, capsys, case, message):
     code, out, err = run(stage_folder(tmp_path, table=case), capsys)
     assert code == 2 and out == ""
     assert re.search(message, err), err
+
+
+@pytest.mark.parametrize("line, column", [
+    ("slow", "sigma_ps"),
+    ("fast", "sigma_ps"),
+    ("lsb", "sigma_ps"),
+    ("lsb", "quadrature_ps"),
+])
+def test_zero_sigma_fails_and_the_least_printed_sigma_is_compared(tmp_path, capsys, line, column):
+    zero = stage_folder(tmp_path / "zero", "quiet")
+    replace_field(zero, line, column, "0.000")
+    code, out, err = run(zero, capsys)
+    assert code == 2 and out == ""
+    assert f"the {line} row of tile {TILE} has {column} 0.000, and a sigma must be above 0" in err
+
+    least = stage_folder(tmp_path / "least", "quiet")
+    replace_field(least, line, column, "0.001")
+    code, _, err = run(least, capsys)
+    assert code == 1
+    assert f"tile {TILE}, {line} line: {column} is 0.001 in the mismatch table" in err
 
 
 def test_missing_mismatch_table_fails(tmp_path, capsys):
