@@ -93,3 +93,11 @@ variant transmission_mux transmission_mux
 variant code_nor code_nor
 variant enable_nand enable_nand
 variant enable_driver enable_driver fingers 2
+
+# ONE-HOT ENCODER GATES
+# Each stage's boundary gate is a NAND3 or a NOR3, and each code bit an OR of
+# sixteen boundary lines in two levels of four-input gates.
+variant nand3 nand_gate inputs 3
+variant nor3 nor_gate inputs 3
+variant nand4 nand_gate inputs 4
+variant nor4 nor_gate inputs 4

@@ -132,6 +132,45 @@ proc enable_driver {p} {
     return [list "enb en vdd vss" $text]
 }
 
+# ONE-HOT ENCODER GATES
+# Minimum static gates. Input a drives the series device at the rail, and
+# each inner node of the stack is named after the device on its rail side.
+
+proc input_names {p} {
+    return [lrange {a b c d} 0 [expr {[dict get $p inputs] - 1}]]
+}
+
+proc parallel_devices {names kind rail} {
+    set letter [string toupper [string index $kind 0]]
+    return [lmap name $names {fet X$letter[string toupper $name] y $name $rail $rail $kind {0.42 0.15}}]
+}
+
+# from the rail up to y
+proc series_devices {names kind rail} {
+    set letter [string toupper [string index $kind 0]]
+    set lines {}
+    set source $rail
+    foreach name $names {
+        set drain [expr {$name eq [lindex $names end] ? "y" : "stack_$name"}]
+        lappend lines [fet X$letter[string toupper $name] $drain $name $source $rail $kind {0.42 0.15}]
+        set source $drain
+    }
+    return $lines
+}
+
+# The NMOS stack is listed from y down, as the NAND2's is.
+proc nand_gate {p} {
+    set names [input_names $p]
+    set lines [concat [parallel_devices $names pfet vdd] [lreverse [series_devices $names nfet vss]]]
+    return [list "$names y vdd vss" [join $lines ""]]
+}
+
+proc nor_gate {p} {
+    set names [input_names $p]
+    set lines [concat [series_devices $names pfet vdd] [parallel_devices $names nfet vss]]
+    return [list "$names y vdd vss" [join $lines ""]]
+}
+
 # WRITE
 
 foreach name $order {

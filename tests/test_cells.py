@@ -1,13 +1,18 @@
+import itertools
 import os
 import re
 import shutil
 import subprocess
+import sys
 import tomllib
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "checks"))
+import encoder_logic  # noqa: E402
+
 CASES = ROOT / "tests" / "cases" / "cells"
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 MAGICRC = PDK_ROOT / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
@@ -67,6 +72,64 @@ def test_footer_steps_change_the_footer_alone():
         step = (ROOT / "cells" / f"{name}.spice").read_text().replace(name, "freeze_buffer_2")
         changed = [(a, b) for a, b in zip(base.splitlines(), step.splitlines()) if a != b]
         assert changed and all(a.startswith("XNF") and b.startswith("XNF") for a, b in changed), name
+
+
+# ONE-HOT ENCODER GATES
+
+LOGIC_GATES = {"nand3": ("nand", 3), "nor3": ("nor", 3), "nand4": ("nand", 4), "nor4": ("nor", 4)}
+
+
+def logic_gate(name):
+    cell = encoder_logic.read_subcircuits([ROOT / "cells" / f"{name}.spice"])[name]
+    return cell, encoder_logic.flatten({name: cell}, name, cell["ports"])
+
+
+@pytest.mark.parametrize("name", LOGIC_GATES)
+def test_logic_gate_gives_its_function_on_every_input(name):
+    kind, count = LOGIC_GATES[name]
+    cell, devices = logic_gate(name)
+    inputs = list("abcd"[:count])
+    assert cell["ports"] == inputs + ["y", "vdd", "vss"]
+    for levels in itertools.product((0, 1), repeat=count):
+        values = encoder_logic.evaluate(devices, dict(zip(inputs, levels)))
+        expected = 1 - (all(levels) if kind == "nand" else any(levels))
+        assert values.get("y") == expected, levels
+
+
+@pytest.mark.parametrize("name", LOGIC_GATES)
+def test_logic_gate_stack_runs_from_a_at_the_rail_to_y(name):
+    kind, count = LOGIC_GATES[name]
+    _, devices = logic_gate(name)
+    series, rail = ("n", "vss") if kind == "nand" else ("p", "vdd")
+    stack = [device for device in devices if device[0] == series]
+    assert all(device[1] == "y" for device in devices if device[0] != series)
+    node, order = rail, []
+    while stack:
+        step = [device for device in stack if node in (device[1], device[3])]
+        assert len(step) == 1, (node, step)
+        stack.remove(step[0])
+        order.append(step[0][2])
+        node = step[0][1] if step[0][3] == node else step[0][3]
+    assert order == list("abcd"[:count]) and node == "y"
+
+
+# Every input pad takes a metal 3 column of its own, one encoder pitch from
+# the next and clear of both edges, and the output leaves on t1 at the right.
+@pytest.mark.parametrize("name", LOGIC_GATES)
+def test_logic_gate_pads_stand_in_columns_of_their_own(tmp_path, name):
+    done = magic(ROOT / "layout" / "leaf" / "build.tcl", tmp_path, LEAF=name, FOLDER=str(tmp_path))
+    assert done.returncode == 0, done.stdout + done.stderr
+    text = (tmp_path / f"{name}.mag").read_text()
+    properties = dict(re.findall(r"^string (\S+) (.*)$", text, re.MULTILINE))
+    width = int(properties["FIXED_BBOX"].split()[2]) / 200
+    inputs = "abcd"[:LOGIC_GATES[name][1]]
+    pads = [tuple(map(float, properties[f"port_{pin}"].split())) for pin in inputs]
+    columns = [x for x, _ in pads]
+    assert all(right - left >= 0.64 - 1e-9 for left, right in zip(columns, columns[1:])), columns
+    assert columns[0] >= 0.325 - 1e-9 and columns[-1] <= width - 0.325 + 1e-9, (columns, width)
+    assert len({y for _, y in pads}) == len(pads), pads
+    x, y = map(float, properties["port_y"].split())
+    assert y == 2.90 and width - 0.30 < x < width, (x, y, width)
 
 
 # PAIRS

@@ -19,7 +19,8 @@ if {[catch {
         isolation_inverter inverter.tcl tap_gate nand.tcl
         regeneration_latch regeneration_latch.tcl keeper_pulldown keeper_pulldown.tcl
         select_inverter inverter.tcl transmission_mux transmission_mux.tcl code_nor nor.tcl
-        enable_nand nand.tcl enable_driver inverter.tcl}
+        enable_nand nand.tcl enable_driver inverter.tcl
+        nand_gate logic_gate.tcl nor_gate logic_gate.tcl}
     if {![dict exists $scripts $family]} {
         error "unknown family $family"
     }
@@ -63,6 +64,12 @@ if {[catch {
         }
         enable_driver {
             leaf::enable_driver $leafname [dict get $parameters fingers]
+        }
+        nand_gate {
+            leaf::logic_gate $leafname nand [dict get $parameters inputs]
+        }
+        nor_gate {
+            leaf::logic_gate $leafname nor [dict get $parameters inputs]
         }
     }
     leaf::finish $folder $script

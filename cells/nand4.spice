@@ -1,0 +1,11 @@
+* Written by cells/write_cells.tcl from cells/variants.tcl
+.subckt nand4 a b c d y vdd vss
+XPA y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XPB y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XPC y c vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XPD y d vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XND y d stack_c vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XNC stack_c c stack_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XNB stack_b b stack_a vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XNA stack_a a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+.ends
