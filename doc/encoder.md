@@ -44,6 +44,33 @@ In a select row `selb` runs on metal 2 track t2 and `sel` on t1 across every lea
 
 The cell is 9.13 um wide and 128 um tall, 1217 um² by signoff's measure. With 32 stages of `tdc_stage` (58.34 um²) the core comes to about 3090 um² against its 4000 um².
 
+## Gates for the one-hot encoder
+
+The encoder is to become a one-hot boundary line. Each stage gets a three-input boundary gate, a NOR or a NAND, and each code bit is a static OR of 16 boundary lines in two levels of four-input gates. Both forms need `nand4` and `nor4`, and we drew `nand3` and `nor3` as well, so that the assembly can start with either boundary gate. All four come from `layout/leaf/logic_gate.tcl`, with minimum devices as above, and their schematics from `cells/write_cells.tcl`.
+
+The gates stand left to right in input order from the rail contact, so `a` drives the series device at the rail and the last input the one at the output. The series strip has contacts at its two ends only. The parallel strip has one in every gap, alternately rail and output, and its outputs meet on metal 1 along the strip. That line turns beyond the last contact to the series output and to the output via.
+
+| leaf | function | width (um) | area (um²) | wiring (fF) |
+| --- | --- | --- | --- | --- |
+| `nand3` | `y = NAND(a, b, c)` | 1.965 | 9.38 | 3.02 |
+| `nor3` | `y = NOR(a, b, c)` | 1.965 | 9.38 | 3.09 |
+| `nand4` | `y = NAND(a, b, c, d)` | 2.57 | 11.80 | 3.87 |
+| `nor4` | `y = NOR(a, b, c, d)` | 2.57 | 11.80 | 3.92 |
+
+Every input lands on a metal 2 pad that takes a via2 from metal 3. The pads stand in columns one mux pitch (0.64 um) apart, and the outer ones 0.325 um inside the edges. A metal 3 vertical can therefore drop onto any pad from above or from below without meeting another pad, and two abutted gates meet on neither metal 2 nor metal 3. Each pad also has a row of its own. The output leaves on t1 at the right edge. In the four-input gates the pad columns set the width, and in the three-input gates the devices and the output column do.
+
+Each pin's centre is kept as a cell property `port_a`, `port_b` and so on, in um from the cell's lower left corner. Magic reads a property named `c` as one of its own options, which is why the names carry the prefix.
+
+| pin | `nand3` | `nor3` | `nand4` | `nor4` |
+| --- | --- | --- | --- | --- |
+| `a` | 0.345, 1.000 | 0.345, 2.900 | 0.325, 1.000 | 0.325, 2.900 |
+| `b` | 0.985, 2.050 | 0.985, 2.050 | 0.965, 2.050 | 0.965, 2.050 |
+| `c` | 1.625, 1.500 | 1.625, 1.500 | 1.605, 1.500 | 1.605, 1.500 |
+| `d` | | | 2.245, 2.475 | 2.245, 2.475 |
+| `y` | 1.815, 2.900 | 1.815, 2.900 | 2.420, 2.900 | 2.420, 2.900 |
+
+The areas and wiring come from `signoff run signoff/tdc.toml --only drc,lvs,pex`, which passes on all 79 cells with the four gates. The wiring is the extracted capacitance of the whole cell.
+
 ## Tap gate
 
 The tap gate replaces the tap inverter in every stage tile. `s_out` drives the bottom NMOS and one PMOS, both minimum like the inverter's pair, so every `s<i+1>` keeps its gate load. `en` drives the NMOS next to the output and the other PMOS. The cell is 0.73 um wider than the inverter, and `en` runs on a metal 3 strap over it from row to row. While the line fills `en` is low, so `qb` stays high and its charge moves from the line to the encoder. The characterisation ties `en` low for that reason.
