@@ -25,6 +25,10 @@ commands:
                  --corners a,b  --workers N  --step 20p  --compare yes|no
                  --netlist build/extracted/tdc_encoder.spice
                  --taps build/extracted/tap_gate.spice  --output runs/encoder.md
+  boundary       the boundary-gate candidates and the gated-tap tree on a
+                 schematic line of the solved pair, every code at one corner
+                 --corner tt_27C  --workers N  --step 5p  --lsb PS  --offset PS
+                 --output runs/boundary.md
   predict        the solved pair's own tile at every corner and its mismatch
                  at tt, from the characterisation, against the prediction
                  --sizes build/sizes.tcl  --input runs/stage
@@ -57,6 +61,7 @@ proc apart::command::main {arguments} {
         solve {apart::solve::main $arguments}
         energy {apart::energy::main $arguments}
         encoder {apart::encoder::main $arguments}
+        boundary {apart::boundary::main $arguments}
         predict {apart::predict::main $arguments}
         help - -h - --help {puts $usage}
         default {error "unknown command '$command'\n$usage"}
