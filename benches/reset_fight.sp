@@ -20,7 +20,7 @@ Vstop f_in 0 {vdd}
 Vfreeze fz 0 0
 Vhold s_out 0 {vdd}
 Xfight s_in fz sm s_out vdd 0 @FREEZE@
-Xkeeper s_out f_in fz sm weak vdd 0 @LATCH@
+Xkeeper s_out f_in fz sm weak fb vdd 0 @LATCH@
 Xpulldown weak vdd 0 @PULLDOWN@
 
 * TRIP

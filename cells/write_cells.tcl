@@ -70,7 +70,7 @@ proc regeneration_latch {p} {
     append text "\n* transmission gate, closed once the stop has arrived\n"
     append text [fet XTN sm f_in fb vss nfet {0.42 0.15}]
     append text [fet XTP sm fz fb vdd pfet {0.42 0.15}]
-    return [list "s_out f_in fz sm weak vdd vss" $text]
+    return [list "s_out f_in fz sm weak fb vdd vss" $text]
 }
 
 proc keeper_pulldown {p} {

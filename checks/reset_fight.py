@@ -31,7 +31,7 @@ FORWARD_DEVICE = "XPO"
 COMBINATIONS = tuple((pulldown, freeze) for pulldown in PULLDOWNS for freeze in FREEZES)
 
 # The deck connects every cell by position, so each port list must match in order.
-LATCH_PORTS = ("s_out", "f_in", "fz", "sm", "weak", "vdd", "vss")
+LATCH_PORTS = ("s_out", "f_in", "fz", "sm", "weak", "fb", "vdd", "vss")
 PULLDOWN_PORTS = ("weak", "vdd", "vss")
 FREEZE_PORTS = ("s_in", "fz", "sm", "s_out", "vdd", "vss")
 

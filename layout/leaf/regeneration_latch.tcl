@@ -42,12 +42,23 @@ proc leaf::regeneration_latch {cellname} {
     mcon $weak 0.91
     via1 $weak $track(t4)
 
+    # FEEDBACK NODE
+    # The keeper's output goes up to an m2 pad half way between t3 and t1,
+    # where no track passes, so the tiler can land a via2 on it for the
+    # boundary gate.
+    set fbrow [expr {($track(t3) + $track(t1)) / 2.0}]
+    via1 $feedback $fbrow
+    set fbpad [list [expr {$feedback - 0.185}] [expr {$fbrow - 0.14}] [expr {$feedback + 0.185}] [expr {$fbrow + 0.14}]]
+    rect metal2 {*}$fbpad
+
     # PORTS
     track_pin s_out t1 [expr {$cellwidth - 0.30}] $cellwidth
     track_pin f_in t4 0 0.46
     track_pin fz t3 0 0.40
     track_pin sm t2 [expr {$cellwidth - 0.40}] $cellwidth
     track_pin weak t4 [expr {$weak - 0.16}] [expr {$weak + 0.16}]
+    pin fb metal2 {*}$fbpad
     rail_pins
     property weak $weak
+    property port_fb [format "%.3f %.3f" $feedback $fbrow]
 }

@@ -13,13 +13,13 @@ Vfreeze fz 0 0
 * HELD STAGE
 Vhold held_out 0 {vdd}
 Xheld s_in fz held_sm held_out vdd 0 @FREEZE@
-Xheld_keeper held_out f_in fz held_sm held_weak vdd 0 @LATCH@
+Xheld_keeper held_out f_in fz held_sm held_weak held_fb vdd 0 @LATCH@
 Xheld_pulldown held_weak vdd 0 @PULLDOWN@
 
 * RELEASED STAGE
 * Starts as a passed stage, sm low and s_out high, latched by the keeper.
 Xfree s_in fz free_sm free_out vdd 0 @FREEZE@
-Xfree_keeper free_out f_in fz free_sm free_weak vdd 0 @LATCH@
+Xfree_keeper free_out f_in fz free_sm free_weak free_fb vdd 0 @LATCH@
 Xfree_pulldown free_weak vdd 0 @PULLDOWN@
 .ic v(free_sm)=0 v(free_out)={vdd}
 
