@@ -6,16 +6,23 @@ set netlists [file join [pwd] .. netlist]
 namespace eval tile {
     # The stop line feeds the isolation inverter, the latch's TG and, through
     # fz, the footer of the freeze buffer. The keeper's long pull-down stands
-    # at the left end, where no line net passes, and the tap at the right,
-    # next to the encoder.
-    variable order {pulldown fast isolation latch freeze tap}
+    # at the left end, where no line net passes, and the boundary gate at the
+    # right, next to the encoder.
+    variable order {pulldown fast isolation latch freeze boundary}
     variable leaves
     variable strap
     variable weak
+    variable feedback
+    variable pads
     variable power
     # m3 power straps over the long pull-down device, clear of every m2 strap
     # and of the weak wire
     array set power {vdd 1.60 vss 2.30}
+    # Heights of the m3 runs to the boundary gate. s runs just above the vss
+    # rail, below the s strap's via, and f over the vdd rail, above the f
+    # strap's via. fb runs at the height of the latch's pad.
+    variable run
+    array set run {s 0.55 f 3.55}
 }
 
 # Leaves of the default pair, or of the tile named by TILE in layout/pairs (or
@@ -62,27 +69,32 @@ proc tile::place {cellname x y} {
 # STAGE
 
 # Abuts the six leaves of one stage and returns their left edges by role. It
-# also reads where the fast leaf's strap and the two ends of weak lie.
+# also reads where the fast leaf's strap, the two ends of weak, the latch's
+# fb pad and the boundary gate's pins lie.
 proc tile::stage {cellname choice} {
     variable order
     variable leaves
     array set leaves [list pulldown [dict get $choice pulldown] fast [dict get $choice fast] \
         isolation [dict get $choice isolation] latch regeneration_latch freeze [dict get $choice slow] \
-        tap tap_gate]
+        boundary nand3]
     variable strap
     variable weak
-    variable en
+    variable feedback
+    variable pads
     set widths {}
     foreach role $order {
         lappend widths $role [width $leaves($role)]
     }
     load $leaves(fast)
     set strap [property strap]
-    load $leaves(tap)
-    set en [property en]
     foreach role {pulldown latch} {
         load $leaves($role)
         set weak($role) [property weak]
+    }
+    set feedback [property port_fb]
+    load $leaves(boundary)
+    foreach pin {a b c} {
+        set pads($pin) [property port_$pin]
     }
 
     load $cellname -force
@@ -99,15 +111,15 @@ proc tile::stage {cellname choice} {
 }
 
 # Rectangle of a stage port in row index. The s strap sits 0.30 um inside the
-# freeze leaf and the f strap where the fast leaf's strap property puts it. qb
-# leaves on track t2 at the right edge.
+# freeze leaf and the f strap where the fast leaf's strap property puts it. hb
+# leaves on track t1 at the right edge.
 proc tile::port_rect {edges stagewidth net index edge} {
     array set left $edges
     set h $leaf::height
     set y [expr {$index * $h}]
-    if {$net eq "qb"} {
-        set t2 [expr {$y + $leaf::track(t2)}]
-        return [list [expr {$stagewidth - 0.20}] [expr {$t2 - 0.13}] $stagewidth [expr {$t2 + 0.13}]]
+    if {$net eq "hb"} {
+        set t1 [expr {$y + $leaf::track(t1)}]
+        return [list [expr {$stagewidth - 0.30}] [expr {$t1 - 0.13}] $stagewidth [expr {$t1 + 0.13}]]
     }
     if {$net eq "s"} {
         set x [expr {$left(freeze) + 0.30}]
@@ -120,7 +132,7 @@ proc tile::port_rect {edges stagewidth net index edge} {
     return [list [expr {$x - 0.13}] [expr {$y + $h - 0.40}] [expr {$x + 0.13}] [expr {$y + $h}]]
 }
 
-# s and f ports of rows 0 to rows, then qb of each row, in schematic order
+# s and f ports of rows 0 to rows, then hb of each row, in schematic order
 proc tile::line_labels {edges stagewidth rows} {
     for {set i 0} {$i <= $rows} {incr i} {
         foreach net {s f} {
@@ -133,7 +145,7 @@ proc tile::line_labels {edges stagewidth rows} {
         }
     }
     for {set i 0} {$i < $rows} {incr i} {
-        leaf::pin qb$i metal2 {*}[port_rect $edges $stagewidth qb $i ""]
+        leaf::pin hb$i metal2 {*}[port_rect $edges $stagewidth hb $i ""]
     }
 }
 
@@ -143,18 +155,9 @@ proc tile::line_ports {rows} {
         lappend ports s$i f$i
     }
     for {set i 0} {$i < $rows} {incr i} {
-        lappend ports qb$i
+        lappend ports hb$i
     }
-    return [concat $ports en vdd vss]
-}
-
-# The tap leaves' m3 straps abut into one en column over all rows, which
-# takes one label in the top cell.
-proc tile::en_label {edges rows} {
-    variable en
-    array set left $edges
-    set x [expr {$left(tap) + $en}]
-    leaf::pin en metal3 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] [expr {$rows * $leaf::height}]
+    return [concat $ports vdd vss]
 }
 
 proc tile::save_views {cellname} {
@@ -190,6 +193,49 @@ proc tile::weak_wire {edges y} {
     leaf::rect metal4 [expr {$latch - 0.15}] [expr {$run - 0.15}] [expr {$latch + 0.15}] $via
 }
 
+# BOUNDARY GATE INPUTS
+
+# via2 on an m2 pad, with its m3 pad
+proc tile::via2_pad {x y} {
+    leaf::rect metal2 [expr {$x - 0.185}] [expr {$y - 0.14}] [expr {$x + 0.185}] [expr {$y + 0.14}]
+    leaf::rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    leaf::rect metal3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+}
+
+# m3 from x1, y1 along y1 to the column x2, then down or up to y2. The
+# column is as wide as a via2's m3 pad, since a narrower one would leave a
+# notch under the m3 spacing between its pad and the corner.
+proc tile::m3_run {x1 y1 x2 y2} {
+    leaf::rect metal3 [expr {min($x1, $x2) - 0.15}] [expr {$y1 - 0.15}] [expr {max($x1, $x2) + 0.15}] [expr {$y1 + 0.15}]
+    leaf::rect metal3 [expr {$x2 - 0.165}] [expr {min($y1, $y2) - 0.165}] [expr {$x2 + 0.165}] [expr {max($y1, $y2) + 0.165}]
+}
+
+# The m2 tracks are taken across the freeze buffer and the latch, so the
+# three inputs run on m3 to the gate's pad columns. The nearest source, s,
+# takes the leftmost column a and the farthest, f, the rightmost column c, so
+# no run crosses another. s comes from the strap that rises from the row
+# below and f from the strap that goes on to the row above.
+proc tile::boundary_wires {edges y} {
+    variable strap
+    variable feedback
+    variable pads
+    variable run
+    array set left $edges
+    lassign $feedback fbx fby
+    set sources [list \
+        a [expr {$left(freeze) + 0.30}] [expr {$y + $run(s)}] \
+        b [expr {$left(latch) + $fbx}] [expr {$y + $fby}] \
+        c [expr {$left(fast) + $strap}] [expr {$y + $run(f)}]]
+    foreach {pin x1 y1} $sources {
+        lassign $pads($pin) padx pady
+        set x2 [expr {$left(boundary) + $padx}]
+        set y2 [expr {$y + $pady}]
+        via2_pad $x1 $y1
+        m3_run $x1 $y1 $x2 $y2
+        via2_pad $x2 $y2
+    }
+}
+
 # POWER STRAPS
 
 # via1 and via2 on a rail, at the centre x, y
@@ -223,9 +269,9 @@ proc tile::stage_netlist {i} {
     set text "xpulldown$i weak$i vdd vss $leaves(pulldown)\n"
     append text "xfast$i f$i f$next vdd vss $leaves(fast)\n"
     append text "xisolation$i f$i fz$i vdd vss $leaves(isolation)\n"
-    append text "xlatch$i s$next f$i fz$i sm$i weak$i vdd vss $leaves(latch)\n"
+    append text "xlatch$i s$next f$i fz$i sm$i weak$i fb$i vdd vss $leaves(latch)\n"
     append text "xfreeze$i s$i fz$i sm$i s$next vdd vss $leaves(freeze)\n"
-    append text "xtap$i s$next en qb$i vdd vss $leaves(tap)\n"
+    append text "xboundary$i s$i fb$i f$next hb$i vdd vss $leaves(boundary)\n"
     return $text
 }
 
@@ -254,9 +300,9 @@ if {[catch {
     set stagename [expr {$tilename eq "tdc_stage3" ? "tdc_stage" : "${tilename}_row"}]
     lassign [tile::stage $stagename $choice] edges stagewidth
     tile::weak_wire $edges 0
+    tile::boundary_wires $edges 0
     if {$tilename eq "tdc_stage3"} {
         tile::line_labels $edges $stagewidth 1
-        tile::en_label $edges 1
         leaf::pin vdd metal1 0 [expr {$leaf::height - 0.51}] $stagewidth [expr {$leaf::height - 0.07}]
         leaf::pin vss metal1 0 0.07 $stagewidth 0.51
         property FIXED_BBOX "0 0 [leaf::unit $stagewidth] [leaf::unit $leaf::height]"
@@ -277,11 +323,11 @@ if {[catch {
             tile::place $tile::leaves($role) $x $y
         }
         tile::weak_wire $edges $y
+        tile::boundary_wires $edges $y
     }
     array set left $edges
     tile::power_straps $left(pulldown) 3
     tile::line_labels $edges $stagewidth 3
-    tile::en_label $edges 3
     set top [expr {3 * $leaf::height}]
     set x $left(pulldown)
     leaf::pin vdd metal3 [expr {$x + $tile::power(vdd) - 0.20}] [expr {$top - 0.60}] [expr {$x + $tile::power(vdd) + 0.20}] [expr {$top - 0.07}]
