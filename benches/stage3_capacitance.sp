@@ -11,8 +11,7 @@ small-signal node capacitance of the middle stage of the extracted three-stage t
 Vsupply vdd 0 {vdd}
 Vstart s0 0 0
 Vstop f0 0 0
-* en stays low while the line fills, so the tile sees it tied to ground.
-Xtile s0 f0 s1 f1 s2 f2 s3 f3 qb0 qb1 qb2 0 vdd 0 tdc_stage3
+Xtile s0 f0 s1 f1 s2 f2 s3 f3 hb0 hb1 hb2 vdd 0 tdc_stage3
 
 * PROBES
 * ngspice names a net inside an instance <instance>.<net> when it flattens the

@@ -15,8 +15,7 @@ middle-stage delays, swing, node capacitance and drive currents of one extracted
 Vsupply vdd 0 {vdd}
 Vstart s0 0 dc 0 pulse(0 {vdd} 100p 20p 20p 1.5n 20n)
 Vstop f0 0 dc 0 pulse(0 {vdd} 3.1n 20p 20p 1.5n 20n)
-* en stays low while the line fills, so the tile sees it tied to ground.
-Xtile s0 f0 s1 f1 s2 f2 s3 f3 qb0 qb1 qb2 0 vdd 0 @CELL@
+Xtile s0 f0 s1 f1 s2 f2 s3 f3 hb0 hb1 hb2 vdd 0 @CELL@
 
 * LOAD STEPS
 * ngspice names a net inside an instance <instance>.<net> when it flattens the

@@ -693,7 +693,7 @@ def transient_section(facts):
         "",
         f"The deck chains {LINE_TILES} instances of the tile into a {LINE_STAGES}-stage line of {cost['line_devices']} devices. "
         "Tile k takes `s(3k)` and `f(3k)` and drives `s(3k+3)` and `f(3k+3)`, "
-        f"so the line runs from `s0` and `f0` to `s{LINE_STAGES}` and `f{LINE_STAGES}` with the outputs `qb0` to `qb{LINE_STAGES - 1}`. "
+        f"so the line runs from `s0` and `f0` to `s{LINE_STAGES}` and `f{LINE_STAGES}` with the outputs `hb0` to `hb{LINE_STAGES - 1}`. "
         "Two ideal pulses with 20 ps edges drive the line, the start at `s0` at 100 ps and the stop at `f0` at 800 ps.",
         "",
         f"The start edge leaves `s3` {slow['freeze_clearance_ps']:.0f} ps before the stop reaches `f2`, "

@@ -39,7 +39,7 @@ NODES = (
     ("f2", "stop line output"),
     ("xfast1_fm", "stop line mid node"),
     ("fz1", "freeze control"),
-    ("qb1", "tap output"),
+    ("hb1", "boundary output"),
 )
 
 # CHAIN

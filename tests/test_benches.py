@@ -17,7 +17,7 @@ def tile_ports():
 
 
 # Problems of the tile instances in a deck: a node count other than the
-# tile's, or en or vss off ground.
+# tile's, or vss off ground.
 def instance_errors(text, ports):
     errors = []
     instances = [line.split() for line in text.splitlines() if line.startswith("Xtile")]
@@ -28,34 +28,34 @@ def instance_errors(text, ports):
         if len(nodes) != len(ports):
             errors.append(f"{words[0]} has {len(nodes)} nodes for the {len(ports)} ports of the tile")
             continue
-        for port in ("en", "vss"):
-            if nodes[ports.index(port)] != "0":
-                errors.append(f"{words[0]} puts {port} on {nodes[ports.index(port)]}")
+        if nodes[ports.index("vss")] != "0":
+            errors.append(f"{words[0]} puts vss on {nodes[ports.index('vss')]}")
     return errors
 
 
-def test_tile_ports_put_en_after_the_taps():
+def test_tile_ports_end_on_the_boundary_outputs_and_the_rails():
     ports = tile_ports()
-    assert ports[-3:] == ["en", "vdd", "vss"]
-    assert ports[-6:-3] == ["qb0", "qb1", "qb2"]
+    assert ports[-2:] == ["vdd", "vss"]
+    assert ports[-5:-2] == ["hb0", "hb1", "hb2"]
+    assert "en" not in ports
 
 
 @pytest.mark.parametrize("bench", sorted(path.name for path in (ROOT / "benches").glob("stage3_*.sp")))
-def test_every_tile_instance_ties_en_to_ground(bench):
+def test_every_tile_instance_fits_the_tile(bench):
     assert instance_errors((ROOT / "benches" / bench).read_text(), tile_ports()) == []
 
 
-def test_an_instance_without_en_is_caught():
-    ports = "s0 f0 s1 f1 s2 f2 s3 f3 qb0 qb1 qb2 en vdd vss".split()
-    old = "Xtile s0 f0 s1 f1 s2 f2 s3 f3 qb0 qb1 qb2 vdd 0 tdc_stage3\n"
-    assert instance_errors(old, ports) == ["Xtile has 13 nodes for the 14 ports of the tile"]
+def test_an_instance_that_still_ties_en_is_caught():
+    ports = "s0 f0 s1 f1 s2 f2 s3 f3 hb0 hb1 hb2 vdd vss".split()
+    old = "Xtile s0 f0 s1 f1 s2 f2 s3 f3 hb0 hb1 hb2 0 vdd 0 tdc_stage3\n"
+    assert instance_errors(old, ports) == ["Xtile has 14 nodes for the 13 ports of the tile"]
 
 
-def test_an_instance_with_en_on_the_supply_is_caught():
-    ports = "s0 f0 s1 f1 s2 f2 s3 f3 qb0 qb1 qb2 en vdd vss".split()
-    high = "Xtile s0 f0 s1 f1 s2 f2 s3 f3 qb0 qb1 qb2 vdd vdd 0 tdc_stage3\n"
-    assert instance_errors(high, ports) == ["Xtile puts en on vdd"]
+def test_an_instance_with_vss_on_the_supply_is_caught():
+    ports = "s0 f0 s1 f1 s2 f2 s3 f3 hb0 hb1 hb2 vdd vss".split()
+    high = "Xtile s0 f0 s1 f1 s2 f2 s3 f3 hb0 hb1 hb2 0 vdd tdc_stage3\n"
+    assert instance_errors(high, ports) == ["Xtile puts vss on vdd"]
 
 
 def test_a_deck_without_a_tile_is_caught():
-    assert instance_errors("Vsupply vdd 0 1.8\n", ["en", "vdd", "vss"]) == ["no tile instance"]
+    assert instance_errors("Vsupply vdd 0 1.8\n", ["vdd", "vss"]) == ["no tile instance"]

@@ -279,8 +279,9 @@ def test_typical_capacitance_run(tmp_path):
     """The one real simulation here: the capacitance deck at tt_27C, about 4 s.
 
     Both rails must be reached for every node, and f2 must agree with the hand
-    calculation within the check's 30 %. By hand f2 carries about 3.3 fF of
-    wiring, 3.1 fF of gate oxide and under 2 fF of overlap and junction.
+    calculation within the check's 30 %. By hand f2 carries about 5.7 fF of
+    wiring, 4.2 fF of gate oxide and about 2 fF of overlap and junction, the
+    boundary gate's input and its metal 3 run included.
     """
     netlist = stage_budget.read_netlist(stage_budget.NETLIST)
     values = stage_budget.run_capacitance(typical_corner(), stage_budget.NETLIST, stage_budget.find_ngspice(), tmp_path)
@@ -288,9 +289,9 @@ def test_typical_capacitance_run(tmp_path):
 
     models = stage_budget.read_models(stage_budget.MODELS, "tt")
     hand = stage_budget.hand_capacitance(netlist, "f2", lambda kind, width, length: stage_budget.model_card(models, kind, width, length))
-    assert 7e-15 < hand["total"] < 9.5e-15
+    assert 10e-15 < hand["total"] < 13.5e-15
     assert abs(stage_budget.cross_check(hand["total"], rows["f2"]["mean"])) < 0.3
-    assert 5e-15 < rows["f2"]["mean"] < 9e-15
+    assert 8e-15 < rows["f2"]["mean"] < 12e-15
 
 
 # HOSTS

@@ -126,20 +126,20 @@ def test_wiring_by_hand():
     # s2: 2 + 0.5 + 0.3 = 2.8 fF, and nothing from s20
     # sm1: 0.5 + 1.2 = 1.7 fF, without the 4 fF from sm1 to itself
     # f2: 0.25 + 1.75 + 0.1 = 2.1 fF, xfast1_fm: 0.25 + 0.6 = 0.85 fF
-    # fz1: 0.1 + 0.9 = 1.0 fF, qb1: 0.35 fF
+    # fz1: 0.1 + 0.9 = 1.0 fF, hb1: 0.35 fF
     wiring = stage_grid.stage_wiring("tiny", case("tiny.spice"), "tiny.spice")
-    expected = {"s2": 2.8, "sm1": 1.7, "f2": 2.1, "xfast1_fm": 0.85, "fz1": 1.0, "qb1": 0.35}
+    expected = {"s2": 2.8, "sm1": 1.7, "f2": 2.1, "xfast1_fm": 0.85, "fz1": 1.0, "hb1": 0.35}
     assert wiring == pytest.approx({node: value * 1e-15 for node, value in expected.items()})
 
 
 def test_missing_node_fails():
-    with pytest.raises(CheckError, match="tile tiny: node qb1 is missing from no_qb1.spice"):
-        stage_grid.stage_wiring("tiny", case("no_qb1.spice"), "no_qb1.spice")
+    with pytest.raises(CheckError, match="tile tiny: node hb1 is missing from no_hb1.spice"):
+        stage_grid.stage_wiring("tiny", case("no_hb1.spice"), "no_hb1.spice")
 
 
 def test_node_with_a_capacitor_to_itself_only_is_missing():
-    text = case("tiny.spice").replace("C10 qb1 vss 0.35f", "C10 qb1 qb1 0.35f")
-    with pytest.raises(CheckError, match="node qb1 is missing"):
+    text = case("tiny.spice").replace("C10 hb1 vss 0.35f", "C10 hb1 hb1 0.35f")
+    with pytest.raises(CheckError, match="node hb1 is missing"):
         stage_grid.stage_wiring("tiny", text, "tiny.spice")
 
 

@@ -1,7 +1,7 @@
 * the tiny stage with a garbled value on C3
-.subckt tiny s2 f2 qb1 vdd vss
+.subckt tiny s2 f2 hb1 vdd vss
 X0 s2 sm1 vss vss sky130_fd_pr__nfet_01v8 ad=0.1 pd=1.4 as=0.1 ps=1.4 w=0.42 l=0.15
-X1 qb1 s2 vss vss sky130_fd_pr__nfet_01v8 ad=0.1 pd=1.4 as=0.1 ps=1.4 w=0.42 l=0.15
+X1 hb1 s2 vss vss sky130_fd_pr__nfet_01v8 ad=0.1 pd=1.4 as=0.1 ps=1.4 w=0.42 l=0.15
 C0 s2 vss 2f
 C1 s2 sm1 0.5f
 C2 vdd s2 3e-16
@@ -12,6 +12,6 @@ C6 f2 vss 1.75f
 C7 xfast1_fm vdd 0.6f
 C8 fz1 f2 1e-16
 C9 fz1 vss 0.9f
-C10 qb1 vss 0.35f
+C10 hb1 vss 0.35f
 C11 s20 vss 7f
 .ends tiny

@@ -1,7 +1,7 @@
-* the tiny stage with no capacitor on qb1
-.subckt tiny s2 f2 qb1 vdd vss
+* the tiny stage with no capacitor on hb1
+.subckt tiny s2 f2 hb1 vdd vss
 X0 s2 sm1 vss vss sky130_fd_pr__nfet_01v8 ad=0.1 pd=1.4 as=0.1 ps=1.4 w=0.42 l=0.15
-X1 qb1 s2 vss vss sky130_fd_pr__nfet_01v8 ad=0.1 pd=1.4 as=0.1 ps=1.4 w=0.42 l=0.15
+X1 hb1 s2 vss vss sky130_fd_pr__nfet_01v8 ad=0.1 pd=1.4 as=0.1 ps=1.4 w=0.42 l=0.15
 C0 s2 vss 2f
 C1 s2 sm1 0.5f
 C2 vdd s2 3e-16
