@@ -21,8 +21,8 @@ Rprobe_sm1 xtile.sm1 probe_sm1 1e12
 Vprobe_sm1 probe_sm1 0 dc 0 ac 0
 Rprobe_s2 s2 probe_s2 1e12
 Vprobe_s2 probe_s2 0 dc 0 ac 0
-Rprobe_xlatch1_fb xtile.xlatch1_fb probe_xlatch1_fb 1e12
-Vprobe_xlatch1_fb probe_xlatch1_fb 0 dc 0 ac 0
+Rprobe_fb1 xtile.fb1 probe_fb1 1e12
+Vprobe_fb1 probe_fb1 0 dc 0 ac 0
 Rprobe_xfast1_fm xtile.xfast1_fm probe_xfast1_fm 1e12
 Vprobe_xfast1_fm probe_xfast1_fm 0 dc 0 ac 0
 Rprobe_f2 f2 probe_f2 1e12
@@ -48,11 +48,11 @@ foreach state rest passed
   set operating_plot = $curplot
   let v_sm1 = v(xtile.sm1)
   let v_s2 = v(s2)
-  let v_xlatch1_fb = v(xtile.xlatch1_fb)
+  let v_fb1 = v(xtile.fb1)
 
   * The probe source takes the node's own operating voltage, so the operating
   * point does not move when it closes and only its AC current is new.
-  foreach node sm1 s2 xlatch1_fb
+  foreach node sm1 s2 fb1
     setplot $operating_plot
     let node_v = v_$node
     echo "v_{$node}_{$state} = $&node_v"

@@ -7,7 +7,7 @@ namespace eval apart::energy {
 
     # nodes of the middle stage that each line charges once a cycle, as the
     # tile's netlist names them
-    variable line_nodes {slow {sm1 s2 xlatch1_fb} fast {xfast1_fm f2 fz1}}
+    variable line_nodes {slow {sm1 s2 fb1} fast {xfast1_fm f2 fz1}}
     variable line_names {slow start fast stop}
     variable columns {tile corner line node rest_ff passed_ff node_ff}
 

@@ -22,7 +22,7 @@ namespace eval apart::solve {
 
     # The leaf that sets each node's capacitance. fz1 is on the stop line
     # but carries the freeze footers' gates, so the slow variant sets it.
-    variable node_owner {sm1 slow s2 slow xlatch1_fb slow fz1 slow xfast1_fm fast f2 fast}
+    variable node_owner {sm1 slow s2 slow fb1 slow fz1 slow xfast1_fm fast f2 fast}
 }
 
 # LIMITS

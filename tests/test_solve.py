@@ -11,7 +11,7 @@ REPORT = ROOT / "runs" / "solve.md"
 STAGES = 32
 SUPPLY_V = 1.8
 TYPICAL = "tt_27C"
-START_NODES = ("sm1", "s2", "xlatch1_fb")
+START_NODES = ("sm1", "s2", "fb1")
 FAST_NODES = ("xfast1_fm", "f2")
 
 

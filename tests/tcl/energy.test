@@ -13,7 +13,7 @@ namespace eval apart_test::energy {
     variable hand {
 tdc_hand,tt_27C,slow,sm1,4.5,5.5,5.0
 tdc_hand,tt_27C,slow,s2,7.0,7.0,7.0
-tdc_hand,tt_27C,slow,xlatch1_fb,2.0,4.0,3.0
+tdc_hand,tt_27C,slow,fb1,2.0,4.0,3.0
 tdc_hand,tt_27C,fast,xfast1_fm,3.0,3.0,3.0
 tdc_hand,tt_27C,fast,f2,7.0,7.0,7.0
 tdc_hand,tt_27C,fast,fz1,4.0,4.0,4.0
@@ -61,8 +61,8 @@ tdc_other,tt_27C,fast,f2,70.0,70.0,70.0
     } -returnCodes error -result {the node table holds 0 rows of fz1 on the fast line of tdc_hand at tt_27C, not 1}
 
     test energy-1.6 {a node capacitance of zero fails} -body {
-        apart::energy::predicted_fj [table zero xlatch1_fb,2.0,4.0,3.0 xlatch1_fb,0.0,0.0,0.0] tdc_hand tt_27C 1.8
-    } -returnCodes error -result {the node table gives xlatch1_fb of tdc_hand at tt_27C a capacitance of 0.0 fF}
+        apart::energy::predicted_fj [table zero fb1,2.0,4.0,3.0 fb1,0.0,0.0,0.0] tdc_hand tt_27C 1.8
+    } -returnCodes error -result {the node table gives fb1 of tdc_hand at tt_27C a capacitance of 0.0 fF}
 
     test energy-1.7 {a node capacitance just below zero fails} -body {
         apart::energy::predicted_fj [table negative fz1,4.0,4.0,4.0 fz1,0.1,-0.1,-0.001] tdc_hand tt_27C 1.8
@@ -87,7 +87,7 @@ tdc_other,tt_27C,fast,f2,70.0,70.0,70.0
     proc results {args} {
         set common {}
         foreach {node rest passed rest_v} {sm1 5.25 5.85 1.8 s2 7.25 7.51 0
-                xlatch1_fb 1.83 6.60 1.8 xfast1_fm 3.62 3.52 1.8 f2 7.08 7.07 0 fz1 3.91 3.90 1.8} {
+                fb1 1.83 6.60 1.8 xfast1_fm 3.62 3.52 1.8 f2 7.08 7.07 0 fz1 3.91 3.90 1.8} {
             dict set common ${node}_rest_ff $rest
             dict set common ${node}_passed_ff $passed
             dict set common v_${node}_rest $rest_v
