@@ -1,6 +1,6 @@
 # Stage cells
 
-One stage of the freeze Vernier line is six leaf cells abutted in a row. From left to right they are the keeper pull-down, the fast buffer, the isolation inverter, the regeneration latch, the freeze buffer and the tap gate. The stop line enters the fast buffer and goes on to the isolation inverter and to the latch's TG, which sits at the latch's left edge. The freeze control `fz` runs from the isolation inverter through the TG to the footers of the freeze buffer. The latch's keeper sits at its right edge, so `sm` and the start line output reach it from the freeze buffer next door. The tap gate stands at the right edge, next to the encoder. It gives `qb = NAND(s_out, en)`, so `qb` stays high while the line fills and the encoder sees the thermometer only once `en` rises after the conversion (the encoder note).
+One stage of the freeze Vernier line is six leaf cells abutted in a row. From left to right they are the keeper pull-down, the fast buffer, the isolation inverter, the regeneration latch, the freeze buffer and the boundary gate. The stop line enters the fast buffer and goes on to the isolation inverter and to the latch's TG, which sits at the latch's left edge. The freeze control `fz` runs from the isolation inverter through the TG to the footers of the freeze buffer. The latch's keeper sits at its right edge, so `sm` and the start line output reach it from the freeze buffer next door. The boundary gate stands at the right edge, next to the encoder. Stage i gives `hb<i> = NAND(s<i>, fb<i>, f<i+1>)` from its start-line input, its keeper node and its stop-line output. `fb<i>` is high only while `s<i+1>` is low, so `hb<i>` falls only in the stage where the thermometer ends, and only once the stop has left that stage. All three inputs are in the gate's own row, so the tiles still only abut.
 
 The keeper is weak by a long always-on NMOS in series with its pull-down. That device is 1.5 or 2.0 um long and is the widest piece of the stage. Drawn inside the latch, it lay under `sm` and `fz` (and under `f` once the TG moved beside the freeze buffer). We therefore draw it as a leaf of its own at the left end, where no line net passes. Its one node, `weak`, reaches the latch on metal 4 over the `vss` rail.
 
@@ -25,7 +25,7 @@ Each family is one parametrised Magic Tcl script in `layout/leaf/`, and each var
 | isolation inverter | `isolation_inverter_1`, `_2` | 1 or 2 fingers of NMOS 0.42/0.15 and PMOS 0.42/0.15, two fingers sharing their drain |
 | regeneration latch | `regeneration_latch` | keeper PMOS 0.42/0.15, keeper NMOS 0.42/0.15 with its source on `weak`, TG NMOS and PMOS 0.42/0.15 |
 | keeper pull-down | `keeper_pulldown_1`, `_2` | one NMOS 0.42/2.0 or 0.42/1.5 from `weak` to `vss`, gate tied to `vdd` |
-| tap gate | `tap_gate` | NAND2 of minimum devices, NMOS 0.42/0.15 and PMOS 0.42/0.15. `s_out` drives the NMOS at the bottom of the stack and one PMOS, as a minimum inverter's pair would, and `en` the NMOS next to the output and the other PMOS |
+| boundary gate | `nand3` | NAND3 of minimum devices, NMOS 0.42/0.15 and PMOS 0.42/0.15. `s<i>` drives the NMOS at the rail, `fb<i>` the middle one and `f<i+1>` the one next to the output, each with its own PMOS |
 
 The longer-channel units are 1.5 times the minimum in W and L, and only the devices that carry the measured rising edge get them. The keeper is weak by its long pull-down, not by gate area on `s_out`, so the start line carries only minimum gates. The two keeper pull-downs are the latch's two keeper sizes. Their reset-fight margins against both forward units at the eleven corners are in the reset-fight note.
 
@@ -40,11 +40,11 @@ The footer is also stepped in length at its widest, which again leaves `s` and `
 | freeze buffer | `s_in fz sm s_out vdd vss` |
 | fast buffer | `f_in f_out vdd vss` |
 | isolation inverter | `f_in fz vdd vss` |
-| `regeneration_latch` | `s_out f_in fz sm weak vdd vss` |
+| `regeneration_latch` | `s_out f_in fz sm weak fb vdd vss` |
 | keeper pull-down | `weak vdd vss` |
-| `tap_gate` | `s_out en qb vdd vss` |
-| `tdc_stage` | `s0 f0 s1 f1 qb0 en vdd vss` |
-| `tdc_stage3` and the tiles of `layout/pairs` | `s0 f0 s1 f1 s2 f2 s3 f3 qb0 qb1 qb2 en vdd vss` |
+| boundary gate `nand3` | `a b c y vdd vss`, with `a = s<i>`, `b = fb<i>`, `c = f<i+1>` and `y = hb<i>` |
+| `tdc_stage` | `s0 f0 s1 f1 hb0 vdd vss` |
+| `tdc_stage3` and the tiles of `layout/pairs` | `s0 f0 s1 f1 s2 f2 s3 f3 hb0 hb1 hb2 vdd vss` |
 
 ## Row plan
 
@@ -54,20 +54,30 @@ Signals between leaves run on four horizontal metal 2 tracks.
 
 | track | centre (um) | nets |
 | --- | --- | --- |
-| t1 | 2.90 | `s_out` from the freeze buffer to the keeper and the tap gate, `f_out` between the drains of a fast buffer of two or three fingers |
+| t1 | 2.90 | `s_out` from the freeze buffer to the keeper, `f_out` between the drains of a fast buffer of two or three fingers, `hb` out of the boundary gate |
 | t3 | 2.05 | `fz` from the isolation inverter through the TG to the footers |
-| t2 | 1.50 | `sm` from the TG to the freeze buffer, `qb` out of the tap gate |
+| t2 | 1.50 | `sm` from the TG to the freeze buffer |
 | t4 | 1.00 | `f_in` from the fast buffer to the isolation inverter and the TG, `s_in` inside the freeze buffer |
 
-The line nets cross rows on metal 2 straps. The start line's strap sits 0.30 um inside the freeze buffer's left edge, next to its input pad. The stop line's strap sits on the fast buffer's last output drain, so that the output needs no run back across the leaf. The fast buffer records that position in its `strap` property, and the tiler reads it. Two metal 3 straps over the keeper pull-down join all `vdd` rails and all `vss` rails of a tile through via1 and via2. `en` runs on a metal 3 strap over the tap gate from the bottom to the top of the row, so the rows of a column join it by abutment. It drops to its gate through via2 and via1 between the `s_out` and `qb` tracks.
+The line nets cross rows on metal 2 straps. The start line's strap sits 0.30 um inside the freeze buffer's left edge, next to its input pad. The stop line's strap sits on the fast buffer's last output drain, so that the output needs no run back across the leaf. The fast buffer records that position in its `strap` property, and the tiler reads it. Two metal 3 straps over the keeper pull-down join all `vdd` rails and all `vss` rails of a tile through via1 and via2.
+
+The boundary gate's inputs cannot use the tracks, which are taken across the freeze buffer and the latch, so each runs on metal 3 in its own row. The latch brings its keeper node up to an `fb` pad on metal 2 half way between t3 and t1, where no track passes, and keeps the pad's centre in its `port_fb` property. Each run leaves its source through via2, goes right at its own height and turns down or up to its pad column of the gate. The nearest source takes the gate's leftmost column and the farthest its rightmost, so no run crosses another.
+
+| input | source | run height (um) |
+| --- | --- | --- |
+| `a`, `s<i>` | start line's strap, below its via1 | 0.55 |
+| `b`, `fb<i>` | latch's `fb` pad | 2.475 |
+| `c`, `f<i+1>` | stop line's strap, above its via1 | 3.55 |
+
+The runs are 0.30 um wide and their columns 0.33 um, the width of a via2's metal 3 pad. `f<i+1>` runs over the `vdd` rail and `s<i>` just above the `vss` rail. The only other metal 3 in a row is the pair of power straps over the keeper pull-down and the pads of the `weak` wire's vias.
 
 ## Tiles
 
-`layout/tile.tcl` runs in Magic. With no arguments it abuts the default leaves (`keeper_pulldown_1`, `fast_buffer_1`, `isolation_inverter_1`, `regeneration_latch`, `freeze_buffer_1` and `tap_gate`) into `tdc_stage` and places three such rows into `tdc_stage3`. With `TILE` set it builds that three-stage tile from the leaves that `layout/pairs` gives it. `make pairs` builds every tile in that file, and `make layout` builds the leaves, the default tiles and the pairs. Each tile of `layout/pairs` characterises one leaf variant, and all its other leaves are those of `tdc_stage3`. Slow-line variants meet `fast_buffer_1`, and fast-line variants meet `freeze_buffer_1`. The tiles under the file's solved pair candidates are the exception, since each holds a slow and a fast variant together. The tiler labels `s<i>`, `f<i>`, `qb<i>` and `en` in the top cell, draws the `weak` wire of each row, and writes `.mag`, GDS and the tile schematic from the leaf order it places.
+`layout/tile.tcl` runs in Magic. With no arguments it abuts the default leaves (`keeper_pulldown_1`, `fast_buffer_1`, `isolation_inverter_1`, `regeneration_latch`, `freeze_buffer_1` and `nand3`) into `tdc_stage` and places three such rows into `tdc_stage3`. With `TILE` set it builds that three-stage tile from the leaves that `layout/pairs` gives it. `make pairs` builds every tile in that file, and `make layout` builds the leaves, the default tiles and the pairs. Each tile of `layout/pairs` characterises one leaf variant, and all its other leaves are those of `tdc_stage3`. Slow-line variants meet `fast_buffer_1`, and fast-line variants meet `freeze_buffer_1`. The tiles under the file's solved pair candidates are the exception, since each holds a slow and a fast variant together. The tiler labels `s<i>`, `f<i>` and `hb<i>` in the top cell, draws the `weak` wire and the boundary gate's three runs of each row, and writes `.mag`, GDS and the tile schematic from the leaf order it places.
 
 ## Results
 
-The figures below come from one run of `signoff run signoff/tdc.toml` on the release before the long footers and longer input devices. DRC, LVS and extraction passed on all 48 cells then, and the run ended in SIGNOFF OPEN with only the specification rows of `signoff/pending` open. The added leaves and tiles were then taken through `signoff run signoff/tdc.toml --only drc,lvs,pex`, which passes on all 69 cells with the third pair tile, and their areas come from that run. The tap gate and the tiles that hold it come from `make test` on a fresh clone of the encoder's release, where DRC, LVS and extraction pass on all 75 cells.
+The figures below come from one run of `signoff run signoff/tdc.toml` on the release before the long footers and longer input devices. DRC, LVS and extraction passed on all 48 cells then, and the run ended in SIGNOFF OPEN with only the specification rows of `signoff/pending` open. The added leaves and tiles were then taken through `signoff run signoff/tdc.toml --only drc,lvs,pex`, which passes on all 69 cells with the third pair tile, and their areas come from that run. The boundary gate and the tiles that hold it come from `signoff run signoff/tdc.toml --only drc,lvs,pex` on this release, which passes on all 79 cells.
 
 | cell | area (um²) |
 | --- | --- |
@@ -84,29 +94,32 @@ The figures below come from one run of `signoff run signoff/tdc.toml` on the rel
 | `isolation_inverter_1`, `_2` | 7.32, 9.08 |
 | `regeneration_latch` | 11.32 |
 | `keeper_pulldown_1`, `_2` | 14.72, 12.72 |
-| `tap_gate` | 10.24 |
-| `tdc_stage` | 58.34 |
-| `tdc_stage3` | 175.02 |
-| `tdc_stage3_pair_input_0p50_by_0p18_fast_1_long`, `tdc_stage3_pair_input_0p63_by_0p20_fast_1_long`, `tdc_stage3_pair_2_long_footer_0p60_fast_1_long` | 203.52, 204.24, 190.32 |
+| `nand3` | 9.38 |
+| `tdc_stage` | 57.48 |
+| `tdc_stage3` | 172.44 |
+| `tdc_stage3_pair_input_0p50_by_0p18_fast_1_long`, `tdc_stage3_pair_input_0p63_by_0p20_fast_1_long`, `tdc_stage3_pair_2_long_footer_0p60_fast_1_long` | 200.94, 201.66, 187.74 |
 
-Signoff measures the area over all drawn layers, so the n-well overhang at the ends is included. The longer forward PMOS adds 0.30 um² to a freeze buffer. By the sum of its leaves, the largest stage the grid allows (four long-input stacks with the long forward unit beside a three-finger long fast buffer) comes to about 81 um² with the tap gate, inside the 90 um² a stage of the area plan.
+Signoff measures the area over all drawn layers, so the n-well overhang at the ends is included. The longer forward PMOS adds 0.30 um² to a freeze buffer. By the sum of its leaves, the largest stage the grid allows (four long-input stacks with the long forward unit beside a three-finger long fast buffer) comes to about 80 um² with the boundary gate, inside the 90 um² a stage of the area plan.
 
-### Tap gate
+### Boundary gate
 
-The tap gate took the tap inverter's place in every tile, and `bin/apart-time-sizer characterise --workers 6` ran again on all of them (reference run 10.56 s on this host). The middle stage of `tdc_stage3` at tt with no extra load, the first column from the characterisation of commit 9d8d438:
+The boundary gate took the tap gate's place in every tile, and the stage is 0.215 um narrower. Its three runs add wiring to the line nodes. The table sums every capacitor of `signoff extract signoff/tdc.toml tdc_stage3` that touches each node of the middle stage, with `wiring_capacitance` of `checks/stage_budget.py`, on the tap gate's release (commit 1062cb0) and on this one.
 
-| edge | tap inverter (ps) | tap gate, `en` low (ps) |
+| node | tap gate (fF) | boundary gate (fF) |
 | --- | --- | --- |
-| slow line, rising | 178.37 | 176.56 |
-| slow line, falling | 204.49 | 203.62 |
-| fast line, rising | 118.27 | 118.28 |
-| fast line, falling | 111.43 | 111.44 |
+| `s1` | 3.56 | 4.45 |
+| `f2` | 3.32 | 5.65 |
+| keeper node, `xlatch1_fb` then `fb1` | 0.75 | 2.49 |
+| `sm1` | 2.60 | 2.72 |
+| `fz1` | 2.20 | 2.34 |
+| gate output, `qb1` then `hb1` | 0.62 | 0.91 |
 
-The slow stage runs 1.8 ps faster, since `qb` no longer swings against the gate of `s` while `en` is low. The stop line does not see the tap.
+- `f2` gains the most, since its run crosses the isolation inverter, the latch and the freeze buffer. Of its 2.33 fF, 0.57 fF is coupling to `fb1`, whose run lies 1.075 um below it from the latch to the gate.
+- The keeper node was inside the latch and is now the tile net `fb1`, which the node bench, the energy check and the solver read under that name.
 
 ### Wiring of the middle stage
 
-We compare the middle stage of `tdc_stage3` before and after the redraw. Both columns are the wiring figures of `python3 checks/stage_budget.py`, which sums every capacitor of `signoff extract signoff/tdc.toml tdc_stage3` that touches the node. The first column is that run on the first cells (commit cf34495). The second is the same run on this release. The default leaves have the same device sizes in both.
+We compare the middle stage of `tdc_stage3` before and after the redraw. Both columns are the wiring figures of `python3 checks/stage_budget.py`, which sums every capacitor of `signoff extract signoff/tdc.toml tdc_stage3` that touches the node. The first column is that run on the first cells (commit cf34495). The second is the same run on the redrawn cells. The default leaves have the same device sizes in both.
 
 | node | before (fF) | after (fF) | change |
 | --- | --- | --- | --- |
