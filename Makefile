@@ -84,8 +84,9 @@ characterise: layout
 # stage data's inputs.
 ENCODER_SOURCES = cells/encoder.tcl cells/tdc_encoder.spice $(ENCODER_LEAVES:%=cells/%.spice) \
 	layout/leaf/transmission_mux.tcl layout/leaf/nor.tcl
-# The gates for the one-hot encoder reach neither a stage tile nor the present encoder.
-LOGIC_GATE_SOURCES = cells/nand3.spice cells/nor3.spice cells/nand4.spice cells/nor4.spice layout/leaf/logic_gate.tcl
+# The NAND3 is every stage's boundary gate, and its drawing script draws the
+# others too. The other gates reach neither a stage tile nor the present encoder.
+LOGIC_GATE_SOURCES = cells/nor3.spice cells/nand4.spice cells/nor4.spice
 CHARACTERISE_INPUTS = $(sort $(filter-out $(ENCODER_SOURCES) $(LOGIC_GATE_SOURCES),$(wildcard cells/*.spice layout/leaf/*.tcl))) \
 	layout/tile.tcl layout/pairs \
 	benches/stage3_characterise.sp benches/stage3_mismatch.sp benches/stage3_transient.sp benches/stage3_nodes.sp \
