@@ -7,6 +7,9 @@ LEAF_VIEWS = $(LEAVES:%=build/layout/leaf/%.mag)
 TILES = build/layout/tdc_stage.mag build/layout/tdc_stage3.mag
 PAIRS := $(shell awk '$$1 !~ /^\#/ && NF {print $$1}' layout/pairs)
 PAIR_VIEWS = $(PAIRS:%=build/layout/%.mag)
+# The nearest pair's tile without its boundary gates, for the loads they add
+BARE_TILES = tdc_stage3_pair_2_long_footer_0p60_fast_1_long_bare
+BARE_VIEWS = $(BARE_TILES:%=build/layout/%.mag)
 
 .PHONY: sizes all cells layout pairs netlist signoff test clean
 
@@ -28,7 +31,7 @@ cells:
 # LAYOUT
 ENCODER_LEAVES = select_inverter transmission_mux code_nor enable_nand enable_driver
 layout: $(LEAF_VIEWS) $(TILES) build/layout/tdc_encoder.mag pairs
-pairs: $(PAIR_VIEWS)
+pairs: $(PAIR_VIEWS) $(BARE_VIEWS)
 
 build/layout/leaf/%.mag: cells/variants.tcl $(wildcard layout/leaf/*.tcl)
 	@mkdir -p $(@D)

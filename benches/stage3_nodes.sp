@@ -10,7 +10,7 @@ small-signal capacitance of the nodes that each line of the middle stage charges
 Vsupply vdd 0 {vdd}
 Vstart s0 0 0
 Vstop f0 0 0
-Xtile s0 f0 s1 f1 s2 f2 s3 f3 hb0 hb1 hb2 vdd 0 @CELL@
+Xtile @PORTS@ @CELL@
 
 * PROBES
 * ngspice names a net inside an instance <instance>.<net> when it flattens the

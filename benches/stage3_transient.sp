@@ -30,9 +30,9 @@ Xtile10 s30 f30 s31 f31 s32 f32 s33 f33 hb30 hb31 hb32 vdd 0 tdc_stage3
 .control
 set num_threads=1
 
-* At ss_125C the stop leaves f33 near 5.6 ns. The check fails the run if f33
-* has not risen by the end.
-tran 5p 6.5n
+* At ss_125C the stop leaves f33 near 6.6 ns behind the boundary gates' loads.
+* The check fails the run if f33 has not risen by the end.
+tran 5p 8n
 
 * DELAYS
 meas tran slow_delay trig v(s1) val=0.9 rise=1 targ v(s2) val=0.9 rise=1

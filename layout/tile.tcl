@@ -26,7 +26,9 @@ namespace eval tile {
 }
 
 # Leaves of the default pair, or of the tile named by TILE in layout/pairs (or
-# in the file that PAIRS names)
+# in the file that PAIRS names). A TILE named <tile>_bare is that tile drawn
+# without its boundary gates and their wires, whose node capacitances give
+# what the gates add to the line.
 proc tile::choose {} {
     global env here
     set choice [dict create slow freeze_buffer_1 fast fast_buffer_1 \
@@ -43,13 +45,18 @@ proc tile::choose {} {
         if {[llength $fields] == 0 || [string index [lindex $fields 0] 0] eq "#"} {
             continue
         }
-        if {[lindex $fields 0] ne $env(TILE)} {
+        if {[lindex $fields 0] ne $env(TILE) && "[lindex $fields 0]_bare" ne $env(TILE)} {
             continue
         }
         if {[llength $fields] != 5} {
             error "$path: $env(TILE) needs a slow, fast, isolation and pull-down leaf"
         }
         lassign $fields name slow fast isolation pulldown
+        if {"${name}_bare" eq $env(TILE)} {
+            variable order
+            set order [lrange $order 0 end-1]
+            set name $env(TILE)
+        }
         return [list $name [dict create slow $slow fast $fast isolation $isolation pulldown $pulldown]]
     }
     error "$path has no tile $env(TILE)"
@@ -92,9 +99,11 @@ proc tile::stage {cellname choice} {
         set weak($role) [property weak]
     }
     set feedback [property port_fb]
-    load $leaves(boundary)
-    foreach pin {a b c} {
-        set pads($pin) [property port_$pin]
+    if {"boundary" in $order} {
+        load $leaves(boundary)
+        foreach pin {a b c} {
+            set pads($pin) [property port_$pin]
+        }
     }
 
     load $cellname -force
@@ -144,6 +153,9 @@ proc tile::line_labels {edges stagewidth rows} {
             leaf::pin $net$i metal2 {*}$rect
         }
     }
+    if {"boundary" ni $tile::order} {
+        return
+    }
     for {set i 0} {$i < $rows} {incr i} {
         leaf::pin hb$i metal2 {*}[port_rect $edges $stagewidth hb $i ""]
     }
@@ -154,8 +166,10 @@ proc tile::line_ports {rows} {
     for {set i 0} {$i <= $rows} {incr i} {
         lappend ports s$i f$i
     }
-    for {set i 0} {$i < $rows} {incr i} {
-        lappend ports hb$i
+    if {"boundary" in $tile::order} {
+        for {set i 0} {$i < $rows} {incr i} {
+            lappend ports hb$i
+        }
     }
     return [concat $ports vdd vss]
 }
@@ -216,6 +230,10 @@ proc tile::m3_run {x1 y1 x2 y2} {
 # no run crosses another. s comes from the strap that rises from the row
 # below and f from the strap that goes on to the row above.
 proc tile::boundary_wires {edges y} {
+    variable order
+    if {"boundary" ni $order} {
+        return
+    }
     variable strap
     variable feedback
     variable pads
@@ -271,7 +289,9 @@ proc tile::stage_netlist {i} {
     append text "xisolation$i f$i fz$i vdd vss $leaves(isolation)\n"
     append text "xlatch$i s$next f$i fz$i sm$i weak$i fb$i vdd vss $leaves(latch)\n"
     append text "xfreeze$i s$i fz$i sm$i s$next vdd vss $leaves(freeze)\n"
-    append text "xboundary$i s$i fb$i f$next hb$i vdd vss $leaves(boundary)\n"
+    if {"boundary" in $tile::order} {
+        append text "xboundary$i s$i fb$i f$next hb$i vdd vss $leaves(boundary)\n"
+    }
     return $text
 }
 

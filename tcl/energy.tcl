@@ -11,6 +11,10 @@ namespace eval apart::energy {
     variable line_names {slow start fast stop}
     variable columns {tile corner line node rest_ff passed_ff node_ff}
 
+    # Node tables of tiles drawn before the latch's fb became a port name the
+    # keeper node as the extraction flattened it.
+    variable former_names {xlatch1_fb fb1}
+
     # stages of a conversion, and of the chain that the energy bench runs
     variable stages 32
     variable chain_stages 33
@@ -39,12 +43,25 @@ proc apart::energy::template {name} {
 # NODES RUN
 # One run a tile and corner. Each node of a line is taken at rest and with
 # its own line passed.
+# The tile's ports as its extracted netlist lists them, each on the deck's net
+# of the same name and vss on ground, since a tile drawn without its boundary
+# gates has no hb ports.
+proc apart::energy::tile_ports {netlist name} {
+    set subckts [apart::encoder::read_netlist $netlist]
+    if {![dict exists $subckts $name]} {
+        error "$netlist does not define the subcircuit $name"
+    }
+    return [lmap port [dict get $subckts $name ports] {expr {$port eq "vss" ? 0 : $port}}]
+}
+
 proc apart::energy::nodes_run {tile corner folder} {
     variable line_nodes
     set name [dict get $tile name]
+    set netlist [apart::characterise::extracted $name]
     set fills [dict create \
         @HEADER@ [apart::corners::header $corner] \
-        @NETLIST@ [apart::characterise::extracted $name] \
+        @NETLIST@ $netlist \
+        @PORTS@ [join [tile_ports $netlist $name]] \
         @CELL@ $name]
     set names {}
     foreach node [concat {*}[dict values $line_nodes]] {
@@ -156,6 +173,17 @@ proc apart::energy::chain_energy {tile corner results} {
         dict set energy $key [dict get $point stage_fj]
     }
     return $energy
+}
+
+# A node table with every node under its present name
+proc apart::energy::read_nodes {path} {
+    variable former_names
+    return [lmap row [apart::characterise::read_table $path] {
+        if {[dict exists $row node] && [dict exists $former_names [dict get $row node]]} {
+            dict set row node [dict get $former_names [dict get $row node]]
+        }
+        set row
+    }]
 }
 
 # PREDICTION
@@ -302,7 +330,7 @@ proc apart::energy::main {arguments} {
 
     # COMPARISON
     set vdd [dict get $typical vdd]
-    set predicted [predicted_fj [apart::characterise::read_table $nodes] $name $corner $vdd]
+    set predicted [predicted_fj [read_nodes $nodes] $name $corner $vdd]
     set simulated [chain_energy $tile $typical [dict get $results "$name chain at $corner"]]
     set predicted_pj [conversion_pj [dict get $predicted start_fj] [dict get $predicted stop_fj] $stages]
     set simulated_pj [conversion_pj [dict get $simulated start_fj] [dict get $simulated stop_fj] $stages]

@@ -479,7 +479,7 @@ proc apart::solve::main {arguments} {
     set rows [limits $limits]
     set vdd [dict get [apart::corners::named $corners $typical_corner] vdd]
     set fits [apart::fit::read [dict get $options --model] $corner_names]
-    set node_table [apart::characterise::read_table [dict get $options --nodes]]
+    set node_table [apart::energy::read_nodes [dict get $options --nodes]]
     set line_options [options [apart::tiles::read [dict get $options --pairs]] $fits $corner_names \
         [sigmas [dict get $options --mismatch]]]
 

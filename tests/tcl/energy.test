@@ -140,6 +140,19 @@ exit 3}]
         set apart::ngspice::program $saved
     } -returnCodes error -result {tdc_stage3 nodes at tt_27C: no sm1_rest_ff in the ngspice output}
 
+    test energy-2.7 {the nodes deck takes the ports that the extracted tile has, by name} -body {
+        set folder [apart_test::folder bare_ports]
+        set netlist [makeFile ".subckt tile_bare f0 s0 s1 f1 vdd vss\n.ends" tile_bare.spice $folder]
+        list [apart::energy::tile_ports $netlist tile_bare] [catch {apart::energy::tile_ports $netlist other} message] \
+            [string match "*does not define the subcircuit other" $message]
+    } -result {{f0 s0 s1 f1 vdd 0} 1 1}
+
+    test energy-2.8 {a node table written before the latch's fb became a port reads the keeper node as fb1} -body {
+        set path [makeFile "# written by hand\ntile,corner,line,node,rest_ff,passed_ff,node_ff\nt,tt_27C,slow,xlatch1_fb,1.8,6.6,4.2\nt,tt_27C,slow,s2,8.2,9.5,8.9" \
+            former.nodes.csv [apart_test::folder former_nodes]]
+        lmap row [apart::energy::read_nodes $path] {dict get $row node}
+    } -result {fb1 s2}
+
     # One real nodes run on tdc_stage3 against the delay deck, which measures
     # sm1 and f2 in its own op and AC runs.
     test energy-2.6 {the nodes deck gives sm1 and f2 as the delay deck does} -body {
