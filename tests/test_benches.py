@@ -17,7 +17,8 @@ def tile_ports():
 
 
 # Problems of the tile instances in a deck: a node count other than the
-# tile's, or vss off ground.
+# tile's, or vss off ground. The nodes deck takes its ports from the
+# extracted tile through the tool's @PORTS@ fill.
 def instance_errors(text, ports):
     errors = []
     instances = [line.split() for line in text.splitlines() if line.startswith("Xtile")]
@@ -25,6 +26,8 @@ def instance_errors(text, ports):
         return ["no tile instance"]
     for words in instances:
         nodes = words[1:-1]
+        if nodes == ["@PORTS@"]:
+            continue
         if len(nodes) != len(ports):
             errors.append(f"{words[0]} has {len(nodes)} nodes for the {len(ports)} ports of the tile")
             continue

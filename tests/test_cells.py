@@ -17,6 +17,9 @@ CASES = ROOT / "tests" / "cases" / "cells"
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 MAGICRC = PDK_ROOT / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
 DEFAULT_TILES = ["tdc_stage", "tdc_stage3"]
+# tiles drawn without their boundary gates, as the Makefile names them
+BARE_TILES = next(line.split("=", 1)[1].split() for line in (ROOT / "Makefile").read_text().splitlines()
+                  if line.startswith("BARE_TILES ="))
 
 
 def variants():
@@ -157,13 +160,13 @@ def test_every_line_variant_has_a_tile():
 
 def test_signoff_lists_every_leaf_and_tile():
     rows = pair_rows()
-    expected = variants() + ["tdc_encoder"] + DEFAULT_TILES + [row[0] for row in rows]
+    expected = variants() + ["tdc_encoder"] + DEFAULT_TILES + [row[0] for row in rows] + BARE_TILES
     table = configuration()
     assert table["library"]["cells"] == expected
     cells = {entry["name"]: entry for entry in table["cell"]}
     assert cells["tdc_encoder"]["layout"] == "build/layout/tdc_encoder.mag"
     assert cells["tdc_encoder"]["schematic"] == "cells/tdc_encoder.spice"
-    for name in DEFAULT_TILES + [row[0] for row in rows]:
+    for name in DEFAULT_TILES + [row[0] for row in rows] + BARE_TILES:
         assert cells[name]["layout"] == f"build/layout/{name}.mag"
         assert cells[name]["schematic"] == f"build/netlist/{name}.spice"
 

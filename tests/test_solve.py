@@ -12,6 +12,8 @@ STAGES = 32
 SUPPLY_V = 1.8
 TYPICAL = "tt_27C"
 START_NODES = ("sm1", "s2", "fb1")
+# tables of tiles drawn before the latch's fb became a port
+FORMER_NAMES = {"xlatch1_fb": "fb1"}
 FAST_NODES = ("xfast1_fm", "f2")
 
 
@@ -62,8 +64,8 @@ def test_pair_lsb_against_measured_delays(solved):
 
 def test_pair_energy_by_hand(solved):
     pair = solved["pair"]
-    nodes = {(row["tile"], row["node"]): float(row["node_ff"]) for row in read_table(STAGE / "nodes.csv")
-             if row["corner"] == TYPICAL}
+    nodes = {(row["tile"], FORMER_NAMES.get(row["node"], row["node"])): float(row["node_ff"])
+             for row in read_table(STAGE / "nodes.csv") if row["corner"] == TYPICAL}
     slow_tile = tile_of("slow", pair["slow"])
     fast_tile = tile_of("fast", pair["fast"])
     start = sum(nodes[(slow_tile, node)] for node in START_NODES)
