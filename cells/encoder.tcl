@@ -1,83 +1,123 @@
-# Each mux's select is a thermometer bit taken straight from its tap, so no
-# select waits for a code bit above it. Only at full scale do the lower bits
-# rise and fall back, until code5 forces them low. The mux of a select stands
-# in that select's row, which keeps every data wire within the rows of its own
-# group.
-
 namespace eval encoder {
-    variable rows 32
+    variable stages 32
+    variable bits 6
+
+    # PAD ORDER
+    # The lines of each first-level row on pads a to d, and the groups of each
+    # bit on the pads of its NOR, counted from the lowest row. The floorplan in
+    # layout/encoder.tcl chose them, and the gates of one row share the order.
+    variable pads {
+        4 {7 5 1 3}
+        5 {2 3 7 6}
+        6 {4 7 5 6}
+        10 {11 8 9 10}
+        12 {15 9 13 11}
+        13 {11 15 10 14}
+        14 {12 13 14 15}
+        18 {16 19 17 18}
+        20 {17 21 23 19}
+        21 {19 18 23 22}
+        22 {22 20 21 23}
+        26 {26 24 25 27}
+        28 {25 27 31 29}
+        29 {26 30 31 27}
+        30 {28 29 30 31}
+    }
+    variable bit_pads {
+        0 {2 1 0 3}
+        1 {3 0 2 1}
+        2 {3 0 1 2}
+        3 {3 0 2 1}
+        4 {0 2 1 3}
+    }
 }
 
-# MUX TREE
-# One row, lower, upper and out for each 2:1 mux. Bit 0 takes the even bits,
-# bit 1 every fourth from 1, bit 2 every eighth from 3 and bit 3 bits 7 and
-# 23. The selects are the odd bits between the data, 15 at the root.
-proc encoder::muxes {} {
+# CODE TREES
+# At most one boundary line falls in a conversion, so each code bit below
+# the top one is a static OR of the sixteen lines whose code has that bit
+# set. They are taken four at a time in code order, and each group stands in
+# the row nearest the mean of its four codes.
+proc encoder::groups {} {
+    variable stages
+    variable bits
     set list {}
-    for {set m 0} {$m < 8} {incr m} {
-        lappend list [list [expr {4 * $m + 1}] qb[expr {4 * $m}] qb[expr {4 * $m + 2}] bit0_level1_$m]
+    for {set bit 0} {$bit < $bits - 1} {incr bit} {
+        set members {}
+        for {set k 1} {$k < $stages} {incr k} {
+            if {$k & (1 << $bit)} {
+                lappend members $k
+            }
+        }
+        foreach {a b c d} $members {
+            set row [expr {int(round(($a + $b + $c + $d) / 4.0))}]
+            lappend list [list $bit $row [list $a $b $c $d]]
+        }
     }
-    for {set p 0} {$p < 4} {incr p} {
-        set row [expr {8 * $p + 3}]
-        lappend list [list $row bit0_level1_[expr {2 * $p}] bit0_level1_[expr {2 * $p + 1}] bit0_level2_$p]
-        lappend list [list $row qb[expr {8 * $p + 1}] qb[expr {8 * $p + 5}] bit1_level1_$p]
-    }
-    for {set r 0} {$r < 2} {incr r} {
-        set row [expr {16 * $r + 7}]
-        lappend list [list $row bit0_level2_[expr {2 * $r}] bit0_level2_[expr {2 * $r + 1}] bit0_level3_$r]
-        lappend list [list $row bit1_level1_[expr {2 * $r}] bit1_level1_[expr {2 * $r + 1}] bit1_level2_$r]
-        lappend list [list $row qb[expr {16 * $r + 3}] qb[expr {16 * $r + 11}] bit2_level1_$r]
-    }
-    lappend list {15 bit0_level3_0 bit0_level3_1 tree0}
-    lappend list {15 bit1_level2_0 bit1_level2_1 tree1}
-    lappend list {15 bit2_level1_0 bit2_level1_1 tree2}
-    lappend list {15 qb7 qb23 tree3}
     return $list
 }
 
-# Rows whose thermometer bit selects a mux, each with its select inverter
-proc encoder::select_rows {} {
+# First-level NAND4s: name, row and input lines in pad order. The output net
+# carries the gate's name.
+proc encoder::gates {} {
+    variable pads
     set list {}
-    foreach mux [muxes] {
-        set row [lindex $mux 0]
-        if {$row ni $list} {
-            lappend list $row
+    set count {}
+    foreach group [groups] {
+        lassign $group bit row members
+        set order [dict get $pads $row]
+        if {[lsort -integer $order] ne [lsort -integer $members]} {
+            error "row $row takes lines $order, not those of its group ($members)"
         }
+        set index [expr {[dict exists $count $bit] ? [dict get $count $bit] : 0}]
+        dict set count $bit [expr {$index + 1}]
+        lappend list [list group${bit}_$index $row [lmap k $order {string cat hb $k}]]
     }
-    return [lsort -integer $list]
+    return $list
 }
 
-# Tree outputs are low for a set bit. code5 is the last thermometer bit and
-# forces the lower bits to 0 at full scale.
-proc encoder::outputs {} {
-    return {code0 tree0 code1 tree1 code2 tree2 code3 tree3 code4 qb15}
+# Group outputs of a bit in the pad order of its NOR4
+proc encoder::bit_inputs {bit} {
+    variable bit_pads
+    set order [dict get $bit_pads $bit]
+    if {[lsort -integer $order] ne {0 1 2 3}} {
+        error "bit $bit takes groups $order, not 0 to 3"
+    }
+    return [lmap index $order {string cat group${bit}_ $index}]
 }
 
 proc encoder::ports {} {
-    variable rows
+    variable stages
+    variable bits
     set ports {}
-    for {set i 0} {$i < $rows} {incr i} {
-        lappend ports qb$i
+    for {set k 1} {$k < $stages} {incr k} {
+        lappend ports hb$k
     }
-    return [concat $ports start done en code0 code1 code2 code3 code4 code5 vdd vss]
+    lappend ports s$stages done
+    for {set bit 0} {$bit < $bits} {incr bit} {
+        lappend ports code$bit
+    }
+    return [concat $ports vdd vss]
 }
 
 # SCHEMATIC
+# A bit's NOR4 pulls code<bit>_low down when any of its groups rises, and
+# its inverter drives the code bit.
 
 proc encoder::netlist {} {
+    variable stages
+    variable bits
     set text ".subckt tdc_encoder [ports]\n"
-    foreach row [select_rows] {
-        append text "xselect$row qb$row q$row vdd vss select_inverter\n"
+    foreach gate [gates] {
+        lassign $gate name row inputs
+        append text "x$name [join $inputs] $name vdd vss nand4\n"
     }
-    append text "xselect31 qb31 code5 vdd vss select_inverter\n"
-    foreach mux [muxes] {
-        lassign $mux row lower upper out
-        append text "xmux_$out $lower $upper q$row qb$row $out vdd vss transmission_mux\n"
+    for {set bit 0} {$bit < $bits - 1} {incr bit} {
+        append text "xbit$bit [join [bit_inputs $bit]] code${bit}_low vdd vss nor4\n"
+        append text "xcode$bit code${bit}_low code$bit vdd vss code_inverter\n"
     }
-    foreach {code tree} [outputs] {
-        append text "x$code $tree code5 $code vdd vss code_nor\n"
-    }
-    append text "xenable start done enb vdd vss enable_nand\n"
-    append text "xdriver enb en vdd vss enable_driver\n"
+    set top [expr {$bits - 1}]
+    # code 32 has no stage gate, so the end gate makes its line
+    append text "xend s$stages done hb$stages vdd vss end_gate\n"
+    append text "xcode$top hb$stages code$top vdd vss code_inverter\n"
     return "$text.ends\n"
 }

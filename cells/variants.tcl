@@ -85,19 +85,14 @@ variant keeper_pulldown_1 keeper_pulldown weak {0.42 2.0}
 variant keeper_pulldown_2 keeper_pulldown weak {0.42 1.5}
 
 # ENCODER
-# Minimum gates throughout, since every node of the evaluated path is paid
-# for once a conversion. Only the en driver, which charges the column's en
-# wire and its 32 tap-gate inputs, has more than one finger.
-variant select_inverter select_inverter
-variant transmission_mux transmission_mux
-variant code_nor code_nor
-variant enable_nand enable_nand
-variant enable_driver enable_driver fingers 2
-
-# ONE-HOT ENCODER GATES
-# Each stage's boundary gate is a NAND3 or a NOR3, and each code bit an OR of
-# sixteen boundary lines in two levels of four-input gates.
+# Minimum static gates throughout, since every node of the evaluated path is
+# paid for in the conversions that move it. A stage's boundary line comes
+# from a NAND3, each first-level group is a NAND4 of four lines and each
+# code bit a NOR4 of four groups and an inverter. The end gate makes the line
+# of code 32.
 variant nand3 nand_gate inputs 3
 variant nor3 nor_gate inputs 3
 variant nand4 nand_gate inputs 4
 variant nor4 nor_gate inputs 4
+variant code_inverter code_inverter
+variant end_gate end_gate

@@ -97,39 +97,15 @@ proc tap_gate {p} {
 
 # ENCODER GATES
 
-proc select_inverter {p} {
-    set text [fet XP q qb vdd vdd pfet {0.42 0.15}]
-    append text [fet XN q qb vss vss nfet {0.42 0.15}]
-    return [list "qb q vdd vss" $text]
+proc code_inverter {p} {
+    set text [fet XP y a vdd vdd pfet {0.42 0.15}]
+    append text [fet XN y a vss vss nfet {0.42 0.15}]
+    return [list "a y vdd vss" $text]
 }
 
-# out follows upper while sel is high and lower while it is low
-proc transmission_mux {p} {
-    set text [fet XNU out sel upper vss nfet {0.42 0.15}]
-    append text [fet XPU out selb upper vdd pfet {0.42 0.15}]
-    append text [fet XNL out selb lower vss nfet {0.42 0.15}]
-    append text [fet XPL out sel lower vdd pfet {0.42 0.15}]
-    return [list "lower upper sel selb out vdd vss" $text]
-}
-
-proc code_nor {p} {
-    set text [fet XPA stack a vdd vdd pfet {0.42 0.15}]
-    append text [fet XPB y b stack vdd pfet {0.42 0.15}]
-    append text [fet XNA y a vss vss nfet {0.42 0.15}]
-    append text [fet XNB y b vss vss nfet {0.42 0.15}]
-    return [list "a b y vdd vss" $text]
-}
-
-proc enable_nand {p} {
-    return [nand2 start done enb]
-}
-
-proc enable_driver {p} {
-    set letters [fingers [dict get $p fingers]]
-    set text ""
-    foreach letter $letters {append text [fet XP$letter en enb vdd vdd pfet {0.84 0.15}]}
-    foreach letter $letters {append text [fet XN$letter en enb vss vss nfet {0.42 0.15}]}
-    return [list "enb en vdd vss" $text]
+# done sits next to the output, so s_out keeps the load of an inverter
+proc end_gate {p} {
+    return [nand2 s_out done hb]
 }
 
 # ONE-HOT ENCODER GATES

@@ -8,7 +8,6 @@ from ngspice_runs import CheckError
 
 ROOT = Path(__file__).resolve().parent.parent
 DEVICE = re.compile(r"sky130_fd_pr__([np])fet_01v8$")
-IDLE_CODE = 0
 
 
 # NETLISTS
@@ -120,21 +119,34 @@ def evaluate(devices, inputs):
     raise CheckError("the network did not settle")
 
 
-# THERMOMETER THROUGH THE TAP GATES
+# THERMOMETER THROUGH THE BOUNDARY GATES
+# Stage i pulls hb<i> low once its start-line input has passed, its output
+# has not and the stop has passed it. hb0 stands for code 0 and the encoder
+# never takes it.
+
+STAGES = 32
+PORTS = [f"hb{k}" for k in range(1, STAGES)] + [f"s{STAGES}", "done"] + [f"code{bit}" for bit in range(6)] + ["vdd", "vss"]
+IDLE_CODE = 0
+
 
 def encoder_devices(paths=None):
     subcircuits = read_subcircuits(paths or sorted((ROOT / "cells").glob("*.spice")))
     devices = []
-    for i in range(32):
-        devices += flatten(subcircuits, "tap_gate", [f"s{i + 1}", "en", f"qb{i}", "vdd", "vss"], f"xtap{i}.")
-    ports = subcircuits["tdc_encoder"]["ports"]
-    devices += flatten(subcircuits, "tdc_encoder", ports, "xencoder.")
+    for i in range(STAGES):
+        devices += flatten(subcircuits, "nand3", [f"s{i}", f"fb{i}", f"f{i + 1}", f"hb{i}", "vdd", "vss"],
+                           f"xboundary{i}.")
+    if "tdc_encoder" in subcircuits and subcircuits["tdc_encoder"]["ports"] != PORTS:
+        raise CheckError(f"tdc_encoder has ports {' '.join(subcircuits['tdc_encoder']['ports'])}, not {' '.join(PORTS)}")
+    devices += flatten(subcircuits, "tdc_encoder", PORTS, "xencoder.")
     return devices
 
 
-def read_code(devices, code, start=1, done=1):
-    inputs = {f"s{i}": int(i <= code) for i in range(1, 33)}
-    inputs.update(start=start, done=done)
+# The thermometer ends at stage code, fb<i> is the latch's inverse of s<i+1>,
+# and stop sets every f and done, the stop line's node after the last stage.
+def read_code(devices, code, stop=1):
+    inputs = {f"s{i}": int(i <= code) for i in range(STAGES + 1)}
+    inputs.update({f"fb{i}": 1 - inputs[f"s{i + 1}"] for i in range(STAGES)})
+    inputs.update({f"f{i}": stop for i in range(1, STAGES + 1)}, done=stop)
     values = evaluate(devices, inputs)
     bits = [values.get(f"code{bit}") for bit in range(6)]
     if None in bits:
@@ -144,7 +156,7 @@ def read_code(devices, code, start=1, done=1):
 
 def wrong_codes(devices):
     misses = []
-    for code in range(33):
+    for code in range(STAGES + 1):
         read = read_code(devices, code)
         if read != code:
             differing = [bit for bit in range(6) if (read ^ code) >> bit & 1]
@@ -152,19 +164,20 @@ def wrong_codes(devices):
     return misses
 
 
+# Until the stop arrives every f and done are low, so no boundary gate may
+# open whatever the start line holds, a full thermometer included.
 def idle_failures(devices):
-    # en is AND(start, done), so a full thermometer must read 0 with either one low.
     failures = []
-    for low in ("start", "done"):
-        read = read_code(devices, 32, **{low: 0})
+    for code in range(STAGES + 1):
+        read = read_code(devices, code, stop=0)
         if read != IDLE_CODE:
-            failures.append(f"code 32 with {low} low reads {read} where {IDLE_CODE} is expected")
+            failures.append(f"code {code} with the stop not arrived reads {read} where {IDLE_CODE} is expected")
     return failures
 
 
 def main():
     parser = argparse.ArgumentParser(description="switch-level check of the encoder schematic on all 33 codes")
-    parser.add_argument("netlists", nargs="*", help="netlists holding tdc_encoder, its leaves and tap_gate (default cells/)")
+    parser.add_argument("netlists", nargs="*", help="netlists holding tdc_encoder, its leaves and nand3 (default cells/)")
     arguments = parser.parse_args()
     devices = encoder_devices([Path(path) for path in arguments.netlists])
 
@@ -175,7 +188,7 @@ def main():
 
     for failure in failures:
         print(failure)
-    print(f"{33 - len(misses)} of 33 codes right")
+    print(f"{STAGES + 1 - len(misses)} of {STAGES + 1} codes right")
     return 1 if failures else 0
 
 

@@ -223,14 +223,14 @@ def test_conversion_cost_of_a_short_run():
 
 
 def test_costs_of_the_parsed_run():
-    # The core is 32 x 18 + 164 = 740 devices with the drawn encoder.
-    # 1.97231 x 740 / 594 = 2.4571 s. Start 3.16976 + (3.67688 + 0.688546) x 740 / 594 = 8.6082 s.
+    # The core is 32 x 18 + 216 = 792 devices with the drawn encoder.
+    # 1.97231 x 792 / 594 = 2.6297 s. Start 3.16976 + (3.67688 + 0.688546) x 792 / 594 = 8.9903 s.
     cost = stage_budget.costs(line_values(), 54)
     assert cost["line_devices"] == 594
-    assert cost["core_devices"] == 740
+    assert cost["core_devices"] == 792
     assert cost["time_ratio"] == 1
-    assert cost["conversion_s"] == pytest.approx(2.457087, rel=1e-5)
-    assert cost["start_s"] == pytest.approx(8.608169, rel=1e-5)
+    assert cost["conversion_s"] == pytest.approx(2.629747, rel=1e-5)
+    assert cost["start_s"] == pytest.approx(8.990328, rel=1e-5)
 
 
 def test_tile_with_a_partial_stage_fails():
@@ -392,11 +392,11 @@ def test_characterisation_garbled_count_fails(tmp_path, old, new):
 
 
 # ENCODER DEVICES
-# 16 select inverters of 2, 26 muxes of 4, 5 NORs of 4, the enable NAND of 4
-# and its driver of 4 make 164 transistors.
+# 20 group NAND4s of 8, 5 bit NOR4s of 8, 6 inverters of 2 and the end gate
+# of 4 make 216 transistors.
 
 def test_encoder_devices_by_hand():
-    assert stage_budget.encoder_device_count() == 16 * 2 + 26 * 4 + 5 * 4 + 4 + 4
+    assert stage_budget.encoder_device_count() == 20 * 8 + 5 * 8 + 6 * 2 + 4
 
 
 def test_a_missing_encoder_schematic_fails(tmp_path):
