@@ -26,7 +26,7 @@ cells:
 	tclsh cells/write_cells.tcl
 
 # LAYOUT
-ENCODER_LEAVES = select_inverter transmission_mux code_nor enable_nand enable_driver
+ENCODER_LEAVES = nand4 nor4 code_inverter end_gate
 layout: $(LEAF_VIEWS) $(TILES) build/layout/tdc_encoder.mag pairs
 pairs: $(PAIR_VIEWS)
 
@@ -82,10 +82,9 @@ characterise: layout
 
 # The encoder's own gates do not reach a stage tile, so they stay out of the
 # stage data's inputs.
-ENCODER_SOURCES = cells/encoder.tcl cells/tdc_encoder.spice $(ENCODER_LEAVES:%=cells/%.spice) \
-	layout/leaf/transmission_mux.tcl layout/leaf/nor.tcl
-# The gates for the one-hot encoder reach neither a stage tile nor the present encoder.
-LOGIC_GATE_SOURCES = cells/nand3.spice cells/nor3.spice cells/nand4.spice cells/nor4.spice layout/leaf/logic_gate.tcl
+ENCODER_SOURCES = cells/encoder.tcl cells/tdc_encoder.spice $(ENCODER_LEAVES:%=cells/%.spice) layout/leaf/logic_gate.tcl
+# The three-input gates reach no stage tile yet.
+LOGIC_GATE_SOURCES = cells/nand3.spice cells/nor3.spice
 CHARACTERISE_INPUTS = $(sort $(filter-out $(ENCODER_SOURCES) $(LOGIC_GATE_SOURCES),$(wildcard cells/*.spice layout/leaf/*.tcl))) \
 	layout/tile.tcl layout/pairs \
 	benches/stage3_characterise.sp benches/stage3_mismatch.sp benches/stage3_transient.sp benches/stage3_nodes.sp \

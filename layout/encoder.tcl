@@ -4,57 +4,95 @@ source [file join $here .. cells encoder.tcl]
 addpath [file join [pwd] leaf]
 
 namespace eval assembly {
-    # Metal 3 columns stand one pitch apart, as the mux's pads give it. A mux
-    # is three pitches wide, with lower and upper in one column and out in the
-    # next.
-    variable pitch
-
-    # Root slots left to right. Each level below a root stands one pitch to
-    # the left of its parent, so that a child's out lies in its parent's input
-    # column. The bit 3 root takes the first slot, since its inputs come
-    # straight from the taps and are free to jog.
-    variable slot
-    array set slot {3 0 0 1 1 2 2 3}
-
-    # Code gates stand next to the root, each under or over the column of its
-    # tree output. code4 takes qb15 from the root's row.
-    variable coderow
-    array set coderow {code0 16 code1 16 code2 16 code3 14 code4 14}
+    # COLUMNS
+    # Metal 3 and metal 4 run in columns one pad pitch apart. The first keeps
+    # a metal 3 spacing from the vss strap.
+    variable first 1.50
+    variable pitch 0.64
+    variable width 9.00
 
     # m3 power straps at the left edge
     variable power
     array set power {vdd 0.22 vss 0.86}
 
-    # The last row's select inverter gives code5, and the enable gates stand
-    # in the row under it, where qb30 alone runs on t2.
-    variable last [expr {$encoder::rows - 1}]
-    variable enable [expr {$encoder::rows - 2}]
+    # PLACEMENT
+    # Left edge of the first gate of each first-level row. The gates of a row
+    # take the same four lines, so they abut and share each pad's track. A
+    # row's own line must reach its column left of the gates' outputs, and
+    # each output goes right to the column of its group net.
+    variable rowleft {
+        4 1.175
+        5 2.455
+        6 1.815
+        10 4.375
+        12 1.175
+        13 1.815
+        14 3.095
+        18 1.815
+        20 2.455
+        21 2.455
+        22 0.535
+        26 2.455
+        28 1.175
+        29 2.455
+        30 0.535
+    }
 
-    variable inverters
-    variable width
-    variable origin
-    variable leaves {}
-    variable pins
-    variable rowspan
-    variable gate
+    # Row and left edge of each bit's NOR4, with its inverter abutted on the
+    # right. The rows hold no first-level gate.
+    variable bitplace {
+        0 {16 4.375}
+        1 {19 3.735}
+        2 {15 2.455}
+        3 {24 4.375}
+        4 {25 3.735}
+    }
+
+    # The end gate's s_out pin stands in this column and done two columns on.
+    variable end_column 6
+
+    # TRUNKS
+    # Layer and column of every boundary line and group net. A line runs on
+    # m3 from its row to the rows of its groups, a group net on m3 or m4 from
+    # its gate's output to its NOR. We searched the placement, the pad orders
+    # and these columns for the narrowest cell first and then for the least
+    # wire, each group net weighted four times a line since it switches at
+    # four codes. DRC and LVS check what the tables give.
+    variable trunks {
+        hb1 {m3 0} hb2 {m3 3} hb3 {m3 4} hb4 {m3 0} hb5 {m3 1} hb6 {m3 3}
+        hb7 {m3 2} hb8 {m3 0} hb9 {m3 1} hb10 {m3 3} hb11 {m3 4} hb12 {m3 1}
+        hb13 {m3 2} hb14 {m3 4} hb15 {m3 0} hb16 {m3 0} hb17 {m3 1} hb18 {m3 3}
+        hb19 {m3 2} hb20 {m3 1} hb21 {m3 4} hb22 {m3 0} hb23 {m3 8} hb24 {m3 2}
+        hb25 {m3 0} hb26 {m3 1} hb27 {m3 4} hb28 {m3 0} hb29 {m3 2} hb30 {m3 1}
+        hb31 {m3 3}
+        group0_0 {m3 7} group0_1 {m4 6} group0_2 {m3 6} group0_3 {m4 7}
+        group1_0 {m3 5} group1_1 {m3 8} group1_2 {m3 7} group1_3 {m3 5}
+        group2_0 {m4 4} group2_1 {m3 6} group2_2 {m4 3} group2_3 {m4 2}
+        group3_0 {m3 9} group3_1 {m3 10} group3_2 {m3 8} group3_3 {m3 6}
+        group4_0 {m4 4} group4_1 {m3 7} group4_2 {m3 9} group4_3 {m3 10}
+    }
+
     variable sizes
     variable points
+    variable leaves {}
+    variable pads
+    variable outputs
+    variable pins
 }
 
-# Widths and pad centres of the leaves, read before the top cell is loaded
+# Widths and pin centres of the leaves, read before the top cell is loaded
 proc assembly::read_leaves {} {
     variable sizes
     variable points
-    set keys {transmission_mux {lower upper out} code_nor {a y} enable_nand {port_start port_done port_enb}
-        select_inverter {} enable_driver {}}
+    set keys {nand4 {a b c d y} nor4 {a b c d y} code_inverter {a y} end_gate {s_out done hb}}
     foreach {cellname names} $keys {
         load $cellname
         set bbox [property FIXED_BBOX]
         set sizes($cellname) [expr {([lindex $bbox 2] - [lindex $bbox 0]) / 200.0}]
         foreach key $names {
-            set value [property $key]
+            set value [property port_$key]
             if {[llength $value] != 2} {
-                error "$cellname has no $key property"
+                error "$cellname has no port_$key property"
             }
             set points($cellname,$key) $value
         }
@@ -71,44 +109,35 @@ proc assembly::point {cellname key} {
     return $points($cellname,$key)
 }
 
-proc assembly::place_instance {cellname x row} {
-    box values [leaf::unit $x] [leaf::unit [expr {$row * $leaf::height}]] [leaf::unit $x] [leaf::unit [expr {$row * $leaf::height}]]
-    getcell $cellname
+proc assembly::column {index} {
+    variable first
+    variable pitch
+    return [expr {round(($first + $index * $pitch) * 200.0) / 200.0}]
+}
+
+proc assembly::base {row} {
+    return [expr {$row * $leaf::height}]
+}
+
+proc assembly::track {row name} {
+    return [expr {[base $row] + $leaf::track($name)}]
 }
 
 proc assembly::place {cellname x row} {
     variable leaves
-    variable rowspan
-    set w [cellwidth $cellname]
     lappend leaves [list $cellname $x $row]
-    if {[info exists rowspan($row)]} {
-        lassign $rowspan($row) left right
-        set rowspan($row) [list [expr {min($left, $x)}] [expr {max($right, $x + $w)}]]
-    } else {
-        set rowspan($row) [list $x [expr {$x + $w}]]
-    }
-    return [list $x [expr {$x + $w}]]
+    return [expr {$x + [cellwidth $cellname]}]
 }
 
-proc assembly::column {index} {
-    variable origin
-    variable pitch
-    return [expr {round(($origin + $index * $pitch) * 200.0) / 200.0}]
+proc assembly::place_instance {cellname x row} {
+    box values [leaf::unit $x] [leaf::unit [base $row]] [leaf::unit $x] [leaf::unit [base $row]]
+    getcell $cellname
 }
 
-proc assembly::track {row name} {
-    return [expr {$row * $leaf::height + $leaf::track($name)}]
-}
-
-# Bit and depth below the root of a mux, from its output's name
-proc assembly::level {out} {
-    if {[regexp {^tree(\d)$} $out -> bit]} {
-        return [list $bit 0]
-    }
-    if {[regexp {^bit(\d)_level(\d)_\d+$} $out -> bit level]} {
-        return [list $bit [expr {4 - $bit - $level}]]
-    }
-    error "no tree level for $out"
+# Pin of a placed leaf in the cell's coordinates
+proc assembly::pin_at {cellname left row key} {
+    lassign [point $cellname $key] x y
+    return [list [expr {$left + $x}] [expr {[base $row] + $y}]]
 }
 
 # VIAS AND WIRES
@@ -124,14 +153,19 @@ proc assembly::track_via {x y} {
     via2 $x $y
 }
 
-proc assembly::via3 {x y} {
-    leaf::rect metal3 [expr {$x - 0.17}] [expr {$y - 0.19}] [expr {$x + 0.17}] [expr {$y + 0.19}]
+# A via3 over the via2 lifts a net to m4. Its m3 is drawn 0.71 um tall for
+# the minimum area, since no m3 wire leaves it.
+proc assembly::stack {x y} {
+    track_via $x $y
+    leaf::rect metal3 [expr {$x - 0.17}] [expr {$y - 0.355}] [expr {$x + 0.17}] [expr {$y + 0.355}]
     leaf::rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
     leaf::rect metal4 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
 }
 
-proc assembly::vertical {x y1 y2} {
-    leaf::rect metal3 [expr {$x - 0.15}] [expr {min($y1, $y2)}] [expr {$x + 0.15}] [expr {max($y1, $y2)}]
+# Verticals are as wide as a via's pad, so two vias of one net close above
+# each other leave no notch between them.
+proc assembly::vertical {layer x y1 y2} {
+    leaf::rect $layer [expr {$x - 0.17}] [expr {min($y1, $y2)}] [expr {$x + 0.17}] [expr {max($y1, $y2)}]
 }
 
 proc assembly::horizontal {layer x1 x2 y} {
@@ -139,276 +173,166 @@ proc assembly::horizontal {layer x1 x2 y} {
     leaf::rect $layer [expr {min($x1, $x2)}] [expr {$y - $half}] [expr {max($x1, $x2)}] [expr {$y + $half}]
 }
 
-# m3 from one via2 to another in the same column
-proc assembly::drop {x y1 y2} {
-    via2 $x $y1
-    via2 $x $y2
-    vertical $x $y1 $y2
+# m2 from a column's via to pads at the same height
+proc assembly::jog {x xs y} {
+    set xs [concat $x $xs]
+    horizontal metal2 [expr {[tcl::mathfunc::min {*}$xs] - 0.185}] [expr {[tcl::mathfunc::max {*}$xs] + 0.185}] $y
 }
 
 # ROWS
 
-# Muxes and select inverters. Each select inverter abuts the first mux of
-# its row, and qb reaches it on t2 from the left edge.
-proc assembly::tree_rows {} {
-    variable pitch
-    variable slot
-    variable pins
-    variable origin
-    variable rowspan
-    variable power
-    variable inverters
-    variable last
-    set inverter [cellwidth select_inverter]
-    set muxwidth [cellwidth transmission_mux]
-    foreach key {lower upper out} {
-        set offset($key) [point transmission_mux $key]
-    }
-    set inside [lindex $offset(lower) 0]
-    set pitch [expr {[lindex $offset(out) 0] - $inside}]
-    set span [expr {round($muxwidth / $pitch)}]
-    if {$pitch < 0.64 || abs($span * $pitch - $muxwidth) > 0.001} {
-        error "transmission_mux is $muxwidth um wide with its out pad $pitch um from its inputs"
-    }
-    # The jog column, one pitch left of the first, keeps a column spacing
-    # from the vss strap.
-    set clear [expr {$power(vss) + 0.17 + $pitch - 0.30 + 0.15 + $pitch}]
-    set origin [expr {max($inverter + $inside, round($clear * 200.0) / 200.0)}]
-    set first [expr {$origin - $inside}]
-
-    foreach mux [encoder::muxes] {
-        lassign $mux row lower upper out
-        lassign [level $out] bit depth
-        set index [expr {$span * $slot($bit) - $depth}]
-        lassign [place transmission_mux [expr {$first + $index * $pitch}] $row] left
-        set base [expr {$row * $leaf::height}]
-        foreach key {lower upper out} net [list $lower $upper $out] {
-            lassign $offset($key) x y
-            lappend pins($net) [list $key [expr {$left + $x}] [expr {$base + $y}] $row]
+# First-level gates. Each pad of a row is kept by its line with the pad
+# centres of all the row's gates, and each gate's output by its name.
+proc assembly::group_rows {} {
+    variable rowleft
+    variable pads
+    variable outputs
+    set gate [cellwidth nand4]
+    set placed {}
+    foreach entry [encoder::gates] {
+        lassign $entry name row inputs
+        if {![dict exists $rowleft $row]} {
+            error "no left edge for row $row"
         }
-    }
-    set inverters [concat [encoder::select_rows] $last]
-    foreach row $inverters {
-        set left [expr {[info exists rowspan($row)] ? [lindex $rowspan($row) 0] - $inverter : 0}]
-        place select_inverter $left $row
+        set index [expr {[dict exists $placed $row] ? [dict get $placed $row] : 0}]
+        dict set placed $row [expr {$index + 1}]
+        set left [expr {[dict get $rowleft $row] + $index * $gate}]
+        place nand4 $left $row
+        foreach net $inputs key {a b c d} {
+            lassign [pin_at nand4 $left $row $key] x y
+            dict lappend pads $net [list $row $x $y]
+        }
+        set outputs($name) [concat [pin_at nand4 $left $row y] $row]
     }
 }
 
-# A pin of net by its role, or nothing
-proc assembly::pin {net role} {
-    variable pins
-    if {![info exists pins($net)]} {
-        return {}
-    }
-    foreach entry $pins($net) {
-        if {[lindex $entry 0] eq $role} {
-            return $entry
-        }
-    }
-    return {}
-}
-
-# Code gates, each with its a pin in the column of its input
-proc assembly::code_rows {} {
-    variable coderow
-    variable pins
-    variable gate
-    variable pitch
-    lassign [point code_nor a] ax ay
-    foreach {code input} [encoder::outputs] {
-        set row $coderow($code)
-        set source [pin $input out]
-        if {$source ne ""} {
-            set x [lindex $source 1]
-        } else {
-            # qb15 drops from the root's row one column right of code0's
-            # input, which leaves that row upwards from below t2
-            set x [expr {[lindex [pin tree0 out] 1] + $pitch}]
-        }
-        lassign [place code_nor [expr {$x - $ax}] $row] left
-        lappend pins($input) [list a $x [expr {$row * $leaf::height + $ay}] $row]
-        set gate($code) $left
-    }
-}
-
-# ENABLE
-# start and done come down from the top edge. The NAND's start pin stands
-# over the via of qb30, whose column is free above it, and done falls between
-# two free columns. The driver abuts the NAND to take enb on t2.
-proc assembly::enable_row {} {
-    variable enable
-    lassign [point enable_nand port_start] sx sy
-    lassign [place enable_nand [expr {[column 0] - $sx}] $enable] left right
-    place enable_driver $right $enable
-    return [list $left $right]
-}
-
-# DATA WIRES
-
-# Every net of the tree runs in one m3 column from its pad to the pads
-# that take it, a parent mux or a code gate.
-proc assembly::tree_wires {} {
-    variable pins
-    foreach mux [encoder::muxes] {
-        set out [lindex $mux 3]
-        lassign [pin $out out] - x1 y1
-        foreach entry $pins($out) {
-            lassign $entry role x2 y2
-            if {$role eq "out"} {
-                continue
-            }
-            if {abs($x1 - $x2) > 0.001} {
-                error "$out leaves at x = $x1 and arrives at x = $x2"
-            }
-            drop $x1 $y1 $y2
-        }
-    }
-}
-
-# Each tap's thermometer bit leaves its row on t2 in the column of the mux or
-# gate that takes it, and the m2 of the row reaches that column.
-proc assembly::tap_wires {} {
-    variable pins
-    variable rowspan
-    variable pitch
-    set root [lindex [pin tree0 out] 3]
-    for {set i 0} {$i < $encoder::rows} {incr i} {
-        set net qb$i
-        set t2 [track $i t2]
-        set reach 0.20
-        if {[info exists pins($net)]} {
-            foreach entry $pins($net) {
-                lassign $entry role x y row
-                if {$row == $root && $role in {lower upper}} {
-                    # The root's tap inputs share their column with the first
-                    # level's muxes, so they come one pitch to the left and
-                    # step over on m4 beside the pad. The turn stands far
-                    # enough from the pad for the m3 between to meet its
-                    # minimum area.
-                    set jog [expr {$x - $pitch}]
-                    set turn [expr {$role eq "lower" ? $y - 0.36 : $y + 0.36}]
-                    track_via $jog $t2
-                    vertical $jog $t2 $turn
-                    via3 $jog $turn
-                    horizontal metal4 $jog $x $turn
-                    via3 $x $turn
-                    vertical $x $turn $y
-                    via2 $x $y
-                    set reach [expr {max($reach, $jog + 0.185)}]
-                } else {
-                    track_via $x $t2
-                    drop $x $t2 $y
-                    set reach [expr {max($reach, $x + 0.185)}]
-                }
-            }
-        }
-
-        # t2 from the left edge to the leaves of the row, and on past them
-        if {[info exists rowspan($i)] && $i in $assembly::inverters} {
-            lassign $rowspan($i) left right
-            if {$left > 0} {
-                horizontal metal2 0 [expr {$left + 0.01}] $t2
-            }
-            if {$reach > $right} {
-                horizontal metal2 [expr {$right - 0.01}] $reach $t2
-            }
-        } else {
-            horizontal metal2 0 $reach $t2
-        }
-    }
-}
-
-# code5 runs along t1 of its own row to code1's input column, which is free
-# down to the code gates over the root, and from their t3 on down to those
-# under it in the next column. t3 joins the gates of a row across the gaps
-# between them.
-proc assembly::code5_wires {} {
+# NOR4 and inverter of each code bit below the top one. The code bit leaves
+# on t2 to the right edge.
+proc assembly::bit_rows {} {
+    variable bitplace
+    variable pads
     variable width
-    variable coderow
-    variable pitch
-    variable last
-    set t1 [track $last t1]
-    horizontal metal2 [expr {[cellwidth select_inverter] - 0.01}] $width $t1
-    set upper [track $coderow(code1) t3]
-    set lower [track $coderow(code4) t3]
-    set x [lindex [pin tree1 a] 1]
-    track_via $x $t1
-    track_via $x $upper
-    vertical $x $t1 $upper
-    set down [expr {$x + $pitch}]
-    track_via $down $upper
-    track_via $down $lower
-    vertical $down $upper $lower
-    foreach row [list $coderow(code1) $coderow(code4)] {
-        lassign [gate_span $row] left right
-        horizontal metal2 $left [expr {max($right, $down + 0.185)}] [track $row t3]
+    variable pins
+    for {set bit 0} {$bit < $encoder::bits - 1} {incr bit} {
+        lassign [dict get $bitplace $bit] row left
+        set right [place nor4 $left $row]
+        place code_inverter $right $row
+        foreach net [encoder::bit_inputs $bit] key {a b c d} {
+            lassign [pin_at nor4 $left $row $key] x y
+            dict lappend pads $net [list $row $x $y]
+        }
+        lassign [pin_at code_inverter $right $row y] x y
+        horizontal metal2 $x $width $y
+        set pins(code$bit) [list metal2 [expr {$width - 0.40}] [expr {$y - 0.13}] $width [expr {$y + 0.13}]]
     }
-    return $t1
 }
 
-# Code outputs leave on t1 to the right edge: on m2 where the row is clear
-# to its end, otherwise from a stack one column right of the gate's a pin on
-# m4, one pitch lower for each gate further left. The stack's m3 is drawn
-# 0.71 um tall for its minimum area.
-proc assembly::code_wires {} {
-    variable gate
-    variable coderow
+# The end gate and the inverter of code5 in the top row. s32 and done come
+# down from the top edge on m3, and hb32 steps up from t2 to t1 on m2 at the
+# gates' common edge.
+proc assembly::end_row {top} {
+    variable end_column
     variable width
-    variable pitch
-    lassign [point code_nor y] - yy
-    set nor [cellwidth code_nor]
-    set exits {}
-    foreach row [lsort -unique [lmap {code input} [encoder::outputs] {set coderow($code)}]] {
-        set gates {}
-        foreach {code input} [encoder::outputs] {
-            if {$coderow($code) == $row} {
-                lappend gates [list $gate($code) $code]
-            }
-        }
-        set gates [lsort -real -decreasing -index 0 $gates]
-        set level 0
-        foreach entry $gates {
-            lassign $entry left code
-            set y [expr {$row * $leaf::height + $yy}]
-            if {$level == 0} {
-                horizontal metal2 [expr {$left + $nor - 0.01}] $width $y
-                lappend exits $code metal2 $y
-            } else {
-                set x [expr {$left + [lindex [point code_nor a] 0] + $pitch}]
-                horizontal metal2 [expr {$left + $nor - 0.01}] [expr {$x + 0.185}] $y
-                track_via $x $y
-                via3 $x $y
-                leaf::rect metal3 [expr {$x - 0.17}] [expr {$y - 0.355}] [expr {$x + 0.17}] [expr {$y + 0.355}]
-                set run [expr {$y - ($level - 1) * $pitch}]
-                leaf::rect metal4 [expr {$x - 0.17}] [expr {$run - 0.15}] [expr {$x + 0.17}] [expr {$y + 0.17}]
-                horizontal metal4 [expr {$x - 0.17}] $width $run
-                lappend exits $code metal4 $run
-            }
-            incr level
-        }
+    variable pins
+    set row [expr {$encoder::stages - 1}]
+    lassign [point end_gate s_out] sx
+    set left [expr {[column $end_column] - $sx}]
+    set right [place end_gate $left $row]
+    place code_inverter $right $row
+    foreach key {s_out done} net [list s$encoder::stages done] {
+        lassign [pin_at end_gate $left $row $key] x y
+        track_via $x $y
+        vertical metal3 $x $y $top
+        set pins($net) [list metal3 [expr {$x - 0.17}] [expr {$top - 0.40}] [expr {$x + 0.17}] $top]
     }
-    return $exits
+    leaf::rect metal2 [expr {$right - 0.26}] [expr {[track $row t2] - 0.13}] $right [expr {[track $row t1] + 0.13}]
+    lassign [pin_at code_inverter $right $row y] x y
+    horizontal metal2 $x $width $y
+    set pins(code[expr {$encoder::bits - 1}]) [list metal2 [expr {$width - 0.40}] [expr {$y - 0.13}] $width [expr {$y + 0.13}]]
 }
 
-# Left edge of the first code gate in a row and right edge of the last
-proc assembly::gate_span {row} {
-    variable gate
-    variable coderow
-    set edges {}
-    foreach code [array names gate] {
-        if {$coderow($code) == $row} {
-            lappend edges $gate($code)
-        }
+# TRUNKS
+
+proc assembly::trunk {net} {
+    variable trunks
+    if {![dict exists $trunks $net]} {
+        error "no trunk for $net"
     }
-    set nor [cellwidth code_nor]
-    return [list [tcl::mathfunc::min {*}$edges] [expr {[tcl::mathfunc::max {*}$edges] + $nor}]]
+    lassign [dict get $trunks $net] layer index
+    if {$layer ni {m3 m4}} {
+        error "$net runs on $layer, not m3 or m4"
+    }
+    return [list $layer [column $index]]
+}
+
+# A line enters on t1 at the left edge in its own row and runs up or down its
+# column, where a via and an m2 jog reach its pad in each row that takes it.
+proc assembly::line_wires {} {
+    variable pins
+    for {set k 1} {$k < $encoder::stages} {incr k} {
+        set net hb$k
+        lassign [trunk $net] layer x
+        if {$layer ne "m3"} {
+            error "$net must run on m3 to enter from its row's m2"
+        }
+        set y [track $k t1]
+        horizontal metal2 0 $x $y
+        track_via $x $y
+        set pins($net) [list metal2 0 [expr {$y - 0.13}] 0.20 [expr {$y + 0.13}]]
+        set heights [list $y]
+        foreach {row entries} [rows_of $net] {
+            set height [lindex $entries 0 1]
+            track_via $x $height
+            jog $x [lmap entry $entries {lindex $entry 0}] $height
+            lappend heights $height
+        }
+        vertical metal3 $x [tcl::mathfunc::min {*}$heights] [tcl::mathfunc::max {*}$heights]
+    }
+}
+
+# Pads of a net by row, each a list of x and y
+proc assembly::rows_of {net} {
+    variable pads
+    if {![dict exists $pads $net]} {
+        error "$net reaches no pad"
+    }
+    set rows {}
+    foreach entry [dict get $pads $net] {
+        lassign $entry row x y
+        dict lappend rows $row [list $x $y]
+    }
+    return $rows
+}
+
+# Each group net leaves its gate on t1 to its column and lands in the NOR's
+# row beside the pad.
+proc assembly::group_wires {} {
+    variable outputs
+    foreach name [lsort [array names outputs]] {
+        lassign $outputs($name) xo yo
+        lassign [trunk $name] layer x
+        lassign [rows_of $name] row entries
+        lassign [lindex $entries 0] xp yp
+        if {[llength [rows_of $name]] != 2} {
+            error "$name reaches more than one NOR"
+        }
+        horizontal metal2 $xo $x $yo
+        if {$layer eq "m3"} {
+            track_via $x $yo
+            track_via $x $yp
+            vertical metal3 $x $yo $yp
+        } else {
+            stack $x $yo
+            stack $x $yp
+            vertical metal4 $x $yo $yp
+        }
+        jog $x $xp $yp
+    }
 }
 
 # POWER
-# Rails are drawn from the left edge to the first leaf of each row and
-# across any gap between leaves, so that every leaf reaches the straps. The
-# well is filled across such gaps too, which are narrower than the spacing
-# between two wells.
+# Every row that holds leaves has its rails drawn from the left edge to its
+# first leaf, so that both reach the straps.
 
 proc assembly::rail_via {x y} {
     leaf::rect metal2 [expr {$x - 0.20}] [expr {$y - 0.17}] [expr {$x + 0.20}] [expr {$y + 0.17}]
@@ -418,115 +342,69 @@ proc assembly::rail_via {x y} {
 
 proc assembly::power_straps {top} {
     variable power
-    variable rowspan
     variable leaves
+    variable pins
     foreach entry $leaves {
         lassign $entry cellname x row
-        lappend spans($row) [list $x [expr {$x + [cellwidth $cellname]}]]
+        if {![info exists start($row)] || $x < $start($row)} {
+            set start($row) $x
+        }
     }
-    foreach row [array names spans] {
-        set base [expr {$row * $leaf::height}]
-        set end 0
-        foreach span [lsort -real -index 0 $spans($row)] {
-            lassign $span left right
-            if {$left > $end + 0.001} {
-                leaf::rect metal1 $end [expr {$base + 0.07}] [expr {$left + 0.01}] [expr {$base + 0.51}]
-                leaf::rect metal1 $end [expr {$base + $leaf::height - 0.51}] [expr {$left + 0.01}] [expr {$base + $leaf::height - 0.07}]
-            }
-            if {$left > $end + 0.001 && $end > 0} {
-                leaf::rect nwell $end [expr {$base + $leaf::wellbottom}] $left [expr {$base + $leaf::height}]
-            }
-            set end [expr {max($end, $right)}]
+    foreach row [array names start] {
+        set base [base $row]
+        if {$start($row) > 0} {
+            leaf::rect metal1 0 [expr {$base + 0.07}] [expr {$start($row) + 0.01}] [expr {$base + 0.51}]
+            leaf::rect metal1 0 [expr {$base + $leaf::height - 0.51}] [expr {$start($row) + 0.01}] [expr {$base + $leaf::height - 0.07}]
         }
     }
     foreach net {vdd vss} {
         set x $power($net)
         leaf::rect metal3 [expr {$x - 0.17}] 0.07 [expr {$x + 0.17}] [expr {$top - 0.07}]
-        foreach row [array names rowspan] {
-            set base [expr {$row * $leaf::height}]
+        foreach row [array names start] {
+            set base [base $row]
             rail_via $x [expr {$net eq "vdd" ? $base + $leaf::height - 0.29 : $base + 0.29}]
         }
+        set pins($net) [list metal3 [expr {$x - 0.17}] [expr {$top - 0.60}] [expr {$x + 0.17}] [expr {$top - 0.07}]]
     }
-}
-
-# start and done come down from the top edge on m3, and en leaves on t4 at
-# the left edge over the NAND, which keeps that track free.
-proc assembly::enable_wires {span top} {
-    variable enable
-    foreach net {start done} {
-        lassign [point enable_nand port_$net] x y
-        set x [expr {[lindex $span 0] + $x}]
-        set y [expr {$enable * $leaf::height + $y}]
-        track_via $x $y
-        vertical $x $y $top
-    }
-    horizontal metal2 0 [expr {[lindex $span 1] + 0.01}] [track $enable t4]
 }
 
 # PORTS
-# Labels go in the order of the schematic's ports, each on metal of the top
-# cell.
-
-proc assembly::labels {span code5 exits top} {
-    variable width
-    variable power
-    for {set i 0} {$i < $encoder::rows} {incr i} {
-        set y [track $i t2]
-        horizontal metal2 0 0.20 $y
-        leaf::pin qb$i metal2 0 [expr {$y - 0.13}] 0.20 [expr {$y + 0.13}]
-    }
-    foreach net {start done} {
-        lassign [point enable_nand port_$net] x y
-        set x [expr {[lindex $span 0] + $x}]
-        leaf::pin $net metal3 [expr {$x - 0.15}] [expr {$top - 0.40}] [expr {$x + 0.15}] $top
-    }
-    set y [track $assembly::enable t4]
-    leaf::pin en metal2 0 [expr {$y - 0.13}] 0.20 [expr {$y + 0.13}]
-    foreach {code layer y} [concat $exits code5 metal2 $code5] {
-        set exit($code) [list $layer $y]
-    }
-    foreach code {code0 code1 code2 code3 code4 code5} {
-        lassign $exit($code) layer y
-        set half [expr {$layer eq "metal2" ? 0.13 : 0.15}]
-        horizontal $layer [expr {$width - 0.40}] $width $y
-        leaf::pin $code $layer [expr {$width - 0.40}] [expr {$y - $half}] $width [expr {$y + $half}]
-    }
-    foreach net {vdd vss} {
-        set x $power($net)
-        leaf::pin $net metal3 [expr {$x - 0.17}] [expr {$top - 0.60}] [expr {$x + 0.17}] [expr {$top - 0.07}]
+# Labels go in the order of the schematic's ports.
+proc assembly::labels {} {
+    variable pins
+    foreach net [encoder::ports] {
+        if {![info exists pins($net)]} {
+            error "port $net has no pin"
+        }
+        leaf::pin $net {*}$pins($net)
     }
 }
 
 # Magic stays at its prompt after a script error, so every error exits here.
 if {[catch {
     assembly::read_leaves
+    set top [expr {$encoder::stages * $leaf::height}]
 
     # PLACEMENT
-    assembly::tree_rows
-    assembly::code_rows
-    set span [assembly::enable_row]
-    set assembly::width 0
-    foreach row [array names assembly::rowspan] {
-        set assembly::width [expr {max($assembly::width, [lindex $assembly::rowspan($row) 1])}]
-    }
-    set top [expr {$encoder::rows * $leaf::height}]
-
+    assembly::group_rows
     load tdc_encoder -force
     units internal
     snap internal
-    foreach entry $assembly::leaves {
-        assembly::place_instance {*}$entry
-    }
 
     # WIRING
-    assembly::tree_wires
-    assembly::tap_wires
-    set code5 [assembly::code5_wires]
-    set exits [assembly::code_wires]
-    assembly::enable_wires $span $top
-
+    assembly::bit_rows
+    assembly::end_row $top
+    assembly::line_wires
+    assembly::group_wires
+    foreach entry $assembly::leaves {
+        lassign $entry cellname x row
+        if {$x < -0.001 || $x + [assembly::cellwidth $cellname] > $assembly::width + 0.001} {
+            error "$cellname in row $row stands outside the cell"
+        }
+        assembly::place_instance {*}$entry
+    }
     assembly::power_straps $top
-    assembly::labels $span $code5 $exits $top
+    assembly::labels
     property FIXED_BBOX "0 0 [leaf::unit $assembly::width] [leaf::unit $top]"
     save tdc_encoder
     gds write tdc_encoder.gds

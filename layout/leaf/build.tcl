@@ -18,9 +18,7 @@ if {[catch {
     set scripts {freeze_buffer freeze_buffer.tcl fast_buffer fast_buffer.tcl
         isolation_inverter inverter.tcl tap_gate nand.tcl
         regeneration_latch regeneration_latch.tcl keeper_pulldown keeper_pulldown.tcl
-        select_inverter inverter.tcl transmission_mux transmission_mux.tcl code_nor nor.tcl
-        enable_nand nand.tcl enable_driver inverter.tcl
-        nand_gate logic_gate.tcl nor_gate logic_gate.tcl}
+        code_inverter inverter.tcl end_gate nand.tcl nand_gate logic_gate.tcl nor_gate logic_gate.tcl}
     if {![dict exists $scripts $family]} {
         error "unknown family $family"
     }
@@ -50,20 +48,11 @@ if {[catch {
         keeper_pulldown {
             leaf::keeper_pulldown $leafname [dict get $parameters weak]
         }
-        select_inverter {
-            leaf::select_inverter $leafname
+        code_inverter {
+            leaf::code_inverter $leafname
         }
-        transmission_mux {
-            leaf::transmission_mux $leafname
-        }
-        code_nor {
-            leaf::code_nor $leafname
-        }
-        enable_nand {
-            leaf::enable_nand $leafname
-        }
-        enable_driver {
-            leaf::enable_driver $leafname [dict get $parameters fingers]
+        end_gate {
+            leaf::end_gate $leafname
         }
         nand_gate {
             leaf::logic_gate $leafname nand [dict get $parameters inputs]

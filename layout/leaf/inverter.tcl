@@ -46,56 +46,14 @@ proc leaf::inverter {cellname fingers inputname inputrow inputtrack inputend out
     rail_pins
 }
 
-# ENCODER INVERTERS
-
-# qb runs on t2 across the leaf, so that it passes on to the muxes of the row
-# as their selb, and q leaves on t1 at the right edge as their sel.
-proc leaf::select_inverter {cellname} {
-    inverter $cellname 1 qb a t2 "" q t1
-}
-
-# Fingers of NMOS 0.42/0.15 and PMOS 0.84/0.15 sharing their drains. enb comes
-# in on t2 at the left edge from the NAND's output, and en goes back out on t4
-# at the same edge, which the NAND leaves free.
-proc leaf::enable_driver {cellname fingers} {
+# ENCODER INVERTER
+# a comes in on t1 at the left edge, where a gate's output leaves, and y goes
+# out on t2 at the right edge. The pin centres are kept for the encoder's
+# assembly.
+proc leaf::code_inverter {cellname} {
+    variable width
     variable track
-    set wn 0.42
-    set wp 0.84
-    set items {c}
-    for {set i 0} {$i < $fingers} {incr i} {
-        lappend items {g 0.15} {c}
-    }
-    set centres [columns 0.725 $items]
-    set last [lindex $centres end]
-    set cellwidth [expr {$last + 0.285}]
-    begin $cellname $cellwidth
-
-    # DEVICES
-    ndiff_strip 0.58 [expr {$last + 0.145}] $wn
-    pdiff_strip 0.58 [expr {$last + 0.145}] $wp
-    set drains {}
-    foreach x $centres index [lsearch -all $centres *] {
-        if {$index % 4 == 0} {
-            source $x n $wn
-            source $x p $wp
-        } elseif {$index % 2 == 0} {
-            drain $x $wn $wp
-            lappend drains $x
-        } else {
-            gate $x 0.15 np $wn $wp
-        }
-    }
-
-    # INPUT AND OUTPUT
-    input 0.30 a [lindex $centres end-1] t2
-    track_wire t2 0 0.46
-    foreach x $drains {
-        via1 $x $track(t4)
-    }
-    track_wire t4 0 [expr {[lindex $drains end] + 0.16}]
-
-    # PORTS
-    track_pin enb t2 0 0.46
-    track_pin en t4 0 0.40
-    rail_pins
+    inverter $cellname 1 a a t1 0.46 y t2
+    property port_a [format "%.3f %.3f" 0.23 $track(t1)]
+    property port_y [format "%.3f %.3f" [expr {$width - 0.10}] $track(t2)]
 }

@@ -75,19 +75,20 @@ proc leaf::tap_gate {cellname} {
     property en $x
 }
 
-# All pins are on m2, and each pin's centre is kept as a property for the
-# encoder's assembly.
-proc leaf::enable_nand {cellname} {
+# s_out and done come down on m3 from the top edge of the encoder, so both
+# pins are on m2, and each pin's centre is kept as a property for its
+# assembly.
+proc leaf::end_gate {cellname} {
     variable width
     variable track
     lassign [nand $cellname] x y
 
     # PORTS
-    track_pin start t1 0 0.46
+    track_pin s_out t1 0 0.46
     pin done metal2 [expr {$x - 0.185}] [expr {$y - 0.14}] [expr {$x + 0.185}] [expr {$y + 0.14}]
-    track_pin enb t2 [expr {$width - 0.20}] $width
+    track_pin hb t2 [expr {$width - 0.20}] $width
     rail_pins
-    property port_start [centre 0.23 $track(t1)]
+    property port_s_out [centre 0.23 $track(t1)]
     property port_done [centre $x $y]
-    property port_enb [centre [expr {$width - 0.10}] $track(t2)]
+    property port_hb [centre [expr {$width - 0.10}] $track(t2)]
 }
