@@ -181,8 +181,8 @@ proc assembly::jog {x xs y} {
 
 # ROWS
 
-# First-level gates. Each pad of a row is kept by its line with the pad
-# centres of all the row's gates, and each gate's output by its name.
+# First-level gates. Each line keeps the centres of its pads row by row, and
+# each gate keeps its output pin under its own name.
 proc assembly::group_rows {} {
     variable rowleft
     variable pads
@@ -311,11 +311,11 @@ proc assembly::group_wires {} {
     foreach name [lsort [array names outputs]] {
         lassign $outputs($name) xo yo
         lassign [trunk $name] layer x
-        lassign [rows_of $name] row entries
-        lassign [lindex $entries 0] xp yp
         if {[llength [rows_of $name]] != 2} {
             error "$name reaches more than one NOR"
         }
+        lassign [rows_of $name] row entries
+        lassign [lindex $entries 0] xp yp
         horizontal metal2 $xo $x $yo
         if {$layer eq "m3"} {
             track_via $x $yo
@@ -396,6 +396,10 @@ if {[catch {
     assembly::end_row $top
     assembly::line_wires
     assembly::group_wires
+    set routed [expr {$encoder::stages - 1 + [array size assembly::outputs]}]
+    if {[dict size $assembly::trunks] != $routed} {
+        error "the trunk table holds [dict size $assembly::trunks] nets for $routed"
+    }
     foreach entry $assembly::leaves {
         lassign $entry cellname x row
         if {$x < -0.001 || $x + [assembly::cellwidth $cellname] > $assembly::width + 0.001} {

@@ -2,7 +2,7 @@
 
 apart-time-sizer sizes timing and supply blocks on SKY130. We prove it on a 32-stage freeze Vernier time-to-digital converter built from buffer stages, and on the brown-out monitor of the 3.3 V rail that feeds it. The method follows "A CMOS 0.23pJ Freeze Vernier Time-to-Digital Converter", sections II and III.
 
-This release holds the leaf families of the converter's stage and its encoder. Each leaf comes in the variants that the sizing grid needs, drawn in Magic from one parametrised script a family. The default leaves are abutted into a one-stage tile and a three-stage tile, and every other variant gets a three-stage tile of its own. All are taken through DRC, LVS and extraction. The encoder `tdc_encoder` is a column of its own gate leaves beside the line, and every stage's tap is a gate that the encoder's `en` opens once a conversion is over (doc/encoder.md).
+This release holds the leaf families of the converter's stage and its encoder. Each leaf comes in the variants that the sizing grid needs, drawn in Magic from one parametrised script a family. The default leaves are abutted into a one-stage tile and a three-stage tile, and every other variant gets a three-stage tile of its own. All are taken through DRC, LVS and extraction. The encoder `tdc_encoder` is a column of its own static gates beside the line, which turns the one-hot boundary lines of the stages into the code (doc/encoder.md).
 
 The sizing tool, `bin/apart-time-sizer`, now runs its first three steps. `characterise` extracts every variant's three-stage tile, measures the middle stage's delays at the eleven locked corners and each line's mismatch at tt, and writes the tables in `runs/stage/`. `fit` fits the delay model of every variant at every corner into `runs/stage/model.json`. `solve` predicts the LSB, energy and mismatch of every pair of a slow and a fast variant, picks the pair, and writes `build/sizes.tcl` and the report `runs/solve.md`.
 
@@ -43,7 +43,7 @@ Every package the specification names is served on this machine, so nothing stan
 | --- | --- |
 | `cells/` | the variant table, the schematic writer and the leaf schematics it writes, apart from the layout |
 | `layout/leaf/` | one Magic Tcl drawing script per leaf family, with the shared helpers in `draw.tcl` |
-| `cells/encoder.tcl`, `layout/encoder.tcl` | the encoder's mux tree, from which the schematic writer and the Magic Tcl assembly of `tdc_encoder` both work |
+| `cells/encoder.tcl`, `layout/encoder.tcl` | the encoder's OR trees and its floorplan, from which the schematic writer and the Magic Tcl assembly of `tdc_encoder` both work |
 | `layout/tile.tcl`, `layout/pairs` | the Magic Tcl tiler for `tdc_stage`, `tdc_stage3` and the tiles that `layout/pairs` lists, which also writes their schematics |
 | `bin/apart-time-sizer`, `tcl/` | the sizing tool's command line and its Tcl package `apart` |
 | `benches/` | ngspice decks |
