@@ -29,7 +29,7 @@ cells:
 	tclsh cells/write_cells.tcl
 
 # LAYOUT
-ENCODER_LEAVES = select_inverter transmission_mux code_nor enable_nand enable_driver
+ENCODER_LEAVES = nand4 nor4 code_inverter end_gate
 layout: $(LEAF_VIEWS) $(TILES) build/layout/tdc_encoder.mag pairs
 pairs: $(PAIR_VIEWS) $(BARE_VIEWS)
 
@@ -85,11 +85,10 @@ characterise: layout
 
 # The encoder's own gates do not reach a stage tile, so they stay out of the
 # stage data's inputs.
-ENCODER_SOURCES = cells/encoder.tcl cells/tdc_encoder.spice $(ENCODER_LEAVES:%=cells/%.spice) \
-	layout/leaf/transmission_mux.tcl layout/leaf/nor.tcl
+ENCODER_SOURCES = cells/encoder.tcl cells/tdc_encoder.spice $(ENCODER_LEAVES:%=cells/%.spice)
 # The NAND3 is every stage's boundary gate, and its drawing script draws the
-# others too. The other gates reach neither a stage tile nor the present encoder.
-LOGIC_GATE_SOURCES = cells/nor3.spice cells/nand4.spice cells/nor4.spice
+# encoder's gates too. The NOR3 reaches neither.
+LOGIC_GATE_SOURCES = cells/nor3.spice
 CHARACTERISE_INPUTS = $(sort $(filter-out $(ENCODER_SOURCES) $(LOGIC_GATE_SOURCES),$(wildcard cells/*.spice layout/leaf/*.tcl))) \
 	layout/tile.tcl layout/pairs \
 	benches/stage3_characterise.sp benches/stage3_mismatch.sp benches/stage3_transient.sp benches/stage3_nodes.sp \
@@ -116,20 +115,29 @@ energy: sizes
 
 # ENCODER
 # All 33 codes, their edges and the energy of a whole cycle on the extracted
-# encoder behind 32 extracted tap gates, at every corner.
+# encoder behind 32 extracted boundary gates, at every corner, with the loads
+# the gates add to the nearest pair's tile.
 .PHONY: encoder
-ENCODER_INPUTS = $(ENCODER_SOURCES) cells/tap_gate.spice cells/variants.tcl layout/encoder.tcl layout/leaf/draw.tcl \
-	layout/leaf/inverter.tcl layout/leaf/nand.tcl benches/encoder_codes.sp tcl/encoder.tcl tcl/ngspice.tcl tcl/corners.tcl \
+ENCODER_INPUTS = $(ENCODER_SOURCES) cells/nand3.spice cells/variants.tcl layout/encoder.tcl layout/leaf/draw.tcl \
+	layout/leaf/inverter.tcl layout/leaf/nand.tcl layout/leaf/logic_gate.tcl layout/tile.tcl layout/pairs \
+	benches/encoder_codes.sp benches/stage3_nodes.sp tcl/encoder.tcl tcl/energy.tcl tcl/ngspice.tcl tcl/corners.tcl \
 	signoff/tdc.limits.toml
-encoder: build/extracted/tdc_encoder.spice build/extracted/tap_gate.spice
+encoder: build/extracted/tdc_encoder.spice build/extracted/nand3.spice build/sizes.tcl
 	bin/apart-time-sizer encoder --workers $(WORKERS)
 	sha256sum $(ENCODER_INPUTS) > runs/encoder.inputs.sha256
+
+# The stage delays of the nearest pair. solve exits 1 while no pair lies
+# inside every limit, but still writes the nearest one, which is what the
+# encoder run takes.
+build/sizes.tcl:
+	bin/apart-time-sizer fit
+	-bin/apart-time-sizer solve
 
 build/extracted/tdc_encoder.spice: build/layout/tdc_encoder.mag
 	signoff extract signoff/tdc.toml tdc_encoder
 
-build/extracted/tap_gate.spice: build/layout/leaf/tap_gate.mag
-	signoff extract signoff/tdc.toml tap_gate
+build/extracted/nand3.spice: build/layout/leaf/nand3.mag
+	signoff extract signoff/tdc.toml nand3
 
 # Records the inputs that runs/stage was made from.
 stage-inputs:
