@@ -86,10 +86,7 @@ characterise: layout
 # The encoder's own gates do not reach a stage tile, so they stay out of the
 # stage data's inputs.
 ENCODER_SOURCES = cells/encoder.tcl cells/tdc_encoder.spice $(ENCODER_LEAVES:%=cells/%.spice)
-# The NAND3 is every stage's boundary gate, and its drawing script draws the
-# encoder's gates too. The NOR3 reaches neither.
-LOGIC_GATE_SOURCES = cells/nor3.spice
-CHARACTERISE_INPUTS = $(sort $(filter-out $(ENCODER_SOURCES) $(LOGIC_GATE_SOURCES),$(wildcard cells/*.spice layout/leaf/*.tcl))) \
+CHARACTERISE_INPUTS = $(sort $(filter-out $(ENCODER_SOURCES),$(wildcard cells/*.spice layout/leaf/*.tcl))) \
 	layout/tile.tcl layout/pairs \
 	benches/stage3_characterise.sp benches/stage3_mismatch.sp benches/stage3_transient.sp benches/stage3_nodes.sp \
 	tcl/characterise.tcl tcl/ngspice.tcl tcl/corners.tcl tcl/tiles.tcl tcl/energy.tcl signoff/tdc.limits.toml

@@ -69,13 +69,9 @@ variant fast_buffer_2_long fast_buffer fingers 2 unit long
 variant fast_buffer_3_long fast_buffer fingers 3 unit long
 variant fast_buffer_1_matched fast_buffer fingers 1 unit matched
 
-# ISOLATION INVERTER AND TAP GATE
-# The tap gate puts the same minimum device pair on s_out as an inverter
-# would, and holds qb high while en is low, so the encoder sees the
-# thermometer only once the conversion is over.
+# ISOLATION INVERTER
 variant isolation_inverter_1 isolation_inverter fingers 1
 variant isolation_inverter_2 isolation_inverter fingers 2
-variant tap_gate tap_gate
 
 # LATCH AND ITS KEEPER PULL-DOWN
 # The keeper is weak by a long always-on NMOS, drawn as a leaf of its own at
@@ -91,7 +87,6 @@ variant keeper_pulldown_2 keeper_pulldown weak {0.42 1.5}
 # code bit a NOR4 of four groups and an inverter. The end gate makes the line
 # of code 32.
 variant nand3 nand_gate inputs 3
-variant nor3 nor_gate inputs 3
 variant nand4 nand_gate inputs 4
 variant nor4 nor_gate inputs 4
 variant code_inverter code_inverter

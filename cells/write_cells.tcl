@@ -90,11 +90,6 @@ proc nand2 {bottom top output} {
     return [list "$bottom $top $output vdd vss" $text]
 }
 
-# en sits next to the output, so s_out keeps the load of an inverter
-proc tap_gate {p} {
-    return [nand2 s_out en qb]
-}
-
 # ENCODER GATES
 
 proc code_inverter {p} {

@@ -150,24 +150,11 @@ proc apart::boundary::dummies {form offset} {
     return $missing
 }
 
-# Rows of the code trees' first level, each group at the mean row of its lines
+# The code trees' first level as the encoder's schematic groups it
+namespace eval apart::boundary [list source [file join $apart::root cells encoder.tcl]]
+
 proc apart::boundary::groups {} {
-    variable stages
-    variable bits
-    set list {}
-    for {set bit 0} {$bit < $bits - 1} {incr bit} {
-        set members {}
-        for {set k 1} {$k < $stages} {incr k} {
-            if {$k & (1 << $bit)} {
-                lappend members $k
-            }
-        }
-        foreach {a b c d} $members {
-            set row [expr {int(round(($a + $b + $c + $d) / 4.0))}]
-            lappend list [list $bit $row [list $a $b $c $d]]
-        }
-    }
-    return $list
+    return [encoder::groups]
 }
 
 # A wire named name on net, within its own row and across rows more

@@ -79,7 +79,7 @@ def test_footer_steps_change_the_footer_alone():
 
 # ONE-HOT ENCODER GATES
 
-LOGIC_GATES = {"nand3": ("nand", 3), "nor3": ("nor", 3), "nand4": ("nand", 4), "nor4": ("nor", 4)}
+LOGIC_GATES = {"nand3": ("nand", 3), "nand4": ("nand", 4), "nor4": ("nor", 4)}
 
 
 def logic_gate(name):

@@ -16,7 +16,7 @@ if {[catch {
     set parameters $variants($leafname)
     set family [dict get $parameters family]
     set scripts {freeze_buffer freeze_buffer.tcl fast_buffer fast_buffer.tcl
-        isolation_inverter inverter.tcl tap_gate nand.tcl
+        isolation_inverter inverter.tcl
         regeneration_latch regeneration_latch.tcl keeper_pulldown keeper_pulldown.tcl
         code_inverter inverter.tcl end_gate nand.tcl nand_gate logic_gate.tcl nor_gate logic_gate.tcl}
     if {![dict exists $scripts $family]} {
@@ -38,9 +38,6 @@ if {[catch {
         isolation_inverter {
             # f_in passes on to the latch, so its track spans the whole leaf
             leaf::inverter $leafname [dict get $parameters fingers] f_in a t4 "" fz t3
-        }
-        tap_gate {
-            leaf::tap_gate $leafname
         }
         regeneration_latch {
             leaf::regeneration_latch $leafname

@@ -55,26 +55,6 @@ proc leaf::centre {x y} {
     return [format "%.3f %.3f" $x $y]
 }
 
-# en comes down from a vertical m3 strap, which joins the column's rows by
-# abutment. The strap stays left of the qb track and right of s_out's.
-proc leaf::tap_gate {cellname} {
-    variable width
-    variable height
-    lassign [nand $cellname] x y
-
-    # EN STRAP
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-    rect metal3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
-    rect metal3 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] $height
-
-    # PORTS
-    track_pin s_out t1 0 0.46
-    pin en metal3 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] $height
-    track_pin qb t2 [expr {$width - 0.20}] $width
-    rail_pins
-    property en $x
-}
-
 # s_out and done come down on m3 from the top edge of the encoder, so both
 # pins are on m2, and each pin's centre is kept as a property for its
 # assembly.
