@@ -1,4 +1,4 @@
-code, edges, energy and delays of the encoder and its 32 tap gates for every code
+code, edges, energy and valid time of the encoder behind 32 boundary gates for every code
 
 * CORNER
 @HEADER@
@@ -7,101 +7,27 @@ code, edges, energy and delays of the encoder and its 32 tap gates for every cod
 
 * NETLISTS
 @ENCODER@
-@TAP@
+@GATES@
 
 * TIMING
-* A conversion of code k fills s1 to sk at 150 ps a stage from the start edge.
-* done follows the longest fill, the code is read while en is high, start
-* falls, and the line resets from s1 upward at 200 ps a stage before done
-* falls. Each time is the start of an 80 ps ramp. The read comes 3 ns after
-* done, because the extracted encoder's last code bit crosses half the supply
-* about 1 ns after en at tt_27C and must be at its rail when read.
-.csparam edge=80p
-.csparam start_rise=0.5n
-.csparam fill_step=150p
-.csparam done_rise=5.8n
-.csparam read_at=8.8n
-.csparam start_fall=9.3n
-.csparam reset_step=200p
-.csparam done_fall=16.2n
-.csparam window=17.5n
+* A conversion of code k fills s1 to sk at the slow stage delay from the start
+* edge. Each fb falls one feedback delay after the s that follows it. The stop
+* follows the start by k + 1/2 LSB and passes f1 to f33 at the fast stage
+* delay, f33 being done. The code is read well after done, start falls, and
+* the start line resets from s1 upward at the slow stage delay, each fb rising
+* after its s. The stop falls one pulse width after it rose. Each time is the
+* start of an edge of the given length.
+@TIMING@
 
 * SUPPLY AND SOURCES
-* Every source holds still until the code loop alters it, so the first
-* transient has no edge at all. The line's stages are sources of their own,
-* so the charge of the tap gates' s inputs stays out of the supply.
+* The line's nodes are sources of their own, so the charge of the gates'
+* inputs stays out of the supply. Every source holds still until the code
+* loop alters it, so the first transient has no edge at all.
 Vsupply vdd 0 {vdd}
-Vstart start 0 pulse(0 0 1u 80p 80p 1n 2u)
-Vdone done 0 pulse(0 0 1u 80p 80p 1n 2u)
-Vs1 s1 0 pulse(0 0 1u 80p 80p 1n 2u)
-Vs2 s2 0 pulse(0 0 1u 80p 80p 1n 2u)
-Vs3 s3 0 pulse(0 0 1u 80p 80p 1n 2u)
-Vs4 s4 0 pulse(0 0 1u 80p 80p 1n 2u)
-Vs5 s5 0 pulse(0 0 1u 80p 80p 1n 2u)
-Vs6 s6 0 pulse(0 0 1u 80p 80p 1n 2u)
-Vs7 s7 0 pulse(0 0 1u 80p 80p 1n 2u)
-Vs8 s8 0 pulse(0 0 1u 80p 80p 1n 2u)
-Vs9 s9 0 pulse(0 0 1u 80p 80p 1n 2u)
-Vs10 s10 0 pulse(0 0 1u 80p 80p 1n 2u)
-Vs11 s11 0 pulse(0 0 1u 80p 80p 1n 2u)
-Vs12 s12 0 pulse(0 0 1u 80p 80p 1n 2u)
-Vs13 s13 0 pulse(0 0 1u 80p 80p 1n 2u)
-Vs14 s14 0 pulse(0 0 1u 80p 80p 1n 2u)
-Vs15 s15 0 pulse(0 0 1u 80p 80p 1n 2u)
-Vs16 s16 0 pulse(0 0 1u 80p 80p 1n 2u)
-Vs17 s17 0 pulse(0 0 1u 80p 80p 1n 2u)
-Vs18 s18 0 pulse(0 0 1u 80p 80p 1n 2u)
-Vs19 s19 0 pulse(0 0 1u 80p 80p 1n 2u)
-Vs20 s20 0 pulse(0 0 1u 80p 80p 1n 2u)
-Vs21 s21 0 pulse(0 0 1u 80p 80p 1n 2u)
-Vs22 s22 0 pulse(0 0 1u 80p 80p 1n 2u)
-Vs23 s23 0 pulse(0 0 1u 80p 80p 1n 2u)
-Vs24 s24 0 pulse(0 0 1u 80p 80p 1n 2u)
-Vs25 s25 0 pulse(0 0 1u 80p 80p 1n 2u)
-Vs26 s26 0 pulse(0 0 1u 80p 80p 1n 2u)
-Vs27 s27 0 pulse(0 0 1u 80p 80p 1n 2u)
-Vs28 s28 0 pulse(0 0 1u 80p 80p 1n 2u)
-Vs29 s29 0 pulse(0 0 1u 80p 80p 1n 2u)
-Vs30 s30 0 pulse(0 0 1u 80p 80p 1n 2u)
-Vs31 s31 0 pulse(0 0 1u 80p 80p 1n 2u)
-Vs32 s32 0 pulse(0 0 1u 80p 80p 1n 2u)
+@SOURCES@
 
-* ENCODER AND TAP GATES
-* The far tap gate's en input is the encoder's en net itself, since no
-* wiring of the line is in this deck.
-Xencoder qb0 qb1 qb2 qb3 qb4 qb5 qb6 qb7 qb8 qb9 qb10 qb11 qb12 qb13 qb14 qb15 qb16 qb17 qb18 qb19 qb20 qb21 qb22 qb23 qb24 qb25 qb26 qb27 qb28 qb29 qb30 qb31 start done en code0 code1 code2 code3 code4 code5 vdd 0 tdc_encoder
-Xtap0 s1 en qb0 vdd 0 tap_gate
-Xtap1 s2 en qb1 vdd 0 tap_gate
-Xtap2 s3 en qb2 vdd 0 tap_gate
-Xtap3 s4 en qb3 vdd 0 tap_gate
-Xtap4 s5 en qb4 vdd 0 tap_gate
-Xtap5 s6 en qb5 vdd 0 tap_gate
-Xtap6 s7 en qb6 vdd 0 tap_gate
-Xtap7 s8 en qb7 vdd 0 tap_gate
-Xtap8 s9 en qb8 vdd 0 tap_gate
-Xtap9 s10 en qb9 vdd 0 tap_gate
-Xtap10 s11 en qb10 vdd 0 tap_gate
-Xtap11 s12 en qb11 vdd 0 tap_gate
-Xtap12 s13 en qb12 vdd 0 tap_gate
-Xtap13 s14 en qb13 vdd 0 tap_gate
-Xtap14 s15 en qb14 vdd 0 tap_gate
-Xtap15 s16 en qb15 vdd 0 tap_gate
-Xtap16 s17 en qb16 vdd 0 tap_gate
-Xtap17 s18 en qb17 vdd 0 tap_gate
-Xtap18 s19 en qb18 vdd 0 tap_gate
-Xtap19 s20 en qb19 vdd 0 tap_gate
-Xtap20 s21 en qb20 vdd 0 tap_gate
-Xtap21 s22 en qb21 vdd 0 tap_gate
-Xtap22 s23 en qb22 vdd 0 tap_gate
-Xtap23 s24 en qb23 vdd 0 tap_gate
-Xtap24 s25 en qb24 vdd 0 tap_gate
-Xtap25 s26 en qb25 vdd 0 tap_gate
-Xtap26 s27 en qb26 vdd 0 tap_gate
-Xtap27 s28 en qb27 vdd 0 tap_gate
-Xtap28 s29 en qb28 vdd 0 tap_gate
-Xtap29 s30 en qb29 vdd 0 tap_gate
-Xtap30 s31 en qb30 vdd 0 tap_gate
-Xtap31 s32 en qb31 vdd 0 tap_gate
+* BOUNDARY GATES AND ENCODER
+@CELLS@
 
 * PROBES
 @PROBES@
@@ -113,7 +39,7 @@ set num_threads=1
 let half = supply_v / 2
 
 * SAVED VECTORS
-save vsupply#branch start done en code0 code1 code2 code3 code4 code5 @NODES@
+save vsupply#branch f33 code0 code1 code2 code3 code4 code5 @SAVED@ @NODES@
 let index = 0
 foreach node @NODES@
   let index = index + 1
@@ -131,22 +57,26 @@ destroy all
 
 * NODE CAPACITANCE
 * Each node is taken at rest and in the evaluated state of code @PROBE_CODE@,
-* with the code's stages, start and done held high. A probe hangs on 1 Tohm,
-* which leaves the operating point and the transient alone. For a state's AC
-* runs every probe takes its node's operating voltage and is closed to
-* 1 mohm, and one probe at a time carries the AC. Each node then gives its own
-* capacitance to every other, and none carries its neighbours' through a
-* transmission gate that is on.
+* the code's stages and fb nodes at their final levels and every f high. A
+* probe hangs on 1 Tohm, which leaves the operating point and the transient
+* alone. For a state's AC runs every probe takes its node's operating voltage
+* and is closed to 1 mohm, and one probe at a time carries the AC.
 let frequency = 100e6
 compose evaluated_levels values 0 1
 set state_index = 0
 foreach state rest evaluated
   let level = supply_v * evaluated_levels[$state_index]
-  alter @vstart[pulse] = [ $&level $&level 1u $&edge $&edge 1n 2u ]
-  alter @vdone[pulse] = [ $&level $&level 1u $&edge $&edge 1n 2u ]
-  foreach stage 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32
+  alter @vs0[pulse] = [ $&level $&level 1u $&edge $&edge 1n 2u ]
+  foreach stage @STAGES@
     let stage_level = level * ($stage le @PROBE_CODE@)
     alter @vs{$stage}[pulse] = [ $&stage_level $&stage_level 1u $&edge $&edge 1n 2u ]
+  end
+  foreach stage @FEEDBACKS@
+    let feedback_level = supply_v - level * ($stage lt @PROBE_CODE@)
+    alter @vfb{$stage}[pulse] = [ $&feedback_level $&feedback_level 1u $&edge $&edge 1n 2u ]
+  end
+  foreach stage @STOPS@
+    alter @vf{$stage}[pulse] = [ $&level $&level 1u $&edge $&edge 1n 2u ]
   end
   op
   let index = 0
@@ -177,19 +107,26 @@ foreach state rest evaluated
   set state_index = 1
 end
 
-* CONVERSION EDGES
-let start_width = start_fall - start_rise - edge
-let done_width = done_fall - done_rise - edge
-alter @vstart[pulse] = [ 0 $&supply_v $&start_rise $&edge $&edge $&start_width 1u ]
-alter @vdone[pulse] = [ 0 $&supply_v $&done_rise $&edge $&edge $&done_width 1u ]
-
 * CODES
+let start_width = start_fall - start_rise - edge
+alter @vs0[pulse] = [ 0 $&supply_v $&start_rise $&edge $&edge $&start_width 1u ]
 foreach code @CODES@
-  foreach stage 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32
+  let delay = (code_offset + $code) * lsb
+  foreach stage @STAGES@
     let level = supply_v * ($stage le $code)
-    let rise_at = start_rise + $stage * fill_step
-    let width = start_fall + $stage * reset_step - rise_at - edge
+    let rise_at = start_rise + $stage * slow_step
+    let width = start_fall + $stage * slow_step - rise_at - edge
     alter @vs{$stage}[pulse] = [ 0 $&level $&rise_at $&edge $&edge $&width 1u ]
+  end
+  foreach stage @FEEDBACKS@
+    let level = supply_v * (1 - ($stage lt $code))
+    let fall_at = start_rise + ($stage + 1) * slow_step + feedback_step
+    let width = start_fall + ($stage + 1) * slow_step - fall_at - edge
+    alter @vfb{$stage}[pulse] = [ $&supply_v $&level $&fall_at $&edge $&edge $&width 1u ]
+  end
+  foreach stage @STOPS@
+    let rise_at = start_rise + delay + $stage * fast_step
+    alter @vf{$stage}[pulse] = [ 0 $&supply_v $&rise_at $&edge $&edge $&start_width 1u ]
   end
   tran @STEP@ $&window
   echo "point = $code"
@@ -200,22 +137,15 @@ foreach code @CODES@
   let energy_fj = (-cycle_charge * 1e15 - $leak_fc) * supply_v
   echo "energy_fj = $&energy_fj"
 
-  * ENABLE
-  meas tran en_up when v(en)=$&half rise=1
-  meas tran en_rise trig v(done) val=$&half rise=1 targ v(en) val=$&half rise=1
-  meas tran en_fall trig v(start) val=$&half fall=1 targ v(en) val=$&half fall=1
-  let en_rise_ps = en_rise * 1e12
-  let en_fall_ps = en_fall * 1e12
-  echo "en_rise_ps = $&en_rise_ps"
-  echo "en_fall_ps = $&en_fall_ps"
-
   * CODE BITS
   * Edges are crossings of half the supply between samples. The last crossing
-  * while en is high, interpolated, is where the code settles.
+  * before the read, interpolated, is where the code settles, and the code is
+  * valid that long after done rises, or at done if it settled before.
+  meas tran done_at when v(f33)=$&half rise=1
   let settled = 0
   let before_at = time[0,length(time) - 2]
   let after_at = time[1,length(time) - 1]
-  let inside = (after_at gt en_up) * (after_at lt start_fall)
+  let inside = after_at lt read_at
   foreach bit 0 1 2 3 4 5
     meas tran read_v find v(code$bit) at=$&read_at
     echo "code{$bit}_v = $&read_v"
@@ -237,11 +167,23 @@ foreach code @CODES@
       let settled = latest
     end
   end
-  let encoder_ps = 0
-  if settled gt 0
-    let encoder_ps = (settled - en_up) * 1e12
+  let valid_ps = 0
+  if settled gt done_at
+    let valid_ps = (settled - done_at) * 1e12
   end
-  echo "encoder_ps = $&encoder_ps"
+  echo "valid_ps = $&valid_ps"
+
+  * BOUNDARY LINES
+  * Every falling edge of an hb line, the one of the code among them
+  let boundary_falls = 0
+  foreach line @BOUNDARY@
+    let wave = v($line)
+    let last = length(wave) - 1
+    let high_before = wave[0,last - 1] gt half
+    let high_after = wave[1,last] gt half
+    let boundary_falls = boundary_falls + mean(high_before * (1 - high_after)) * last
+  end
+  echo "boundary_falls = $&boundary_falls"
 
   * NODE EDGES
   let index = 0

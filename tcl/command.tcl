@@ -20,11 +20,13 @@ commands:
   energy         whole-cycle energy of a chain of the solved pair's tiles
                  against the prediction from node capacitances
                  --sizes build/sizes.tcl  --workers N  --output runs/energy.md
-  encoder        every code of the encoder and its tap gates at the locked
-                 corners, with edges, energy, delays and the C V^2 check at tt
+  encoder        every code of the encoder behind its boundary gates at the
+                 locked corners, with edges, energy, valid time, the loads the
+                 gates add to the pair's tile and the C V^2 check at tt
                  --corners a,b  --workers N  --step 20p  --compare yes|no
+                 --loads yes|no  --sizes build/sizes.tcl
                  --netlist build/extracted/tdc_encoder.spice
-                 --taps build/extracted/tap_gate.spice  --output runs/encoder.md
+                 --gates build/extracted/nand3.spice  --output runs/encoder.md
   boundary       the boundary-gate candidates and the gated-tap tree on a
                  schematic line of the solved pair, every code at one corner
                  --corner tt_27C  --workers N  --step 5p  --lsb PS  --offset PS

@@ -1,7 +1,10 @@
 namespace eval apart::encoder {
     variable limits signoff/tdc.limits.toml
     variable netlist build/extracted/tdc_encoder.spice
-    variable taps build/extracted/tap_gate.spice
+    variable gates build/extracted/nand3.spice
+    variable gate_cell nand3
+    variable sizes build/sizes.tcl
+    variable nodes runs/stage/nodes.csv
     variable report runs/encoder.md
 
     # Against 5 ps on the schematics at tt_27C and ff_n40C and on the
@@ -12,9 +15,20 @@ namespace eval apart::encoder {
 
     variable codes 33
     variable bits 6
+    variable stages 32
 
-    # the encoder's share of a conversion's energy, with en, at every corner
+    # the encoder's share of a conversion's energy, with the loads its gate
+    # inputs add to the line, at every corner
     variable share_pj 0.30
+
+    # At code k the stop reaches f<k> this many LSB after the start reached
+    # s<k>, and each fb falls this share of a slow stage after the s that
+    # follows it. On the line of extracted pair tiles of the encoder study at
+    # tt_27C, f16 rose 39.3 ps after s16 at code 16, and the tile's fb1 fell
+    # 52 ps after s2 in its 154 ps stage.
+    variable code_offset 2.0
+    variable feedback_share 0.34
+    variable edge 50p
 
     # A code bit must sit within a tenth of the supply of one rail when read.
     variable rail 0.1
@@ -24,9 +38,12 @@ namespace eval apart::encoder {
     variable compare_code 21
     variable compare_bound 0.20
 
-    # Nets that the testbench's own sources drive, with the stages s1 to s32.
+    # Nets that the testbench's own sources drive, with every s, fb and f.
     # Their charge comes from those sources, not from the supply.
-    variable driven {0 vdd start done}
+    variable driven {0 vdd}
+
+    # middle-stage nodes of a tile that carry a boundary-gate input
+    variable load_nodes {s s2 fb fb1 f f2}
 }
 
 # NETLISTS
@@ -141,7 +158,7 @@ proc apart::encoder::include_lines {netlist} {
     return [join [lmap path [dict get $netlist files] {string cat ".include \"" [file normalize $path] "\""}] \n]
 }
 
-# Every net of the deck's encoder and tap gates as ngspice names it once the
+# Every net of the deck's encoder and boundary gates as ngspice names it once the
 # deck is flat, a net inside an instance as <instance>.<net>.
 proc apart::encoder::flat_nets {subckts cell prefix connections} {
     set ports [dict get $subckts $cell ports]
@@ -167,52 +184,114 @@ proc apart::encoder::flat_nets {subckts cell prefix connections} {
     return [lsort -unique $nets]
 }
 
-proc apart::encoder::deck_nets {encoder taps} {
+proc apart::encoder::encoder_connections {} {
+    variable stages
     set connections {}
-    for {set i 0} {$i < 32} {incr i} {
-        lappend connections qb$i
+    for {set k 1} {$k < $stages} {incr k} {
+        lappend connections hb$k
     }
-    lappend connections start done en code0 code1 code2 code3 code4 code5 vdd 0
-    set nets [flat_nets [dict get $encoder subckts] tdc_encoder xencoder $connections]
-    for {set i 0} {$i < 32} {incr i} {
-        lappend nets {*}[flat_nets [dict get $taps subckts] tap_gate xtap$i [list s[expr {$i + 1}] en qb$i vdd 0]]
+    return [concat $connections s$stages f[expr {$stages + 1}] code0 code1 code2 code3 code4 code5 vdd 0]
+}
+
+# Stage i's boundary gate takes s<i>, fb<i> and f<i+1> and drives hb<i>.
+proc apart::encoder::gate_connections {i} {
+    return [list s$i fb$i f[expr {$i + 1}] hb$i vdd 0]
+}
+
+proc apart::encoder::deck_nets {encoder gates} {
+    variable stages
+    variable gate_cell
+    set nets [flat_nets [dict get $encoder subckts] tdc_encoder xencoder [encoder_connections]]
+    for {set i 0} {$i < $stages} {incr i} {
+        lappend nets {*}[flat_nets [dict get $gates subckts] $gate_cell xboundary$i [gate_connections $i]]
     }
     return [lsort -unique $nets]
 }
 
-# Nets that a conversion may charge from the supply, en first
-proc apart::encoder::candidates {encoder taps} {
+# Nets that a conversion may charge from the supply
+proc apart::encoder::candidates {encoder gates} {
     variable driven
-    set nets [lmap net [deck_nets $encoder $taps] {
-        if {$net in $driven || [regexp {^s[0-9]+$} $net] || $net eq "en"} continue
+    return [lmap net [deck_nets $encoder $gates] {
+        if {$net in $driven || [regexp {^(s|fb|f)[0-9]+$} $net]} continue
         set net
     }]
-    return [list en {*}$nets]
 }
 
 # RUNS
 # One run a corner. Its probes measure the capacitance of each listed node,
 # and the code loop counts every listed node's edges.
-proc apart::encoder::code_run {name corner encoder taps step folder codes nodes probe_code} {
+# Times of a conversion at one corner from the pair's stage delays there.
+# The code is read 1.5 ns after done at the latest input delay, and start
+# falls 0.3 ns after the read.
+proc apart::encoder::timing {delays} {
+    variable stages
+    variable codes
+    variable code_offset
+    variable feedback_share
+    variable edge
+    set slow [dict get $delays slow_ps]
+    set fast [dict get $delays fast_ps]
+    set lsb [dict get $delays lsb_ps]
+    if {$lsb <= 0 || $fast <= 0} {
+        error "stage delays slow $slow ps and fast $fast ps give no conversion"
+    }
+    set start_rise 0.5
+    set done_latest [expr {$start_rise + (($codes - 1 + $code_offset) * $lsb + ($stages + 1) * $fast) / 1000.0}]
+    set read_at [expr {$done_latest + 1.5}]
+    set start_fall [expr {$read_at + 0.3}]
+    set window [expr {$start_fall + (($stages + 1) * $slow) / 1000.0 + 1.0}]
+    set lines {}
+    foreach {name value} [list edge $edge start_rise ${start_rise}n slow_step ${slow}p fast_step ${fast}p \
+            feedback_step [format %.2fp [expr {$feedback_share * $slow}]] lsb ${lsb}p code_offset $code_offset \
+            read_at [format %.3fn $read_at] start_fall [format %.3fn $start_fall] window [format %.3fn $window]] {
+        lappend lines ".csparam $name=$value"
+    }
+    return [join $lines \n]
+}
+
+proc apart::encoder::code_run {name corner delays encoder gates step folder codes nodes probe_code} {
     variable bits
+    variable stages
+    variable gate_cell
     set probes {}
     set number 0
     foreach node $nodes {
         incr number
         lappend probes "Rprobe_$number $node probe_$number 1e12" "Vprobe_$number probe_$number 0 dc 0 ac 0"
     }
+    set sources [list "Vs0 s0 0 pulse(0 0 1u 50p 50p 1n 2u)"]
+    set cells {}
+    set boundary {}
+    for {set i 0} {$i < $stages} {incr i} {
+        lappend sources "Vs[expr {$i + 1}] s[expr {$i + 1}] 0 pulse(0 0 1u 50p 50p 1n 2u)" \
+            "Vfb$i fb$i 0 pulse({vdd} {vdd} 1u 50p 50p 1n 2u)"
+        lappend cells "xboundary$i [join [gate_connections $i]] $gate_cell"
+        lappend boundary hb$i
+    }
+    for {set i 1} {$i <= $stages + 1} {incr i} {
+        lappend sources "Vf$i f$i 0 pulse(0 0 1u 50p 50p 1n 2u)"
+    }
+    lappend cells "xencoder [join [encoder_connections]] tdc_encoder"
     set fills [dict create \
         @HEADER@ [apart::corners::header $corner] \
         @ENCODER@ [include_lines $encoder] \
-        @TAP@ [include_lines $taps] \
+        @GATES@ [include_lines $gates] \
+        @TIMING@ [timing $delays] \
+        @SOURCES@ [join $sources \n] \
+        @CELLS@ [join $cells \n] \
         @STEP@ $step \
         @CODES@ $codes \
+        @STAGES@ [apart::boundary::range 1 $stages] \
+        @FEEDBACKS@ [apart::boundary::range 0 [expr {$stages - 1}]] \
+        @STOPS@ [apart::boundary::range 1 [expr {$stages + 1}]] \
+        @SAVED@ [join $boundary] \
+        @BOUNDARY@ [join $boundary] \
         @NODES@ $nodes \
         @PROBES@ [join $probes \n] \
         @PROBE_CODE@ $probe_code]
 
     set names {leak_fc}
-    set point_names {code energy_fj en_rise_ps en_fall_ps encoder_ps}
+    set point_names {code energy_fj valid_ps boundary_falls}
     for {set bit 0} {$bit < $bits} {incr bit} {
         lappend point_names code${bit}_v code${bit}_rises code${bit}_falls
     }
@@ -260,10 +339,13 @@ proc apart::encoder::edge_count {value} {
 }
 
 # One row a code, in the order the run gave them, each with the problems
-# that fail the command.
+# that fail the command. Every code but 32 lowers one stage's hb once, code 0
+# that of stage 0. Code 32 lowers the encoder's own hb32, which the run does
+# not probe.
 proc apart::encoder::code_rows {corner results} {
     variable bits
     variable rail
+    variable codes
     set name [dict get $corner name]
     set vdd [dict get $corner vdd]
 
@@ -307,15 +389,18 @@ proc apart::encoder::code_rows {corner results} {
                 "$name: code $code read as $read, [bit_names [expr {$read ^ $code}]] differ"]
         }
 
+        set lowered [edge_count [dict get $point boundary_falls]]
+        set wanted [expr {$code < $codes - 1 ? 1 : 0}]
+        if {$lowered < $wanted} {
+            lappend problems "$name: code $code: no boundary line fell"
+        }
         if {[dict get $point energy_fj] <= 0} {
             lappend problems "$name: code $code: the cycle takes [dict get $point energy_fj] fJ from the supply"
         }
         dict set row read $read
-        foreach key {energy_fj en_rise_ps en_fall_ps} {
-            dict set row $key [dict get $point $key]
-        }
-        # No code bit moves at code 0, so it has no encoder delay.
-        dict set row encoder_ps [expr {$code > 0 ? [dict get $point encoder_ps] : ""}]
+        dict set row energy_fj [dict get $point energy_fj]
+        dict set row valid_ps [dict get $point valid_ps]
+        dict set row boundary_glitches [expr {max(0, $lowered - $wanted)}]
         dict set row glitches $glitches
         dict set row problems $problems
         lappend rows $row
@@ -336,7 +421,7 @@ proc apart::encoder::summary {rows} {
     variable bits
     set worst [lindex $rows 0]
     set total 0.0
-    set figures [dict create en_rise_ps 0.0 en_fall_ps 0.0 encoder_ps 0.0 rises 0 falls 0 glitch_codes {}]
+    set figures [dict create valid_ps 0.0 rises 0 falls 0 glitch_codes {} boundary_glitches 0]
     foreach row $rows {
         if {[llength [dict get $row glitches]]} {
             dict lappend figures glitch_codes [dict get $row code]
@@ -345,12 +430,10 @@ proc apart::encoder::summary {rows} {
             set worst $row
         }
         set total [expr {$total + [dict get $row energy_fj]}]
-        foreach key {en_rise_ps en_fall_ps encoder_ps} {
-            set value [dict get $row $key]
-            if {$value ne "" && $value > [dict get $figures $key]} {
-                dict set figures $key $value
-            }
+        if {[dict get $row valid_ps] > [dict get $figures valid_ps]} {
+            dict set figures valid_ps [dict get $row valid_ps]
         }
+        dict incr figures boundary_glitches [dict get $row boundary_glitches]
         for {set bit 0} {$bit < $bits} {incr bit} {
             foreach edge {rises falls} {
                 if {[dict get $row code${bit}_$edge] > [dict get $figures $edge]} {
@@ -364,16 +447,50 @@ proc apart::encoder::summary {rows} {
         mean_fj [expr {$total / [llength $rows]}]]]
 }
 
+# LINE LOADS
+# What the gate inputs and their wires add to the line, from the middle
+# stage's nodes of the pair tile and of the same tile drawn without its
+# boundary gates. Over uniform codes a conversion passes the stop line through
+# all 32 stages and the end stage and the start line through 16 stages on
+# average, each node rising and falling once.
+proc apart::encoder::added_ff {with without corner} {
+    variable load_nodes
+    set added {}
+    dict for {role node} $load_nodes {
+        set values {}
+        foreach rows [list $with $without] {
+            set found [lmap row $rows {
+                if {[dict get $row node] ne $node || [dict get $row corner] ne $corner} continue
+                dict get $row node_ff
+            }]
+            if {[llength $found] != 1} {
+                error "$corner: [llength $found] capacitances of $node in a tile, not 1"
+            }
+            lappend values [lindex $found 0]
+        }
+        dict set added $role [expr {[lindex $values 0] - [lindex $values 1]}]
+    }
+    return $added
+}
+
+proc apart::encoder::line_loads_fj {added vdd} {
+    variable stages
+    variable codes
+    set passed [expr {($codes - 1) / 2.0}]
+    return [expr {$vdd ** 2 * (($stages + 1) * [dict get $added f]
+        + $passed * ([dict get $added s] + [dict get $added fb]))}]
+}
+
 proc apart::encoder::over_share {mean_fj} {
     variable share_pj
     return [expr {$mean_fj > $share_pj * 1000.0}]
 }
 
-# The corner of the highest mean energy, the first of equals
+# The corner of the highest share, the first of equals
 proc apart::encoder::worst_corner {summaries} {
     set worst ""
     dict for {name figures} $summaries {
-        if {$worst eq "" || [dict get $figures mean_fj] > [dict get $summaries $worst mean_fj]} {
+        if {$worst eq "" || [dict get $figures share_fj] > [dict get $summaries $worst share_fj]} {
             set worst $name
         }
     }
@@ -409,8 +526,8 @@ proc apart::encoder::compare {corner results nodes measured_fj} {
         }
         lappend toggled [list $node [expr {($rest + $evaluated) / 2.0}]]
     }
-    if {[lindex $toggled 0 0] ne "en"} {
-        error "[dict get $corner name]: en does not toggle once up and once down in the comparison run"
+    if {![llength $toggled]} {
+        error "[dict get $corner name]: no net toggles once up and once down in the comparison run"
     }
 
     set sum_ff 0.0
@@ -420,7 +537,6 @@ proc apart::encoder::compare {corner results nodes measured_fj} {
     set predicted_fj [expr {$sum_ff * $vdd ** 2}]
     return [dict create others $others sum_ff $sum_ff \
         predicted_fj $predicted_fj measured_fj $measured_fj ratio [expr {$measured_fj / $predicted_fj}] \
-        en_ff [lindex $toggled 0 1] en_share [expr {[lindex $toggled 0 1] / $sum_ff}] \
         probed_fj [dict get $point energy_fj] toggled $toggled]
 }
 
@@ -437,16 +553,20 @@ proc apart::encoder::netlist_of {path cell} {
 proc apart::encoder::main {arguments} {
     variable limits
     variable netlist
-    variable taps
+    variable gates
+    variable gate_cell
+    variable sizes
     variable report
     variable step
     variable share_pj
     variable compare_corner
     variable compare_code
     set options [apart::command::options encoder $arguments [dict create --corners "" --workers 2 \
-        --netlist $netlist --taps $taps --step $step --output $report --compare yes]]
-    if {[dict get $options --compare] ni {yes no}} {
-        error "encoder: --compare takes yes or no"
+        --netlist $netlist --gates $gates --sizes $sizes --step $step --output $report --compare yes --loads yes]]
+    foreach option {--compare --loads} {
+        if {[dict get $options $option] ni {yes no}} {
+            error "encoder: $option takes yes or no"
+        }
     }
     set command [join [list bin/apart-time-sizer encoder {*}$arguments]]
 
@@ -458,7 +578,13 @@ proc apart::encoder::main {arguments} {
         set corners [lmap name $names {apart::corners::named $locked $name}]
     }
     set encoder [netlist_of [dict get $options --netlist] tdc_encoder]
-    set gates [netlist_of [dict get $options --taps] tap_gate]
+    set boundary [netlist_of [dict get $options --gates] $gate_cell]
+    set solved [apart::solve::read_sizes [dict get $options --sizes]]
+    foreach corner $corners {
+        if {![dict exists $solved corners [dict get $corner name]]} {
+            error "[dict get $options --sizes] has no stage delays at [dict get $corner name]"
+        }
+    }
 
     # RUNS
     # Each report keeps its own run folders, so that runs on other netlists
@@ -467,16 +593,31 @@ proc apart::encoder::main {arguments} {
     set print_step [dict get $options --step]
     set runs {}
     foreach corner $corners {
-        lappend runs [code_run encoder $corner $encoder $gates $print_step \
-            [file join $folder codes [dict get $corner name]] [all_codes] en $compare_code]
+        set name [dict get $corner name]
+        lappend runs [code_run encoder $corner [dict get $solved corners $name] $encoder $boundary $print_step \
+            [file join $folder codes $name] [all_codes] {} $compare_code]
     }
     set names [lmap corner $corners {dict get $corner name}]
     set comparing [expr {[dict get $options --compare] eq "yes" && $compare_corner in $names}]
     if {$comparing} {
         set typical [apart::corners::named $locked $compare_corner]
-        set nodes [candidates $encoder $gates]
-        lappend runs [code_run "encoder nodes" $typical $encoder $gates $print_step \
-            [file join $folder nodes $compare_corner] $compare_code $nodes $compare_code]
+        set nodes [candidates $encoder $boundary]
+        lappend runs [code_run "encoder nodes" $typical [dict get $solved corners $compare_corner] $encoder $boundary \
+            $print_step [file join $folder nodes $compare_corner] $compare_code $nodes $compare_code]
+    }
+
+    # The pair's tile and its twin without boundary gates, for the line loads
+    set loading [expr {[dict get $options --loads] eq "yes"}]
+    if {$loading} {
+        set pair [apart::tiles::pair [apart::tiles::read layout/pairs] [dict get $solved slow] [dict get $solved fast]]
+        set bare [dict replace $pair name [dict get $pair name]_bare]
+        apart::characterise::extract [list $pair $bare]
+        foreach tile [list $pair $bare] {
+            foreach corner $corners {
+                lappend runs [apart::energy::nodes_run $tile $corner \
+                    [file join $folder loads [dict get $tile name] [dict get $corner name]]]
+            }
+        }
     }
     set results [apart::ngspice::run_all $runs [dict get $options --workers]]
 
@@ -488,9 +629,21 @@ proc apart::encoder::main {arguments} {
         set result [dict get $results "encoder at $name"]
         set corner_rows [code_rows $corner $result]
         lappend rows {*}$corner_rows
-        dict set summaries $name [dict merge [summary $corner_rows] [dict create \
-            cpu_s [dict get $result cpu_s] en_ff [expr {([dict get $result common node_1_rest_ff]
-                + [dict get $result common node_1_evaluated_ff]) / 2.0}]]]
+        set summary [dict merge [summary $corner_rows] [dict create cpu_s [dict get $result cpu_s]]]
+        set loads_fj 0.0
+        if {$loading} {
+            set tables {}
+            foreach tile [list $pair $bare] {
+                lappend tables [apart::energy::nodes_rows $tile $corner \
+                    [dict get $results "[dict get $tile name] nodes at $name"]]
+            }
+            set added [added_ff {*}$tables $name]
+            set loads_fj [line_loads_fj $added [dict get $corner vdd]]
+            dict set summary added $added
+        }
+        dict set summary loads_fj $loads_fj
+        dict set summary share_fj [expr {[dict get $summary mean_fj] + $loads_fj}]
+        dict set summaries $name $summary
     }
     set comparison {}
     if {$comparing} {
@@ -506,21 +659,25 @@ proc apart::encoder::main {arguments} {
     set path [dict get $options --output]
     set table [file rootname $path].csv
     write_table $table $command $rows
+    set shares [file rootname $path]_share.csv
+    write_shares $shares $command $summaries
     write_report $path [dict create command $command netlist [dict get $encoder files] \
-        taps [dict get $gates files] step $print_step summaries $summaries comparison $comparison \
-        problems [problems $rows]]
+        gates [dict get $boundary files] step $print_step summaries $summaries comparison $comparison \
+        problems [problems $rows] loading $loading]
     puts "wrote $table"
+    puts "wrote $shares"
     puts "wrote $path"
 
     set worst [worst_corner $summaries]
-    set mean_fj [dict get $summaries $worst mean_fj]
-    puts [format "mean encoder energy at the worst corner %s: %.3f pJ against the %.2f pJ share, %s" \
-        $worst [expr {$mean_fj / 1000.0}] $share_pj \
-        [expr {[over_share $mean_fj] ? "over its share" : "within it"}]]
+    set share_fj [dict get $summaries $worst share_fj]
+    puts [format "encoder share at the worst corner %s: %.3f pJ (cell %.3f, line loads %.3f) against %.2f pJ, %s" \
+        $worst [expr {$share_fj / 1000.0}] [expr {[dict get $summaries $worst mean_fj] / 1000.0}] \
+        [expr {[dict get $summaries $worst loads_fj] / 1000.0}] $share_pj \
+        [expr {[over_share $share_fj] ? "over its share" : "within it"}]]
     if {$comparing} {
-        puts [format "C V^2 at %s, code %d: %.1f fJ predicted, %.1f fJ simulated, ratio %.3f, en %.1f %% of the sum" \
+        puts [format "C V^2 at %s, code %d: %.1f fJ predicted, %.1f fJ simulated, ratio %.3f" \
             $compare_corner $compare_code [dict get $comparison predicted_fj] [dict get $comparison measured_fj] \
-            [dict get $comparison ratio] [expr {[dict get $comparison en_share] * 100}]]
+            [dict get $comparison ratio]]
     } elseif {[dict get $options --compare] eq "yes"} {
         puts "no C V^2 comparison: it runs at $compare_corner, which this run left out"
     }
@@ -533,7 +690,7 @@ proc apart::encoder::main {arguments} {
 
 proc apart::encoder::write_table {path command rows} {
     variable bits
-    set columns {corner code read energy_fj en_rise_ps en_fall_ps encoder_ps}
+    set columns {corner code read energy_fj valid_ps boundary_glitches}
     for {set bit 0} {$bit < $bits} {incr bit} {
         lappend columns code${bit}_rises code${bit}_falls
     }
@@ -541,13 +698,29 @@ proc apart::encoder::write_table {path command rows} {
     set lines [lmap row $rows {
         lmap column $columns {
             set value [dict get $row $column]
-            if {$column in {energy_fj en_rise_ps en_fall_ps encoder_ps} && $value ne ""} {
+            if {$column in {energy_fj valid_ps}} {
                 set value [format %.2f $value]
             }
             set value
         }
     }]
     apart::characterise::write_table $path $command $columns $lines
+}
+
+# One row a corner: the cell, the line loads and their sum against the share
+proc apart::encoder::write_shares {path command summaries} {
+    set lines {}
+    dict for {name one} $summaries {
+        set added [expr {[dict exists $one added] ? [dict get $one added] : {s "" fb "" f ""}}]
+        lappend lines [list $name [format %.4f [expr {[dict get $one mean_fj] / 1000.0}]] \
+            [format %.4f [expr {[dict get $one loads_fj] / 1000.0}]] [format %.4f [expr {[dict get $one share_fj] / 1000.0}]] \
+            {*}[lmap role {s fb f} {
+                set value [dict get $added $role]
+                expr {$value eq "" ? "" : [format %.3f $value]}
+            }] [format %.1f [dict get $one valid_ps]] [dict get $one boundary_glitches]]
+    }
+    apart::characterise::write_table $path $command \
+        {corner cell_pj loads_pj share_pj added_s_ff added_fb_ff added_f_ff valid_ps boundary_glitches} $lines
 }
 
 # REPORT
@@ -572,38 +745,54 @@ proc apart::encoder::write_report {path figures} {
     variable compare_bound
     variable compare_corner
     variable compare_code
+    variable code_offset
+    variable feedback_share
+    variable edge
     dict with figures {}
     set row apart::characterise::markdown_row
 
     set lines [list "# Encoder codes and energy" "" \
-        "We run the encoder `tdc_encoder` with its 32 tap gates through all $codes codes at each corner and check each code as read, the edges of every code bit and the energy of the conversion against the encoder's share of [format %.2f $share_pj] pJ. This note was written by `$command`." "" \
+        "We run the encoder `tdc_encoder` behind the 32 boundary gates of the line through all $codes codes at each corner and check each code as read, the edges of every code bit and the boundary lines, and the encoder's share of a conversion against [format %.2f $share_pj] pJ. This note was written by `$command`." "" \
         "## Method" "" \
-        "- The encoder comes from [quoted $netlist] and the tap gates from [quoted $taps]. The encoder and the tap gates share one supply source. The line's stages, start and done are ideal sources with 80 ps edges, so the charge of the tap gates' stage inputs is the line's." \
-        "- A conversion of code k fills stages 1 to k at 150 ps a stage, raises done after the longest fill and reads the code 3 ns later, while en is high. start then falls, and the stages reset from stage 1 upward at 200 ps a stage before done falls." \
-        "- The energy is the supply charge of the whole cycle, less that of an equal window with no edge, times the supply. The mean over the $codes codes is the encoder's energy a conversion over uniform inputs." \
-        "- The en delays run from done rising and from start falling to en at the far tap gate. The encoder delay runs from en rising to the last crossing of half the supply by a code bit while en is high." \
-        "- Each ngspice run takes one corner with a print step of $step." "" \
-        "## Results" "" \
-        [$row {corner {worst code (fJ)} {mean (pJ)} share {en rise (ps)} {en fall (ps)} {encoder (ps)} {most edges of a bit} {glitch at codes} {en net (fF)} {CPU (s)}}] \
-        [$row {--- --- --- --- --- --- --- --- --- --- ---}]]
+        "- The encoder comes from [quoted $netlist] and the boundary gates from [quoted $gates], on one supply source. The line's nodes s, fb and f are ideal sources with $edge edges, so the charge of the gates' inputs is the line's." \
+        "- A conversion of code k fills s1 to sk at the solved pair's slow stage delay at the corner, each fb falling [format %.2f $feedback_share] of a slow stage after the s that follows it. The stop passes f1 to f33 at the fast stage delay and reaches fk $code_offset LSB after the start reached sk. f33 is `done`. The code is read 1.5 ns after `done` at the largest input delay, start falls 0.3 ns later, and the line resets from s1 upward at the slow stage delay." \
+        "- The energy of a code is the supply charge of the whole cycle, less that of an equal window with no edge, times the supply. The cell's figure is its mean over the $codes codes." \
+        "- The valid time runs from `done` rising to the last crossing of half the supply by a code bit, and is 0 where the code had settled before `done`." \
+        "- A boundary glitch is a fall of an hb line beyond the one of the code." \
+        "- Each ngspice run takes one corner with a print step of $step."]
+    if {$loading} {
+        lappend lines "- The line loads are what the gate inputs and their wires add to the line. We take the middle stage's s2, xlatch1_fb and f2 of the extracted pair tile and of its twin drawn without boundary gates, and count C V² for 33 stop-line nodes and 16 start-line s and fb nodes a conversion over uniform inputs."
+    }
+    lappend lines "" "## Results" "" \
+        [$row {corner {worst code (fJ)} {cell (pJ)} {line loads (pJ)} {share (pJ)} {against 0.30 pJ} {valid after done (ps)} {boundary glitches} {most edges of a bit} {glitch at codes} {CPU (s)}}] \
+        [$row {--- --- --- --- --- --- --- --- --- --- ---}]
     dict for {name one} $summaries {
         lappend lines [$row [list $name \
             "[format %.1f [dict get $one worst_fj]] at code [dict get $one worst_code]" \
             [format %.3f [expr {[dict get $one mean_fj] / 1000.0}]] \
-            [expr {[over_share [dict get $one mean_fj]] ? "**over**" : "within"}] \
-            [format %.1f [dict get $one en_rise_ps]] [format %.1f [dict get $one en_fall_ps]] \
-            [format %.1f [dict get $one encoder_ps]] \
+            [format %.3f [expr {[dict get $one loads_fj] / 1000.0}]] \
+            [format %.3f [expr {[dict get $one share_fj] / 1000.0}]] \
+            [expr {[over_share [dict get $one share_fj]] ? "**over**" : "within"}] \
+            [format %.1f [dict get $one valid_ps]] [dict get $one boundary_glitches] \
             "[dict get $one rises] up, [dict get $one falls] down" \
             [expr {[llength [dict get $one glitch_codes]] ? [join [dict get $one glitch_codes] {, }] : "none"}] \
-            [format %.2f [dict get $one en_ff]] [format %.1f [dict get $one cpu_s]]]]
+            [format %.1f [dict get $one cpu_s]]]]
+    }
+    if {$loading} {
+        lappend lines "" [$row {corner {added on s (fF)} {added on fb (fF)} {added on f (fF)}}] [$row {--- --- --- ---}]
+        dict for {name one} $summaries {
+            set added [dict get $one added]
+            lappend lines [$row [list $name [format %.3f [dict get $added s]] [format %.3f [dict get $added fb]] \
+                [format %.3f [dict get $added f]]]]
+        }
     }
     set worst [worst_corner $summaries]
-    set mean_pj [expr {[dict get $summaries $worst mean_fj] / 1000.0}]
-    lappend lines "" "The en delays and the encoder delay are the longest over the codes. A glitch is a code bit that reads 0 but crossed half the supply up and back in the cycle. The command counts it among the edges and does not fail on it. The en net's capacitance is the mean of the net at rest and in the evaluated state of code $compare_code."
-    if {[over_share [dict get $summaries $worst mean_fj]]} {
-        lappend lines "" "**Over its share.** At $worst, the corner of the highest mean, the encoder takes [format %.3f $mean_pj] pJ a conversion against its share of [format %.2f $share_pj] pJ."
+    set share [expr {[dict get $summaries $worst share_fj] / 1000.0}]
+    lappend lines "" "The valid time is the longest over the codes. A glitch at a code is a code bit that reads 0 but crossed half the supply up and back in the cycle. The command counts it among the edges and does not fail on it."
+    if {[over_share [dict get $summaries $worst share_fj]]} {
+        lappend lines "" "**Over its share.** At $worst, the corner of the highest share, the encoder takes [format %.3f $share] pJ a conversion against its share of [format %.2f $share_pj] pJ."
     } else {
-        lappend lines "" "At $worst, the corner of the highest mean, the encoder takes [format %.3f $mean_pj] pJ a conversion, within its share of [format %.2f $share_pj] pJ."
+        lappend lines "" "At $worst, the corner of the highest share, the encoder takes [format %.3f $share] pJ a conversion, within its share of [format %.2f $share_pj] pJ."
     }
     if {[llength $problems]} {
         lappend lines "" "**Failed checks.**" ""
@@ -619,14 +808,12 @@ proc apart::encoder::write_report {path figures} {
         set percent [format %.0f [expr {$compare_bound * 100}]]
         set within [expr {abs($ratio - 1.0) <= $compare_bound}]
         lappend lines "" "## C V² at $compare_corner" "" \
-            "A separate run of code $compare_code at $compare_corner probes every net of the encoder and the tap gates that the testbench's sources do not drive. In each of two states, at rest and evaluated, every probe holds its net at its operating voltage and one at a time carries the AC, so each net gives its own capacitance to all others. We sum the mean of the two states over the nets that cross half the supply once up and once down in the conversion, and compare C V² with the energy of code $compare_code in the code run." "" \
+            "A separate run of code $compare_code at $compare_corner probes every net of the encoder and the boundary gates that the testbench's sources do not drive. In each of two states, at rest and evaluated, every probe holds its net at its operating voltage and one at a time carries the AC, so each net gives its own capacitance to all others. We sum the mean of the two states over the nets that cross half the supply once up and once down in the conversion, and compare C V² with the energy of code $compare_code in the code run." "" \
             "[llength $toggled] nets toggle once each way. [others_text $others]" "" \
-            [$row [list {} {C (fF)} {C V² (fJ)}]] [$row {--- --- ---}] \
-            [$row [list {toggled nets} [format %.2f $sum_ff] [format %.1f $predicted_fj]]] \
-            [$row [list en [format %.2f $en_ff] [format %.1f [expr {$en_share * $predicted_fj}]]]] "" \
-            [$row [list {measured (fJ)} {measured / C V²} "within $percent %" {en share of C V²}]] [$row {--- --- --- ---}] \
-            [$row [list [format %.1f $measured_fj] [format %.3f $ratio] [expr {$within ? "yes" : "miss"}] \
-                "[format %.1f [expr {$en_share * 100}]] %"]] "" \
+            [$row [list {toggled nets (fF)} {C V² (fJ)} {measured (fJ)} {measured / C V²} "within $percent %"]] \
+            [$row {--- --- --- --- ---}] \
+            [$row [list [format %.2f $sum_ff] [format %.1f $predicted_fj] [format %.1f $measured_fj] \
+                [format %.3f $ratio] [expr {$within ? "yes" : "miss"}]]] "" \
             "The probed run measured [format %.1f $probed_fj] fJ for the same code, so the probes leave the conversion's energy alone to [format %.1f [expr {abs($probed_fj / $measured_fj - 1.0) * 100}]] %."
     }
 
