@@ -634,8 +634,15 @@ proc apart::encoder::main {arguments} {
         if {$loading} {
             set tables {}
             foreach tile [list $pair $bare] {
-                lappend tables [apart::energy::nodes_rows $tile $corner \
+                set fields [apart::energy::nodes_rows $tile $corner \
                     [dict get $results "[dict get $tile name] nodes at $name"]]
+                lappend tables [lmap values $fields {
+                    set row {}
+                    foreach column $apart::energy::columns value $values {
+                        dict set row $column $value
+                    }
+                    set row
+                }]
             }
             set added [added_ff {*}$tables $name]
             set loads_fj [line_loads_fj $added [dict get $corner vdd]]

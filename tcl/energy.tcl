@@ -120,6 +120,23 @@ proc apart::energy::nodes_rows {tile corner results} {
 # Eleven tiles at the corner without mismatch. The run first takes the
 # leakage of the window with no edge, then its first point launches the start
 # line alone and its second the stop line alone.
+# Eleven tiles in a chain, tile j holding stages 3j to 3j + 2, each port on
+# the chain's net of the same kind and stage
+proc apart::energy::chain_instances {netlist name} {
+    set lines {}
+    for {set j 0} {$j < 11} {incr j} {
+        set nets [lmap port [tile_ports $netlist $name] {
+            if {[regexp {^(s|f|hb)([0-9]+)$} $port -> kind index]} {
+                string cat $kind [expr {3 * $j + $index}]
+            } else {
+                set port
+            }
+        }]
+        lappend lines "Xtile$j [join $nets] $name"
+    }
+    return [join $lines \n]
+}
+
 proc apart::energy::chain_run {tile corner folder} {
     variable step
     variable rise_ns
@@ -131,10 +148,11 @@ proc apart::energy::chain_run {tile corner folder} {
     set width_ns [expr {$reset_ns - $rise_ns}]
     set points [apart::characterise::launch_points "\[ 0 $vdd ${rise_ns}n 20p 20p ${width_ns}n 40n \]" $vdd]
 
+    set netlist [apart::characterise::extracted $name]
     set fills [dict create \
         @HEADER@ [apart::corners::header $corner] \
-        @NETLIST@ [apart::characterise::extracted $name] \
-        @CELL@ $name \
+        @NETLIST@ $netlist \
+        @LINE@ [chain_instances $netlist $name] \
         @HALF@ [expr {$vdd / 2.0}] \
         @STEP@ $step \
         @WINDOW@ ${window_ns}n]
@@ -301,13 +319,20 @@ proc apart::energy::main {arguments} {
     variable bound
     variable columns
     set options [apart::command::options energy $arguments \
-        [dict create --sizes $apart::solve::sizes --workers 2 --output $report]]
+        [dict create --sizes $apart::solve::sizes --workers 2 --output $report --bare no]]
+    if {[dict get $options --bare] ni {yes no}} {
+        error "energy: --bare takes yes or no"
+    }
     set command [join [list bin/apart-time-sizer energy {*}$arguments]]
 
     cd $apart::root
     set sizes [apart::solve::read_sizes [dict get $options --sizes]]
     set typical [apart::corners::named [apart::corners::read $limits] $corner]
     set tile [apart::tiles::pair [apart::tiles::read $pairs] [dict get $sizes slow] [dict get $sizes fast]]
+    # the pair's tile drawn without its boundary gates
+    if {[dict get $options --bare] eq "yes"} {
+        dict set tile name [dict get $tile name]_bare
+    }
     set name [dict get $tile name]
     apart::characterise::extract [list $tile]
 
