@@ -107,6 +107,17 @@ prediction: sizes
 energy: sizes
 	bin/apart-time-sizer energy --workers $(WORKERS)
 
+# REGENERATION
+# The pair tile's middle stage frozen at its decision point at every corner.
+# solve fails while no pair is inside every limit, but it still writes the
+# nearest pair, and that pair is the one measured.
+.PHONY: regeneration
+regeneration: layout stage-data
+	bin/apart-time-sizer fit
+	rm -f build/sizes.tcl
+	bin/apart-time-sizer solve || test -f build/sizes.tcl
+	bin/apart-time-sizer regeneration --workers $(WORKERS)
+
 # ENCODER
 # All 33 codes, their edges and the energy of a whole cycle on the extracted
 # encoder behind 32 extracted tap gates, at every corner.

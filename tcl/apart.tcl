@@ -7,7 +7,7 @@ namespace eval apart {
 }
 
 apply {{folder} {
-    foreach part {corners ngspice tiles characterise energy encoder fit solve predict command} {
+    foreach part {corners ngspice tiles characterise energy encoder fit solve predict regeneration command} {
         source [file join $folder $part.tcl]
     }
 }} [file dirname [file normalize [info script]]]

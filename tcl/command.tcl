@@ -28,7 +28,11 @@ commands:
   predict        the solved pair's own tile at every corner and its mismatch
                  at tt, from the characterisation, against the prediction
                  --sizes build/sizes.tcl  --input runs/stage
-                 --output runs/prediction.md}
+                 --output runs/prediction.md
+  regeneration   regeneration time of the pair tile's middle stage frozen at
+                 its decision point, at the locked corners
+                 --workers N  --corners a,b  --tile NAME  --step 1p
+                 --sizes build/sizes.tcl  --output runs/regeneration.md}
 }
 
 # Options come as --name value pairs, each with its default in defaults.
@@ -58,6 +62,7 @@ proc apart::command::main {arguments} {
         energy {apart::energy::main $arguments}
         encoder {apart::encoder::main $arguments}
         predict {apart::predict::main $arguments}
+        regeneration {apart::regeneration::main $arguments}
         help - -h - --help {puts $usage}
         default {error "unknown command '$command'\n$usage"}
     }

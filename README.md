@@ -24,6 +24,7 @@ On a fresh machine, from the project's root:
 | `make pairs` | draws the three-stage tile of every variant listed in `layout/pairs` (`make layout` includes them) |
 | `make characterise` | runs `bin/apart-time-sizer characterise` and `capacitance` on every tile with `WORKERS` ngspice runs side by side (default 2) and rewrites `runs/stage/` |
 | `make encoder` | runs `bin/apart-time-sizer encoder` on the extracted encoder and 32 extracted tap gates at the eleven corners, rewrites `runs/encoder.md` and `runs/encoder.csv` with every code, its edges and energy, and records the inputs in `runs/encoder.inputs.sha256` |
+| `make regeneration` | extracts the tile of the pair in `build/sizes.tcl`, freezes its middle stage at the decision point at the eleven corners and rewrites `runs/regeneration.md` and `runs/regeneration.csv` with the time `s2` takes to regenerate to a rail |
 | `make stage-grid` | extracts every three-stage tile and rewrites the stage-grid note from their free-running stage delays and node wiring at `STAGE_CORNERS` (default `tt_27C`) |
 
 `.ci/run` installs the Debian and Python packages first and then calls `make test`. It prints `signoff/pending` at the end.
@@ -51,7 +52,7 @@ Every package the specification names is served on this machine, so nothing stan
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest tests, the tool's tcltest tests in `tests/tcl/`, and our own inputs in `tests/cases/` |
 | `runs/stage/` | the characterisation tables and the delay model, each headed by the command that wrote it |
-| `runs/` | the solver's report, the re-simulation of the chosen pair, the energy check and the encoder run |
+| `runs/` | the solver's report, the re-simulation of the chosen pair, the energy check, the encoder run and the regeneration time of the frozen stage |
 | `doc/` | design notes, the review table and the budget |
 
 Build products go under `build/`. The leaf `.mag` files are drawn there by `make layout`, so the drawing scripts are the sources.
