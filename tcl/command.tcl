@@ -31,7 +31,7 @@ commands:
                  --output runs/prediction.md
   regeneration   regeneration time of the pair tile's middle stage frozen at
                  its decision point, at the locked corners
-                 --workers N  --corners a,b  --tile NAME  --step 1p
+                 --workers N  --corners a,b  --tile NAME  --step 0.1p
                  --sizes build/sizes.tcl  --output runs/regeneration.md}
 }
 

@@ -2,10 +2,11 @@ namespace eval apart::regeneration {
     variable output runs/regeneration.md
 
     # PRINT STEP
-    # The print step caps ngspice's time step. Against 0.5 ps at tt_27C, 5 ps
-    # moved the low side's regeneration by 20 ps through the long metastable
-    # dwell, and 1 ps by 0.1 ps.
-    variable step 1p
+    # The print step caps ngspice's time step, and s2 dwells near the
+    # latch's trip point long enough for the step to move its regeneration
+    # time. At tt_27C, against 0.05 ps, 1 ps put both sides 20 to 25 ps off
+    # and 0.1 ps within 1.5 ps, for about 250 s of CPU a corner.
+    variable step 0.1p
 
     # BISECTION
     # The stop's delay after the start runs from a safe range, where the stop
@@ -324,7 +325,7 @@ proc apart::regeneration::write_note {path command sizes_path tile print_step ro
         "Written by `$command` on the extracted tile `$tile`, with the LSB of `$sizes_path` at each corner." "" \
         "The start and the stop enter `s0` and `f0` with the characterisation's 20 ps edges, the stop a delay T after the start, and `en` is tied low. One ngspice run a corner bisects T from $safe_low_ps to $safe_high_ps ps, at most $steps steps, until the bracket between a T that leaves `s2` low and one that leaves it high is no wider than the LSB over $division. It then runs each side of the bracket once more. A side's regeneration time runs from `f1` rising through half the supply until `s2` is within $percent % of the supply of the rail it ends at and stays there, and every run goes [format %g [expr {$run_ps / 1000.0}]] ns past the later edge." ""]
     if {$print_step eq $step} {
-        lappend lines "The print step is [string map {p { ps}} $print_step], finer than the characterisation's 5 ps. The print step caps ngspice's time step, and the regeneration time follows `s2` through a long dwell near the latch's trip point, where a coarser step moves it by tens of picoseconds." ""
+        lappend lines "The print step is [string map {p { ps}} $print_step], finer than the characterisation's 5 ps. The print step caps ngspice's time step, and `s2` dwells near the latch's trip point long enough for a coarser step to move its regeneration time by tens of picoseconds." ""
     } else {
         lappend lines "The print step is [string map {p { ps}} $print_step], not the tool's [string map {p { ps}} $step]." ""
     }
