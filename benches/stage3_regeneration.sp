@@ -84,11 +84,15 @@ while steps lt @STEPS@
   end
   let steps = steps + 1
 end
+
+* An echo keeps six digits, too few for a bracket of 0.1 ps, so print gives
+* these at twelve.
 let bracket_low_ps = low * 1e12
 let bracket_high_ps = high * 1e12
-echo "steps = $&steps"
-echo "bracket_low_ps = $&bracket_low_ps"
-echo "bracket_high_ps = $&bracket_high_ps"
+set numdgt=12
+print steps
+print bracket_low_ps
+print bracket_high_ps
 
 * SIDES
 * The low side of the bracket first, then the high side. Each measures from

@@ -117,7 +117,7 @@ proc apart::regeneration::bracket {corner low_ps high_ps lsb_ps steps} {
     set limit [expr {$lsb_ps / double($division)}]
     if {$width > $limit} {
         error [format "%s: the bisection did not close within %d steps, its bracket is %.4f ps against %.4f ps, the LSB over %d" \
-            $corner $steps $width $limit $division]
+            $corner [expr {int($steps)}] $width $limit $division]
     }
     return $width
 }

@@ -92,9 +92,9 @@ namespace eval apart_test::regeneration {
     variable output {
 low_end_v           =  5.830000e-08
 high_end_v          =  1.800009e+00
-steps = 13
-bracket_low_ps = 71.8384
-bracket_high_ps = 72.0215
+steps = 1.300000000000e+01
+bracket_low_ps = 7.183837890625e+01
+bracket_high_ps = 7.202148437500e+01
 point = 1
 freeze_s            =  7.874160e-10
 end_v               =  5.830000e-08
@@ -153,7 +153,7 @@ end_s = 5.69236e-09
     test regeneration-4.7 {a bisection that did not close fails its row} -body {
         variable output
         variable corner
-        apart::regeneration::corner_row $corner 10.0 [parse [string map {"steps = 13" "steps = 20"} $output]]
+        apart::regeneration::corner_row $corner 10.0 [parse [string map {"steps = 1.300000000000e+01" "steps = 2.000000000000e+01"} $output]]
     } -returnCodes error \
         -result {tt_27C: the bisection did not close within 20 steps, its bracket is 0.1831 ps against 0.1562 ps, the LSB over 64}
 
