@@ -112,13 +112,8 @@ energy: sizes
 
 # REGENERATION
 # The pair tile's middle stage frozen at its decision point at every corner.
-# solve fails while no pair is inside every limit, but it still writes the
-# nearest pair, and that pair is the one measured.
 .PHONY: regeneration
-regeneration: layout stage-data
-	bin/apart-time-sizer fit
-	rm -f build/sizes.tcl
-	bin/apart-time-sizer solve || test -f build/sizes.tcl
+regeneration: layout build/sizes.tcl
 	bin/apart-time-sizer regeneration --workers $(WORKERS)
 
 # ENCODER
@@ -134,12 +129,12 @@ encoder: build/extracted/tdc_encoder.spice build/extracted/nand3.spice build/siz
 	bin/apart-time-sizer encoder --workers $(WORKERS)
 	sha256sum $(ENCODER_INPUTS) > runs/encoder.inputs.sha256
 
-# The stage delays of the nearest pair. solve exits 1 while no pair lies
-# inside every limit, but still writes the nearest one, which is what the
-# encoder run takes.
+# The nearest pair from the committed stage data. solve fails while no pair
+# is inside every limit, but it still writes the nearest pair, which the
+# regeneration and encoder runs take.
 build/sizes.tcl:
 	bin/apart-time-sizer fit
-	-bin/apart-time-sizer solve
+	bin/apart-time-sizer solve || test -f build/sizes.tcl
 
 build/extracted/tdc_encoder.spice: build/layout/tdc_encoder.mag
 	signoff extract signoff/tdc.toml tdc_encoder

@@ -27,7 +27,7 @@ namespace eval apart::regeneration {
     variable band 0.1
 
     # the tile's ports in the order the bench connects them
-    variable ports {s0 f0 s1 f1 s2 f2 s3 f3 qb0 qb1 qb2 en vdd vss}
+    variable ports {s0 f0 s1 f1 s2 f2 s3 f3 hb0 hb1 hb2 vdd vss}
 
     # results of a run, and of each side of its bracket
     variable names {low_end_v high_end_v steps bracket_low_ps bracket_high_ps}
@@ -323,7 +323,7 @@ proc apart::regeneration::write_note {path command sizes_path tile print_step ro
 
     set lines [list "# Regeneration of a frozen stage" "" \
         "Written by `$command` on the extracted tile `$tile`, with the LSB of `$sizes_path` at each corner." "" \
-        "The start and the stop enter `s0` and `f0` with the characterisation's 20 ps edges, the stop a delay T after the start, and `en` is tied low. One ngspice run a corner bisects T from $safe_low_ps to $safe_high_ps ps, at most $steps steps, until the bracket between a T that leaves `s2` low and one that leaves it high is no wider than the LSB over $division. It then runs each side of the bracket once more. A side's regeneration time runs from `f1` rising through half the supply until `s2` is within $percent % of the supply of the rail it ends at and stays there, and every run goes [format %g [expr {$run_ps / 1000.0}]] ns past the later edge." ""]
+        "The start and the stop enter `s0` and `f0` with the characterisation's 20 ps edges, the stop a delay T after the start. One ngspice run a corner bisects T from $safe_low_ps to $safe_high_ps ps, at most $steps steps, until the bracket between a T that leaves `s2` low and one that leaves it high is no wider than the LSB over $division. It then runs each side of the bracket once more. A side's regeneration time runs from `f1` rising through half the supply until `s2` is within $percent % of the supply of the rail it ends at and stays there, and every run goes [format %g [expr {$run_ps / 1000.0}]] ns past the later edge." ""]
     if {$print_step eq $step} {
         lappend lines "The print step is [string map {p { ps}} $print_step], finer than the characterisation's 5 ps. The print step caps ngspice's time step, and `s2` dwells near the latch's trip point long enough for a coarser step to move its regeneration time by tens of picoseconds." ""
     } else {

@@ -182,7 +182,7 @@ end_s = 5.69236e-09
 
     # BENCH
     variable netlist [makeFile {* a stand-in tile
-.subckt tile_under_test s0 f0 s1 f1 s2 f2 s3 f3 qb0 qb1 qb2 en vdd vss
+.subckt tile_under_test s0 f0 s1 f1 s2 f2 s3 f3 hb0 hb1 hb2 vdd vss
 R1 s0 vss 1k
 .ends
 } tile.spice [apart_test::folder bench]]
@@ -193,10 +193,10 @@ R1 s0 vss 1k
     } -result {}
 
     test regeneration-5.2 {a tile whose ports differ from the bench's fails} -body {
-        set path [makeFile ".subckt gated s0 f0 s1 f1 s2 f2 s3 f3 q0 q1 q2 en vdd vss\n.ends\n" gated.spice [apart_test::folder gated]]
+        set path [makeFile ".subckt gated s0 f0 s1 f1 s2 f2 s3 f3 q0 q1 q2 vdd vss\n.ends\n" gated.spice [apart_test::folder gated]]
         apart::regeneration::check_ports $path gated
     } -returnCodes error -match glob \
-        -result {*gated.spice: the ports of gated are 's0 f0 s1 f1 s2 f2 s3 f3 q0 q1 q2 en vdd vss', not the bench's 's0 f0 s1 f1 s2 f2 s3 f3 qb0 qb1 qb2 en vdd vss'}
+        -result {*gated.spice: the ports of gated are 's0 f0 s1 f1 s2 f2 s3 f3 q0 q1 q2 vdd vss', not the bench's 's0 f0 s1 f1 s2 f2 s3 f3 hb0 hb1 hb2 vdd vss'}
 
     test regeneration-5.3 {a netlist without the tile fails} -body {
         variable netlist
@@ -214,7 +214,7 @@ R1 s0 vss 1k
             [regexp -all -line {^while } $deck] \
             [regexp -all -line {^echo "point = \d"$} $deck] \
             [regexp -line {^let width = 1\.000000e-13$} $deck] \
-            [regexp -line {^Xtile s0 f0 s1 f1 s2 f2 s3 f3 qb0 qb1 qb2 0 vdd 0 tile_under_test$} $deck] \
+            [regexp -line {^Xtile s0 f0 s1 f1 s2 f2 s3 f3 hb0 hb1 hb2 vdd 0 tile_under_test$} $deck] \
             [regexp {@[A-Z_]+@} $deck]
     } -result {{tile_under_test at ff_125C} 2 1 1 2 1 1 0}
 
