@@ -582,6 +582,67 @@ share of the energy row (M9).
        ``tests/test_encoder.py`` and the row ``tdc:spec:energy`` of
        ``signoff/pending``.
 
+   * - R25. The start line's reset loses the race on every drawn pair.
+     - high
+     - The nearest pair's start stage falls in 241 ps at tt against 134 ps
+       for the stop stage plus the 18 ps LSB, so from code 2 or 3 up the
+       start edge runs on to stage 32 once the stop falls, and ``h<k>``
+       falls when the freed edge passes.
+     - The stop line's reset-edge devices are slowed until the race holds at
+       every corner, with the start stage's fall measured with the stop high.
+     - Open, for the lean-stage issue: the solver's reset-race constraint,
+       the new fast-buffer variants and the chain energy of whole
+       conversions. The ``reset`` bench's code-31 case comes with the
+       benches of the core.
+   * - R26. The encoder estimate left out the wires across rows and the end
+       stages.
+     - high
+     - Gate capacitance alone gave 0.09 and 0.05 pJ. A wire across a row adds
+       about 1 fF, and an end stage that only opens gates 64.5 fJ.
+     - The candidates are compared with their wires before one is drawn, and
+       the share is measured with the loads the gates add to the line.
+     - The study of ``runs/boundary.md`` priced each wire and chose the NAND
+       form at g = 1, which needs no end stage of its own. The encoder run
+       measures the share at every corner from the pair tile and its twin
+       without gates, 0.85 to 0.88 pJ, and a chain of each at tt agrees
+       within 13 %. The drawn runs cost four to six times the study's wire
+       figure (M10).
+   * - R27. The first and last stages miss the boundary-gate load.
+     - high
+     - ``h<k>`` exists for k = 1 to 32 only, so ``s<1>`` and the first ``fz``
+       nodes carry no gate input and freeze about 5 ps early.
+     - Every ``s<i+1>``, ``fb<i>`` and ``f<i>`` of the 32 stages carries one
+       gate input with the same wire.
+     - Drawn. Every stage tile holds the same gate, so row 0's gate takes
+       ``fb0`` and ``f1`` although the encoder leaves its ``hb0`` open, and
+       the encoder's end gate takes ``s32`` and ``f33``. The equal-loads
+       check and the ``line`` bench's DNL at code 1 come with the core.
+   * - R28. ``done`` rose before the top codes were valid.
+     - medium
+     - With ``done = f<32>`` and the top gates opened by ``fz<32+g>``, codes
+       31 and 32 became valid 0.35 ns after ``done`` at ss_125C.
+     - ``done`` is the node that opens the last boundary gate.
+     - ``done`` is ``f33``, the input of the end gate that makes code 32. The
+       encoder run gives the valid time after it at every corner, 413 to
+       787 ps. The ``codes`` bench at code 32 and W min come with the core.
+   * - R29. Two energy points at 1/4 and 3/4 of the range under-read the
+       one-hot encoder.
+     - medium
+     - Codes 8 and 24 set 1.5 bits on average against 2.45 over all codes.
+     - The ``energy`` bench converts at the centres of codes 10 and 22.
+     - Open, for the ``energy`` bench of the core. The encoder run averages
+       its energy over all 33 codes.
+   * - M10. The boundary gate's metal 3 runs reverse the pair's LSB.
+     - measured
+     - The gate at the row's right end takes ``f<i+1>`` over a run across
+       the isolation inverter, the latch and the freeze buffer. ``f2`` grows
+       from 8.15 to 11.40 fF, the stop stage slows from 135 to 168 ps at tt
+       and the pair's LSB is negative at six corners.
+     - The gate stands next to the fast buffer, or the pair is sized again
+       with these loads.
+     - Open, for the lean-stage issue. The characterisation note gives the
+       pair's delays at every corner.
+
 Open rows
 ---------
 
@@ -602,6 +663,9 @@ are open.
 - R12 waits for the bandgap reference and its spread run, R13 for the
   ``codes`` and ``density`` benches on the core, and R14 for the ``codes``
   bench. The encoder's own check of R13 runs on all 33 codes.
+- The one-hot encoder covers R26 to R28 as far as the encoder alone can,
+  measures M10, and leaves R25 to the lean-stage issue and R29 to the
+  ``energy`` bench of the core.
 - The encoder step covers R19 and measures M9, and R22 and R23 for the
   encoder alone. R20, R21 and R24 wait for the lean stage pair, the
   solver's reset constraint and the ``codes`` bench.

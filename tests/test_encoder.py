@@ -21,11 +21,10 @@ def locked_corners():
     return [corner["name"] for corner in limits["corner"]]
 
 
-def mean_energy_pj(table):
-    energies = {}
-    for row in table:
-        energies.setdefault(row["corner"], []).append(float(row["energy_fj"]))
-    return {corner: sum(values) / len(values) / 1000 for corner, values in energies.items()}
+def shares():
+    with open(ROOT / "runs" / "encoder_share.csv") as handle:
+        lines = [line for line in handle if not line.startswith("#")]
+    return {row["corner"]: row for row in csv.DictReader(lines)}
 
 
 # COMMITTED RUN
@@ -54,9 +53,20 @@ def test_no_code_bit_moves_more_than_once_each_way():
             assert rises <= 1 and falls <= 1 and rises == falls, f"{row['corner']} code {row['code']} bit {bit}"
 
 
-@pytest.mark.xfail(strict=True, reason="the extracted encoder with en takes 0.87 to 0.98 pJ a conversion, "
-                   "0.976 pJ at ff_125C, against its 0.30 pJ share; the tap gates and en alone take more than the share")
+def test_every_corner_has_its_cell_energy_and_line_loads():
+    table = shares()
+    assert set(table) == set(locked_corners())
+    for corner, row in table.items():
+        assert float(row["cell_pj"]) > 0, corner
+        for role in ("s", "fb", "f"):
+            assert float(row[f"added_{role}_ff"]) > 0, f"{corner} {role}"
+        assert float(row["share_pj"]) == pytest.approx(float(row["cell_pj"]) + float(row["loads_pj"]), abs=2e-4)
+
+
+@pytest.mark.xfail(strict=True, reason="the encoder behind its boundary gates takes 0.85 to 0.88 pJ a conversion with the "
+                   "loads its gates add to the line, 0.884 pJ at fs_125C, against its 0.30 pJ share; the gates' metal 3 "
+                   "runs across the stage are most of those loads")
 def test_the_encoder_stays_within_its_share_at_every_corner():
-    energies = mean_energy_pj(rows())
-    assert set(energies) == set(locked_corners())
-    assert max(energies.values()) <= SHARE_PJ
+    table = shares()
+    assert set(table) == set(locked_corners())
+    assert max(float(row["share_pj"]) for row in table.values()) <= SHARE_PJ

@@ -2,7 +2,7 @@
 
 apart-time-sizer sizes timing and supply blocks on SKY130. We prove it on a 32-stage freeze Vernier time-to-digital converter built from buffer stages, and on the brown-out monitor of the 3.3 V rail that feeds it. The method follows "A CMOS 0.23pJ Freeze Vernier Time-to-Digital Converter", sections II and III.
 
-This release holds the leaf families of the converter's stage and its encoder. Each leaf comes in the variants that the sizing grid needs, drawn in Magic from one parametrised script a family. The default leaves are abutted into a one-stage tile and a three-stage tile, and every other variant gets a three-stage tile of its own. All are taken through DRC, LVS and extraction. The encoder `tdc_encoder` is a column of its own static gates beside the line, which turns the one-hot boundary lines of the stages into the code (doc/encoder.md).
+This release holds the leaf families of the converter's stage and its encoder. Each leaf comes in the variants that the sizing grid needs, drawn in Magic from one parametrised script a family. The default leaves are abutted into a one-stage tile and a three-stage tile, and every other variant gets a three-stage tile of its own. Every stage ends in the boundary gate of the encoder, and the nearest pair's tile is also drawn without it, to measure the loads it adds. All are taken through DRC, LVS and extraction. The encoder `tdc_encoder` is a column of its own static gates beside the line, which turns the one-hot boundary lines of the stages into the code (doc/encoder.md).
 
 The sizing tool, `bin/apart-time-sizer`, now runs its first three steps. `characterise` extracts every variant's three-stage tile, measures the middle stage's delays at the eleven locked corners and each line's mismatch at tt, and writes the tables in `runs/stage/`. `fit` fits the delay model of every variant at every corner into `runs/stage/model.json`. `solve` predicts the LSB, energy and mismatch of every pair of a slow and a fast variant, picks the pair, and writes `build/sizes.tcl` and the report `runs/solve.md`.
 
@@ -23,7 +23,7 @@ On a fresh machine, from the project's root:
 | `make cells` | rewrites the leaf schematics in `cells/` from the variant table `cells/variants.tcl` |
 | `make pairs` | draws the three-stage tile of every variant listed in `layout/pairs` (`make layout` includes them) |
 | `make characterise` | runs `bin/apart-time-sizer characterise` and `capacitance` on every tile with `WORKERS` ngspice runs side by side (default 2) and rewrites `runs/stage/` |
-| `make encoder` | runs `bin/apart-time-sizer encoder` on the extracted encoder and 32 extracted tap gates at the eleven corners, rewrites `runs/encoder.md` and `runs/encoder.csv` with every code, its edges and energy, and records the inputs in `runs/encoder.inputs.sha256` |
+| `make encoder` | runs `bin/apart-time-sizer encoder` on the extracted encoder behind 32 extracted boundary gates at the eleven corners, with the loads the gates add to the nearest pair's tile, rewrites `runs/encoder.md`, `runs/encoder.csv` and `runs/encoder_share.csv` with every code, its edges, energy and valid time and the share at each corner, and records the inputs in `runs/encoder.inputs.sha256` |
 | `make regeneration` | extracts the tile of the pair in `build/sizes.tcl`, freezes its middle stage at the decision point at the eleven corners and rewrites `runs/regeneration.md` and `runs/regeneration.csv` with the time `s2` takes to regenerate to a rail |
 | `make stage-grid` | extracts every three-stage tile and rewrites the stage-grid note from their free-running stage delays and node wiring at `STAGE_CORNERS` (default `tt_27C`) |
 

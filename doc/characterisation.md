@@ -70,6 +70,33 @@ All figures of this section come from the run `bin/apart-time-sizer characterise
 - The long unit of the fast buffer halves the stop line's mismatch, from 6.63 to 2.90 ps at one finger, 3.23 to 1.51 ps at two and 2.37 to 1.15 ps at three. The long forward PMOS does not lower the start line's, which goes from 8.70 to 9.97 ps at one finger and from 4.99 to 5.34 ps at two. The start line's sigma falls with fingers instead, to 4.05 ps at three and to 4.81 ps for the widest footer at two. A longer footer leaves it at 4.4 to 4.5 ps, and a longer stack input NMOS brings it to 2.6 ps (0.63/0.20 and 0.63/0.225) and 3.1 ps (0.50/0.18).
 - The isolation inverter of two fingers slows the stop line to 132.6 ps at tt and raises its sigma to 7.73 ps.
 
+## The nearest pair with the boundary gate
+
+The encoder's boundary gate took the tap gate's place in every tile, and its three inputs reach it on metal 3 runs across the row (stage-cell note). We characterised the nearest pair's tile again at every corner with `bin/apart-time-sizer characterise --tiles tdc_stage3_pair_2_long_footer_0p60_fast_1_long --workers 5 --output runs/pair`, and took its node capacitances at every corner with `capacitance` into the same folder. The other 32 tiles wait for the lean-stage issue, which characterises every tile, so `runs/stage` still holds the tiles with the tap gate and its input record no longer matches the sources. That record's test and the hand check of `f2` on `tdc_stage3` are listed as expected failures until then.
+
+The middle stage's rising delays, before from `runs/stage` and now from `runs/pair`:
+
+| corner | start line before (ps) | start line now (ps) | stop line before (ps) | stop line now (ps) | LSB before (ps) | LSB now (ps) |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt_27C | 154.03 | 166.77 | 135.34 | 168.08 | 18.69 | -1.31 |
+| tt_n40C | 153.62 | 167.02 | 134.33 | 168.83 | 19.29 | -1.81 |
+| tt_125C | 152.21 | 164.04 | 135.32 | 165.83 | 16.89 | -1.79 |
+| ss_n40C | 184.12 | 200.24 | 153.06 | 192.50 | 31.06 | 7.74 |
+| ss_125C | 185.88 | 200.30 | 154.70 | 189.37 | 31.18 | 10.93 |
+| ff_n40C | 128.78 | 139.87 | 117.62 | 147.61 | 11.16 | -7.74 |
+| ff_125C | 126.55 | 136.36 | 118.47 | 145.46 | 8.08 | -9.10 |
+| sf_n40C | 157.40 | 171.56 | 144.82 | 182.83 | 12.58 | -11.27 |
+| sf_125C | 148.69 | 160.56 | 139.20 | 171.33 | 9.49 | -10.77 |
+| fs_n40C | 154.33 | 167.22 | 127.48 | 159.18 | 26.85 | 8.04 |
+| fs_125C | 158.87 | 170.86 | 133.40 | 162.68 | 25.47 | 8.18 |
+
+- The stop line slows by 29 to 39 ps a stage. Its node `f2` grows from 8.15 to 11.40 fF at tt, of which the gate input is under 1 fF and the rest is the metal 3 run from the fast buffer's strap across the isolation inverter, the latch and the freeze buffer to the gate at the row's right end.
+- The start line slows by 10 to 16 ps, with `s2` from 7.31 to 10.00 fF and `fb1` from 4.29 to 6.97 fF (against the same tile drawn without its boundary gates, `..._bare`).
+- The pair's LSB is negative at tt and at five other corners, so this pair no longer converts. The schematic study of the encoder priced each wire within its row at 0.5 fF and found the LSB at 19.8 ps, and the drawn runs are four to six times that.
+- The stage-LSB sigma at tt is 6.37 ps over 24 seeds (5.65 ps before), 6.54 ps by the two line sigmas in quadrature.
+
+The gate's stop-line input therefore has to sit next to the fast buffer, or the pair has to be sized again with this load. Both belong to the lean-stage issue, which redraws the stage for the shortest line wires and characterises every tile.
+
 ### What the sizing step takes from here
 
 The sizing note fits the delay model to these tables and picks a pair. Its review findings M4 to M7 hold what the tables showed on sigma, the model, line independence and energy.

@@ -4,6 +4,59 @@ The encoder `tdc_encoder` turns the one-hot boundary lines of the 32-stage line 
 
 At most one line falls in a conversion, so each code bit is a static OR of the lines whose code has that bit set, and only the paths of the set bits switch. No enable net spans the column.
 
+## Choice of the gate
+
+We compared the candidate boundary gates at tt before drawing one, with `bin/apart-time-sizer boundary --workers 6 --step 10p --offset 2.0`, which wrote `runs/boundary.md`. The line is a chain of eleven extracted tiles of the nearest pair as they stood with the tap gate, since the schematic line with the stage's extracted wiring added ran at 123.5 and 120.2 ps a stage, an LSB of 3.4 ps against 18.6 ps extracted. The gates and code trees are schematics on a supply of their own. Each wire is a capacitor of 0.5 fF within its own row, from the extracted `qb1` of `tdc_stage3`, and 1.0 fF more for each row it crosses, from the 33 fF of the tap gates' `en` strap over 32 rows. The added line loads are the line supply's energy against the bare chain at the same code, and the share is those loads plus the gates' own supply.
+
+| candidate | gate | LSB (ps) | share (pJ) | gates and trees (pJ) | line loads (pJ) | valid after done (ps) |
+| --- | --- | --- | --- | --- | --- | --- |
+| a0 | `NOR(fb<k-1>, s<k+1>, fz<k>)` | 32.74 | 0.640 | 0.155 | 0.485 | 746 |
+| a1 | `NOR(fb<k-1>, s<k+1>, fz<k+1>)` | 32.84 | 1.039 | 0.160 | 0.879 | 750 |
+| b0 | `NAND(s<k>, fb<k>, f<k>)` | 19.80 | 0.563 | 0.212 | 0.352 | 586 |
+| b1 | `NAND(s<k>, fb<k>, f<k+1>)` | 19.79 | 0.560 | 0.203 | 0.357 | 706 |
+| gated-tap tree | the first encoder | 18.56 | 0.650 | 0.283 | 0.368 | 809 |
+
+Every candidate read every code right, and none raised a boundary line beyond the one of its code in this run. A first run at another input offset saw three such glitches on b0 and none on b1. The gated-tap tree's low bits rose and fell back 12 times.
+
+- The NOR form puts two inputs on the start line, one of them a wire from the row below, and slows the start stage by 14 ps while the stop line keeps its speed. The LSB nearly doubles, and its line loads cost the most. At g = 1 the `fz` wire from the row above and a second end stage add 0.4 pJ.
+- The NAND form loads both lines alike and keeps the LSB. b0 and b1 cost the same within 0.003 pJ. At g = 1 the stop input is the stage's own output `f<k+1>`, so every input is still in the gate's own row, and each gate opens one stop stage later, after its stage's feedback has settled.
+
+We draw b1, `hb<k> = NAND(s<k>, fb<k>, f<k+1>)` with g = 1. Its top gate takes `f33`, the output of the stage after the line that gives stage 32 its load, and that stage's fast buffer, about 0.05 pJ by C V² of its `fm` and `f`, is not in the shares of this note.
+
+The drawn gate costs more than the study's estimate. Its inputs reach it on metal 3 runs across the row, and the run from the fast buffer to the gate at the row's right end adds 2.3 fF to `f<k+1>` against the study's 0.5 fF. The pair's stop stage slows from 135 to 168 ps at tt and its LSB turns negative (characterisation note).
+
+## Regeneration time
+
+A stage that the stop freezes at its decision point regenerates slowly through its latch, and the code is valid only once it has. `bin/apart-time-sizer regeneration --workers 3` (`make regeneration`) bisects the input delay on the extracted pair tile at every corner until the bracket around the middle stage's decision is no wider than LSB/64, and times each side from `f1` rising to `s2` within 10 % of its final rail. `runs/regeneration.md` holds the table.
+
+@REGENERATION@
+
+## Codes and energy
+
+`make encoder` runs `bin/apart-time-sizer encoder --workers 5` on the extracted `tdc_encoder` behind 32 extracted `nand3` boundary gates at every corner, and writes `runs/encoder.md`, `runs/encoder.csv` and `runs/encoder_share.csv`.
+
+- The line's nodes are sources with the solved pair's stage delays at each corner from `build/sizes.tcl`. The tile with the boundary gate has no positive LSB at six corners, so the bench keeps the solver's delays from the tiles with the tap gate.
+- At code k the stop reaches `f<k>` 2 LSB after the start reached `s<k>`. On the chain of the study at tt, `f16` rose 39.3 ps after `s16` at code 16. Each `fb` falls 0.34 of a slow stage after the `s` that follows it, as `fb1` fell 52 ps after `s2` on the extracted pair tile at tt.
+- The share is the cell's and gates' own energy over the 33 codes plus the loads their inputs add to the line. The loads come from the node capacitances of the pair tile and of the same tile drawn without its boundary gates (`..._bare`), at every corner, for 33 stop-line `f` nodes and 16 start-line `s` and `fb` nodes a conversion.
+
+@SHARES@
+
+All 33 codes read right at all eleven corners, no boundary line fell beyond the one of its code, and no code bit rose or fell more than once in a cycle. The share is 0.85 to 0.88 pJ against 0.30 pJ, the most at fs_125C. It is a listed miss in `tests/test_encoder.py` and stays in the energy row of `signoff/pending`.
+
+The gates add 2.69 fF to `s`, 2.68 fF to `fb` and 3.25 fF to `f` at tt. The stop line's 33 nodes take 0.35 pJ of the 0.63 pJ of loads, and the metal 3 runs are most of each node's figure (stage-cell note). The cell and gates alone take 0.23 to 0.25 pJ.
+
+### Checks of the figures
+
+- C V². A separate run of code 21 at tt probes every net of the encoder and the gates and sums the nets that toggle once each way. @CV2@
+- Line loads against a chain. `bin/apart-time-sizer energy --workers 1 --output build/energy/pair.md` and `bin/apart-time-sizer energy --bare yes --workers 1 --output build/energy/bare.md` run whole cycles of each line on chains of eleven pair tiles with and without boundary gates at tt.
+
+| line | chain with gates (fJ a stage) | chain without (fJ a stage) | difference (fJ) | C V² of the added loads (fJ) | ratio |
+| --- | --- | --- | --- | --- | --- |
+| start | 73.58 | 54.32 | 19.26 | 17.40 | 1.107 |
+| stop | 76.68 | 64.57 | 12.11 | 10.54 | 1.149 |
+
+Over a conversion the chains give 0.696 pJ of added loads against 0.616 pJ by C V² with the same stage counts, 13 % more and within the 20 % we allow. The chain counts the slower edges' short-circuit current too.
+
 ## Structure
 
 - Each of bits 0 to 4 takes the 16 codes from 1 to 31 that have the bit set, four at a time in code order. Each group of four is a NAND4 of its lines, high when one of them falls, and stands in the row nearest the mean of its four codes.
@@ -34,7 +87,7 @@ Every gate is a leaf of its own, clean in DRC, LVS and extraction on its own. Al
 
 The code inverter takes `a` on t1 at its left edge, where a gate's output leaves, and gives `y` on t2 at its right edge. The end gate has `done` next to its output, so `s32` sees the load of an inverter, and `hb` leaves on t2.
 
-The logic gates stand left to right in input order from the rail contact, so `a` drives the series device at the rail and the last input the one at the output. The series strip has contacts at its two ends only. The parallel strip has one in every gap, alternately rail and output, and its outputs meet on metal 1 along the strip. That line turns beyond the last contact to the series output and to the output via. `nor3` is drawn from the same script and is not used.
+The logic gates stand left to right in input order from the rail contact, so `a` drives the series device at the rail and the last input the one at the output. The series strip has contacts at its two ends only. The parallel strip has one in every gap, alternately rail and output, and its outputs meet on metal 1 along the strip. That line turns beyond the last contact to the series output and to the output via.
 
 Every input lands on a metal 2 pad, and each pad of a gate has a row of its own. The pads stand in columns 0.64 um apart, the outer ones 0.325 um inside the edges. The output leaves on t1 at the right edge. Each pin's centre is kept as a cell property `port_a`, `port_b` and so on, in um from the cell's lower left corner. Magic reads a property named `c` as one of its own options, which is why the names carry the prefix.
 
@@ -88,6 +141,7 @@ The 31 lines carry 153.4 fF of wiring in all and the 20 group nets 151.1 fF. Ave
 
 ## Open items
 
-- The code and energy bench. `make encoder` and its committed results in `runs/encoder.md` and `runs/encoder.csv` are those of the gated-tap mux tree that this cell replaces (0.87 to 0.98 pJ a conversion against a 0.30 pJ share), and its input record no longer matches. The bench on the new cell behind 32 extracted boundary gates comes next.
-- The boundary gate in the stage tile. The stage tiles still hold the tap gate, whose `qb` the encoder no longer takes.
+- The share. The encoder takes 0.85 to 0.88 pJ a conversion against 0.30 pJ, most of it in the metal 3 runs to the gate at the row's right end. The gate beside the fast buffer would shorten the stop line's run, which switches in every stage, at the cost of longer start-line runs, which switch in half of them. The lean-stage issue redraws the stage for the shortest line wires and takes this up.
+- The pair. With the gate's loads the nearest pair no longer converts, so the bench takes the solver's stage delays from the tiles with the tap gate. The lean-stage issue sizes the pair again with these loads.
 - Identical groups. Rows 14, 22, 26 and 30 hold groups of the same four lines, so one gate per row with its output taken to two or three NORs would save five NAND4s and one or two gate inputs on each of those lines. We kept one gate per group, as the structure was simulated.
+- The equal loads of every `s`, `fb` and `f` on the extracted line, the valid window with the encoder delay in the datasheet's W min, and the `codes` and `density` benches on the core wait for the core.

@@ -97,7 +97,7 @@ A swapped edge fails the first row, since the rising and falling fits of every t
 
 ## What it leaves out
 
-- The encoder's energy. Every energy figure here covers the two lines only. The encoder with `en` takes 0.87 to 0.98 pJ a conversion on its own (the encoder note).
+- The encoder's energy and loads. Every figure here comes from the tiles with the tap gate and covers the two lines only. The boundary gates that replaced it take 0.85 to 0.88 pJ a conversion with the loads they add to the line (the encoder note), and with them the nearest pair's LSB turns negative (the characterisation note).
 - Energy at other corners than tt, and mismatch at other corners and with more than 24 seeds.
 - The partner of each line in the prediction. A pair is checked in a tile of its own only once it is chosen.
 - A freeze-buffer script that draws an input wider than its footer, which the fourth round needed.

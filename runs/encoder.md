@@ -1,50 +1,61 @@
 # Encoder codes and energy
 
-We run the encoder `tdc_encoder` with its 32 tap gates through all 33 codes at each corner and check each code as read, the edges of every code bit and the energy of the conversion against the encoder's share of 0.30 pJ. This note was written by `bin/apart-time-sizer encoder --workers 2`.
+We run the encoder `tdc_encoder` behind the 32 boundary gates of the line through all 33 codes at each corner and check each code as read, the edges of every code bit and the boundary lines, and the encoder's share of a conversion against 0.30 pJ. This note was written by `bin/apart-time-sizer encoder --workers 5`.
 
 ## Method
 
-- The encoder comes from `build/extracted/tdc_encoder.spice` and the tap gates from `build/extracted/tap_gate.spice`. The encoder and the tap gates share one supply source. The line's stages, start and done are ideal sources with 80 ps edges, so the charge of the tap gates' stage inputs is the line's.
-- A conversion of code k fills stages 1 to k at 150 ps a stage, raises done after the longest fill and reads the code 3 ns later, while en is high. start then falls, and the stages reset from stage 1 upward at 200 ps a stage before done falls.
-- The energy is the supply charge of the whole cycle, less that of an equal window with no edge, times the supply. The mean over the 33 codes is the encoder's energy a conversion over uniform inputs.
-- The en delays run from done rising and from start falling to en at the far tap gate. The encoder delay runs from en rising to the last crossing of half the supply by a code bit while en is high.
+- The encoder comes from `build/extracted/tdc_encoder.spice` and the boundary gates from `build/extracted/nand3.spice`, on one supply source. The line's nodes s, fb and f are ideal sources with 50p edges, so the charge of the gates' inputs is the line's.
+- A conversion of code k fills s1 to sk at the solved pair's slow stage delay at the corner, each fb falling 0.34 of a slow stage after the s that follows it. The stop passes f1 to f33 at the fast stage delay and reaches fk 2.0 LSB after the start reached sk. f33 is `done`. The code is read 1.5 ns after `done` at the largest input delay, start falls 0.3 ns later, and the line resets from s1 upward at the slow stage delay.
+- The energy of a code is the supply charge of the whole cycle, less that of an equal window with no edge, times the supply. The cell's figure is its mean over the 33 codes.
+- The valid time runs from `done` rising to the last crossing of half the supply by a code bit, and is 0 where the code had settled before `done`.
+- A boundary glitch is a fall of an hb line beyond the one of the code.
 - Each ngspice run takes one corner with a print step of 20p.
+- The line loads are what the gate inputs and their wires add to the line. We take the middle stage's s2, xlatch1_fb and f2 of the extracted pair tile and of its twin drawn without boundary gates, and count C V² for 33 stop-line nodes and 16 start-line s and fb nodes a conversion over uniform inputs.
 
 ## Results
 
-| corner | worst code (fJ) | mean (pJ) | share | en rise (ps) | en fall (ps) | encoder (ps) | most edges of a bit | glitch at codes | en net (fF) | CPU (s) |
+| corner | worst code (fJ) | cell (pJ) | line loads (pJ) | share (pJ) | against 0.30 pJ | valid after done (ps) | boundary glitches | most edges of a bit | glitch at codes | CPU (s) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt_27C | 1580.0 at code 32 | 0.900 | **over** | 317.6 | 336.1 | 993.2 | 1 up, 1 down | 32 | 62.81 | 197.0 |
-| tt_n40C | 1551.0 at code 32 | 0.883 | **over** | 325.0 | 327.0 | 1003.1 | 1 up, 1 down | 32 | 62.99 | 204.0 |
-| tt_125C | 1661.7 at code 32 | 0.946 | **over** | 309.5 | 351.2 | 964.8 | 1 up, 1 down | 32 | 62.97 | 174.7 |
-| ss_n40C | 1556.3 at code 32 | 0.886 | **over** | 390.3 | 404.2 | 1337.9 | 1 up, 1 down | 32 | 62.89 | 181.7 |
-| ss_125C | 1626.6 at code 32 | 0.929 | **over** | 372.6 | 442.6 | 1311.0 | 1 up, 1 down | 32 | 62.61 | 178.7 |
-| ff_n40C | 1552.2 at code 32 | 0.883 | **over** | 287.0 | 265.2 | 767.9 | 1 up, 1 down | 32 | 63.13 | 191.2 |
-| ff_125C | 1727.4 at code 32 | 0.976 | **over** | 270.2 | 286.4 | 744.5 | 1 up, 1 down | 32 | 63.44 | 172.9 |
-| sf_n40C | 1528.9 at code 32 | 0.867 | **over** | 369.4 | 345.4 | 1048.5 | 1 up, 1 down | 32 | 63.00 | 184.7 |
-| sf_125C | 1627.6 at code 32 | 0.923 | **over** | 328.6 | 339.2 | 964.1 | 1 up, 1 down | 32 | 62.66 | 188.7 |
-| fs_n40C | 1573.9 at code 32 | 0.898 | **over** | 303.2 | 335.2 | 1018.0 | 1 up, 1 down | 32 | 63.04 | 198.7 |
-| fs_125C | 1708.5 at code 32 | 0.974 | **over** | 305.0 | 381.9 | 1000.6 | 1 up, 1 down | 32 | 63.58 | 184.7 |
+| tt_27C | 378.2 at code 31 | 0.235 | 0.626 | 0.861 | **over** | 560.9 | 0 | 1 up, 1 down | none | 212.9 |
+| tt_n40C | 366.8 at code 31 | 0.227 | 0.627 | 0.855 | **over** | 552.1 | 0 | 1 up, 1 down | none | 212.6 |
+| tt_125C | 401.2 at code 31 | 0.248 | 0.628 | 0.876 | **over** | 566.0 | 0 | 1 up, 1 down | none | 218.6 |
+| ss_n40C | 361.1 at code 31 | 0.228 | 0.626 | 0.855 | **over** | 747.2 | 0 | 1 up, 1 down | none | 216.8 |
+| ss_125C | 388.9 at code 31 | 0.247 | 0.625 | 0.871 | **over** | 787.3 | 0 | 1 up, 1 down | none | 218.0 |
+| ff_n40C | 369.8 at code 31 | 0.227 | 0.629 | 0.856 | **over** | 413.1 | 0 | 1 up, 1 down | none | 197.5 |
+| ff_125C | 411.1 at code 31 | 0.251 | 0.631 | 0.882 | **over** | 424.6 | 0 | 1 up, 1 down | none | 207.3 |
+| sf_n40C | 353.2 at code 31 | 0.226 | 0.627 | 0.853 | **over** | 574.0 | 0 | 1 up, 1 down | none | 200.2 |
+| sf_125C | 392.2 at code 31 | 0.246 | 0.625 | 0.871 | **over** | 542.9 | 0 | 1 up, 1 down | none | 209.9 |
+| fs_n40C | 378.1 at code 31 | 0.230 | 0.628 | 0.858 | **over** | 577.1 | 0 | 1 up, 1 down | none | 209.7 |
+| fs_125C | 409.9 at code 31 | 0.252 | 0.632 | 0.884 | **over** | 619.1 | 0 | 1 up, 1 down | none | 196.3 |
 
-The en delays and the encoder delay are the longest over the codes. A glitch is a code bit that reads 0 but crossed half the supply up and back in the cycle. The command counts it among the edges and does not fail on it. The en net's capacitance is the mean of the net at rest and in the evaluated state of code 21.
+| corner | added on s (fF) | added on fb (fF) | added on f (fF) |
+| --- | --- | --- | --- |
+| tt_27C | 2.694 | 2.676 | 3.253 |
+| tt_n40C | 2.701 | 2.680 | 3.259 |
+| tt_125C | 2.699 | 2.683 | 3.260 |
+| ss_n40C | 2.693 | 2.680 | 3.254 |
+| ss_125C | 2.680 | 2.675 | 3.245 |
+| ff_n40C | 2.711 | 2.679 | 3.268 |
+| ff_125C | 2.719 | 2.690 | 3.277 |
+| sf_n40C | 2.705 | 2.670 | 3.259 |
+| sf_125C | 2.693 | 2.661 | 3.250 |
+| fs_n40C | 2.701 | 2.685 | 3.261 |
+| fs_125C | 2.716 | 2.711 | 3.280 |
 
-**Over its share.** At ff_125C, the corner of the highest mean, the encoder takes 0.976 pJ a conversion against its share of 0.30 pJ.
+The valid time is the longest over the codes. A glitch at a code is a code bit that reads 0 but crossed half the supply up and back in the cycle. The command counts it among the edges and does not fail on it.
+
+**Over its share.** At fs_125C, the corner of the highest share, the encoder takes 0.884 pJ a conversion against its share of 0.30 pJ.
 
 Every code was read as expected, and no code bit rose or fell more than once in a cycle.
 
 ## C V² at tt_27C
 
-A separate run of code 21 at tt_27C probes every net of the encoder and the tap gates that the testbench's sources do not drive. In each of two states, at rest and evaluated, every probe holds its net at its operating voltage and one at a time carries the AC, so each net gives its own capacitance to all others. We sum the mean of the two states over the nets that cross half the supply once up and once down in the conversion, and compare C V² with the energy of code 21 in the code run.
+A separate run of code 21 at tt_27C probes every net of the encoder and the boundary gates that the testbench's sources do not drive. In each of two states, at rest and evaluated, every probe holds its net at its operating voltage and one at a time carries the AC, so each net gives its own capacitance to all others. We sum the mean of the two states over the nets that cross half the supply once up and once down in the conversion, and compare C V² with the energy of code 21 in the code run.
 
-69 nets toggle once each way. No other net crosses half the supply.
+58 nets toggle once each way. `xboundary22.stack_a`, `xboundary22.stack_b`, `xboundary23.stack_a`, `xboundary23.stack_b`, `xboundary24.stack_a`, `xboundary24.stack_b`, `xboundary25.stack_a`, `xboundary25.stack_b`, `xboundary26.stack_a`, `xboundary26.stack_b`, `xboundary27.stack_a`, `xboundary27.stack_b`, `xboundary28.stack_a`, `xboundary28.stack_b`, `xboundary29.stack_a`, `xboundary29.stack_b`, `xboundary30.stack_a`, `xboundary30.stack_b`, `xboundary31.stack_a` and `xboundary31.stack_b` cross half the supply but not once each way and are left out.
 
-|  | C (fF) | C V² (fJ) |
-| --- | --- | --- |
-| toggled nets | 409.75 | 1327.6 |
-| en | 63.25 | 204.9 |
+| toggled nets (fF) | C V² (fJ) | measured (fJ) | measured / C V² | within 20 % |
+| --- | --- | --- | --- | --- |
+| 85.74 | 277.8 | 258.6 | 0.931 | yes |
 
-| measured (fJ) | measured / C V² | within 20 % | en share of C V² |
-| --- | --- | --- | --- |
-| 1093.2 | 0.823 | yes | 15.4 % |
-
-The probed run measured 1089.3 fJ for the same code, so the probes leave the conversion's energy alone to 0.4 %.
+The probed run measured 245.6 fJ for the same code, so the probes leave the conversion's energy alone to 5.0 %.
