@@ -637,7 +637,7 @@ share of the energy row (M9).
      - The gate at the row's right end takes ``f<i+1>`` over a run across
        the isolation inverter, the latch and the freeze buffer. ``f2`` grows
        from 8.15 to 11.40 fF, the stop stage slows from 135 to 168 ps at tt
-       and the pair's LSB is negative at six corners.
+       and the pair's LSB is negative at seven corners.
      - The gate stands next to the fast buffer, or the pair is sized again
        with these loads.
      - Open, for the lean-stage issue. The characterisation note gives the

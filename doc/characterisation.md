@@ -92,7 +92,7 @@ The middle stage's rising delays, before from `runs/stage` and now from `runs/pa
 
 - The stop line slows by 29 to 39 ps a stage. Its node `f2` grows from 8.15 to 11.40 fF at tt, of which the gate input is under 1 fF and the rest is the metal 3 run from the fast buffer's strap across the isolation inverter, the latch and the freeze buffer to the gate at the row's right end.
 - The start line slows by 10 to 16 ps, with `s2` from 7.31 to 10.00 fF and `fb1` from 4.29 to 6.97 fF (against the same tile drawn without its boundary gates, `..._bare`).
-- The pair's LSB is negative at tt and at five other corners, so this pair no longer converts. The schematic study of the encoder priced each wire within its row at 0.5 fF and found the LSB at 19.8 ps, and the drawn runs are four to six times that.
+- The pair's LSB is negative at tt and at six other corners, so this pair no longer converts. The schematic study of the encoder priced each wire within its row at 0.5 fF and found the LSB at 19.8 ps, and the drawn runs are four to six times that.
 - The stage-LSB sigma at tt is 6.37 ps over 24 seeds (5.65 ps before), 6.54 ps by the two line sigmas in quadrature.
 
 The gate's stop-line input therefore has to sit next to the fast buffer, or the pair has to be sized again with this load. Both belong to the lean-stage issue, which redraws the stage for the shortest line wires and characterises every tile.

@@ -29,17 +29,48 @@ The drawn gate costs more than the study's estimate. Its inputs reach it on meta
 
 A stage that the stop freezes at its decision point regenerates slowly through its latch, and the code is valid only once it has. `bin/apart-time-sizer regeneration --workers 3` (`make regeneration`) bisects the input delay on the extracted pair tile at every corner until the bracket around the middle stage's decision is no wider than LSB/64, and times each side from `f1` rising to `s2` within 10 % of its final rail. `runs/regeneration.md` holds the table.
 
-@REGENERATION@
+| corner | low side (ps) | high side (ps) | worst (ps) |
+| --- | --- | --- | --- |
+| tt_27C | 1373.7 | 1106.8 | 1373.7 |
+| tt_n40C | 1646.1 | 1555.9 | 1646.1 |
+| tt_125C | 1247.1 | 908.8 | 1247.1 |
+| ss_n40C | 2954.8 | 3601.3 | 3601.3 |
+| ss_125C | 1394.0 | 1201.8 | 1394.0 |
+| ff_n40C | 1285.5 | 1011.1 | 1285.5 |
+| ff_125C | 853.3 | 863.6 | 863.6 |
+| sf_n40C | 1470.9 | 1439.1 | 1470.9 |
+| sf_125C | 939.5 | 1282.8 | 1282.8 |
+| fs_n40C | 1834.7 | 1214.3 | 1834.7 |
+| fs_125C | 1243.7 | 811.5 | 1243.7 |
+
+The longest is 3.6 ns at ss_n40C. The boundary gate's input and run on `fb` slow the latch, and on the tile with the tap gate the same command gave 0.66 to 2.12 ns, the longest also at ss_n40C. A side's time grows as its input delay nears the decision point, which the bracket leaves anywhere inside it, so we take the larger side.
+
+- The print step is 0.1 ps. On the tile with the tap gate at tt, steps of 1 and 0.5 ps agreed with each other but lay 20 to 25 ps from 0.05 ps, and 0.1 ps came within 1.5 ps of it at half the CPU time.
+- On that tile at tt, each side's input delay run once more as a plain transient at 0.05 ps, read by hand from its printed `meas` lines, gave 907.3 and 921.9 ps against the command's 905.8 and 923.0 ps.
+
+The regeneration, not the encoder, sets when a code near a transition is valid. At code 31 the boundary stage's `f31` rises two stop stages before `done`, so at ss_n40C its stage settles about 3.3 ns after `done`, against the encoder's 0.75 ns there. W min and the `codes` bench's read time take the later of the two.
 
 ## Codes and energy
 
 `make encoder` runs `bin/apart-time-sizer encoder --workers 5` on the extracted `tdc_encoder` behind 32 extracted `nand3` boundary gates at every corner, and writes `runs/encoder.md`, `runs/encoder.csv` and `runs/encoder_share.csv`.
 
-- The line's nodes are sources with the solved pair's stage delays at each corner from `build/sizes.tcl`. The tile with the boundary gate has no positive LSB at six corners, so the bench keeps the solver's delays from the tiles with the tap gate.
+- The line's nodes are sources with the solved pair's stage delays at each corner from `build/sizes.tcl`. The tile with the boundary gate has no positive LSB at seven corners, so the bench keeps the solver's delays from the tiles with the tap gate.
 - At code k the stop reaches `f<k>` 2 LSB after the start reached `s<k>`. On the chain of the study at tt, `f16` rose 39.3 ps after `s16` at code 16. Each `fb` falls 0.34 of a slow stage after the `s` that follows it, as `fb1` fell 52 ps after `s2` on the extracted pair tile at tt.
 - The share is the cell's and gates' own energy over the 33 codes plus the loads their inputs add to the line. The loads come from the node capacitances of the pair tile and of the same tile drawn without its boundary gates (`..._bare`), at every corner, for 33 stop-line `f` nodes and 16 start-line `s` and `fb` nodes a conversion.
 
-@SHARES@
+| corner | cell and gates (pJ) | line loads (pJ) | share (pJ) | valid after done (ps) |
+| --- | --- | --- | --- | --- |
+| tt_27C | 0.235 | 0.626 | 0.861 | 560.9 |
+| tt_n40C | 0.227 | 0.627 | 0.855 | 552.1 |
+| tt_125C | 0.248 | 0.628 | 0.876 | 566.0 |
+| ss_n40C | 0.228 | 0.626 | 0.855 | 747.2 |
+| ss_125C | 0.247 | 0.625 | 0.871 | 787.3 |
+| ff_n40C | 0.227 | 0.629 | 0.856 | 413.1 |
+| ff_125C | 0.251 | 0.631 | 0.882 | 424.6 |
+| sf_n40C | 0.226 | 0.627 | 0.853 | 574.0 |
+| sf_125C | 0.246 | 0.625 | 0.871 | 542.9 |
+| fs_n40C | 0.230 | 0.628 | 0.858 | 577.1 |
+| fs_125C | 0.252 | 0.632 | 0.884 | 619.1 |
 
 All 33 codes read right at all eleven corners, no boundary line fell beyond the one of its code, and no code bit rose or fell more than once in a cycle. The share is 0.85 to 0.88 pJ against 0.30 pJ, the most at fs_125C. It is a listed miss in `tests/test_encoder.py` and stays in the energy row of `signoff/pending`.
 
@@ -47,7 +78,7 @@ The gates add 2.69 fF to `s`, 2.68 fF to `fb` and 3.25 fF to `f` at tt. The stop
 
 ### Checks of the figures
 
-- C V². A separate run of code 21 at tt probes every net of the encoder and the gates and sums the nets that toggle once each way. @CV2@
+- C V². A separate run of code 21 at tt probes every net of the encoder and the gates and sums the nets that toggle once each way. Its 58 such nets carry 85.7 fF, and C V² of 277.8 fJ stands against the 258.6 fJ measured at that code, a ratio of 0.931 inside the 20 % we allow. The stack nodes of gates 22 to 31, above the boundary, do not cross half the supply once each way and are left out.
 - Line loads against a chain. `bin/apart-time-sizer energy --workers 1 --output build/energy/pair.md` and `bin/apart-time-sizer energy --bare yes --workers 1 --output build/energy/bare.md` run whole cycles of each line on chains of eleven pair tiles with and without boundary gates at tt.
 
 | line | chain with gates (fJ a stage) | chain without (fJ a stage) | difference (fJ) | C V² of the added loads (fJ) | ratio |

@@ -75,6 +75,8 @@ The runs are 0.30 um wide and their columns 0.33 um, the width of a via2's metal
 
 `layout/tile.tcl` runs in Magic. With no arguments it abuts the default leaves (`keeper_pulldown_1`, `fast_buffer_1`, `isolation_inverter_1`, `regeneration_latch`, `freeze_buffer_1` and `nand3`) into `tdc_stage` and places three such rows into `tdc_stage3`. With `TILE` set it builds that three-stage tile from the leaves that `layout/pairs` gives it. `make pairs` builds every tile in that file, and `make layout` builds the leaves, the default tiles and the pairs. Each tile of `layout/pairs` characterises one leaf variant, and all its other leaves are those of `tdc_stage3`. Slow-line variants meet `fast_buffer_1`, and fast-line variants meet `freeze_buffer_1`. The tiles under the file's solved pair candidates are the exception, since each holds a slow and a fast variant together. The tiler labels `s<i>`, `f<i>` and `hb<i>` in the top cell, draws the `weak` wire and the boundary gate's three runs of each row, and writes `.mag`, GDS and the tile schematic from the leaf order it places.
 
+A `TILE` named after a tile of `layout/pairs` with `_bare` appended is that tile without its boundary gates and their runs, and without the `hb` ports. The Makefile's `BARE_TILES` draws one for the nearest pair, `tdc_stage3_pair_2_long_footer_0p60_fast_1_long_bare`, whose node capacitances the encoder run takes as the line without the encoder's loads.
+
 ## Results
 
 The figures below come from one run of `signoff run signoff/tdc.toml` on the release before the long footers and longer input devices. DRC, LVS and extraction passed on all 48 cells then, and the run ended in SIGNOFF OPEN with only the specification rows of `signoff/pending` open. The added leaves and tiles were then taken through `signoff run signoff/tdc.toml --only drc,lvs,pex`, which passes on all 69 cells with the third pair tile, and their areas come from that run. The boundary gate and the tiles that hold it come from `signoff run signoff/tdc.toml --only drc,lvs,pex` on this release, which passes on all 79 cells.
