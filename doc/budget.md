@@ -1,6 +1,6 @@
 # Budget from the extracted stage tile
 
-The TDC line is 32 copies of one stage. This note gives the node capacitances of that stage and the simulation cost of one conversion, both from the extracted three-stage tile `tdc_stage3` in `build/extracted/tdc_stage3.spice`. This is a flat Magic extraction of the tile layout with wiring capacitance only, and `build/netlist/tdc_stage3.spice` is its schematic. It holds 60 devices, 20 a stage, with the present leaves `freeze_buffer_1` and `fast_buffer_1` on the two lines. The capacitances and the stage delays are taken on the middle stage of a tile, stage 1, so that its inputs come from a real stage 0 and its outputs drive a real stage 2. The cost is taken on a line of 11 tiles, 33 stages in all.
+The TDC line is 32 copies of one stage. This note gives the node capacitances of that stage and the simulation cost of one conversion, both from the extracted three-stage tile `tdc_stage3` in `build/extracted/tdc_stage3.spice`. This is a flat Magic extraction of the tile layout with wiring capacitance only, and `build/netlist/tdc_stage3.spice` is its schematic. It holds 66 devices, 22 a stage, with the present leaves `freeze_buffer_1` and `fast_buffer_1` on the two lines. The capacitances and the stage delays are taken on the middle stage of a tile, stage 1, so that its inputs come from a real stage 0 and its outputs drive a real stage 2. The cost is taken on a line of 11 tiles, 33 stages in all.
 
 ## How it runs
 
@@ -14,11 +14,11 @@ At rest `s0` and `f0` are both low. The start-line nodes `s2` and `sm1` take the
 
 | node | wiring (fF) | total, node low (fF) | total, node high (fF) | mean (fF) |
 | --- | --- | --- | --- | --- |
-| `s2` | 3.56 | 7.30 | 7.58 | 7.44 |
-| `sm1` | 2.60 | 5.86 | 5.26 | 5.56 |
-| `f2` | 3.32 | 7.08 | 7.07 | 7.08 |
+| `s2` | 4.46 | 8.20 | 8.47 | 8.34 |
+| `sm1` | 2.72 | 5.98 | 5.38 | 5.68 |
+| `f2` | 5.65 | 10.34 | 9.94 | 10.14 |
 | `xfast1_fm` | 1.07 | 3.52 | 3.62 | 3.57 |
-| `fz1` | 2.20 | 3.90 | 3.92 | 3.91 |
+| `fz1` | 2.34 | 4.05 | 4.06 | 4.06 |
 
 ## Cross-check
 
@@ -32,68 +32,68 @@ We compare the AC mean of `f2` with a hand calculation from the device sizes in 
 
 | `f2` term | fF |
 | --- | --- |
-| wiring | 3.32 |
-| gate | 3.12 |
-| overlap | 0.94 |
+| wiring | 5.65 |
+| gate | 4.16 |
+| overlap | 1.20 |
 | junction | 0.82 |
-| total | 8.20 |
+| total | 11.83 |
 
-Against the AC mean of 7.08 fF the hand figure is +16%, inside the 30% that the check allows. A factor of 2 either way fails it.
+Against the AC mean of 10.14 fF the hand figure is +17%, inside the 30% that the check allows. A factor of 2 either way fails it.
 
 ## Transient at ss_125C
 
-The deck chains 11 instances of the tile into a 33-stage line of 660 devices. Tile k takes `s(3k)` and `f(3k)` and drives `s(3k+3)` and `f(3k+3)`, so the line runs from `s0` and `f0` to `s33` and `f33` with the outputs `qb0` to `qb32`. Two ideal pulses with 20 ps edges drive the line, the start at `s0` at 100 ps and the stop at `f0` at 800 ps.
+The deck chains 11 instances of the tile into a 33-stage line of 726 devices. Tile k takes `s(3k)` and `f(3k)` and drives `s(3k+3)` and `f(3k+3)`, so the line runs from `s0` and `f0` to `s33` and `f33` with the outputs `hb0` to `hb32`. Two ideal pulses with 20 ps edges drive the line, the start at `s0` at 100 ps and the stop at `f0` at 800 ps.
 
-The start edge leaves `s3` 310 ps before the stop reaches `f2`, so the start passes stage 1 before the stop can freeze it. The faster stop then gains on the start and freezes the start line where it overtakes it. At the end of the run 8 of the nodes `s1` to `s33` are above half the supply, so the conversion gave code 8. This is one real conversion with a frozen stage, not a full-scale one. The check fails a run whose code is 0 or 33, since an empty or full line is not a conversion.
+The start edge leaves `s3` 329 ps before the stop reaches `f2`, so the start passes stage 1 before the stop can freeze it. The faster stop then gains on the start and freezes the start line where it overtakes it. At the end of the run 9 of the nodes `s1` to `s33` are above half the supply, so the conversion gave code 9. This is one real conversion with a frozen stage, not a full-scale one. The check fails a run whose code is 0 or 33, since an empty or full line is not a conversion.
 
-The run lasts 6.50 ns, and `f33` rises 960 ps before it ends. The check fails a run in which `f33` does not rise. The print step is 5 ps. Both delays run from 0.9 V on the stage input to 0.9 V on its output, on rising edges.
+The run lasts 8.00 ns, and `f33` rises 1384 ps before it ends. The check fails a run in which `f33` does not rise. The print step is 5 ps. Both delays run from 0.9 V on the stage input to 0.9 V on its output, on rising edges.
 
 | figure | value |
 | --- | --- |
-| slow delay, `s1` to `s2` | 229.6 ps |
-| fast delay, `f1` to `f2` | 146.9 ps |
-| code | 8 of 33 |
-| transient CPU time, median of 3 runs | 16.89 s |
-| transient CPU time, lowest and highest run | 16.46 s and 19.48 s |
-| model load, median of 3 runs | 6.05 s |
+| slow delay, `s1` to `s2` | 243.8 ps |
+| fast delay, `f1` to `f2` | 180.4 ps |
+| code | 9 of 33 |
+| transient CPU time, median of 3 runs | 11.38 s |
+| transient CPU time, lowest and highest run | 10.14 s and 14.17 s |
+| model load, median of 3 runs | 3.84 s |
 
 The transient CPU time is the `Transient analysis time` line and the model load the `Netlist loading time` line that `rusage all` prints after the run. The runs below also give the subcircuit expansion and netlist parsing lines, their sum with the other two, and the CPU time that the operating system reports for the whole ngspice process.
 
 | run | transient (s) | load (s) | expansion (s) | parsing (s) | sum (s) | process (s) |
 | --- | --- | --- | --- | --- | --- | --- |
-| 1 | 16.459 | 7.18 | 10.78 | 4.54 | 38.96 | 34.92 |
-| 2 | 19.483 | 6.05 | 11.25 | 4.68 | 41.47 | 37.26 |
-| 3 | 16.890 | 5.99 | 11.58 | 4.95 | 39.41 | 34.88 |
+| 1 | 10.136 | 3.84 | 5.91 | 1.93 | 21.82 | 20.17 |
+| 2 | 11.385 | 3.76 | 6.54 | 2.11 | 23.79 | 22.15 |
+| 3 | 14.174 | 4.13 | 5.94 | 2.12 | 26.37 | 24.58 |
 
 ## Cost of one conversion
 
-The core is 32 stages like those of the tile and the encoder `tdc_encoder` of 164 devices from its schematic in `cells/`, 804 devices in all. We scale the transient CPU time of the line by the device ratio, core to line, and so assume that CPU time scales with device count. Device evaluation is most of the work at each time point. A conversion window is 34 fast stages at ss_125C, 5.00 ns. The run of 6.50 ns covers the window, so we take its CPU time as that of one conversion with no time ratio. Any time the run holds beyond the window makes the figure err high.
+The core is 32 stages like those of the tile and the encoder `tdc_encoder` of 216 devices from its schematic in `cells/`, 920 devices in all. We scale the transient CPU time of the line by the device ratio, core to line, and so assume that CPU time scales with device count. Device evaluation is most of the work at each time point. A conversion window is 34 fast stages at ss_125C, 6.13 ns. The run of 8.00 ns covers the window, so we take its CPU time as that of one conversion with no time ratio. Any time the run holds beyond the window makes the figure err high.
 
 | figure | value |
 | --- | --- |
-| device ratio, core to line | 1.218 |
-| CPU time of one conversion | 20.6 s |
-| CPU time of one ngspice start on the core | 25.5 s |
+| device ratio, core to line | 1.267 |
+| CPU time of one conversion | 14.4 s |
+| CPU time of one ngspice start on the core | 14.0 s |
 
 A start is the model load plus the subcircuit expansion and netlist parsing, the last two scaled by the device ratio. A run pays it once, however many conversions it steps through.
 
 ## CI budget
 
-We price the benches of the architecture's CI estimate with the measured figures. Each bench keeps the estimate's cost of a run relative to its 15 s conversion, now 20.6 s, and pays one start for each corner, each mismatch sample and each density worker. The line bench counts its 40 mismatch samples at tt with its 11 corners, and we count 8 density workers, one for each core of an eight-core machine. Every run is priced at the ss_125C cost, the corner at which the architecture asks for this measurement.
+We price the benches of the architecture's CI estimate with the measured figures. Each bench keeps the estimate's cost of a run relative to its 15 s conversion, now 14.4 s, and pays one start for each corner, each mismatch sample and each density worker. The line bench counts its 40 mismatch samples at tt with its 11 corners, and we count 8 density workers, one for each core of an eight-core machine. Every run is priced at the ss_125C cost, the corner at which the architecture asks for this measurement.
 
 | bench | runs per corner | corners | CPU s a run | ngspice starts | CPU-minutes |
 | --- | --- | --- | --- | --- | --- |
-| line | 1 | 51 | 27.4 | 51 | 45.0 |
-| codes | 20 | 11 | 11.0 | 11 | 44.9 |
-| density | 270 | 1 | 11.0 | 8 | 52.8 |
-| energy | 2 | 11 | 34.3 | 11 | 17.2 |
-| jitter | 1 | 11 | 123.4 | 11 | 27.3 |
-| kickback and reset | 1 | 11 | 82.3 | 22 | 24.4 |
-| equal-fingers fault (line) | 1 | 11 | 27.4 | 11 | 9.7 |
-| TG-open fault (codes) | 20 | 11 | 11.0 | 11 | 44.9 |
-| total | | | | 136 | 266.2 |
+| line | 1 | 51 | 19.2 | 51 | 28.3 |
+| codes | 20 | 11 | 7.7 | 11 | 30.8 |
+| density | 270 | 1 | 7.7 | 8 | 36.5 |
+| energy | 2 | 11 | 24.0 | 11 | 11.4 |
+| jitter | 1 | 11 | 86.6 | 11 | 18.4 |
+| kickback and reset | 1 | 11 | 57.7 | 22 | 15.7 |
+| equal-fingers fault (line) | 1 | 11 | 19.2 | 11 | 6.1 |
+| TG-open fault (codes) | 20 | 11 | 7.7 | 11 | 30.8 |
+| total | | | | 136 | 178.0 |
 
-Against the 120 CPU-minute budget the benches need 266. The budget does not close. It is 146 CPU-minutes over. At the estimate's own run costs and without starts the same lines come to 152. Priced with the figures of each of the 3 runs in place of the medians, the benches need from 261.8 to 298.2 CPU-minutes, so the budget fails on every run. The no-isolation fault runs the isolation rule and the min-worst-corner fault runs the tool's tests. Neither simulates, and neither is priced. All CPU times are from this machine, and a CI machine may be slower.
+Against the 120 CPU-minute budget the benches need 178. The budget does not close. It is 58 CPU-minutes over. At the estimate's own run costs and without starts the same lines come to 152. Priced with the figures of each of the 3 runs in place of the medians, the benches need from 161.4 to 214.5 CPU-minutes, so the budget fails on every run. The no-isolation fault runs the isolation rule and the min-worst-corner fault runs the tool's tests. Neither simulates, and neither is priced. All CPU times are from this machine, and a CI machine may be slower.
 
 ## Hosts
 
@@ -103,9 +103,9 @@ We name a host's speed by the median transient CPU time of the ss_125C runs abov
 | --- | --- |
 | 2.24 | make budget on the first cells' tile (the budget note of commit dac08e5) |
 | 20.68 | make budget on the redrawn tile (the budget note of commit a40de92) |
-| 16.89 | this run |
+| 11.38 | this run |
 
-The slowest host seen took 20.68 s, 1.2 times this one. Priced there, the benches above need 326 CPU-minutes against the 120.
+The slowest host seen took 20.68 s, 1.8 times this one. Priced there, the benches above need 323 CPU-minutes against the 120.
 
 ## Characterisation
 
