@@ -17,13 +17,14 @@ def tile_ports():
 
 
 # Problems of the tile instances in a deck: a node count other than the
-# tile's, or vss off ground. The nodes deck takes its ports from the
-# extracted tile through the tool's @PORTS@ fill.
+# tile's, or vss off ground. The nodes and energy decks take their ports from
+# the extracted tile through the tool's @PORTS@ and @LINE@ fills, which the
+# tool's own tests cover.
 def instance_errors(text, ports):
     errors = []
     instances = [line.split() for line in text.splitlines() if line.startswith("Xtile")]
     if not instances:
-        return ["no tile instance"]
+        return [] if "@LINE@" in text.splitlines() else ["no tile instance"]
     for words in instances:
         nodes = words[1:-1]
         if nodes == ["@PORTS@"]:

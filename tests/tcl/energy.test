@@ -147,6 +147,15 @@ exit 3}]
             [string match "*does not define the subcircuit other" $message]
     } -result {{f0 s0 s1 f1 vdd 0} 1 1}
 
+    test energy-2.9 {the chain places eleven tiles on the nets of their stages, with or without hb ports} -body {
+        set folder [apart_test::folder chain_ports]
+        set gated [makeFile ".subckt tile_x s0 f0 s1 f1 s2 f2 s3 f3 hb0 hb1 hb2 vdd vss\n.ends" tile_x.spice $folder]
+        set bare [makeFile ".subckt tile_bare f0 s0 s1 f1 s2 f2 s3 f3 vdd vss\n.ends" tile_bare.spice $folder]
+        set lines [split [apart::energy::chain_instances $gated tile_x] \n]
+        list [llength $lines] [lindex $lines 0] [lindex $lines 10] \
+            [lindex [split [apart::energy::chain_instances $bare tile_bare] \n] 10]
+    } -result {11 {Xtile0 s0 f0 s1 f1 s2 f2 s3 f3 hb0 hb1 hb2 vdd 0 tile_x} {Xtile10 s30 f30 s31 f31 s32 f32 s33 f33 hb30 hb31 hb32 vdd 0 tile_x} {Xtile10 f30 s30 s31 f31 s32 f32 s33 f33 vdd 0 tile_bare}}
+
     test energy-2.8 {a node table written before the latch's fb became a port reads the keeper node as fb1} -body {
         set path [makeFile "# written by hand\ntile,corner,line,node,rest_ff,passed_ff,node_ff\nt,tt_27C,slow,xlatch1_fb,1.8,6.6,4.2\nt,tt_27C,slow,s2,8.2,9.5,8.9" \
             former.nodes.csv [apart_test::folder former_nodes]]
