@@ -16,7 +16,7 @@ We compared the candidate boundary gates at tt before drawing one, with `bin/apa
 | b1 | `NAND(s<k>, fb<k>, f<k+1>)` | 19.79 | 0.560 | 0.203 | 0.357 | 706 |
 | gated-tap tree | the first encoder | 18.56 | 0.650 | 0.283 | 0.368 | 809 |
 
-Every candidate read every code right, and none raised a boundary line beyond the one of its code in this run. A first run at another input offset saw three such glitches on b0 and none on b1. The gated-tap tree's low bits rose and fell back 12 times.
+Every candidate read every code right, and none raised a boundary line beyond the one of its code in this run. An earlier run of the same command with the input delays 2.8 LSB later, whose report was never written because its bare line missed a code, saw three such glitches on b0 and none on b1. The gated-tap tree's low bits rose and fell back 12 times.
 
 - The NOR form puts two inputs on the start line, one of them a wire from the row below, and slows the start stage by 14 ps while the stop line keeps its speed. The LSB nearly doubles, and its line loads cost the most. At g = 1 the `fz` wire from the row above and a second end stage add 0.4 pJ.
 - The NAND form loads both lines alike and keeps the LSB. b0 and b1 cost the same within 0.003 pJ. At g = 1 the stop input is the stage's own output `f<k+1>`, so every input is still in the gate's own row, and each gate opens one stop stage later, after its stage's feedback has settled.
