@@ -11,7 +11,7 @@ regeneration time of the middle stage of one extracted three-stage tile, frozen 
 Vsupply vdd 0 {vdd}
 Vstart s0 0 dc 0 pulse(0 {vdd} @LAUNCH@ 20p 20p 100n 200n)
 Vstop f0 0 dc 0 pulse(0 {vdd} @LAUNCH@ 20p 20p 100n 200n)
-Xtile s0 f0 s1 f1 s2 f2 s3 f3 hb0 hb1 hb2 vdd 0 @CELL@
+Xtile @PORTS@ @CELL@
 
 .control
 set num_threads=1

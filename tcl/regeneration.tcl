@@ -26,8 +26,8 @@ namespace eval apart::regeneration {
     # s2 is settled once within a tenth of the supply of its rail.
     variable band 0.1
 
-    # the tile's ports in the order the bench connects them
-    variable ports {s0 f0 s1 f1 s2 f2 s3 f3 hb0 hb1 hb2 vdd vss}
+    # tile ports that the bench drives or probes
+    variable probed {s0 f0 s1 f1 s2 vdd vss}
 
     # results of a run, and of each side of its bracket
     variable names {low_end_v high_end_v steps bracket_low_ps bracket_high_ps}
@@ -35,19 +35,18 @@ namespace eval apart::regeneration {
 }
 
 # BENCH
-# The bench places the tile by port order, so a tile whose ports differ
-# stops the command before a run.
+# The bench places the tile by its ports' names, as the nodes deck does, so
+# a tile without a net that the bench drives or probes stops the command
+# before a run. Returns the deck's nets for the tile's ports.
 proc apart::regeneration::check_ports {netlist cell} {
-    variable ports
-    set subckts [apart::encoder::read_netlist $netlist]
-    set name [string tolower $cell]
-    if {![dict exists $subckts $name]} {
-        error "$netlist does not define the subcircuit $cell"
+    variable probed
+    set ports [apart::energy::tile_ports $netlist [string tolower $cell]]
+    foreach net $probed {
+        if {[expr {$net eq "vss" ? 0 : $net}] ni $ports} {
+            error "$netlist: $cell has no port $net, which the bench drives or probes"
+        }
     }
-    set found [dict get $subckts $name ports]
-    if {$found ne $ports} {
-        error "$netlist: the ports of $cell are '$found', not the bench's '$ports'"
-    }
+    return $ports
 }
 
 proc apart::regeneration::seconds {ps} {
@@ -65,10 +64,10 @@ proc apart::regeneration::run {tile netlist corner lsb_ps step folder} {
     variable run_ps
     variable band
     set vdd [dict get $corner vdd]
-    check_ports $netlist $tile
     set fills [dict create \
         @HEADER@ [apart::corners::header $corner] \
         @NETLIST@ $netlist \
+        @PORTS@ [join [check_ports $netlist $tile]] \
         @CELL@ $tile \
         @LAUNCH@ [seconds $launch_ps] \
         @RUN@ [seconds $run_ps] \

@@ -187,16 +187,21 @@ R1 s0 vss 1k
 .ends
 } tile.spice [apart_test::folder bench]]
 
-    test regeneration-5.1 {a tile with the bench's ports passes} -body {
+    test regeneration-5.1 {a tile with the bench's nets gives its ports, vss on ground} -body {
         variable netlist
         apart::regeneration::check_ports $netlist tile_under_test
-    } -result {}
+    } -result {s0 f0 s1 f1 s2 f2 s3 f3 hb0 hb1 hb2 vdd 0}
 
-    test regeneration-5.2 {a tile whose ports differ from the bench's fails} -body {
-        set path [makeFile ".subckt gated s0 f0 s1 f1 s2 f2 s3 f3 q0 q1 q2 vdd vss\n.ends\n" gated.spice [apart_test::folder gated]]
+    test regeneration-5.2 {a tile without the probed s2 fails} -body {
+        set path [makeFile ".subckt gated s0 f0 s1 f1 s3 f3 vdd vss\n.ends\n" gated.spice [apart_test::folder gated]]
         apart::regeneration::check_ports $path gated
     } -returnCodes error -match glob \
-        -result {*gated.spice: the ports of gated are 's0 f0 s1 f1 s2 f2 s3 f3 q0 q1 q2 vdd vss', not the bench's 's0 f0 s1 f1 s2 f2 s3 f3 hb0 hb1 hb2 vdd vss'}
+        -result {*gated.spice: gated has no port s2, which the bench drives or probes}
+
+    test regeneration-5.5 {a tile without its own hb ports is placed by name} -body {
+        set path [makeFile ".subckt bare f0 s0 s1 f1 s2 f2 s3 f3 vdd vss\n.ends\n" bare.spice [apart_test::folder bare]]
+        apart::regeneration::check_ports $path bare
+    } -result {f0 s0 s1 f1 s2 f2 s3 f3 vdd 0}
 
     test regeneration-5.3 {a netlist without the tile fails} -body {
         variable netlist
