@@ -15,7 +15,8 @@ commands:
                  --input runs/stage  --output runs/stage/model.json
   solve          the pair of slow and fast variants inside every limit
                  --model runs/stage/model.json  --mismatch runs/stage/mismatch.csv
-                 --nodes runs/stage/nodes.csv  --pairs layout/pairs
+                 --nodes runs/stage/nodes.csv  --share runs/encoder_share.csv
+                 --ratio runs/energy_ratio.csv  --pairs layout/pairs
                  --output build/sizes.tcl  --report runs/solve.md
   energy         whole-cycle energy of a chain of the solved pair's tiles
                  against the prediction from node capacitances
