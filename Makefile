@@ -16,7 +16,10 @@ BARE_VIEWS = $(BARE_TILES:%=build/layout/%.mag)
 # MAIN JOB
 # The stage pair from the characterisation, which runs again only when one of
 # its inputs changed. The inputs are compared by content, since a checkout
-# gives every file a new time.
+# gives every file a new time. The solver also takes the boundary gates' line
+# loads from runs/encoder_share.csv and the chain's energy ratio from
+# runs/energy_ratio.csv, which the encoder and energy runs wrote for an earlier
+# pair, and stops when either lacks a corner.
 sizes: stage-data
 	bin/apart-time-sizer fit
 	bin/apart-time-sizer solve

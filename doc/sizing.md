@@ -10,18 +10,38 @@ A worst residual above 3 % of the delay stops the fit with an error that names t
 
 ## Solver
 
-`solve` reads the model, the mismatch table, the node table and the locked limits. Each slow variant comes from its own tile, whose stop line is `fast_buffer_1`, and each fast variant from the tile whose start line is `freeze_buffer_1`. Pairs keep the default isolation inverter and keeper pull-down. For every pair it predicts the following.
+`solve` reads the model, the mismatch table, the node table, the loads that the encoder's boundary gates add to the lines (`runs/encoder_share.csv`, from `apart-time-sizer encoder`), the measured energy ratio of a chain (`runs/energy_ratio.csv`, from `apart-time-sizer energy`) and the locked limits. The options `--nodes`, `--share` and `--ratio` name other tables. Each slow variant comes from its own tile, whose stop line is `fast_buffer_1`, and each fast variant from the tile whose start line is `freeze_buffer_1`. Pairs keep the default isolation inverter and keeper pull-down. For every pair it predicts the following.
 
 | figure | how |
 | --- | --- |
 | LSB at every corner | the slow variant's rising delay less the fast variant's, both from the model with no extra load |
-| worst corner | the corner whose LSB lies furthest outside 6 to 30 ps, or nearest to its edge when all lie inside, picked by one procedure |
-| energy per conversion | C V² at tt over uniform input delays, 32 stages of the stop line and half of them of the start line, from `runs/stage/nodes.csv` |
+| worst LSB corner | the corner whose LSB lies furthest outside 6 to 30 ps, or nearest to its edge when all lie inside |
+| race margin at every corner | the fast variant's falling stage plus the LSB, less the slow variant's reset, which is its falling start stage measured with the stop high, all from the model with no extra load |
+| worst race corner | the corner of the smallest margin |
+| energy per conversion at every corner | ratio × V² × (32 C_stop + 16 C_start), with that corner's node capacitances, each less the load of its boundary-gate input, and that corner's measured-to-C V² ratio of the chain's whole conversions |
+| worst-energy corner | the corner of the largest energy |
 | stage-LSB sigma | the slow variant's and the fast variant's sigmas of the mismatch table, added in quadrature, and divided by the LSB at tt |
 
-Each node of the energy sum comes from the tile of the variant that sets it. `sm1`, `s2` and the keeper node belong to the start line's variant, `xfast1_fm` and `f2` to the stop line's. `fz1` is a stop-line node but carries the footers' gates, so it too comes from the start line's tile. `qb1` is not in the sum. The tap gate holds it high while the line fills, and its charge, paid once `en` rises, is the encoder's (the encoder note).
+One procedure picks all three worst corners, with the negative margin as the race's violation and the excess over the bound as the energy's. The race margin must hold at every corner, because stage k gets its footer back when `f<k>` falls, and a start line that resets more slowly than that lets the frozen stage run on (rows R21 and R25 of the review table).
 
-A pair is inside the limits when its tt LSB lies in the `lsb_typ` window, its worst corner in the `lsb` window, its energy at or under the `energy` row and its sigma at or under 0.3 LSB. The windows and the energy bound are read from the locked limits. Pairs inside rank by their tt LSB's distance from 15 ps, then by the worst corner's margin. Pairs outside rank behind them by their largest excess over a bound, as a share of that bound. The solver writes the first pair to `build/sizes.tcl` and all of them to `runs/solve.md`. When no pair is inside, it still writes the nearest pair, marked `within no`, and stops with an error that lists the rows and corners blocking every pair.
+Each node of the energy sum comes from the tile of the variant that sets it. `sm1`, `s2` and the keeper node `fb1` form the start line and belong to its variant, `xfast1_fm` and `f2` belong to the stop line's. `fz1` is a stop-line node but carries the footers' gates, so it too comes from the start line's tile. The boundary gates' inputs on `s2`, `fb1` and `f2` are part of the node table's capacitances, and their loads at each corner, the `added_s_ff`, `added_fb_ff` and `added_f_ff` columns of the encoder run, are taken off, since they count in the encoder's share. The ratio covers what C V² misses, the short-circuit current, the reset fight and leakage (row R20 of the review table). A ratio that differs from its row's measured over predicted energy by more than 1 % is taken as a garbled table.
+
+The energy row bounds the whole core, so the lines get what the other parts leave.
+
+| part | share (pJ) |
+| --- | --- |
+| whole core, the `energy` row | 3.00 |
+| encoder with the line loads of its gates | 0.30 |
+| input buffers and end stages | 0.15 |
+| the two lines | 2.55 |
+
+A pair is inside the limits when its tt LSB lies in the `lsb_typ` window, its worst LSB corner in the `lsb` window, its race margin is at least zero at every corner, its energy at the worst-energy corner is at or under the lines' share and its sigma at or under 0.3 LSB. The windows and the energy row are read from the locked limits. Pairs inside rank by their tt LSB's distance from 15 ps, then by the worst LSB corner's margin. Pairs outside rank behind them by their largest excess over a bound, as a share of that bound. A lost race has no bound to take a share of, so its excess is the shortfall over the fast line's falling stage at that corner, and a margin of -10 ps against a 100 ps fall counts as 10 %.
+
+The solver writes the first pair to `build/sizes.tcl`, with its worst-energy corner, its worst race corner and that margin, and every pair to `runs/solve.md` with the same figures. When a pair is inside, it prints that pair with its LSB, race margin and energy at every corner. While none is, it prints the three nearest pairs, each with the rows that block it (row, corner, figure and bound), and one line that counts the rest. It then still writes the nearest pair, marked `within no`, and exits with an error.
+
+A slow variant without a `reset` edge in the model stops the solver with an error that names the variant, its tile and the corner. A corner missing from the node table, the encoder's table or the ratio table stops it with an error that names the table and the corner. The committed tables stop it at the first of these. `runs/stage/model.json` holds no `reset` edge yet, `runs/stage/nodes.csv` holds tt only and `runs/energy_ratio.csv` is not written, so the pytest checks of the solved pair are listed as expected failures until the three exist. The figures of the next section come from the solver before the race and the corner energy.
+
+The tcltests `solve-6` to `solve-9` of `tclsh tests/tcl/all.tcl` put the race and the energy just past and just inside their bounds, give unequal margins and energies in both orders, and leave a corner out of each table. Their hand check is a pair with 14 fF on the stop line and 12.5 fF on the start line at 1.8 V. That is 648 fF of switched capacitance, 2.100 pJ by C V², and 2.309 pJ with the ratio 1.10, which the command prints to the digit.
 
 The solver also predicts the equal-fingers fault. It gives the fast buffer the chosen start line's finger count in the chosen fast unit and names the rows whose window that LSB leaves by more than the 1.5 ps model error.
 
