@@ -78,7 +78,9 @@ For the nearest pair the fault puts `fast_buffer_2_long` on the stop line. The m
 The three-stage tile `tdc_stage3_pair_2_long_footer_0p60_fast_1_long` holds the nearest pair, so that both predictions meet in one tile.
 
 - The characterisation simulates that tile at every corner like every tile of `layout/pairs`, and `bin/apart-time-sizer predict` compares its rows with the prediction in `runs/prediction.md`. A separate run of the same deck gave the same delays to the printed digit, so the command reads the tables and does not simulate again. Every delay lands within 0.6 % of its prediction and the LSB 0.37 to 0.76 ps above it, so no corner misses the 10 % or the 1.5 ps bound. The stop line runs slightly faster beside the long-forward start line than beside `freeze_buffer_1`, which is finding M6 of the review table.
-- The 24 mismatch seeds of a chain of eleven of these tiles give a stage-LSB sigma of 5.65 ps against the predicted 5.90 ps.
+- The command also judges the reset race of review rows R21 and R25 at every corner. It reads the start line's reset, measured with the stop high, and the stop line's fall from the same tables at no extra load, and a corner where the fall plus the simulated LSB comes short of the reset is a miss. Where the sizes give the solver's race margin, at every corner or at its tightest, the note shows it beside the measured one. A table without the reset row stops the command with an error that names the tile and the corner. The present tables hold no reset rows, so `bin/apart-time-sizer predict` stops at `tt_27C` and `runs/prediction.md` is still the run before the race.
+- The 24 mismatch seeds of a chain of eleven of these tiles give a stage-LSB sigma of 5.65 ps against the predicted 5.90 ps. The command takes the stage delays from the tile's own arrivals file, pooled as the characterisation pools them, and walks each seed's INL as the running sum of its stage LSBs over its own mean stage LSB, less one. That mean is the slope of the line through the seed's first and last transition, so the walk is endpoint-fitted. The note gives the worst seed and how many seeds stay within the 3 LSB of the inl_mc row, and a seed whose mean stage LSB is at or below zero stops the command, since its INL is undefined.
+- We ran that step alone, `apart::predict::tile_arrivals`, on the pair tile's arrivals. In `runs/stage`, with the tap gate, the worst seed is seed 16 at 2.16 LSB and every seed stays within 3 LSB. In `runs/pair`, with the boundary gate, the step stops at seed 1, whose mean stage LSB is -0.06 ps.
 - `bin/apart-time-sizer energy` ran a whole cycle of each line on that chain at tt and wrote `runs/energy.md`. The start line takes 59.5 fJ a stage against 64.6 fJ predicted and the stop line 64.5 against 58.8 fJ, so a conversion costs 3.02 pJ against the predicted 2.92 pJ, within the 15 % bound but above the energy row (finding M7). With the tap inverter the start line took 64.2 fJ a stage and the conversion 3.09 pJ.
 
 ## Checks of the tool
