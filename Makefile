@@ -7,8 +7,9 @@ LEAF_VIEWS = $(LEAVES:%=build/layout/leaf/%.mag)
 TILES = build/layout/tdc_stage.mag build/layout/tdc_stage3.mag
 PAIRS := $(shell awk '$$1 !~ /^\#/ && NF {print $$1}' layout/pairs)
 PAIR_VIEWS = $(PAIRS:%=build/layout/%.mag)
-# The nearest pair's tile without its boundary gates, for the loads they add
-BARE_TILES = tdc_stage3_pair_2_long_footer_0p60_fast_1_long_bare
+# Pair tiles without their boundary gates, for the loads the gates add
+BARE_TILES = tdc_stage3_pair_2_long_footer_0p60_fast_1_long_bare \
+	tdc_stage3_pair_2_long_footer_0p60_pullup_1p26_fast_1_long_reset_0p42_by_0p25_bare
 BARE_VIEWS = $(BARE_TILES:%=build/layout/%.mag)
 
 .PHONY: sizes all cells layout pairs netlist signoff test clean

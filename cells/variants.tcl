@@ -7,6 +7,7 @@
 set unit(forward,minimum) {0.84 0.15}
 set unit(forward,long) {1.26 0.225}
 set unit(input,minimum) {0.42 0.15}
+set unit(pullup,minimum) {0.42 0.15}
 set unit(fast_first_n,minimum) {0.42 0.15}
 set unit(fast_first_n,long) {0.63 0.225}
 set unit(fast_second_p,minimum) {0.84 0.15}
@@ -60,6 +61,18 @@ variant freeze_buffer_4_long_footer_0p76_input_0p63_by_0p225 freeze_buffer finge
 variant freeze_buffer_3_long_footer_0p76_input_0p50_by_0p18 freeze_buffer fingers 3 footer {0.76 0.15} forward long input {0.50 0.18}
 variant freeze_buffer_3_long_footer_0p76_input_0p63_by_0p20 freeze_buffer fingers 3 footer {0.76 0.15} forward long input {0.63 0.20}
 
+# WIDE FREEZE PMOS
+# The freeze PMOS pulls sm up when the start line falls, so widening it
+# speeds the start line's falling edge. pullup is its total W and L. A single device
+# stops where the input row's poly runs below the p strip, at 1.105 um over a
+# 0.60 um footer, so the 1.26 um device is drawn as two fingers on the input
+# gates either side of a shared sm drain.
+variant freeze_buffer_2_long_footer_0p60_pullup_0p84 freeze_buffer fingers 2 footer {0.60 0.15} forward long pullup {0.84 0.15}
+variant freeze_buffer_2_long_footer_0p60_pullup_1p26 freeze_buffer fingers 2 footer {0.60 0.15} forward long pullup {1.26 0.15} pullup_fingers 2
+variant freeze_buffer_2_long_footer_0p50_pullup_1p26 freeze_buffer fingers 2 footer {0.50 0.15} forward long pullup {1.26 0.15} pullup_fingers 2
+variant freeze_buffer_2_long_footer_0p76_pullup_1p26 freeze_buffer fingers 2 footer {0.76 0.15} forward long pullup {1.26 0.15} pullup_fingers 2
+variant freeze_buffer_3_long_footer_0p76_input_0p63_by_0p20_pullup_1p26 freeze_buffer fingers 3 footer {0.76 0.15} forward long input {0.63 0.20} pullup {1.26 0.15} pullup_fingers 2
+
 # FAST BUFFER
 variant fast_buffer_1 fast_buffer fingers 1 unit minimum
 variant fast_buffer_2 fast_buffer fingers 2 unit minimum
@@ -68,6 +81,15 @@ variant fast_buffer_1_long fast_buffer fingers 1 unit long
 variant fast_buffer_2_long fast_buffer fingers 2 unit long
 variant fast_buffer_3_long fast_buffer fingers 3 unit long
 variant fast_buffer_1_matched fast_buffer fingers 1 unit matched
+
+# RESET-EDGE DEVICES
+# The first PMOS and the second NMOS carry only the stop line's falling edge.
+# first_p and second_n override the unit's sizes for them, so the reset edge
+# can be slowed to lose the race to the start line's without touching the
+# measured rising edge.
+variant fast_buffer_1_long_reset_0p42 fast_buffer fingers 1 unit long first_p {0.42 0.15} second_n {0.42 0.15}
+variant fast_buffer_1_long_reset_0p42_by_0p25 fast_buffer fingers 1 unit long first_p {0.42 0.15} second_n {0.42 0.25}
+variant fast_buffer_1_long_reset_0p42_by_0p35 fast_buffer fingers 1 unit long first_p {0.42 0.15} second_n {0.42 0.35}
 
 # ISOLATION INVERTER
 variant isolation_inverter_1 isolation_inverter fingers 1

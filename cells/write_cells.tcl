@@ -30,8 +30,13 @@ proc fingers {count} {
 proc freeze_buffer {p} {
     global unit
     set input [expr {[dict exists $p input] ? [dict get $p input] : $unit(input,minimum)}]
+    set pullup [expr {[dict exists $p pullup] ? [dict get $p pullup] : $unit(pullup,minimum)}]
+    set count [expr {[dict exists $p pullup_fingers] ? [dict get $p pullup_fingers] : 1}]
+    lassign $pullup pullupw pullupl
     set text "* freeze inverter, pull-down starved by the footer\n"
-    append text [fet XPF sm s_in vdd vdd pfet {0.42 0.15}]
+    foreach letter [fingers $count] {
+        append text [fet XPF$letter sm s_in vdd vdd pfet [list [expr {$pullupw / $count}] $pullupl]]
+    }
     foreach letter [fingers [dict get $p fingers]] {
         set stack [expr {$letter eq "" ? "stack" : "stack_[string tolower $letter]"}]
         append text [fet XNI$letter sm s_in $stack vss nfet $input]
@@ -46,12 +51,14 @@ proc freeze_buffer {p} {
 proc fast_buffer {p} {
     global unit
     set kind [dict get $p unit]
+    set firstp [expr {[dict exists $p first_p] ? [dict get $p first_p] : $unit(fast_first_p,$kind)}]
+    set secondn [expr {[dict exists $p second_n] ? [dict get $p second_n] : $unit(fast_second_n,$kind)}]
     set letters [fingers [dict get $p fingers]]
     set text ""
-    foreach letter $letters {append text [fet XP1$letter fm f_in vdd vdd pfet $unit(fast_first_p,$kind)]}
+    foreach letter $letters {append text [fet XP1$letter fm f_in vdd vdd pfet $firstp]}
     foreach letter $letters {append text [fet XN1$letter fm f_in vss vss nfet $unit(fast_first_n,$kind)]}
     foreach letter $letters {append text [fet XP2$letter f_out fm vdd vdd pfet $unit(fast_second_p,$kind)]}
-    foreach letter $letters {append text [fet XN2$letter f_out fm vss vss nfet $unit(fast_second_n,$kind)]}
+    foreach letter $letters {append text [fet XN2$letter f_out fm vss vss nfet $secondn]}
     return [list "f_in f_out vdd vss" $text]
 }
 

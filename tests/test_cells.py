@@ -18,7 +18,8 @@ PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 MAGICRC = PDK_ROOT / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
 DEFAULT_TILES = ["tdc_stage", "tdc_stage3"]
 # tiles drawn without their boundary gates, as the Makefile names them
-BARE_TILES = next(line.split("=", 1)[1].split() for line in (ROOT / "Makefile").read_text().splitlines()
+BARE_TILES = next(line.split("=", 1)[1].split()
+                  for line in (ROOT / "Makefile").read_text().replace("\\\n", " ").splitlines()
                   if line.startswith("BARE_TILES ="))
 
 
@@ -75,6 +76,49 @@ def test_footer_steps_change_the_footer_alone():
         step = (ROOT / "cells" / f"{name}.spice").read_text().replace(name, "freeze_buffer_2")
         changed = [(a, b) for a, b in zip(base.splitlines(), step.splitlines()) if a != b]
         assert changed and all(a.startswith("XNF") and b.startswith("XNF") for a, b in changed), name
+
+
+def figure(text):
+    return float(text.replace("p", "."))
+
+
+def devices(name, prefixes):
+    text = (ROOT / "cells" / f"{name}.spice").read_text().replace(name, "cell")
+    lines = text.splitlines()
+    picked = [line for line in lines if line.split(" ", 1)[0].rstrip("AB") in prefixes]
+    rest = [line for line in lines if line not in picked]
+    return picked, rest
+
+
+def size(line):
+    return tuple(float(re.search(rf"\b{key}=(\S+)", line).group(1)) for key in ("w", "l"))
+
+
+def test_pullup_steps_change_the_freeze_pmos_alone():
+    steps = [name for name in variants() if "_pullup_" in name]
+    assert steps
+    for name in steps:
+        base, width = name.rsplit("_pullup_", 1)
+        picked, rest = devices(name, {"XPF"})
+        _, base_rest = devices(base, {"XPF"})
+        assert rest == base_rest, name
+        assert all(line.split()[1:3] == ["sm", "s_in"] for line in picked), name
+        assert abs(sum(size(line)[0] for line in picked) - figure(width)) < 1e-9, name
+        assert {size(line)[1] for line in picked} == {0.15}, name
+
+
+def test_reset_variants_change_the_reset_edge_devices_alone():
+    steps = [name for name in variants() if "_reset_" in name]
+    assert steps
+    for name in steps:
+        base, sizes = name.split("_reset_")
+        width, _, length = sizes.partition("_by_")
+        picked, rest = devices(name, {"XP1", "XN2"})
+        base_picked, base_rest = devices(base, {"XP1", "XN2"})
+        assert rest == base_rest, name
+        first, second = picked
+        assert size(first) == (figure(width), 0.15), name
+        assert size(second) == (0.42, figure(length) if length else size(base_picked[1])[1]), name
 
 
 # ONE-HOT ENCODER GATES
@@ -172,6 +216,62 @@ def test_signoff_lists_every_leaf_and_tile():
 
 
 # BUILD SCRIPTS
+
+# The freeze PMOS of a two-stack buffer with a 0.60 um footer may be 1.105 um
+# in one finger, where its strip comes 0.075 um from the input row's poly.
+def freeze_table(folder, pullup):
+    path = folder / "variants.tcl"
+    path.write_text(f"source {{{ROOT / 'cells' / 'variants.tcl'}}}\n"
+                    f"variant probe_buffer freeze_buffer footer {{0.60 0.15}} forward long {pullup}\n")
+    return str(path)
+
+
+@pytest.mark.parametrize("pullup, fits", [
+    ("fingers 2 pullup {1.105 0.15}", True),
+    ("fingers 2 pullup {1.11 0.15}", False),
+    ("fingers 2 pullup {2.21 0.15} pullup_fingers 2", True),
+    ("fingers 2 pullup {2.22 0.15} pullup_fingers 2", False),
+])
+def test_freeze_pmos_stops_at_the_input_row(tmp_path, pullup, fits):
+    done = magic(ROOT / "layout" / "leaf" / "build.tcl", tmp_path, LEAF="probe_buffer", FOLDER=str(tmp_path),
+                 VARIANTS=freeze_table(tmp_path, pullup))
+    assert (done.returncode == 0) == fits, done.stdout + done.stderr
+    assert (tmp_path / "probe_buffer.mag").exists() == fits
+    if not fits:
+        assert "does not fit over the input row, which leaves 1.105 um" in done.stdout + done.stderr
+
+
+@pytest.mark.parametrize("pullup, message", [
+    ("fingers 1 pullup {1.26 0.15} pullup_fingers 2", "needs an sm drain between two input gates"),
+    ("fingers 3 pullup {1.26 0.15} pullup_fingers 3", "takes one or two fingers, not 3"),
+    ("fingers 2 pullup {wide 0.15}", "takes W and L in um, not {wide 0.15}"),
+    ("fingers 2 pullup {}", "takes W and L in um, not {}"),
+])
+def test_freeze_pmos_build_fails_on_a_bad_pullup(tmp_path, pullup, message):
+    done = magic(ROOT / "layout" / "leaf" / "build.tcl", tmp_path, LEAF="probe_buffer", FOLDER=str(tmp_path),
+                 VARIANTS=freeze_table(tmp_path, pullup))
+    assert done.returncode == 1
+    assert message in done.stdout + done.stderr
+    assert not list(tmp_path.glob("*.mag"))
+
+
+# A split gate of the long unit's second inverter, strips 0.42 and 1.26 um
+# wide, meets half way at 1.58 um. Its mid node's bar is centred at 1.70 um
+# and the input's at 1.50 um.
+@pytest.mark.parametrize("lengths, bar, height", [
+    ((0.35, 0.225), 1.70, 1.615),
+    ((0.225, 0.35), 1.70, 1.58),
+    ((0.15, 0.225), 1.40, 1.485),
+    ((0.225, 0.15), 1.40, 1.58),
+    ((0.225, 0.225), 1.70, 1.58),
+])
+def test_split_gate_meets_the_bar_on_the_side_of_its_longer_part(lengths, bar, height):
+    script = (f"source {{{ROOT / 'layout' / 'leaf' / 'fast_buffer.tcl'}}}\n"
+              f"puts [leaf::join_height 0.42 1.26 {lengths[0]} {lengths[1]} {bar}]\n")
+    done = subprocess.run(["tclsh"], input=script, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert float(done.stdout) == pytest.approx(height)
+
 
 def test_leaf_build_fails_on_an_unknown_variant(tmp_path):
     done = magic(ROOT / "layout" / "leaf" / "build.tcl", tmp_path, LEAF="nokit_buffer", FOLDER=str(tmp_path))

@@ -9,7 +9,7 @@ proc variant {name family args} {
 
 # Magic stays at its prompt after a script error, so every error exits here.
 if {[catch {
-    source [file join $here .. .. cells variants.tcl]
+    source [expr {[info exists env(VARIANTS)] ? $env(VARIANTS) : [file join $here .. .. cells variants.tcl]}]
     if {![info exists variants($leafname)]} {
         error "no variant $leafname in cells/variants.tcl"
     }
@@ -27,13 +27,17 @@ if {[catch {
     switch -- $family {
         freeze_buffer {
             set input [expr {[dict exists $parameters input] ? [dict get $parameters input] : $unit(input,minimum)}]
+            set pullup [expr {[dict exists $parameters pullup] ? [dict get $parameters pullup] : $unit(pullup,minimum)}]
+            set count [expr {[dict exists $parameters pullup_fingers] ? [dict get $parameters pullup_fingers] : 1}]
             leaf::freeze_buffer $leafname [dict get $parameters fingers] [dict get $parameters footer] \
-                $unit(forward,[dict get $parameters forward]) $input
+                $unit(forward,[dict get $parameters forward]) $input $pullup $count
         }
         fast_buffer {
             set kind [dict get $parameters unit]
-            leaf::fast_buffer $leafname [dict get $parameters fingers] $unit(fast_first_p,$kind) $unit(fast_first_n,$kind) \
-                $unit(fast_second_p,$kind) $unit(fast_second_n,$kind)
+            set firstp [expr {[dict exists $parameters first_p] ? [dict get $parameters first_p] : $unit(fast_first_p,$kind)}]
+            set secondn [expr {[dict exists $parameters second_n] ? [dict get $parameters second_n] : $unit(fast_second_n,$kind)}]
+            leaf::fast_buffer $leafname [dict get $parameters fingers] $firstp $unit(fast_first_n,$kind) \
+                $unit(fast_second_p,$kind) $secondn
         }
         isolation_inverter {
             # f_in passes on to the latch, so its track spans the whole leaf

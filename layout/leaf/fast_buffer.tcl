@@ -8,6 +8,7 @@ source [file join [file dirname [info script]] draw.tcl]
 # four devices the long size, and its strips run straight.
 proc leaf::fast_buffer {cellname fingers firstp firstn secondp secondn} {
     variable track
+    variable row
     lassign $firstn firstnw firstnl
     lassign $secondp secondpw secondpl
     # shared source columns take the narrower of the devices they serve
@@ -36,6 +37,12 @@ proc leaf::fast_buffer {cellname fingers firstp firstn secondp secondn} {
     set cellwidth [expr {$end + 0.28}]
     begin $cellname $cellwidth
 
+    # POLY BARS
+    # The first gates meet on the input's pad row. The second PMOS of the long
+    # unit reaches down to 2.04 um, so the mid node's bar runs below pad row b.
+    set bar(first) $row(a)
+    set bar(second) 1.70
+
     # DEVICES
     set gates(first) {}
     set gates(second) {}
@@ -49,7 +56,7 @@ proc leaf::fast_buffer {cellname fingers firstp firstn secondp secondn} {
                 lassign [set ${stage}p] pw pl
                 device_diffusion n $x $nl $nw
                 device_diffusion p $x $pl $pw
-                split_gate $x $nl $pl $nw $pw
+                joined_gate $x $nl $pl $nw $pw [join_height $nw $pw $nl $pl $bar($stage)]
                 lappend gates($stage) $x
             }
             source {
@@ -82,9 +89,7 @@ proc leaf::fast_buffer {cellname fingers firstp firstn secondp secondn} {
     track_wire t4 0.14 $cellwidth
 
     # MID NODE TO THE SECOND INVERTER
-    # The second PMOS of the long unit reaches down to 2.04 um, so the mid
-    # node runs below pad row b.
-    set middle 1.70
+    set middle $bar(second)
     set second [lindex $gates(second) 0]
     rect poly $second [expr {$middle - 0.085}] [lindex $gates(second) end] [expr {$middle + 0.085}]
     pad_at $second $middle
@@ -106,4 +111,31 @@ proc leaf::fast_buffer {cellname fingers firstp firstn secondp secondn} {
     pin f_out metal2 [expr {$strap - 0.13}] 3.60 [expr {$strap + 0.13}] 4.0
     rail_pins
     property strap $strap
+}
+
+# A gate of unequal n and p lengths, as split_gate draws it, with its parts
+# meeting at the given height
+proc leaf::joined_gate {x ln lp wn wp middle} {
+    lassign [span n $wn] nb nt
+    lassign [span p $wp] pb pt
+    gate_poly $x $ln [expr {$nb - 0.13}] $middle
+    gate_poly $x $lp $middle [expr {$pt + 0.13}]
+}
+
+# Height where a split gate's n and p parts meet. Half way between the strips
+# serves while the longer part reaches the poly bar that joins the gates of
+# its inverter. A reset-edge device may make the part away from the bar the
+# longer one, whose shoulder would then leave a notch under the poly spacing
+# below or above the bar, so the join moves to the bar's near edge.
+proc leaf::join_height {nw pw nl pl bar} {
+    lassign [span n $nw] nb nt
+    lassign [span p $pw] pb pt
+    set middle [expr {round(($nt + $pb) * 100.0) / 200.0}]
+    if {$nl > $pl && $bar - 0.085 > $middle} {
+        return [expr {$bar - 0.085}]
+    }
+    if {$pl > $nl && $bar + 0.085 < $middle} {
+        return [expr {$bar + 0.085}]
+    }
+    return $middle
 }

@@ -3,12 +3,16 @@ source [file join [file dirname [info script]] draw.tcl]
 # The starved stacks come first, each an input NMOS over a footer, with the
 # sm drains shared between pairs of fingers. The forward inverter stands on
 # strips of its own at the right, so that its gate pad clears the last footer.
-proc leaf::freeze_buffer {cellname fingers footer forward input} {
+# The freeze PMOS takes one finger or two, which share their width.
+proc leaf::freeze_buffer {cellname fingers footer forward input {pullup {0.42 0.15}} {pullupfingers 1}} {
     variable track
     lassign $footer footerw footerl
     lassign $forward forwardw forwardl
     lassign $input inputw inputl
-    set freezew 0.42
+    lassign $pullup pullupw pullupl
+    if {[llength $pullup] != 2 || ![string is double -strict $pullupw] || ![string is double -strict $pullupl]} {
+        error "a freeze PMOS takes W and L in um, not {$pullup}"
+    }
     set jog [expr {$footerw != $inputw ? "jog" : ""}]
 
     # STACK COLUMNS
@@ -45,20 +49,52 @@ proc leaf::freeze_buffer {cellname fingers footer forward input} {
     set footerrow [expr {max(1.48, round(($footertop + 0.275) * 200.0) / 200.0)}]
     set inputrow [expr {$footerrow + 0.46}]
 
+    # FREEZE PMOS COLUMNS
+    # One finger stands on the first input gate next to an sm drain. Two
+    # fingers take the first sm drain with an input gate either side, and
+    # their sources sit over the stack nodes beyond those gates.
+    switch -- $pullupfingers {
+        1 {
+            set index [lsearch $roles input]
+            set freezegates [list [lindex $centres $index]]
+            set freezedrain [lindex $centres [expr {$index + ($fingers % 2 ? -1 : 1)}]]
+            set freezesources [list [lindex $centres [expr {$index + ($fingers % 2 ? 1 : -1)}]]]
+        }
+        2 {
+            set index -1
+            foreach sm [lsearch -all $roles sm] {
+                if {[lindex $roles $sm-1] eq "input" && [lindex $roles $sm+1] eq "input"} {
+                    set index $sm
+                    break
+                }
+            }
+            if {$index < 0} {
+                error "a freeze PMOS of two fingers needs an sm drain between two input gates, which $fingers stacks lack"
+            }
+            set freezegates [list [lindex $centres $index-1] [lindex $centres $index+1]]
+            set freezedrain [lindex $centres $index]
+            set freezesources [list [lindex $centres $index-2] [lindex $centres $index+2]]
+        }
+        default {
+            error "a freeze PMOS takes one or two fingers, not $pullupfingers"
+        }
+    }
+
+    # The start input's poly runs along the input row under the p strip, and
+    # the strip must clear it by 0.075 um.
+    set freezew [expr {$pullupw / $pullupfingers}]
+    set widest [expr {3.30 - ($inputrow + 0.085 + 0.075)}]
+    if {$freezew > $widest + 1e-9} {
+        error [format "a freeze PMOS finger of %.3f um does not fit over the input row, which leaves %.3f um" $freezew $widest]
+    }
+
     # STACK DEVICES
     set smcolumns {}
-    set freezegate ""
-    foreach role $roles x $centres index [lsearch -all $roles *] {
+    foreach role $roles x $centres {
         switch -- $role {
             input {
                 device_diffusion n $x $inputl $inputw
                 gate_poly $x $inputl 0.57 [expr {$inputrow + 0.085}]
-                # the first input gate next to an sm drain also carries the freeze PMOS
-                if {$freezegate eq ""} {
-                    set freezegate $x
-                    set freezedrain [lindex $centres [expr {$index + ($fingers % 2 ? -1 : 1)}]]
-                    set freezesource [lindex $centres [expr {$index + ($fingers % 2 ? 1 : -1)}]]
-                }
             }
             footer {
                 device_diffusion n $x $footerl $footerw
@@ -81,11 +117,14 @@ proc leaf::freeze_buffer {cellname fingers footer forward input} {
     }
 
     # FREEZE PMOS
-    set left [expr {min($freezedrain, $freezesource) - 0.145}]
-    set right [expr {max($freezedrain, $freezesource) + 0.145}]
-    pdiff_strip $left $right $freezew
-    rect poly [expr {$freezegate - 0.075}] $inputrow [expr {$freezegate + 0.075}] [expr {3.30 + 0.13}]
-    source $freezesource p $freezew
+    set ends [lsort -real [concat $freezesources $freezedrain]]
+    pdiff_strip [expr {[lindex $ends 0] - 0.145}] [expr {[lindex $ends end] + 0.145}] $freezew
+    foreach x $freezegates {
+        gate_poly $x $pullupl $inputrow [expr {3.30 + 0.13}]
+    }
+    foreach x $freezesources {
+        source $x p $freezew
+    }
     drain $freezedrain $inputw $freezew
 
     # SM DRAINS TO THE TRACK

@@ -8,7 +8,7 @@ namespace eval apart_test::tiles {
         variable pairs
         set tiles [apart::tiles::read $pairs]
         list [llength $tiles] [lindex $tiles 0]
-    } -result {33 {name tdc_stage3 lines {slow fast} slow freeze_buffer_1 fast fast_buffer_1 isolation isolation_inverter_1 pulldown keeper_pulldown_1}}
+    } -result {42 {name tdc_stage3 lines {slow fast} slow freeze_buffer_1 fast fast_buffer_1 isolation isolation_inverter_1 pulldown keeper_pulldown_1}}
 
     test tiles-1.2 {each tile characterises the line of the leaf it changes} -body {
         variable pairs
@@ -46,6 +46,15 @@ namespace eval apart_test::tiles {
         variable pairs
         apart::tiles::choose [apart::tiles::read $pairs] {tdc_stage3 tdc_stage3_fast_buffer_9}
     } -returnCodes error -result {tile tdc_stage3_fast_buffer_9 is neither tdc_stage3 nor listed in layout/pairs}
+
+    test tiles-1.8 {the reset-race variants and their pair characterise their own lines} -body {
+        variable pairs
+        set tiles [apart::tiles::read $pairs]
+        lmap name {tdc_stage3_freeze_buffer_2_long_footer_0p60_pullup_1p26 tdc_stage3_fast_buffer_1_long_reset_0p42_by_0p25
+            tdc_stage3_pair_2_long_footer_0p60_pullup_1p26_fast_1_long_reset_0p42_by_0p25} {
+            dict get [lindex [apart::tiles::choose $tiles [list $name]] 0] lines
+        }
+    } -result {slow fast {fast slow}}
 }
 
 apart_test::finish
