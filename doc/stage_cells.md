@@ -19,9 +19,13 @@ Each family is one parametrised Magic Tcl script in `layout/leaf/`, and each var
 | | `freeze_buffer_2_long_footer_0p76_by_0p30` | two stacks with the longer-channel forward PMOS and a footer of 0.76/0.30 |
 | | `freeze_buffer_3_long_footer_0p76_input_0p63_by_0p225`, `_0p63_by_0p20`, `_0p50_by_0p18` | three stacks with the longer-channel forward PMOS, the footer at 0.76 um and an input NMOS of 0.63/0.225, 0.63/0.20 or 0.50/0.18 |
 | | `freeze_buffer_4_long_footer_0p76_input_0p63_by_0p225` | four such stacks with the input NMOS at 0.63/0.225 |
+| | `freeze_buffer_2_long_footer_0p60_pullup_0p84` | two stacks with the longer-channel forward PMOS, the footer at 0.60 um and a freeze PMOS of 0.84/0.15 |
+| | `freeze_buffer_2_long_footer_0p50_pullup_1p26`, `_0p60_pullup_1p26`, `_0p76_pullup_1p26` | the same with the footer at 0.50, 0.60 or 0.76 um and a freeze PMOS of two fingers of 0.63/0.15 |
+| | `freeze_buffer_3_long_footer_0p76_input_0p63_by_0p20_pullup_1p26` | `freeze_buffer_3_long_footer_0p76_input_0p63_by_0p20` with the freeze PMOS of two fingers of 0.63/0.15 |
 | fast buffer | `fast_buffer_1`, `_2`, `_3` | two inverters of 1, 2 or 3 fingers, each finger NMOS 0.42/0.15 and PMOS 0.84/0.15 |
 | | `fast_buffer_1_long`, `_2_long`, `_3_long` | the same with the edge-carrying devices, first NMOS and second PMOS, at 0.63/0.225 and 1.26/0.225 |
 | | `fast_buffer_1_matched` | one finger with all four devices at the long unit, each NMOS 0.63/0.225 and each PMOS 1.26/0.225 |
+| | `fast_buffer_1_long_reset_0p42`, `_by_0p25`, `_by_0p35` | `fast_buffer_1_long` with the first PMOS at 0.42/0.15 and the second NMOS at 0.42/0.15, 0.42/0.25 or 0.42/0.35 |
 | isolation inverter | `isolation_inverter_1`, `_2` | 1 or 2 fingers of NMOS 0.42/0.15 and PMOS 0.42/0.15, two fingers sharing their drain |
 | regeneration latch | `regeneration_latch` | keeper PMOS 0.42/0.15, keeper NMOS 0.42/0.15 with its source on `weak`, TG NMOS and PMOS 0.42/0.15 |
 | keeper pull-down | `keeper_pulldown_1`, `_2` | one NMOS 0.42/2.0 or 0.42/1.5 from `weak` to `vss`, gate tied to `vdd` |
@@ -32,6 +36,15 @@ The longer-channel units are 1.5 times the minimum in W and L, and only the devi
 The footer steps change the footer alone, whose gate is on `fz` and whose drain lies inside the stack, so `s` and `sm` keep their load. A footer wider than 0.76 um would bring the n diffusion within 0.34 um of the well, so the row has no wider step. Where the footer is wider than the input device, the shared diffusion between them jogs, and the gap between the two gates grows from 0.30 to 0.34 um.
 
 The footer is also stepped in length at its widest, which again leaves `s` and `sm` as they were. The input NMOS of a stack may be longer and wider than the minimum. Its gate is on `s_in`, so it adds load to the start line of the stage before, and its drain adds to `sm`. An input 0.76 um wide broke the li spacing and the poly contact spacing beside the footer pads, so the input stops at 0.63 um. The freeze PMOS keeps its size on the first input gate. The matched fast buffer has equal widths in both inverters, so its strips run straight.
+
+### Reset race
+
+The start line's falling edge has to beat the stop line's (review rows R21 and R25). Two sets of parameters serve that race, and both leave every earlier variant as it was, in its schematic and in its drawing.
+
+- `pullup {W L}` sizes the freeze PMOS, which pulls `sm` up when the start line falls. Its default is 0.42/0.15. The strip of a single finger must clear the input row's poly by 0.075 um, so one finger is at most 1.20, 1.105 or 0.945 um wide over a footer of 0.50, 0.60 or 0.76 um, as the leaf build reports when it refuses a wider one. With `pullup_fingers 2` the width is split between two fingers on the input gates either side of an `sm` drain, which they share, so the 1.26 um variants take two fingers of 0.63 um and need at least two stacks.
+- `first_p {W L}` and `second_n {W L}` set the fast buffer's first PMOS and second NMOS apart from its unit. These devices carry only the stop line's falling edge, so the reset edge slows while the measured rising edge keeps its devices. Where such a device is longer than the other half of its gate column, the two halves meet at the edge of the poly bar that joins the inverter's gates, so that no notch narrower than the poly spacing opens under or over the bar.
+
+`tests/test_cells.py` draws the widest single finger over a 0.60 um footer and one 5 nm wider, which the build refuses.
 
 ## Ports
 
@@ -75,11 +88,11 @@ The runs are 0.30 um wide and their columns 0.33 um, the width of a via2's metal
 
 `layout/tile.tcl` runs in Magic. With no arguments it abuts the default leaves (`keeper_pulldown_1`, `fast_buffer_1`, `isolation_inverter_1`, `regeneration_latch`, `freeze_buffer_1` and `nand3`) into `tdc_stage` and places three such rows into `tdc_stage3`. With `TILE` set it builds that three-stage tile from the leaves that `layout/pairs` gives it. `make pairs` builds every tile in that file, and `make layout` builds the leaves, the default tiles and the pairs. Each tile of `layout/pairs` characterises one leaf variant, and all its other leaves are those of `tdc_stage3`. Slow-line variants meet `fast_buffer_1`, and fast-line variants meet `freeze_buffer_1`. The tiles under the file's solved pair candidates are the exception, since each holds a slow and a fast variant together. The tiler labels `s<i>`, `f<i>` and `hb<i>` in the top cell, draws the `weak` wire and the boundary gate's three runs of each row, and writes `.mag`, GDS and the tile schematic from the leaf order it places.
 
-A `TILE` named after a tile of `layout/pairs` with `_bare` appended is that tile without its boundary gates and their runs, and without the `hb` ports. The Makefile's `BARE_TILES` draws one for the nearest pair, `tdc_stage3_pair_2_long_footer_0p60_fast_1_long_bare`, whose node capacitances the encoder run takes as the line without the encoder's loads.
+A `TILE` named after a tile of `layout/pairs` with `_bare` appended is that tile without its boundary gates and their runs, and without the `hb` ports. The Makefile's `BARE_TILES` draws one for the nearest pair, `tdc_stage3_pair_2_long_footer_0p60_fast_1_long_bare`, whose node capacitances the encoder run takes as the line without the encoder's loads, and one for the reset-race pair, `tdc_stage3_pair_2_long_footer_0p60_pullup_1p26_fast_1_long_reset_0p42_by_0p25_bare`.
 
 ## Results
 
-The figures below come from one run of `signoff run signoff/tdc.toml` on the release before the long footers and longer input devices. DRC, LVS and extraction passed on all 48 cells then, and the run ended in SIGNOFF OPEN with only the specification rows of `signoff/pending` open. The added leaves and tiles were then taken through `signoff run signoff/tdc.toml --only drc,lvs,pex`, which passes on all 69 cells with the third pair tile, and their areas come from that run. The boundary gate and the tiles that hold it come from `signoff run signoff/tdc.toml --only drc,lvs,pex` on this release, which passes on all 79 cells.
+The figures below come from one run of `signoff run signoff/tdc.toml` on the release before the long footers and longer input devices. DRC, LVS and extraction passed on all 48 cells then, and the run ended in SIGNOFF OPEN with only the specification rows of `signoff/pending` open. The added leaves and tiles were then taken through `signoff run signoff/tdc.toml --only drc,lvs,pex`, which passes on all 69 cells with the third pair tile, and their areas come from that run. The boundary gate and the tiles that hold it come from `signoff run signoff/tdc.toml --only drc,lvs,pex` on that release, which passed on all 79 cells. The reset-race leaves and tiles come from the same command on this release, which passes on all 93 cells.
 
 | cell | area (um²) |
 | --- | --- |
@@ -90,9 +103,12 @@ The figures below come from one run of `signoff run signoff/tdc.toml` on the rel
 | `freeze_buffer_2_long_footer_0p76_by_0p30` | 18.66 |
 | `freeze_buffer_3_long_footer_0p76_input_0p50_by_0p18`, `_0p63_by_0p20`, `_0p63_by_0p225` | 21.86, 22.10, 22.40 |
 | `freeze_buffer_4_long_footer_0p76_input_0p63_by_0p225` | 26.42 |
+| `freeze_buffer_2_long_footer_*_pullup_*` | 17.46 |
+| `freeze_buffer_3_long_footer_0p76_input_0p63_by_0p20_pullup_1p26` | 22.10 |
 | `fast_buffer_1`, `_2`, `_3` | 9.06, 12.58, 16.10 |
 | `fast_buffer_1_long`, `_2_long`, `_3_long` | 9.98, 14.10, 18.22 |
 | `fast_buffer_1_matched` | 9.66 |
+| `fast_buffer_1_long_reset_0p42`, `_by_0p25`, `_by_0p35` | 9.98, 10.08, 10.48 |
 | `isolation_inverter_1`, `_2` | 7.32, 9.08 |
 | `regeneration_latch` | 11.32 |
 | `keeper_pulldown_1`, `_2` | 14.72, 12.72 |
@@ -100,6 +116,7 @@ The figures below come from one run of `signoff run signoff/tdc.toml` on the rel
 | `tdc_stage` | 57.48 |
 | `tdc_stage3` | 172.44 |
 | `tdc_stage3_pair_input_0p50_by_0p18_fast_1_long`, `tdc_stage3_pair_input_0p63_by_0p20_fast_1_long`, `tdc_stage3_pair_2_long_footer_0p60_fast_1_long` | 200.94, 201.66, 187.74 |
+| `tdc_stage3_pair_2_long_footer_0p60_pullup_1p26_fast_1_long_reset_0p42_by_0p25` and its bare twin | 188.04, 164.46 |
 
 Signoff measures the area over all drawn layers, so the n-well overhang at the ends is included. The longer forward PMOS adds 0.30 um² to a freeze buffer. By the sum of its leaves, the largest stage the grid allows (four long-input stacks with the long forward unit beside a three-finger long fast buffer) comes to about 80 um² with the boundary gate, inside the 90 um² a stage of the area plan.
 
