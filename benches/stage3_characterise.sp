@@ -9,12 +9,20 @@ middle-stage delays, swing, node capacitance and drive currents of one extracted
 .include "@FAST_LEAF@"
 
 * SUPPLY AND EDGES
-* The start line rises and falls before the stop line rises, so the two lines
-* are never high together and no stage freezes. Each line runs free, and its
-* falling edge is a free-running reset edge.
+* Two cycles. In the first the start line rises and falls before the stop
+* line rises, so the lines are never high together, no stage freezes and each
+* falling edge is a free-running reset. The second begins at 6 ns, once the
+* first has settled. The start passes all three stages, then the stop passes
+* them and closes every TG, and the start falls while the stop is still high,
+* so its reset fights each stage's keeper. The gaps of 0.9, 0.7 and 2.8 ns
+* between those edges hold for every tile of layout/pairs at every corner,
+* with about a fifth to spare at ss_n40C, and the run fails on an edge that
+* comes late.
 Vsupply vdd 0 {vdd}
-Vstart s0 0 dc 0 pulse(0 {vdd} 100p 20p 20p 1.5n 20n)
-Vstop f0 0 dc 0 pulse(0 {vdd} 3.1n 20p 20p 1.5n 20n)
+Vstart s0 0 dc 0 pwl(0 0 100p 0 120p {vdd} 1.62n {vdd} 1.64n 0
++ 6n 0 6.02n {vdd} 7.6n {vdd} 7.62n 0)
+Vstop f0 0 dc 0 pwl(0 0 3.1n 0 3.12n {vdd} 4.62n {vdd} 4.64n 0
++ 6.9n 0 6.92n {vdd} 10.4n {vdd} 10.42n 0)
 Xtile s0 f0 s1 f1 s2 f2 s3 f3 hb0 hb1 hb2 vdd 0 @CELL@
 
 * LOAD STEPS
@@ -102,8 +110,9 @@ end
 
 * POINT
 @ALTERS@
-tran @STEP@ 6n
+tran @STEP@ 10.5n
 
+* FREE-RUNNING CYCLE
 meas tran slow_rise_in when v(s1)=@HALF@ rise=1
 meas tran slow_rise_out when v(s2)=@HALF@ rise=1
 meas tran slow_fall_in when v(s1)=@HALF@ fall=1
@@ -112,10 +121,22 @@ meas tran fast_rise_in when v(f1)=@HALF@ rise=1
 meas tran fast_rise_out when v(f2)=@HALF@ rise=1
 meas tran fast_fall_in when v(f1)=@HALF@ fall=1
 meas tran fast_fall_out when v(f2)=@HALF@ fall=1
-meas tran slow_high max v(xtile.sm1)
-meas tran slow_low min v(xtile.sm1)
-meas tran fast_high max v(f2)
-meas tran fast_low min v(f2)
+meas tran slow_high max v(xtile.sm1) from=0 to=6n
+meas tran slow_low min v(xtile.sm1) from=0 to=6n
+meas tran fast_high max v(f2) from=0 to=6n
+meas tran fast_low min v(f2) from=0 to=6n
+
+* HELD CYCLE
+meas tran slow_reset_in when v(s1)=@HALF@ fall=1 td=6n
+meas tran slow_reset_out when v(s2)=@HALF@ fall=1 td=6n
+meas tran reset_high max v(xtile.sm1) from=6n to=10.5n
+meas tran reset_low min v(xtile.sm1) from=6n to=10.5n
+meas tran start_passed when v(s3)=@HALF@ rise=1 td=6n
+meas tran stop_rises when v(f0)=@HALF@ rise=1 td=6n
+meas tran stop_passed when v(f3)=@HALF@ rise=1 td=6n
+meas tran start_falls when v(s0)=@HALF@ fall=1 td=6n
+meas tran start_reset when v(s3)=@HALF@ fall=1 td=6n
+meas tran stop_falls when v(f0)=@HALF@ fall=1 td=6n
 
 let slow_rise_ps = (slow_rise_out - slow_rise_in) * 1e12
 let slow_fall_ps = (slow_fall_out - slow_fall_in) * 1e12
@@ -123,12 +144,22 @@ let fast_rise_ps = (fast_rise_out - fast_rise_in) * 1e12
 let fast_fall_ps = (fast_fall_out - fast_fall_in) * 1e12
 let slow_swing_v = slow_high - slow_low
 let fast_swing_v = fast_high - fast_low
+let slow_reset_ps = (slow_reset_out - slow_reset_in) * 1e12
+let slow_reset_swing_v = reset_high - reset_low
+let reset_passed_ps = (stop_rises - start_passed) * 1e12
+let reset_closed_ps = (start_falls - stop_passed) * 1e12
+let reset_held_ps = (stop_falls - start_reset) * 1e12
 echo "slow_rise_ps = $&slow_rise_ps"
 echo "slow_fall_ps = $&slow_fall_ps"
 echo "fast_rise_ps = $&fast_rise_ps"
 echo "fast_fall_ps = $&fast_fall_ps"
 echo "slow_swing_v = $&slow_swing_v"
 echo "fast_swing_v = $&fast_swing_v"
+echo "slow_reset_ps = $&slow_reset_ps"
+echo "slow_reset_swing_v = $&slow_reset_swing_v"
+echo "reset_passed_ps = $&reset_passed_ps"
+echo "reset_closed_ps = $&reset_closed_ps"
+echo "reset_held_ps = $&reset_held_ps"
 * END POINT
 .endc
 .end

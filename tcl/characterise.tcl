@@ -23,6 +23,21 @@ namespace eval apart::characterise {
     # node whose capacitance each line's current charges
     variable line_node {slow sm1 fast f2}
 
+    # COLUMNS
+    variable delay_columns {tile line variant edge extra_load_ff delay_ps node node_ff swing_v current_ua}
+    variable mismatch_columns {tile line variant samples stages mean_ps sigma_ps quadrature_ps}
+
+    # RESET WITH THE STOP HIGH
+    # The start line's third edge falls while the stop holds every TG closed.
+    # Each margin of the held cycle must be positive, or the edge was not
+    # measured in that order.
+    variable line_edges {slow {rise fall reset} fast {rise fall}}
+    variable held_order {
+        reset_passed_ps {the stop rose before the start had passed s3}
+        reset_closed_ps {the start fell before the stop had passed f3}
+        reset_held_ps {the stop fell before the start's reset had passed s3}
+    }
+
     # HOST SPEED
     # The 33-stage conversion deck of the budget note at ss_125C, run alone
     # before the others. Its transient CPU time names the host's speed.
@@ -77,7 +92,8 @@ proc apart::characterise::extract {tiles} {
 
 # DELAY RUNS
 # One run a tile and corner. Its points step the extra load on both lines'
-# nodes, and one transient gives both lines' rising and falling edges.
+# nodes, and one transient gives both lines' rising and falling edges and the
+# start line's reset with the stop held high.
 proc apart::characterise::delay_run {tile corner step folder} {
     variable loads_ff
     set name [dict get $tile name]
@@ -106,13 +122,16 @@ proc apart::characterise::delay_run {tile corner step folder} {
         folder $folder \
         deck [apart::ngspice::render $template $fills $points] \
         names {slow_rise_ua slow_fall_ua fast_rise_ua fast_fall_ua sm1_rest_ff sm1_passed_ff f2_rest_ff f2_passed_ff} \
-        point_names {slow_rise_ps slow_fall_ps fast_rise_ps fast_fall_ps slow_swing_v fast_swing_v} \
+        point_names {slow_rise_ps slow_fall_ps fast_rise_ps fast_fall_ps slow_swing_v fast_swing_v
+            slow_reset_ps slow_reset_swing_v reset_passed_ps reset_closed_ps reset_held_ps} \
         points [llength $points]]
 }
 
 proc apart::characterise::delay_rows {tile corner results} {
     variable loads_ff
     variable line_node
+    variable line_edges
+    variable held_order
     set run "[dict get $tile name] at [dict get $corner name]"
     set common [dict get $results common]
     set points [dict get $results points]
@@ -124,14 +143,24 @@ proc apart::characterise::delay_rows {tile corner results} {
         if {$node_ff <= 0} {
             error "$run: the capacitance of $node is [format %.3f $node_ff] fF"
         }
-        foreach edge {rise fall} {
-            set current [dict get $common ${line}_${edge}_ua]
+        foreach edge [dict get $line_edges $line] {
+            # The reset drives sm1 through the freeze PMOS, as the free fall does.
+            set current [dict get $common ${line}_[expr {$edge eq "reset" ? "fall" : $edge}]_ua]
             if {$current <= 0} {
                 error "$run: the $line line's $edge current is $current uA"
             }
             foreach load $loads_ff point $points {
+                if {$edge eq "reset"} {
+                    dict for {margin meaning} $held_order {
+                        if {[dict get $point $margin] <= 0} {
+                            error "$run: $meaning at $load fF ([format %.1f [dict get $point $margin]] ps)"
+                        }
+                    }
+                    set swing [dict get $point slow_reset_swing_v]
+                } else {
+                    set swing [dict get $point ${line}_swing_v]
+                }
                 set delay [dict get $point ${line}_${edge}_ps]
-                set swing [dict get $point ${line}_swing_v]
                 if {$delay <= 0} {
                     error "$run: the $line line's $edge delay at $load fF is $delay ps"
                 }
@@ -286,6 +315,90 @@ proc apart::characterise::write_table {path command header rows} {
     file rename -force $path.new $path
 }
 
+# PARTIAL RUNS
+# A table already in the output folder keeps its rows of every key that this
+# run did not measure, where they stood, and takes this run's rows for the
+# rest. Its first line then names, in the order they first wrote into it,
+# every run whose rows it may still hold, separated by semicolons.
+proc apart::characterise::merge_table {path command header rows keys} {
+    set commands [list $command]
+    if {[file isfile $path]} {
+        set columns [lmap key $keys {lsearch -exact $header $key}]
+        set fresh [dict create]
+        foreach row $rows {
+            dict lappend fresh [lmap column $columns {lindex $row $column}] $row
+        }
+
+        set merged {}
+        set placed [dict create]
+        set kept 0
+        foreach row [earlier_rows $path $header] {
+            set key [lmap column $columns {lindex $row $column}]
+            if {![dict exists $fresh $key]} {
+                lappend merged $row
+                incr kept
+            } elseif {![dict exists $placed $key]} {
+                lappend merged {*}[dict get $fresh $key]
+                dict set placed $key 1
+            }
+        }
+        dict for {key new} $fresh {
+            if {![dict exists $placed $key]} {
+                lappend merged {*}$new
+            }
+        }
+        set rows $merged
+
+        if {$kept} {
+            set commands [commands_of $path]
+            if {$command ni $commands} {
+                lappend commands $command
+            }
+        }
+    }
+    write_table $path [join $commands "; "] $header $rows
+}
+
+# The rows of a table that this command wrote before, as lists. A table with
+# other columns is not merged into.
+proc apart::characterise::earlier_rows {path header} {
+    command_of $path
+    set columns {}
+    set rows {}
+    set number 0
+    foreach line [split [source_text $path] \n] {
+        incr number
+        if {[string trim $line] eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        set fields [csv::split $line]
+        if {![llength $columns]} {
+            if {[join $fields ,] ne [join $header ,]} {
+                error "$path has the columns '[join $fields ,]', not '[join $header ,]', so its rows are not merged"
+            }
+            set columns $fields
+            continue
+        }
+        if {[llength $fields] != [llength $header]} {
+            error "$path line $number has [llength $fields] fields, not [llength $header]"
+        }
+        lappend rows $fields
+    }
+    if {![llength $columns]} {
+        error "$path has no header line"
+    }
+    return $rows
+}
+
+proc apart::characterise::arrival_columns {} {
+    variable nodes
+    return [list seed line {*}[lmap node [lsequence $nodes] {string cat arrival_ $node _ps}]]
+}
+
+proc apart::characterise::commands_of {path} {
+    return [split [string map [list "; " \x00] [command_of $path]] \x00]
+}
+
 # COMMAND
 proc apart::characterise::main {arguments} {
     variable limits
@@ -297,6 +410,8 @@ proc apart::characterise::main {arguments} {
     variable nodes
     variable reference_tile
     variable reference_corner
+    variable delay_columns
+    variable mismatch_columns
 
     set options [apart::command::options characterise $arguments \
         [dict create --corners "" --tiles "" --workers 2 --step $step --seeds $seeds --output $output --mismatch yes]]
@@ -317,6 +432,26 @@ proc apart::characterise::main {arguments} {
     }
     set every [apart::tiles::read $pairs]
     set tiles [apart::tiles::choose $every [split [dict get $options --tiles] ,]]
+    set mismatch [expr {[dict get $options --mismatch] eq "yes"}]
+
+    # EARLIER TABLES
+    # A table that this run would merge into but cannot stops it before any
+    # simulation.
+    set destination [dict get $options --output]
+    set earlier [lmap corner $corners {list [file join $destination [dict get $corner name].csv] $delay_columns}]
+    if {$mismatch} {
+        lappend earlier [list [file join $destination mismatch.csv] $mismatch_columns]
+        foreach tile $tiles {
+            lappend earlier [list [file join $destination arrivals [dict get $tile name].csv] [arrival_columns]]
+        }
+    }
+    foreach table $earlier {
+        lassign $table path header
+        if {[file isfile $path]} {
+            earlier_rows $path $header
+        }
+    }
+
     extract [lsort -unique [list {*}$tiles {*}[apart::tiles::choose $every [list $reference_tile]]]]
 
     # HOST SPEED
@@ -334,7 +469,6 @@ proc apart::characterise::main {arguments} {
                 [file join $folder delay [dict get $tile name] [dict get $corner name]]]
         }
     }
-    set mismatch [expr {[dict get $options --mismatch] eq "yes"}]
     if {$mismatch} {
         set corner [apart::corners::named $limit_corners $mismatch_corner]
         foreach tile $tiles {
@@ -347,8 +481,9 @@ proc apart::characterise::main {arguments} {
     set results [apart::ngspice::run_all $runs [dict get $options --workers]]
 
     # DELAY TABLES
-    set destination [dict get $options --output]
+    # Every row is checked before the first table is written.
     set cpu [list [list reference $reference_corner 1 transient [format %.2f $reference_s]]]
+    set tables {}
     foreach corner $corners {
         set corner_name [dict get $corner name]
         set rows {}
@@ -358,10 +493,12 @@ proc apart::characterise::main {arguments} {
             lappend rows {*}[delay_rows $tile $corner $result]
             set seconds [expr {$seconds + [dict get $result cpu_s]}]
         }
-        set path [file join $destination $corner_name.csv]
-        write_table $path $command \
-            {tile line variant edge extra_load_ff delay_ps node node_ff swing_v current_ua} $rows
+        dict set tables $corner_name $rows
         lappend cpu [list delay $corner_name [llength $tiles] process [format %.1f $seconds]]
+    }
+    dict for {corner_name rows} $tables {
+        set path [file join $destination $corner_name.csv]
+        merge_table $path $command $delay_columns $rows tile
         puts "wrote $path"
     }
 
@@ -388,12 +525,10 @@ proc apart::characterise::main {arguments} {
             }
             lappend rows {*}[mismatch_rows $tile $samples]
 
-            set path [file join $destination arrivals $name.csv]
-            set header [list seed line {*}[lmap node [lsequence $nodes] {string cat arrival_ $node _ps}]]
-            write_table $path $command $header $arrival_rows
+            merge_table [file join $destination arrivals $name.csv] $command [arrival_columns] $arrival_rows {}
         }
         set path [file join $destination mismatch.csv]
-        write_table $path $command {tile line variant samples stages mean_ps sigma_ps quadrature_ps} $rows
+        merge_table $path $command $mismatch_columns $rows tile
         lappend cpu [list mismatch $mismatch_corner [expr {[llength $tiles] * [dict get $options --seeds]}] process \
             [format %.1f $seconds]]
         puts "wrote $path"
@@ -475,9 +610,9 @@ proc apart::characterise::summary {folder corner_names} {
     # TYPICAL CORNER
     set rows [read_table $typical]
     lappend lines "## Middle stage at $mismatch_corner" "" \
-        "Delays with no extra load, the delay added by each femtofarad on the line's node, the node's own capacitance and the drive currents at half the supply." "" \
-        [markdown_row {tile line variant {rise (ps)} {fall (ps)} {rise per fF (ps)} {node} {node (fF)} {rise current (uA)} {fall current (uA)}}] \
-        [markdown_row {--- --- --- --- --- --- --- --- --- ---}]
+        "Delays with no extra load, the delay added by each femtofarad on the line's node, the node's own capacitance and the drive currents at half the supply. The reset is the start line's falling edge with the stop held high, so each stage's keeper fights it. The stop line has none." "" \
+        [markdown_row {tile line variant {rise (ps)} {fall (ps)} {reset (ps)} {rise per fF (ps)} {node} {node (fF)} {rise current (uA)} {fall current (uA)}}] \
+        [markdown_row {--- --- --- --- --- --- --- --- --- --- ---}]
     foreach row $rows {
         if {[dict get $row edge] ne "rise" || [dict get $row extra_load_ff] != 0} {
             continue
@@ -486,10 +621,20 @@ proc apart::characterise::summary {folder corner_names} {
             if {[dict get $other tile] ne [dict get $row tile] || [dict get $other line] ne [dict get $row line]} continue
             set other
         }]
-        set fall [lindex [lmap other $same {
-            if {[dict get $other edge] ne "fall" || [dict get $other extra_load_ff] != 0} continue
-            set other
-        }] 0]
+        set unloaded [dict create]
+        foreach other $same {
+            if {[dict get $other extra_load_ff] == 0} {
+                dict set unloaded [dict get $other edge] $other
+            }
+        }
+        if {![dict exists $unloaded fall]} {
+            error "$typical: [dict get $row tile] has no unloaded fall row for its [dict get $row line] line"
+        }
+        set fall [dict get $unloaded fall]
+        set reset ""
+        if {[dict exists $unloaded reset]} {
+            set reset [dict get $unloaded reset delay_ps]
+        }
         set loaded [lmap other $same {
             if {[dict get $other edge] ne "rise"} continue
             list [dict get $other extra_load_ff] [dict get $other delay_ps]
@@ -497,7 +642,7 @@ proc apart::characterise::summary {folder corner_names} {
         lassign [lindex [lsort -real -index 0 $loaded] end] most most_delay
         set slope [expr {($most_delay - [dict get $row delay_ps]) / $most}]
         lappend lines [markdown_row [list [dict get $row tile] [dict get $row line] [dict get $row variant] \
-            [dict get $row delay_ps] [dict get $fall delay_ps] [format %.2f $slope] [dict get $row node] \
+            [dict get $row delay_ps] [dict get $fall delay_ps] $reset [format %.2f $slope] [dict get $row node] \
             [dict get $row node_ff] [dict get $row current_ua] [dict get $fall current_ua]]]
     }
     lappend lines ""

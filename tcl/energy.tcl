@@ -272,6 +272,12 @@ proc apart::energy::capacitance_main {arguments} {
     set locked [apart::corners::read $limits]
     set corners [lmap name [split [dict get $options --corners] ,] {apart::corners::named $locked $name}]
     set tiles [apart::tiles::choose [apart::tiles::read $pairs] [split [dict get $options --tiles] ,]]
+
+    # A node table that this run cannot merge into stops it before any run.
+    set path [file join [dict get $options --output] nodes.csv]
+    if {[file isfile $path]} {
+        apart::characterise::earlier_rows $path $columns
+    }
     apart::characterise::extract $tiles
 
     set runs {}
@@ -290,8 +296,7 @@ proc apart::energy::capacitance_main {arguments} {
             lappend rows {*}[nodes_rows $tile $one $result]
         }
     }
-    set path [file join [dict get $options --output] nodes.csv]
-    apart::characterise::write_table $path $command $columns $rows
+    apart::characterise::merge_table $path $command $columns $rows {tile corner}
     puts "wrote $path"
 }
 

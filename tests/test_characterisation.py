@@ -18,6 +18,7 @@ from ngspice_runs import load_corners
 
 LOADS_FF = ("0", "1", "2")
 LINE_NAMES = {"start": "slow", "stop": "fast"}
+LINE_EDGES = {"slow": ("rise", "fall", "reset"), "fast": ("rise", "fall")}
 
 
 # The stage grid's own reader of layout/pairs, apart from the tool's.
@@ -40,13 +41,15 @@ def typical_rows():
 
 # TABLES
 
+@pytest.mark.xfail(strict=True, reason="runs/stage was written before the delay deck held the stop high for the "
+                   "start line's reset, so its slow lines have no reset rows until every tile is characterised again")
 @pytest.mark.parametrize("corner", [corner["name"] for corner in load_corners(ROOT / "signoff" / "tdc.limits.toml")])
 def test_every_corner_has_every_tile(corner):
     rows = read_table(STAGE / f"{corner}.csv")
     found = {}
     for row in rows:
         found.setdefault(row["tile"], set()).add((row["line"], row["edge"], row["extra_load_ff"]))
-    expected = {tile: {(line, edge, load) for line in lines for edge in ("rise", "fall") for load in LOADS_FF}
+    expected = {tile: {(line, edge, load) for line in lines for edge in LINE_EDGES[line] for load in LOADS_FF}
                 for tile, lines in expected_lines().items()}
     assert found == expected
 
