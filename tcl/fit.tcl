@@ -91,19 +91,32 @@ proc apart::fit::group {rows} {
 }
 
 # ONE CORNER
-# Every tile, line and edge of one table, keyed tile, line, edge.
+# Every tile, line and edge of one table, keyed tile, line, edge. A table
+# written before the held cycle has no reset rows at all. Once it has one,
+# every slow line must have its reset edge.
 proc apart::fit::corner {rows} {
+    set line_edges $apart::characterise::line_edges
     set groups [dict create]
+    set held 0
     foreach row $rows {
         foreach key {tile line variant edge extra_load_ff delay_ps node node_ff swing_v current_ua} {
             if {![dict exists $row $key]} {
                 error "a row has no $key"
             }
         }
-        if {[dict get $row line] ni {slow fast} || [dict get $row edge] ni {rise fall}} {
-            error "[dict get $row tile]: line '[dict get $row line]' or edge '[dict get $row edge]' is not known"
+        set tile [dict get $row tile]
+        set line [dict get $row line]
+        set edge [dict get $row edge]
+        if {![dict exists $line_edges $line] || $edge ni {rise fall reset}} {
+            error "$tile: line '$line' or edge '$edge' is not known"
         }
-        dict lappend groups [list [dict get $row tile] [dict get $row line] [dict get $row edge]] $row
+        if {$edge ni [dict get $line_edges $line]} {
+            error "$tile: the $line line takes no $edge edge"
+        }
+        if {$edge eq "reset"} {
+            set held 1
+        }
+        dict lappend groups [list $tile $line $edge] $row
     }
     set model [dict create]
     dict for {key rows} $groups {
@@ -112,8 +125,10 @@ proc apart::fit::corner {rows} {
     }
     foreach tile [dict keys $model] {
         dict for {line edges} [dict get $model $tile] {
-            if {[dict size $edges] != 2} {
-                error "$tile: the $line line has only its [dict keys $edges] edge"
+            foreach edge [dict get $line_edges $line] {
+                if {($edge ne "reset" || $held) && ![dict exists $edges $edge]} {
+                    error "$tile: the $line line has no $edge edge"
+                }
             }
         }
     }
@@ -165,7 +180,8 @@ proc apart::fit::write {path commands model} {
 }
 
 # Reads model.json back and checks that every corner asked for is there
-# with both edges of every line of every tile.
+# with the rising and falling edges of every line of every tile, and every
+# other edge it holds in the same form.
 proc apart::fit::read {path corner_names} {
     if {![file isfile $path]} {
         error "model $path is missing: run apart-time-sizer fit first"
@@ -179,7 +195,7 @@ proc apart::fit::read {path corner_names} {
         }
         dict for {tile lines} [dict get $corners $corner] {
             dict for {line edges} $lines {
-                foreach edge {rise fall} {
+                foreach edge [lsort -unique [list rise fall {*}[dict keys $edges]]] {
                     foreach key {variant t0_ps current_ua node_ff swing_v delay_ps} {
                         if {![dict exists $edges $edge $key]} {
                             error "model $path: $tile $line $edge at $corner has no $key"
@@ -227,16 +243,20 @@ proc apart::fit::main {arguments} {
     }
     write [dict get $options --output] $commands $model
 
-    set worst 0.0
+    set worst [dict create]
     dict for {name tiles} $model {
         dict for {tile lines} $tiles {
             dict for {line edges} $lines {
                 dict for {edge fit} $edges {
-                    set worst [expr {max($worst, [dict get $fit worst_residual_pct])}]
+                    set residual [dict get $fit worst_residual_pct]
+                    if {![dict exists $worst $edge] || $residual > [dict get $worst $edge]} {
+                        dict set worst $edge $residual
+                    }
                 }
             }
         }
     }
-    puts "fitted [dict size [dict get $model [lindex [dict keys $model] 0]]] tiles at [dict size $model] corners, worst residual [format %.3f $worst] %"
+    set residuals [join [lmap {edge residual} $worst {format "%s %.3f %%" $edge $residual}] ", "]
+    puts "fitted [dict size [dict get $model [lindex [dict keys $model] 0]]] tiles at [dict size $model] corners, worst residual $residuals"
     puts "wrote [dict get $options --output]"
 }

@@ -60,7 +60,8 @@ def test_numpy_gives_the_same_coefficients():
             assert fit["worst_residual_pct"] == pytest.approx(worst, rel=1e-3, abs=1e-4)
             assert worst <= 3.0
             compared += 1
-    assert compared == sum(len(lines) * 2 for tiles in fitted.values() for lines in tiles.values())
+    assert compared == sum(len(edges) for tiles in fitted.values() for lines in tiles.values()
+                           for edges in lines.values())
 
 
 # HAND CHECK AT TT

@@ -6,11 +6,21 @@ namespace eval apart_test::fit {
 
     # Rows of one tile, line and edge: a node of 5 fF, a swing of 2 V and
     # one delay for each extra load.
-    proc rows {delays {loads {0 1 2}} {edge rise}} {
+    proc rows {delays {loads {0 1 2}} {edge rise} {tile tile} {line slow}} {
         return [lmap load $loads delay $delays {
-            dict create tile tile line slow variant freeze edge $edge extra_load_ff $load delay_ps $delay \
+            dict create tile $tile line $line variant freeze edge $edge extra_load_ff $load delay_ps $delay \
                 node sm1 node_ff 5 swing_v 2 current_ua 90
         }]
+    }
+
+    # Every edge of a tile's slow line, the reset three times the rise
+    proc slow_line {tile {edges {rise fall reset}}} {
+        set rows {}
+        set delays {rise {100 110 120} fall {90 100 110} reset {300 330 360}}
+        foreach edge $edges {
+            lappend rows {*}[rows [dict get $delays $edge] {0 1 2} $edge $tile]
+        }
+        return $rows
     }
 
     # ONE GROUP
@@ -62,7 +72,7 @@ namespace eval apart_test::fit {
     # ONE CORNER
     test fit-2.1 {a line with one edge only stops the corner} -body {
         apart::fit::corner [rows {100 110 120}]
-    } -returnCodes error -result {tile: the slow line has only its rise edge}
+    } -returnCodes error -result {tile: the slow line has no fall edge}
 
     test fit-2.2 {both edges of a line are fitted} -body {
         set model [apart::fit::corner [concat [rows {100 110 120}] [rows {90 100 110} {0 1 2} fall]]]
@@ -73,6 +83,32 @@ namespace eval apart_test::fit {
         apart::fit::corner [rows {100 110 120} {0 1 2} up]
     } -returnCodes error -result {tile: line 'slow' or edge 'up' is not known}
 
+    # The reset's 300, 330 and 360 ps on charges of 10, 12 and 14 fC give
+    # 15 ps per fC, so t0 = 150 ps and I = 1000 / 30 uA.
+    test fit-2.4 {the slow line's reset edge is fitted beside rise and fall} -body {
+        set model [apart::fit::corner [slow_line tile]]
+        set reset [dict get $model tile slow reset]
+        list [dict keys [dict get $model tile slow]] [format %.6f [dict get $reset t0_ps]] \
+            [format %.4f [dict get $reset current_ua]] [format %.3f [dict get $reset delay_ps]]
+    } -result {{rise fall reset} 150.000000 33.3333 300.000}
+
+    test fit-2.5 {a slow line without its reset stops a table that has reset rows} -body {
+        apart::fit::corner [concat [slow_line one] [slow_line other {rise fall}]]
+    } -returnCodes error -result {other: the slow line has no reset edge}
+
+    test fit-2.6 {the same slow line without its reset is fitted when no tile has reset rows} -body {
+        set model [apart::fit::corner [slow_line other {rise fall}]]
+        dict keys [dict get $model other slow]
+    } -result {rise fall}
+
+    test fit-2.7 {a reset row on the stop line stops the corner} -body {
+        apart::fit::corner [concat [slow_line tile] [rows {300 330 360} {0 1 2} reset tile fast]]
+    } -returnCodes error -result {tile: the fast line takes no reset edge}
+
+    test fit-2.8 {a reset residual just past 3 % stops the fit and names the edge} -body {
+        apart::fit::corner [concat [slow_line tile {rise fall}] [rows {100 115.4 120} {0 1 2} reset]]
+    } -returnCodes error -result {tile slow reset: worst residual 3.12 % of the delay, above 3.0 %}
+
     # MODEL FILE
     test fit-3.1 {a written model reads back with its corners} -body {
         set model [dict create tt_27C [apart::fit::corner [concat [rows {100 110 120}] [rows {90 100 110} {0 1 2} fall]]]]
@@ -81,6 +117,22 @@ namespace eval apart_test::fit {
         set corners [apart::fit::read $path tt_27C]
         format %.3f [dict get $corners tt_27C tile slow rise t0_ps]
     } -result {50.000}
+
+    test fit-3.6 {a written reset edge reads back in the form of the others} -body {
+        set model [dict create tt_27C [apart::fit::corner [slow_line tile]]]
+        set path [file join [apart_test::folder fit_3_6] model.json]
+        apart::fit::write $path {tt_27C {written by hand}} $model
+        set reset [dict get [apart::fit::read $path tt_27C] tt_27C tile slow reset]
+        list [lsort [dict keys $reset]] [format %.3f [dict get $reset delay_ps]]
+    } -result {{current_ua dc_current_ua delay_ps node node_ff residuals_ps swing_v t0_ps variant worst_residual_pct} 300.000}
+
+    test fit-3.7 {a reset edge without its current fails on reading} -body {
+        set model [dict create tt_27C [apart::fit::corner [slow_line tile]]]
+        dict unset model tt_27C tile slow reset current_ua
+        set path [file join [apart_test::folder fit_3_7] model.json]
+        apart::fit::write $path {tt_27C {written by hand}} $model
+        apart::fit::read $path tt_27C
+    } -returnCodes error -match glob -result {model *: tile slow reset at tt_27C has no current_ua}
 
     test fit-3.2 {a model without a corner asked for fails} -body {
         apart::fit::read [apart_test::case one_corner.model.json] {tt_27C ss_125C}
