@@ -3,13 +3,15 @@ namespace eval apart::command {
 
 commands:
   characterise   delays of every line variant's three-stage tile at the locked
-                 corners, and each variant's mismatch at tt
+                 corners, and each variant's mismatch at tt. A run of some
+                 tiles keeps the other tiles' rows in the tables it finds
                  --corners a,b  --tiles a,b  --workers N  --step 5p
                  --seeds N  --output runs/stage  --mismatch yes|no
   report         rewrites summary.md from the tables that characterise wrote
                  --output runs/stage
   capacitance    small-signal capacitance of the nodes that each line of every
-                 tile's middle stage charges, into nodes.csv
+                 tile's middle stage charges, into nodes.csv, keeping the rows
+                 of other tiles and corners
                  --corners tt_27C  --tiles a,b  --workers N  --output runs/stage
   fit            the delay model of every variant at every corner
                  --input runs/stage  --output runs/stage/model.json

@@ -11,6 +11,13 @@ The converter's LSB is the difference of two stage delays, one on each line, and
 3. It runs the host's reference run alone, then every delay run and every mismatch run side by side, at most N at a time. Each run is one ngspice 45 in batch with one thread in its own folder under `build/characterise/`, and loads the models once.
 4. It writes one delay table a corner, `runs/stage/<corner>.csv`, the mismatch table `runs/stage/mismatch.csv`, the raw arrivals of each tile in `runs/stage/arrivals/`, the CPU times in `runs/stage/cpu.csv` and the summary. Each file begins with the command that wrote it.
 
+### Partial runs
+
+A run of some tiles (`--tiles a,b`) into a folder that already holds tables keeps the rows of every other tile and replaces those of the named tiles where they stood. A tile the table lacks is added at its end. This holds for the delay tables of the run's corners, `mismatch.csv` and the arrivals, and `capacitance --tiles` does the same in `nodes.csv`, keyed by tile and corner, so a node table keeps the corners that a run left out. `cpu.csv` records the present run only.
+
+- A table whose header differs from the one the command writes, whose rows have the wrong number of fields or whose first line names no command stops the run before any simulation. It is never merged.
+- The first line of a merged table names every run whose rows it may still hold, in the order they first wrote into it, separated by semicolons. A run that replaces every row names itself alone.
+
 The run that wrote the tables, on the tiles with the tap gate and `en` tied low, took 115 minutes of wall time with 6 workers beside other work, on a host whose reference run took 10.56 s of transient CPU. The budget note prices its CPU time on the slowest host seen. `make characterise` also runs `bin/apart-time-sizer capacitance`, which writes `runs/stage/nodes.csv`, the capacitance of each node that a line charges in the middle stage, for the energy prediction of the sizing note.
 
 The driver stops with an error that names the run on a non-zero exit of ngspice, a failed measure, a result line that does not parse, a missing result or a missing corner. Every run goes to its end first, so one error does not hide another.
@@ -21,16 +28,21 @@ Each deck starts with a header that repeats the section of `libs.tech/combined/s
 
 ## Delay runs
 
-One run a tile and a corner, on `benches/stage3_characterise.sp`. The extracted tile is driven by two ideal pulses with 20 ps edges. The start line rises at 100 ps and falls 1.5 ns later, and only then does the stop line rise and fall. The two lines are never high together, so no stage freezes and each falling edge is a free-running reset edge. The middle stage's delay runs from half the supply on `s1` to half the supply on `s2`, and likewise from `f1` to `f2`.
+One run a tile and a corner, on `benches/stage3_characterise.sp`. The extracted tile is driven by two ideal sources with 20 ps edges, in two cycles within 10.5 ns.
+
+1. The free-running cycle. The start line rises at 100 ps and falls 1.5 ns later, and only then does the stop line rise and fall. The two lines are never high together, so no stage freezes and each falling edge is a free-running reset edge.
+2. The held cycle, from 6 ns, once the first has settled. The start rises, the stop rises 0.9 ns later once the start edge has passed all three stages, the start falls 0.7 ns after that once the stop has passed them and closed every TG, and the stop falls 2.8 ns later still. The start line's falling edge therefore resets every stage against its keeper through the closed TG, as it does at the end of a conversion.
+
+The middle stage's delay runs from half the supply on `s1` to half the supply on `s2`, and likewise from `f1` to `f2`. The `reset` rows take the held cycle's fall from `s1` to `s2`. The run fails unless the start had passed `s3` when the stop rose, the stop had passed `f3` when the start fell, and the start's reset had passed `s3` when the stop fell, at every load step.
 
 | column | meaning |
 | --- | --- |
-| `edge` | `rise` for the measured conversion edge, `fall` for the reset edge |
+| `edge` | `rise` for the measured conversion edge, `fall` for the free-running reset edge, `reset` for the start line's reset with the stop held high (start line only) |
 | `extra_load_ff` | a capacitor of 0, 1 or 2 fF on the node that the line's current charges, stepped by `alter` in the loaded circuit |
 | `delay_ps` | the middle stage's delay |
 | `node`, `node_ff` | `sm1` for the start line and `f2` for the stop line, with the node's small-signal capacitance at 100 MHz, the mean of the node at rest and with its own line passed |
-| `swing_v` | the highest less the lowest voltage of that node during the run |
-| `current_ua` | the drive current of the line's own leaf schematic with the node held at half the supply: the starved path on the start line's rising edge, the freeze PMOS on its falling edge, and the fast buffer's second PMOS and NMOS on the stop line |
+| `swing_v` | the highest less the lowest voltage of that node during the cycle that carries the edge |
+| `current_ua` | the drive current of the line's own leaf schematic with the node held at half the supply: the starved path on the start line's rising edge, the freeze PMOS on both its falling edges (without the keeper), and the fast buffer's second PMOS and NMOS on the stop line |
 
 The swing comes to a little more than the supply, since the node overshoots both rails by some tens of millivolts when its neighbours switch.
 
@@ -100,6 +112,45 @@ The gate's stop-line input therefore has to sit next to the fast buffer, or the 
 ### What the sizing step takes from here
 
 The sizing note fits the delay model to these tables and picks a pair. Its review findings M4 to M7 hold what the tables showed on sigma, the model, line independence and energy.
+
+## The reset with the stop held high
+
+Stage k gets its footer back when `f<k>` falls, so the start line's reset must reach `s<k>` first. The solver will therefore hold the `reset` row of the start line at or under the stop line's `fall` row plus the LSB at every corner. The `fall` row of the start line is the reset without the keeper fight and does not serve.
+
+### Timing of the held cycle
+
+We set the three gaps of the held cycle from a run of every tile at every corner on the present drawings, `bin/apart-time-sizer characterise --mismatch no --workers 3 --output DIR`, with the tiles extracted beforehand by `signoff extract signoff/tdc.toml -j 3`. Each gap is set by a different tile, and the least spare over the three load steps is this.
+
+| gap | slowest variant | spare at ss_n40C (ps) | least spare over the corners (ps) |
+| --- | --- | --- | --- |
+| start rise to stop rise, 0.9 ns | `freeze_buffer_1_long` | 159 | 98, at ss_125C |
+| stop rise to start fall, 0.7 ns | `fast_buffer_1_matched` | 132 | 128, at ss_125C |
+| start fall to stop fall, 2.8 ns | `freeze_buffer_4_long_footer_0p76_input_0p63_by_0p225` | 522 | 210, at sf_n40C |
+
+The start line's reset is slowest at sf_n40C, where the slow NMOS of the forward inverter pulls `s` down. At tt the held reset is 1.65 to 1.76 times the free-running fall over the tiles, from 372.5 ps on `tdc_stage3` to 580.9 ps on the four-finger long-input variant.
+
+The held cycle leaves the free-running rows alone. The nearest pair's tile, run again with `bin/apart-time-sizer characterise --tiles tdc_stage3_pair_2_long_footer_0p60_fast_1_long --workers 3 --mismatch no --output /tmp/race_pair`, gave every rise and fall row of `runs/pair` to the printed digit at all eleven corners.
+
+### The nearest pair
+
+The same run gives the race of the nearest pair's tile. Its rising delays are those of the table above.
+
+| corner | start fall (ps) | stop fall (ps) | start reset (ps) | stop fall plus LSB (ps) | reset late by (ps) |
+| --- | --- | --- | --- | --- | --- |
+| tt_27C | 256.15 | 160.44 | 431.99 | 159.13 | 272.86 |
+| tt_n40C | 258.91 | 156.44 | 474.94 | 154.63 | 320.31 |
+| tt_125C | 253.07 | 164.97 | 400.93 | 163.18 | 237.75 |
+| ss_n40C | 333.89 | 197.65 | 605.95 | 205.39 | 400.56 |
+| ss_125C | 330.45 | 210.51 | 516.01 | 221.44 | 294.57 |
+| ff_n40C | 200.87 | 127.80 | 364.51 | 120.06 | 244.45 |
+| ff_125C | 198.75 | 134.35 | 315.22 | 125.25 | 189.97 |
+| sf_n40C | 290.26 | 153.21 | 700.17 | 141.94 | 558.23 |
+| sf_125C | 259.61 | 155.42 | 445.63 | 144.65 | 300.98 |
+| fs_n40C | 248.72 | 165.83 | 406.69 | 173.87 | 232.82 |
+| fs_125C | 257.52 | 179.23 | 388.27 | 187.41 | 200.86 |
+
+- The keeper fight makes the reset 1.51 to 2.41 times the free-running fall, the most at sf_n40C.
+- The reset loses the race at every corner, by 190 to 558 ps a stage, so the stop line's falling edge has to be slowed by about that much or the start line's reset sped up before any pair of this grid can pass the solver's bound.
 
 ## Checks
 

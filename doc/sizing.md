@@ -6,6 +6,8 @@ The converter's stage pairs one start-line variant of the freeze buffer with one
 
 The model is t = t0 + C V / (2 I) for the middle stage of a variant's three-stage tile, one fit for each tile, line and edge at each corner. C is the node's own capacitance from the characterisation (`sm1` on the start line, `f2` on the stop line) plus the extra load of the point, and V is the node's swing in that point. Taken with C V as the variable, the model is linear in t0 and 1 / (2 I), and `math::linearalgebra::leastSquaresSVD` of tcllib fits the three load steps. The fit writes `runs/stage/model.json` with both coefficients, the DC current of the tables beside the fitted one, the delay the model gives with no extra load and the residual of every point.
 
+The start line has a third edge, its reset with the stop held high (characterisation note), and the fit takes it like the other two. On the run of every tile at every corner of that note, `bin/apart-time-sizer fit --input DIR` left a worst residual of 0.061 % on the reset against 0.117 % on the rising edges. A table written before the held cycle has no reset rows and is fitted without them, but once a table has one, every start line in it must have its reset.
+
 A worst residual above 3 % of the delay stops the fit with an error that names the tile, line and edge. One t0 for all variants of a line leaves up to 10.6 % (finding M5 of the review table), so every variant keeps its own t0 and I.
 
 ## Solver
