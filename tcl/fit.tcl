@@ -219,6 +219,24 @@ proc apart::fit::delay {fit {extra_ff 0}} {
         * 1000.0 / (2.0 * [dict get $fit current_ua])}]
 }
 
+# The worst residual of each edge over every corner, tile and line
+proc apart::fit::worst_residuals {model} {
+    set worst [dict create]
+    dict for {name tiles} $model {
+        dict for {tile lines} $tiles {
+            dict for {line edges} $lines {
+                dict for {edge fit} $edges {
+                    set residual [dict get $fit worst_residual_pct]
+                    if {![dict exists $worst $edge] || $residual > [dict get $worst $edge]} {
+                        dict set worst $edge $residual
+                    }
+                }
+            }
+        }
+    }
+    return $worst
+}
+
 # COMMAND
 proc apart::fit::main {arguments} {
     variable limits
@@ -243,20 +261,7 @@ proc apart::fit::main {arguments} {
     }
     write [dict get $options --output] $commands $model
 
-    set worst [dict create]
-    dict for {name tiles} $model {
-        dict for {tile lines} $tiles {
-            dict for {line edges} $lines {
-                dict for {edge fit} $edges {
-                    set residual [dict get $fit worst_residual_pct]
-                    if {![dict exists $worst $edge] || $residual > [dict get $worst $edge]} {
-                        dict set worst $edge $residual
-                    }
-                }
-            }
-        }
-    }
-    set residuals [join [lmap {edge residual} $worst {format "%s %.3f %%" $edge $residual}] ", "]
+    set residuals [join [lmap {edge residual} [worst_residuals $model] {format "%s %.3f %%" $edge $residual}] ", "]
     puts "fitted [dict size [dict get $model [lindex [dict keys $model] 0]]] tiles at [dict size $model] corners, worst residual $residuals"
     puts "wrote [dict get $options --output]"
 }

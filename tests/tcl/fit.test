@@ -150,6 +150,22 @@ namespace eval apart_test::fit {
         apart::fit::read [file join [temporaryDirectory] absent.json] tt_27C
     } -returnCodes error -match glob -result {model */absent.json is missing: run apart-time-sizer fit first}
 
+    # WORST RESIDUALS
+    proc residuals {first second} {
+        return [dict create tt_27C [dict create \
+            one [dict create slow [dict create reset [dict create worst_residual_pct $first]]] \
+            two [dict create slow [dict create reset [dict create worst_residual_pct $second] \
+                rise [dict create worst_residual_pct 0.2]]]]]
+    }
+
+    test fit-5.1 {the worst reset residual is the greater of two, the first} -body {
+        apart::fit::worst_residuals [residuals 0.5 0.1]
+    } -result {reset 0.5 rise 0.2}
+
+    test fit-5.2 {the worst reset residual is the greater of two, the second} -body {
+        apart::fit::worst_residuals [residuals 0.1 0.5]
+    } -result {reset 0.5 rise 0.2}
+
     # COMMAND
     test fit-4.1 {a corner without its table stops the fit} -body {
         set folder [apart_test::folder fit_4_1]
