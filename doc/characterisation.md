@@ -127,7 +127,7 @@ We set the three gaps of the held cycle from a run of every tile at every corner
 | stop rise to start fall, 0.7 ns | `fast_buffer_1_matched` | 132 | 128, at ss_125C |
 | start fall to stop fall, 2.8 ns | `freeze_buffer_4_long_footer_0p76_input_0p63_by_0p225` | 522 | 210, at sf_n40C |
 
-The start line's reset is slowest at sf_n40C, where the slow NMOS of the forward inverter pulls `s` down. At tt the held reset is 1.65 to 1.76 times the free-running fall over the tiles, from 372.5 ps on `tdc_stage3` to 580.9 ps on the four-finger long-input variant.
+The start line's reset is slowest at sf_n40C, not at ss_n40C. At tt the held reset is 1.65 to 1.76 times the free-running fall over the tiles, from 372.5 ps on `tdc_stage3` to 580.9 ps on the four-finger long-input variant.
 
 The held cycle leaves the free-running rows alone. The nearest pair's tile, run again with `bin/apart-time-sizer characterise --tiles tdc_stage3_pair_2_long_footer_0p60_fast_1_long --workers 3 --mismatch no --output /tmp/race_pair`, gave every rise and fall row of `runs/pair` to the printed digit at all eleven corners.
 
