@@ -4,12 +4,15 @@ addpath [file join [pwd] leaf]
 set netlists [file join [pwd] .. netlist]
 
 namespace eval tile {
-    # The stop line feeds the isolation inverter, the latch's TG and, through
-    # fz, the footer of the freeze buffer. The keeper's long pull-down stands
-    # at the left end, where no line net passes, and the boundary gate at the
-    # right, next to the encoder.
-    variable order {pulldown fast isolation latch freeze boundary}
+    # The keeper's long pull-down stands at the left end, where no line net
+    # passes, and the boundary gate at the right, next to the encoder. The
+    # freeze buffer, the latch and the isolation inverter are drawn mirrored,
+    # so that the fast buffer comes last before the gate and the stop line
+    # reaches the gate from the strap at its last drain.
+    variable order {pulldown freeze latch isolation fast boundary}
+    variable mirrored {freeze latch isolation}
     variable leaves
+    variable widths
     variable strap
     variable weak
     variable feedback
@@ -18,11 +21,12 @@ namespace eval tile {
     # m3 power straps over the long pull-down device, clear of every m2 strap
     # and of the weak wire
     array set power {vdd 1.60 vss 2.30}
-    # Heights of the m3 runs to the boundary gate. s runs just above the vss
-    # rail, below the s strap's via, and f over the vdd rail, above the f
-    # strap's via. fb runs at the height of the latch's pad.
+    # Heights of the m3 runs to the boundary gate. s runs over the vss rail,
+    # under the weak wire's last stretch and clear of the latch's weak via,
+    # and f over the vdd rail, above the f strap's via. fb runs at the height
+    # of the latch's pad.
     variable run
-    array set run {s 0.55 f 3.55}
+    array set run {s 0.29 f 3.55}
 }
 
 # Leaves of the default pair, or of the tile named by TILE in layout/pairs (or
@@ -68,9 +72,24 @@ proc tile::width {cellname} {
     return [expr {([lindex $bbox 2] - [lindex $bbox 0]) / 200.0}]
 }
 
-proc tile::place {cellname x y} {
+# A mirrored leaf keeps its left edge at x.
+proc tile::place {cellname x y {mirror 0}} {
     box values [leaf::unit $x] [leaf::unit $y] [leaf::unit $x] [leaf::unit $y]
+    if {$mirror} {
+        return [getcell $cellname h]
+    }
     return [getcell $cellname]
+}
+
+# x of a point that lies offset from a leaf's own left edge
+proc tile::point {edges role offset} {
+    variable mirrored
+    variable widths
+    array set left $edges
+    if {$role in $mirrored} {
+        return [expr {$left($role) + $widths($role) - $offset}]
+    }
+    return [expr {$left($role) + $offset}]
 }
 
 # STAGE
@@ -80,7 +99,9 @@ proc tile::place {cellname x y} {
 # fb pad and the boundary gate's pins lie.
 proc tile::stage {cellname choice} {
     variable order
+    variable mirrored
     variable leaves
+    variable widths
     array set leaves [list pulldown [dict get $choice pulldown] fast [dict get $choice fast] \
         isolation [dict get $choice isolation] latch regeneration_latch freeze [dict get $choice slow] \
         boundary nand3]
@@ -88,9 +109,8 @@ proc tile::stage {cellname choice} {
     variable weak
     variable feedback
     variable pads
-    set widths {}
     foreach role $order {
-        lappend widths $role [width $leaves($role)]
+        set widths($role) [width $leaves($role)]
     }
     load $leaves(fast)
     set strap [property strap]
@@ -111,19 +131,18 @@ proc tile::stage {cellname choice} {
     snap internal
     set x 0.0
     set edges {}
-    foreach {role w} $widths {
-        place $leaves($role) $x 0
+    foreach role $order {
+        place $leaves($role) $x 0 [expr {$role in $mirrored}]
         lappend edges $role $x
-        set x [expr {$x + $w}]
+        set x [expr {$x + $widths($role)}]
     }
     return [list $edges $x]
 }
 
 # Rectangle of a stage port in row index. The s strap sits 0.30 um inside the
-# freeze leaf and the f strap where the fast leaf's strap property puts it. hb
-# leaves on track t1 at the right edge.
+# freeze leaf's own left edge and the f strap where the fast leaf's strap
+# property puts it. hb leaves on track t1 at the right edge.
 proc tile::port_rect {edges stagewidth net index edge} {
-    array set left $edges
     set h $leaf::height
     set y [expr {$index * $h}]
     if {$net eq "hb"} {
@@ -131,9 +150,9 @@ proc tile::port_rect {edges stagewidth net index edge} {
         return [list [expr {$stagewidth - 0.30}] [expr {$t1 - 0.13}] $stagewidth [expr {$t1 + 0.13}]]
     }
     if {$net eq "s"} {
-        set x [expr {$left(freeze) + 0.30}]
+        set x [point $edges freeze 0.30]
     } else {
-        set x [expr {$left(fast) + $tile::strap}]
+        set x [point $edges fast $tile::strap]
     }
     if {$edge eq "bottom"} {
         return [list [expr {$x - 0.13}] $y [expr {$x + 0.13}] [expr {$y + 0.40}]]
@@ -192,12 +211,11 @@ proc tile::via_stack {x y} {
 
 # weak runs on metal 4 from the pull-down's drain to the latch's via, both on
 # t4, over the vss rail. Two levels above the line's metal 2 and over the rail,
-# it couples little to the stop line that it crosses.
+# it couples little to the start line's strap that it crosses.
 proc tile::weak_wire {edges y} {
     variable weak
-    array set left $edges
-    set drain [expr {$left(pulldown) + $weak(pulldown)}]
-    set latch [expr {$left(latch) + $weak(latch)}]
+    set drain [point $edges pulldown $weak(pulldown)]
+    set latch [point $edges latch $weak(latch)]
     set via [expr {$y + $leaf::track(t4)}]
     set run [expr {$y + 0.29}]
     via_stack $drain $via
@@ -205,6 +223,16 @@ proc tile::weak_wire {edges y} {
     leaf::rect metal4 [expr {$drain - 0.15}] [expr {$run - 0.15}] [expr {$drain + 0.15}] $via
     leaf::rect metal4 [expr {$drain - 0.15}] [expr {$run - 0.15}] [expr {$latch + 0.15}] [expr {$run + 0.15}]
     leaf::rect metal4 [expr {$latch - 0.15}] [expr {$run - 0.15}] [expr {$latch + 0.15}] $via
+}
+
+# STOP LINE BRIDGE
+
+# The fast leaf's input track stops 0.14 um short of its left edge, so an m2
+# piece on t4 joins it to the isolation inverter's track on its left.
+proc tile::stop_bridge {edges y} {
+    array set left $edges
+    set t4 [expr {$y + $leaf::track(t4)}]
+    leaf::rect metal2 $left(fast) [expr {$t4 - 0.13}] [expr {$left(fast) + 0.20}] [expr {$t4 + 0.13}]
 }
 
 # BOUNDARY GATE INPUTS
@@ -224,11 +252,12 @@ proc tile::m3_run {x1 y1 x2 y2} {
     leaf::rect metal3 [expr {$x2 - 0.165}] [expr {min($y1, $y2) - 0.165}] [expr {$x2 + 0.165}] [expr {max($y1, $y2) + 0.165}]
 }
 
-# The m2 tracks are taken across the freeze buffer and the latch, so the
-# three inputs run on m3 to the gate's pad columns. The nearest source, s,
-# takes the leftmost column a and the farthest, f, the rightmost column c, so
-# no run crosses another. s comes from the strap that rises from the row
-# below and f from the strap that goes on to the row above.
+# The m2 tracks are taken across the latch, the isolation inverter and the
+# fast buffer, so the three inputs run on m3 to the gate's pad columns. The
+# farthest source, s, runs lowest and takes the leftmost column a, and the
+# nearest, f, runs highest and takes the rightmost column c, so no run crosses
+# another. s comes from the strap that rises from the row below and f from
+# the strap that goes on to the row above.
 proc tile::boundary_wires {edges y} {
     variable order
     if {"boundary" ni $order} {
@@ -238,15 +267,14 @@ proc tile::boundary_wires {edges y} {
     variable feedback
     variable pads
     variable run
-    array set left $edges
     lassign $feedback fbx fby
     set sources [list \
-        a [expr {$left(freeze) + 0.30}] [expr {$y + $run(s)}] \
-        b [expr {$left(latch) + $fbx}] [expr {$y + $fby}] \
-        c [expr {$left(fast) + $strap}] [expr {$y + $run(f)}]]
+        a [point $edges freeze 0.30] [expr {$y + $run(s)}] \
+        b [point $edges latch $fbx] [expr {$y + $fby}] \
+        c [point $edges fast $strap] [expr {$y + $run(f)}]]
     foreach {pin x1 y1} $sources {
         lassign $pads($pin) padx pady
-        set x2 [expr {$left(boundary) + $padx}]
+        set x2 [point $edges boundary $padx]
         set y2 [expr {$y + $pady}]
         via2_pad $x1 $y1
         m3_run $x1 $y1 $x2 $y2
@@ -320,6 +348,7 @@ if {[catch {
     set stagename [expr {$tilename eq "tdc_stage3" ? "tdc_stage" : "${tilename}_row"}]
     lassign [tile::stage $stagename $choice] edges stagewidth
     tile::weak_wire $edges 0
+    tile::stop_bridge $edges 0
     tile::boundary_wires $edges 0
     if {$tilename eq "tdc_stage3"} {
         tile::line_labels $edges $stagewidth 1
@@ -340,9 +369,10 @@ if {[catch {
     for {set row 0} {$row < 3} {incr row} {
         set y [expr {$row * $leaf::height}]
         foreach {role x} $edges {
-            tile::place $tile::leaves($role) $x $y
+            tile::place $tile::leaves($role) $x $y [expr {$role in $tile::mirrored}]
         }
         tile::weak_wire $edges $y
+        tile::stop_bridge $edges $y
         tile::boundary_wires $edges $y
     }
     array set left $edges

@@ -9,8 +9,7 @@ proc leaf::regeneration_latch {cellname} {
     set wn 0.42
     set wp 0.42
     lassign [columns 0.725 {{c} {g 0.15} {c} {g 0.15} {c}}] sm transmission feedback keeper weak
-    set keeperpad [expr {$weak + 0.545}]
-    set cellwidth [expr {$keeperpad + 0.30}]
+    set cellwidth [expr {$weak + 0.285}]
     begin $cellname $cellwidth
 
     # DEVICES
@@ -35,7 +34,15 @@ proc leaf::regeneration_latch {cellname} {
     track_wire t2 [expr {$sm - 0.16}] $cellwidth
 
     # KEEPER INPUT FROM THE START LINE
-    input $keeperpad b $keeper t1
+    # The pad stands on the keeper gate between the strips, level with the fb
+    # pad, so the start line's poly, li and m1 stay short and clear of the fz
+    # and sm tracks. Its via keeps an m1 spacing from the fb column.
+    set fbrow [expr {($track(t3) + $track(t1)) / 2.0}]
+    set keeperpad [expr {$keeper + 0.18}]
+    pad_at $keeperpad $fbrow
+    mcon $keeperpad $fbrow
+    m1_wire $keeperpad $fbrow $keeperpad $track(t1)
+    via1 $keeperpad $track(t1)
     track_wire t1 [expr {$keeperpad - 0.16}] $cellwidth
 
     # WEAK PULL-DOWN NODE
@@ -46,7 +53,6 @@ proc leaf::regeneration_latch {cellname} {
     # The keeper's output goes up to an m2 pad half way between t3 and t1,
     # where no track passes, so the tiler can land a via2 on it for the
     # boundary gate.
-    set fbrow [expr {($track(t3) + $track(t1)) / 2.0}]
     via1 $feedback $fbrow
     set fbpad [list [expr {$feedback - 0.185}] [expr {$fbrow - 0.14}] [expr {$feedback + 0.185}] [expr {$fbrow + 0.14}]]
     rect metal2 {*}$fbpad
