@@ -21,10 +21,10 @@ namespace eval tile {
     # m3 power straps over the long pull-down device, clear of every m2 strap
     # and of the weak wire
     array set power {vdd 1.60 vss 2.30}
-    # Heights of the m3 runs to the boundary gate. s runs over the vss rail,
+    # Heights of the runs to the boundary gate. s runs on m3 over the vss rail,
     # under the weak wire's last stretch and clear of the latch's weak via,
-    # and f over the vdd rail, above the f strap's via. fb runs at the height
-    # of the latch's pad.
+    # and f on m3 over the vdd rail, above the f strap's via. fb runs on m4 at
+    # the height of the latch's pad.
     variable run
     array set run {s 0.29 f 3.55}
 }
@@ -252,12 +252,29 @@ proc tile::m3_run {x1 y1 x2 y2} {
     leaf::rect metal3 [expr {$x2 - 0.165}] [expr {min($y1, $y2) - 0.165}] [expr {$x2 + 0.165}] [expr {max($y1, $y2) + 0.165}]
 }
 
+# m4 from a via stack on the m2 pad at x1, y1 along y1 to the column x2,
+# then down or up on m3 to y2. The via3 at the column stands 0.125 um left of
+# it, so that its m3 pad keeps the m3 spacing from the next column on the
+# right.
+proc tile::m4_run {x1 y1 x2 y2} {
+    via2_pad $x1 $y1
+    set drop [expr {$x2 - 0.125}]
+    foreach x [list $x1 $drop] {
+        leaf::rect metal3 [expr {$x - 0.25}] [expr {$y1 - 0.25}] [expr {$x + 0.25}] [expr {$y1 + 0.25}]
+        leaf::rect via3 [expr {$x - 0.16}] [expr {$y1 - 0.16}] [expr {$x + 0.16}] [expr {$y1 + 0.16}]
+        leaf::rect metal4 [expr {$x - 0.23}] [expr {$y1 - 0.23}] [expr {$x + 0.23}] [expr {$y1 + 0.23}]
+    }
+    leaf::rect metal4 [expr {min($x1, $drop) - 0.15}] [expr {$y1 - 0.15}] [expr {max($x1, $drop) + 0.15}] [expr {$y1 + 0.15}]
+    m3_run $x2 $y1 $x2 $y2
+}
+
 # The m2 tracks are taken across the latch, the isolation inverter and the
-# fast buffer, so the three inputs run on m3 to the gate's pad columns. The
-# farthest source, s, runs lowest and takes the leftmost column a, and the
+# fast buffer, so the three inputs run above them to the gate's pad columns.
+# The farthest source, s, runs lowest and takes the leftmost column a, and the
 # nearest, f, runs highest and takes the rightmost column c, so no run crosses
 # another. s comes from the strap that rises from the row below and f from
-# the strap that goes on to the row above.
+# the strap that goes on to the row above. fb runs on m4 between them, since
+# on m3 it coupled to both over their whole common length.
 proc tile::boundary_wires {edges y} {
     variable order
     if {"boundary" ni $order} {
@@ -276,8 +293,12 @@ proc tile::boundary_wires {edges y} {
         lassign $pads($pin) padx pady
         set x2 [point $edges boundary $padx]
         set y2 [expr {$y + $pady}]
-        via2_pad $x1 $y1
-        m3_run $x1 $y1 $x2 $y2
+        if {$pin eq "b"} {
+            m4_run $x1 $y1 $x2 $y2
+        } else {
+            via2_pad $x1 $y1
+            m3_run $x1 $y1 $x2 $y2
+        }
         via2_pad $x2 $y2
     }
 }
