@@ -1,6 +1,6 @@
 # Stage cells
 
-One stage of the freeze Vernier line is six leaf cells abutted in a row. From left to right they are the keeper pull-down, the fast buffer, the isolation inverter, the regeneration latch, the freeze buffer and the boundary gate. The stop line enters the fast buffer and goes on to the isolation inverter and to the latch's TG, which sits at the latch's left edge. The freeze control `fz` runs from the isolation inverter through the TG to the footers of the freeze buffer. The latch's keeper sits at its right edge, so `sm` and the start line output reach it from the freeze buffer next door. The boundary gate stands at the right edge, next to the encoder. Stage i gives `hb<i> = NAND(s<i>, fb<i>, f<i+1>)` from its start-line input, its keeper node and its stop-line output. `fb<i>` is high only while `s<i+1>` is low, so `hb<i>` falls only in the stage where the thermometer ends, and only once the stop has left that stage. All three inputs are in the gate's own row, so the tiles still only abut.
+One stage of the freeze Vernier line is six leaf cells abutted in a row. From left to right they are the keeper pull-down, the freeze buffer, the regeneration latch, the isolation inverter, the fast buffer and the boundary gate. The middle three are drawn mirrored. The stop line enters the fast buffer and goes on to the isolation inverter and to the latch's TG, which sits at the latch's edge next to the isolation inverter. The freeze control `fz` runs from the isolation inverter through the TG to the footers of the freeze buffer. The latch's keeper sits at its other edge, so `sm` and the start line output reach it from the freeze buffer next door. The boundary gate stands at the right edge, next to the encoder. Stage i gives `hb<i> = NAND(s<i>, fb<i>, f<i+1>)` from its start-line input, its keeper node and its stop-line output. `fb<i>` is high only while `s<i+1>` is low, so `hb<i>` falls only in the stage where the thermometer ends, and only once the stop has left that stage. All three inputs are in the gate's own row, so the tiles still only abut.
 
 The keeper is weak by a long always-on NMOS in series with its pull-down. That device is 1.5 or 2.0 um long and is the widest piece of the stage. Drawn inside the latch, it lay under `sm` and `fz` (and under `f` once the TG moved beside the freeze buffer). We therefore draw it as a leaf of its own at the left end, where no line net passes. Its one node, `weak`, reaches the latch on metal 4 over the `vss` rail.
 
@@ -59,17 +59,19 @@ Signals between leaves run on four horizontal metal 2 tracks.
 | t2 | 1.50 | `sm` from the TG to the freeze buffer |
 | t4 | 1.00 | `f_in` from the fast buffer to the isolation inverter and the TG, `s_in` inside the freeze buffer |
 
-The line nets cross rows on metal 2 straps. The start line's strap sits 0.30 um inside the freeze buffer's left edge, next to its input pad. The stop line's strap sits on the fast buffer's last output drain, so that the output needs no run back across the leaf. The fast buffer records that position in its `strap` property, and the tiler reads it. Two metal 3 straps over the keeper pull-down join all `vdd` rails and all `vss` rails of a tile through via1 and via2.
+The line nets cross rows on metal 2 straps. The start line's strap sits 0.30 um inside the freeze buffer's own left edge, next to its input pad, which is the edge next to the latch once the leaf is mirrored. The stop line's strap sits on the fast buffer's last output drain, so that the output needs no run back across the leaf. The fast buffer records that position in its `strap` property, and the tiler reads it. Two metal 3 straps over the keeper pull-down join all `vdd` rails and all `vss` rails of a tile through via1 and via2.
 
-The boundary gate's inputs cannot use the tracks, which are taken across the freeze buffer and the latch, so each runs on metal 3 in its own row. The latch brings its keeper node up to an `fb` pad on metal 2 half way between t3 and t1, where no track passes, and keeps the pad's centre in its `port_fb` property. Each run leaves its source through via2, goes right at its own height and turns down or up to its pad column of the gate. The nearest source takes the gate's leftmost column and the farthest its rightmost, so no run crosses another.
+The boundary gate's inputs cannot use the tracks, which are taken across the latch, the isolation inverter and the fast buffer, so each runs above them in its own row. The latch brings its keeper node up to an `fb` pad on metal 2 half way between t3 and t1, where no track passes, and keeps the pad's centre in its `port_fb` property. Each run leaves its source through a via, goes right at its own height and turns down or up on metal 3 to its pad column of the gate. The farthest source takes the gate's leftmost column and runs lowest, and the nearest takes its rightmost column and runs highest, so no run crosses another.
 
-| input | source | run height (um) |
-| --- | --- | --- |
-| `a`, `s<i>` | start line's strap, below its via1 | 0.55 |
-| `b`, `fb<i>` | latch's `fb` pad | 2.475 |
-| `c`, `f<i+1>` | stop line's strap, above its via1 | 3.55 |
+| input | source | layer | run height (um) |
+| --- | --- | --- | --- |
+| `a`, `s<i>` | start line's strap, below its via1 | metal 3 | 0.29 |
+| `b`, `fb<i>` | latch's `fb` pad | metal 4 | 2.475 |
+| `c`, `f<i+1>` | stop line's strap, above its via1 | metal 3 | 3.55 |
 
-The runs are 0.30 um wide and their columns 0.33 um, the width of a via2's metal 3 pad. `f<i+1>` runs over the `vdd` rail and `s<i>` just above the `vss` rail. The only other metal 3 in a row is the pair of power straps over the keeper pull-down and the pads of the `weak` wire's vias.
+The runs are 0.30 um wide and their columns 0.33 um, the width of a via2's metal 3 pad. `f<i+1>` runs over the `vdd` rail and `s<i>` over the `vss` rail. The `fb<i>` run drops to metal 3 through a via3 that stands 0.125 um left of its column, so that the via's metal 3 pad keeps its spacing from the `f<i+1>` column. The only other metal 3 in a row is the pair of power straps over the keeper pull-down and the pads of the `weak` wire's vias.
+
+The fast buffer's input track stops 0.14 um short of the leaf's left edge, so the tiler joins it to the isolation inverter's track with a 0.20 um piece of metal 2 on t4.
 
 ## Tiles
 
@@ -79,7 +81,7 @@ A `TILE` named after a tile of `layout/pairs` with `_bare` appended is that tile
 
 ## Results
 
-The figures below come from one run of `signoff run signoff/tdc.toml` on the release before the long footers and longer input devices. DRC, LVS and extraction passed on all 48 cells then, and the run ended in SIGNOFF OPEN with only the specification rows of `signoff/pending` open. The added leaves and tiles were then taken through `signoff run signoff/tdc.toml --only drc,lvs,pex`, which passes on all 69 cells with the third pair tile, and their areas come from that run. The boundary gate and the tiles that hold it come from `signoff run signoff/tdc.toml --only drc,lvs,pex` on this release, which passes on all 79 cells.
+The figures below come from one run of `signoff run signoff/tdc.toml` on the release before the long footers and longer input devices. DRC, LVS and extraction passed on all 48 cells then, and the run ended in SIGNOFF OPEN with only the specification rows of `signoff/pending` open. The added leaves and tiles were then taken through `signoff run signoff/tdc.toml --only drc,lvs,pex`, which passes on all 69 cells with the third pair tile, and their areas come from that run. The boundary gate and the tiles that hold it come from `signoff run signoff/tdc.toml --only drc,lvs,pex` on the release before the mirrored row, which passed on all 79 cells. The latch and the tiles were then redrawn for shorter line wiring (below), and their areas come from `signoff run signoff/tdc.toml --only drc,lvs,pex` on that change, which passes on all 75 cells of the present list.
 
 | cell | area (um²) |
 | --- | --- |
@@ -94,12 +96,12 @@ The figures below come from one run of `signoff run signoff/tdc.toml` on the rel
 | `fast_buffer_1_long`, `_2_long`, `_3_long` | 9.98, 14.10, 18.22 |
 | `fast_buffer_1_matched` | 9.66 |
 | `isolation_inverter_1`, `_2` | 7.32, 9.08 |
-| `regeneration_latch` | 11.32 |
+| `regeneration_latch` | 9.08 |
 | `keeper_pulldown_1`, `_2` | 14.72, 12.72 |
 | `nand3` | 9.38 |
-| `tdc_stage` | 57.48 |
-| `tdc_stage3` | 172.44 |
-| `tdc_stage3_pair_input_0p50_by_0p18_fast_1_long`, `tdc_stage3_pair_input_0p63_by_0p20_fast_1_long`, `tdc_stage3_pair_2_long_footer_0p60_fast_1_long` | 200.94, 201.66, 187.74 |
+| `tdc_stage` | 55.24 |
+| `tdc_stage3` | 165.72 |
+| `tdc_stage3_pair_input_0p50_by_0p18_fast_1_long`, `tdc_stage3_pair_input_0p63_by_0p20_fast_1_long`, `tdc_stage3_pair_2_long_footer_0p60_fast_1_long` | 194.22, 194.94, 181.02 |
 
 Signoff measures the area over all drawn layers, so the n-well overhang at the ends is included. The longer forward PMOS adds 0.30 um² to a freeze buffer. By the sum of its leaves, the largest stage the grid allows (four long-input stacks with the long forward unit beside a three-finger long fast buffer) comes to about 80 um² with the boundary gate, inside the 90 um² a stage of the area plan.
 
@@ -145,3 +147,28 @@ Two other floorplans were drawn on the way. We rebuilt each at its commit and su
 | keeper pull-down at the left end, `weak` on metal 4 over the `vdd` rail | 35063d9 | 3.58 | 2.58 | 3.49 | 2.23 |
 
 The first cut `sm` most but sent `f` across the whole latch. In the second, the stop line's strap still ran back across the fast buffer.
+
+### Line wiring
+
+Wiring is about 38 % of the switched capacitance of the lines. The stop line's nodes `f`, `fz` and `fm` switch in all 32 stages of a conversion and the start line's `s`, `sm` and `fb` in 16 on average, so a femtofarad on a stop-line node costs twice one on a start-line node. The row was redrawn for the stop line first.
+
+- The freeze buffer, the latch and the isolation inverter are drawn mirrored, so that the fast buffer stands next to the boundary gate. The `f<i+1>` run to the gate shrinks from 9.8 to 1.9 um of metal 3, and it no longer passes over the isolation inverter, the latch and the freeze buffer. The `s<i>` run grows from 4.0 to 6.1 um, at half the weight.
+- The `weak` wire now crosses the freeze buffer instead of the fast buffer and the isolation inverter.
+- The latch's keeper input pad stands on the keeper gate, level with the `fb` pad, instead of 0.77 um to its right. The latch narrows from 2.45 to 1.89 um, which shortens `fz`, `sm` and `s_out` where they cross it and takes most of the poly off `s_out`.
+- `fb<i>` runs to the gate on metal 4. On metal 3 it coupled to the `f<i+1>` run above it and the `s<i>` run below it. On metal 4 it couples to the `fb` runs of the rows next to it instead, so this step gains little.
+
+The table gives the wiring of the middle stage's six line nodes in the nearest pair's tile and in its `_bare` twin, before the change (commit ca5be74) and after it. Each figure sums every capacitor that touches the node in `signoff extract signoff/tdc.toml tdc_stage3_pair_2_long_footer_0p60_fast_1_long tdc_stage3_pair_2_long_footer_0p60_fast_1_long_bare`, with `wiring_capacitance` of `checks/stage_budget.py`. The changes are taken before rounding. The last row is the C V² of a conversion from this wiring alone, 32 times the stop-line nodes and 16 times the start-line nodes at 1.8 V.
+
+| node | tile before (fF) | tile after (fF) | change (fF) | bare before (fF) | bare after (fF) | change (fF) |
+| --- | --- | --- | --- | --- | --- | --- |
+| `f2` | 5.85 | 4.62 | -1.23 | 3.33 | 3.03 | -0.30 |
+| `fz1` | 2.86 | 2.66 | -0.20 | 2.70 | 2.59 | -0.10 |
+| `xfast1_fm` | 1.02 | 1.04 | +0.02 | 1.01 | 0.98 | -0.03 |
+| `s2` | 5.05 | 5.06 | +0.02 | 3.26 | 3.28 | +0.01 |
+| `sm1` | 2.81 | 2.66 | -0.16 | 2.67 | 2.62 | -0.05 |
+| `fb1` | 2.70 | 2.41 | -0.29 | 0.83 | 0.88 | +0.05 |
+| wiring C V² of a conversion (fJ) | 1555 | 1387 | -168 | 1080 | 1036 | -44 |
+
+- Most of the gain is in the boundary gate's runs, which the tile has and the bare twin lacks. They added 475 fJ a conversion before and add 351 fJ now.
+- In the bare tile nearly all the wiring lies inside the leaves, and the fast buffer, the isolation inverter and the freeze buffer are unchanged. `fz` and `sm` still couple by 0.76 fF where t3 and t2 run side by side, mostly across the freeze buffer.
+- `fb1` of the bare tile gains 0.05 fF, since the keeper input pad now stands beside the `fb` pad. `s2` couples 0.08 fF more to `weak`, whose via in the narrower latch stands 0.56 um nearer the start line's strap, and loses about as much elsewhere.
