@@ -118,6 +118,7 @@ The figures below come from one run of `signoff run signoff/tdc.toml` on the rel
 | `tdc_stage` | 55.24 |
 | `tdc_stage3` | 165.72 |
 | `tdc_stage3_pair_input_0p50_by_0p18_fast_1_long`, `tdc_stage3_pair_input_0p63_by_0p20_fast_1_long`, `tdc_stage3_pair_2_long_footer_0p60_fast_1_long` | 194.22, 194.94, 181.02 |
+| `tdc_stage3_pair_2_long_footer_0p60_pullup_1p26_fast_1_long_reset_0p42_by_0p25` and its bare twin | 181.32, 157.74 |
 
 Signoff measures the area over all drawn layers, so the n-well overhang at the ends is included. The longer forward PMOS adds 0.30 um² to a freeze buffer. By the sum of its leaves, the largest stage the grid allows (four long-input stacks with the long forward unit beside a three-finger long fast buffer) comes to about 80 um² with the boundary gate, inside the 90 um² a stage of the area plan.
 
