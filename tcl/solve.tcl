@@ -111,7 +111,8 @@ proc apart::solve::excess {value min max} {
 # isolation and pull-down leaves, so only tiles with those count. Each
 # variant is taken from the tile where the other line has its default leaf.
 # A tile that holds two chosen variants is there for the re-simulation of
-# that pair.
+# that pair. A variant without a row in the mismatch table keeps an empty
+# sigma, which judge turns into a blocker.
 proc apart::solve::options {tiles model corner_names sigmas} {
     set defaults $apart::tiles::defaults
     set other {slow fast fast slow}
@@ -142,11 +143,9 @@ proc apart::solve::options {tiles model corner_names sigmas} {
                 }
                 dict set race_delays $corner [edge_delay $model $corner $name $line $race_edge $variant]
             }
-            if {![dict exists $sigmas $name $line]} {
-                error "the mismatch table has no $line line of $name"
-            }
+            set sigma [expr {[dict exists $sigmas $name $line] ? [dict get $sigmas $name $line] : ""}]
             dict lappend options $line [dict create variant $variant tile $name \
-                delays $delays $race_key $race_delays sigma_ps [dict get $sigmas $name $line]]
+                delays $delays $race_key $race_delays sigma_ps $sigma]
         }
     }
     foreach line {slow fast} {
@@ -399,8 +398,13 @@ proc apart::solve::judge {slow fast energies rows} {
         }
     }
     set typical_ps [dict get $lsb $typical_corner]
-    set sigma_ps [expr {hypot([dict get $slow sigma_ps], [dict get $fast sigma_ps])}]
-    set sigma_lsb [expr {$typical_ps > 0 ? $sigma_ps / $typical_ps : Inf}]
+    set measured [expr {[dict get $slow sigma_ps] ne "" && [dict get $fast sigma_ps] ne ""}]
+    set sigma_ps ""
+    set sigma_lsb ""
+    if {$measured} {
+        set sigma_ps [expr {hypot([dict get $slow sigma_ps], [dict get $fast sigma_ps])}]
+        set sigma_lsb [expr {$typical_ps > 0 ? $sigma_ps / $typical_ps : Inf}]
+    }
 
     # MISSES
     set blockers {}
@@ -428,7 +432,12 @@ proc apart::solve::judge {slow fast energies rows} {
         lappend blockers [list energy $energy_corner [format "%.3f pJ" $energy_pj] "at most [format %.2f $bound] pJ for the lines"]
         lappend excesses [excess $energy_pj 0 $bound]
     }
-    if {$sigma_lsb > $sigma_limit_lsb} {
+    # Mismatch runs only the variants that can win the reset race, so a
+    # pair without one ranks behind every pair with one.
+    if {!$measured} {
+        lappend blockers [list sigma $typical_corner "not measured" "a mismatch run of both variants"]
+        lappend excesses Inf
+    } elseif {$sigma_lsb > $sigma_limit_lsb} {
         lappend blockers [list sigma $typical_corner [format "%.3f LSB" $sigma_lsb] "at most $sigma_limit_lsb LSB"]
         lappend excesses [excess $sigma_lsb 0 $sigma_limit_lsb]
     }
@@ -668,7 +677,7 @@ proc apart::solve::write_report {path command pair ranked fault fault_left rows 
             [format %.2f [dict get $other lsb [dict get $other worst_corner]]] \
             [dict get $other race_corner] [format %.2f [dict get $other race_margin_ps]] \
             [dict get $other energy_corner] [format %.3f [dict get $other energy_pj]] \
-            [format %.3f [dict get $other sigma_lsb]] \
+            [expr {[dict get $other sigma_lsb] eq "" ? "not measured" : [format %.3f [dict get $other sigma_lsb]]}] \
             [expr {$misses eq "" ? "none" : $misses}]]]
     }
     lappend lines ""
@@ -742,6 +751,9 @@ proc apart::solve::main {arguments} {
     }
     set ranked [rank $judged]
     set chosen [lindex $ranked 0]
+    if {[dict get $chosen sigma_ps] eq ""} {
+        error "no pair has a mismatch run of both its variants"
+    }
     set within [expr {![llength [dict get $chosen blockers]]}]
 
     set fault [equal_fingers $chosen $line_options [variant_table $variants]]

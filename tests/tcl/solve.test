@@ -107,6 +107,22 @@ namespace eval apart_test::solve {
         list [dict get $pair sigma_ps] [format %.4f [dict get $pair sigma_lsb]]
     } -result {5.0 0.3333}
 
+    test solve-2.12 {a variant without a mismatch run blocks the pair on sigma} -body {
+        variable rows
+        set pair [apart::solve::judge [option slow 115.0 115.0 3.0] [option fast 100.0 100.0 ""] \
+            {tt_27C 2.0 ss_125C 2.0} $rows]
+        list [dict get $pair blockers] [dict get $pair excess]
+    } -result {{{sigma tt_27C {not measured} {a mismatch run of both variants}}} Inf}
+
+    test solve-2.13 {an unmeasured pair ranks behind a measured pair that misses, in either order} -body {
+        variable rows
+        set unmeasured [apart::solve::judge [option slow 115.0 115.0 ""] [option fast 100.0 100.0 0.0] \
+            {tt_27C 2.0 ss_125C 2.0} $rows]
+        set missing [judged 15.0 40.0]
+        list [lmap pair [apart::solve::rank [list $unmeasured $missing]] {dict get $pair sigma_ps}] \
+            [lmap pair [apart::solve::rank [list $missing $unmeasured]] {dict get $pair sigma_ps}]
+    } -result {{1.0 {}} {1.0 {}}}
+
     test solve-2.9 {a fast line without a corner of the slow line is an error} -body {
         variable rows
         set fast [option fast 100.0 100.0 1.0]
