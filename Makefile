@@ -101,14 +101,16 @@ stage-data:
 
 # CHECKS OF THE CHOSEN PAIR
 # Its own tile at every corner with its mismatch, from the characterisation,
-# and a whole cycle of a chain of its tiles, each against the solver's
-# prediction.
+# and whole conversions on chains of its tile without and with the boundary
+# gates at every corner, each against the solver's prediction.
 .PHONY: prediction energy
 prediction: sizes
 	bin/apart-time-sizer predict
 
-energy: sizes
-	bin/apart-time-sizer energy --workers $(WORKERS)
+# runs/stage still holds the pair's tile as drawn with the tap gate, so the
+# gated tile's node capacitances come from its own characterisation.
+energy: layout build/sizes.tcl
+	bin/apart-time-sizer energy --nodes runs/pair/nodes.csv --workers $(WORKERS)
 
 # REGENERATION
 # The pair tile's middle stage frozen at its decision point at every corner.

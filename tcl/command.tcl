@@ -17,9 +17,13 @@ commands:
                  --model runs/stage/model.json  --mismatch runs/stage/mismatch.csv
                  --nodes runs/stage/nodes.csv  --pairs layout/pairs
                  --output build/sizes.tcl  --report runs/solve.md
-  energy         whole-cycle energy of a chain of the solved pair's tiles
-                 against the prediction from node capacitances
-                 --sizes build/sizes.tcl  --workers N  --output runs/energy.md
+  energy         whole conversions of codes 10 and 22 with their reset on
+                 chains of the solved pair's tile without and with its boundary
+                 gates at the locked corners, with run-on checks, against C V^2
+                 of its nodes, into the report and the ratio table
+                 --corners a,b  --chains bare,gated  --workers N  --step 20p
+                 --sizes build/sizes.tcl  --nodes runs/stage/nodes.csv
+                 --output runs/energy.md  --ratios runs/energy_ratio.csv
   encoder        every code of the encoder behind its boundary gates at the
                  locked corners, with edges, energy, valid time, the loads the
                  gates add to the pair's tile and the C V^2 check at tt

@@ -19,21 +19,45 @@ namespace eval apart::energy {
     variable stages 32
     variable chain_stages 33
 
-    # A 5 ps print step moved each line's energy on tdc_stage3 by under 0.2 %
-    # from this one, for 2.4 times the CPU time.
+    # A 5 ps print step moved the mean energy of the bare chain's conversions
+    # at fs_125C by 0.2 % from this one and each end of a code's window by
+    # under 1 ps, for 2.6 times the CPU time.
     variable step 20p
 
-    # The slowest start line of the grid reaches node 33 in about 7 ns at tt
-    # and resets it in about 8 ns, so 10 ns high in a 24 ns window leaves room
-    # for both. The last node must rise before the reset and be back low 2 ns
-    # before the window ends.
-    variable rise_ns 0.1
-    variable reset_ns 10.1
-    variable window_ns 24
-    variable settle_ns 2
+    # CONVERSIONS
+    # Codes 10 and 22 keep the mean code of uniform inputs, 16, and nearly its
+    # mean count of set bits.
+    variable codes {10 22}
+    variable ratios runs/energy_ratio.csv
 
-    # simulated against predicted
-    variable bound 0.15
+    # the pair's tile drawn without its boundary gates, and with them
+    variable chains {bare gated}
+
+    # the two lines' share of the 3 pJ energy row at their worst corner
+    variable share_pj 2.55
+
+    # TIMING
+    # The start rises at rise_ns. In the arrivals run the stop follows lead_ns
+    # later, which keeps it behind the start through all 33 stages at every
+    # corner.
+    variable rise_ns 0.1
+    variable lead_ns 2
+    variable arrivals_window_ns 20
+
+    # Both pulses are width_ns wide. The slowest stop line, the gated chain at
+    # ss_n40C, reaches f33 6.7 ns after the start, and the code is read when
+    # the start begins to fall, 0.8 ns later. On that chain a line that ran on
+    # to s33 is back low 18.6 ns into the window.
+    variable width_ns 7.5
+    variable window_ns 19.5
+
+    # SEARCH
+    # Each code's window of input delay is bisected to bracket_ps at both ends
+    # from the free-running guess and reach_ps either side of it, in at most
+    # search_steps transients a code.
+    variable reach_ps 100
+    variable bracket_ps 0.5
+    variable search_steps 40
 }
 
 proc apart::energy::template {name} {
@@ -116,10 +140,7 @@ proc apart::energy::nodes_rows {tile corner results} {
     return $rows
 }
 
-# CHAIN RUN
-# Eleven tiles at the corner without mismatch. The run first takes the
-# leakage of the window with no edge, then its first point launches the start
-# line alone and its second the stop line alone.
+# CHAIN RUNS
 # Eleven tiles in a chain, tile j holding stages 3j to 3j + 2, each port on
 # the chain's net of the same kind and stage
 proc apart::energy::chain_instances {netlist name} {
@@ -137,60 +158,452 @@ proc apart::energy::chain_instances {netlist name} {
     return [join $lines \n]
 }
 
-proc apart::energy::chain_run {tile corner folder} {
+# Nodes 0 to 33 of a line, node 0 being its source
+proc apart::energy::chain_nodes {} {
+    variable chain_stages
+    set numbers {}
+    for {set node 0} {$node <= $chain_stages} {incr node} {
+        lappend numbers $node
+    }
+    return $numbers
+}
+
+# ARRIVALS RUN
+# The start rises first and the stop once the start is well ahead, so both
+# edges run free through all 33 stages.
+proc apart::energy::arrivals_run {tile corner folder} {
     variable step
     variable rise_ns
-    variable reset_ns
+    variable lead_ns
+    variable arrivals_window_ns
+    set name [dict get $tile name]
+    set half [expr {[dict get $corner vdd] / 2.0}]
+
+    set measures {}
+    foreach node [chain_nodes] {
+        lappend measures "meas tran start_$node when v(s$node)=$half rise=1" \
+            "meas tran stop_$node when v(f$node)=$half rise=1"
+    }
+    set netlist [apart::characterise::extracted $name]
+    set fills [dict create \
+        @HEADER@ [apart::corners::header $corner] \
+        @NETLIST@ $netlist \
+        @START_DELAY@ ${rise_ns}n \
+        @STOP_DELAY@ [expr {$rise_ns + $lead_ns}]n \
+        @LINE@ [chain_instances $netlist $name] \
+        @HALF@ $half \
+        @STEP@ $step \
+        @WINDOW@ ${arrivals_window_ns}n \
+        @ARRIVALS@ [join $measures \n]]
+    return [dict create \
+        name "$name arrivals at [dict get $corner name]" \
+        folder $folder \
+        deck [apart::ngspice::render [template stage3_arrivals.sp] $fills] \
+        names [concat {*}[lmap node [chain_nodes] {list start_$node stop_$node}]] \
+        point_names {} \
+        points 0]
+}
+
+# Each line's arrivals in ps at nodes 0 to 33, from its own source's crossing,
+# as the dict {start {...} stop {...}}
+proc apart::energy::arrivals {results} {
+    set common [dict get $results common]
+    set lines {}
+    foreach line {start stop} {
+        set source [dict get $common ${line}_0]
+        dict set lines $line [lmap node [chain_nodes] {
+            expr {([dict get $common ${line}_$node] - $source) * 1e12}
+        }]
+    }
+    return $lines
+}
+
+# Mean LSB in ps of the free-running stages 3 to 29, away from the ideal
+# sources and the unloaded end
+proc apart::energy::free_lsb_ps {arrivals} {
+    lassign {3 30} first last
+    set start [dict get $arrivals start]
+    set stop [dict get $arrivals stop]
+    set slow [expr {[lindex $start $last] - [lindex $start $first]}]
+    set fast [expr {[lindex $stop $last] - [lindex $stop $first]}]
+    return [expr {($slow - $fast) / ($last - $first)}]
+}
+
+# PLACEMENT
+# Stage i, from s<i> to s<i+1>, passes when the stop reaches f<i> after the
+# start edge is halfway through the stage, which the free-running arrivals
+# put at the delay tau_i. Code k lies between tau_(k-1) and tau_k, and the
+# guess is its centre in ps of stop after start.
+proc apart::energy::code_guess {arrivals code} {
+    variable chain_stages
+    if {![string is integer -strict $code] || $code < 1 || $code >= $chain_stages} {
+        error "a code to place runs from 1 to [expr {$chain_stages - 1}], not '$code'"
+    }
+    set start [dict get $arrivals start]
+    set stop [dict get $arrivals stop]
+    set taus {}
+    foreach stage [list [expr {$code - 1}] $code] {
+        set halfway [expr {([lindex $start $stage] + [lindex $start $stage+1]) / 2.0}]
+        lappend taus [expr {$halfway - [lindex $stop $stage]}]
+    }
+    return [expr {([lindex $taus 0] + [lindex $taus 1]) / 2.0}]
+}
+
+# CONVERSION RUN
+# The leakage at rest, then a bisection of each code's window of input delay,
+# then one conversion a code at its window's centre, run until the slowest
+# corner has reset a line that ran on to its end.
+proc apart::energy::conversion_run {tile corner guesses folder} {
+    variable step
+    variable rise_ns
+    variable lead_ns
+    variable width_ns
     variable window_ns
+    variable reach_ps
+    variable bracket_ps
     set name [dict get $tile name]
     set vdd [dict get $corner vdd]
+    set half [expr {$vdd / 2.0}]
+    set code_time [expr {$rise_ns + $width_ns}]n
+    set fall_time [expr {$rise_ns + $width_ns + 0.04}]n
+    set nodes [lrange [chain_nodes] 1 end]
 
-    set width_ns [expr {$reset_ns - $rise_ns}]
-    set points [apart::characterise::launch_points "\[ 0 $vdd ${rise_ns}n 20p 20p ${width_ns}n 40n \]" $vdd]
+    set levels {}
+    set peaks {}
+    set busy {}
+    foreach node $nodes {
+        lappend levels "meas tran code_s$node find v(s$node) at=$code_time"
+        lappend peaks "meas tran peak_s$node max v(s$node) from=$fall_time to=${window_ns}n" \
+            "echo \"after_s$node = \$&peak_s$node\"" \
+            "let end_s$node = v(s$node)\[length(time) - 1\]" \
+            "echo \"end_s$node = \$&end_s$node\""
+        foreach line {s f} {
+            set term "(v($line$node) gt [expr {$vdd / 10.0}])"
+            lappend busy [expr {[llength $busy] ? "let busy = busy + $term" : "let busy = $term"}]
+        }
+    }
+
+    set state {}
+    set search {}
+    set edges {}
+    set points {}
+    set names {leak_na}
+    dict for {code guess} $guesses {
+        set low [expr {max(0.0, $guess - $reach_ps) * 1e-12}]
+        set high [expr {($guess + $reach_ps) * 1e-12}]
+        foreach vector {low high centre steps} {
+            lappend state "let ${vector}_$code = 0"
+        }
+        foreach end {lower upper} {
+            lappend state "let ${end}_low_$code = 0" "let ${end}_high_$code = 0"
+            lappend edges "let ${end}_${code}_ps = (${end}_low_$code + ${end}_high_$code) / 2 * 1e12" \
+                "print ${end}_${code}_ps"
+            lappend names ${end}_${code}_ps
+        }
+        lappend edges "print steps_$code"
+        lappend names steps_$code
+        lappend search [search_block $code $low $high $half]
+        lappend points [list "let shape\[2\] = launch + centre_$code" "echo \"placed_code = $code\""]
+    }
 
     set netlist [apart::characterise::extracted $name]
     set fills [dict create \
         @HEADER@ [apart::corners::header $corner] \
         @NETLIST@ $netlist \
+        @START_DELAY@ ${rise_ns}n \
+        @WIDTH@ ${width_ns}n \
         @LINE@ [chain_instances $netlist $name] \
-        @HALF@ [expr {$vdd / 2.0}] \
+        @SAVED@ [join [concat [lmap node $nodes {string cat s $node}] [lmap node $nodes {string cat f $node}]]] \
+        @LAUNCH@ ${rise_ns}e-9 \
+        @LEAD@ ${lead_ns}e-9 \
+        @BRACKET@ ${bracket_ps}e-12 \
+        @VDD@ $vdd \
+        @STATE@ [join $state \n] \
+        @SEARCH@ [join $search \n] \
+        @EDGES@ [join $edges \n] \
         @STEP@ $step \
-        @WINDOW@ ${window_ns}n]
+        @WINDOW@ ${window_ns}n \
+        @LEVELS@ [join $levels \n] \
+        @HALF@ $half \
+        @PEAKS@ [join $peaks \n] \
+        @BUSY@ [join $busy \n] \
+        @RISE_TIME@ [expr {$rise_ns + 0.01}]n]
     return [dict create \
-        name "$name chain at [dict get $corner name]" \
+        name "$name conversions at [dict get $corner name]" \
         folder $folder \
-        deck [apart::ngspice::render [template stage3_energy.sp] $fills $points] \
-        names {leak_fc} \
-        point_names {start_launched cycle_fc stage_fj arrival_ns return_ns} \
-        points 2]
+        deck [apart::ngspice::render [template stage3_conversion.sp] $fills $points] \
+        names $names \
+        point_names [list placed_code done_ns reset_ns charge_fc \
+            {*}[lmap node $nodes {string cat code_s $node}] \
+            {*}[lmap node $nodes {string cat after_s $node}] \
+            {*}[lmap node $nodes {string cat end_s $node}]] \
+        points [dict size $guesses]]
 }
 
-# Energy per stage and cycle in fJ of each line, as the dict {start_fj X
-# stop_fj Y}
-proc apart::energy::chain_energy {tile corner results} {
-    variable reset_ns
-    variable window_ns
-    variable settle_ns
-    set run "[dict get $tile name] chain at [dict get $corner name]"
-    lassign [dict get $results points] start stop
-    if {[dict get $start start_launched] != 1 || [dict get $stop start_launched] != 0} {
-        error "$run: the points did not launch the start line first and the stop line second"
+# One code's bisection. The guess's bracket is checked at both ends first,
+# and an end that does not hold falls back to no delay or the arrivals run's
+# lead. Each step narrows the lower edge (code k reached) and the upper edge
+# (code k + 1 reached) alike, the lower one first.
+proc apart::energy::search_block {code low high half} {
+    variable chain_stages
+    variable rise_ns
+    variable width_ns
+    variable step
+    variable search_steps
+    set next [expr {$code + 1}]
+
+    set count [list "let shape\[2\] = launch + delay" "alter @vstop\[pulse\] = shape" \
+        "tran $step [expr {$rise_ns + $width_ns}]n" "let nodes_high = 0"]
+    for {set node 1} {$node < $chain_stages} {incr node} {
+        lappend count "let nodes_high = nodes_high + (v(s$node)\[length(time) - 1\] gt $half)"
+    }
+    lappend count "destroy all"
+    set count [join $count \n]
+
+    set narrow {}
+    foreach end {lower upper} reached [list $code $next] {
+        append narrow [string map [list @END@ $end @CODE@ $code @REACHED@ $reached] {
+  if nodes_high ge @REACHED@
+    if delay lt @END@_high_@CODE@
+      let @END@_high_@CODE@ = delay
+    end
+  else
+    if delay gt @END@_low_@CODE@
+      let @END@_low_@CODE@ = delay
+    end
+  end}]
     }
 
-    set energy {}
-    foreach point [list $start $stop] key {start_fj stop_fj} line {start stop} {
-        if {[dict get $point arrival_ns] >= $reset_ns} {
-            error "$run: the $line line reached its last node at [dict get $point arrival_ns] ns, after the reset at $reset_ns ns"
-        }
-        if {[dict get $point return_ns] > $window_ns - $settle_ns} {
-            error "$run: the $line line's last node fell back at [dict get $point return_ns] ns, less than $settle_ns ns before the window ends"
-        }
-        if {[dict get $point stage_fj] <= 0} {
-            error "$run: the $line line's energy is [dict get $point stage_fj] fJ a stage"
-        }
-        dict set energy $key [dict get $point stage_fj]
+    return [string map [list @CODE@ $code @NEXT@ $next @LOW@ $low @HIGH@ $high @COUNT@ $count \
+        @NARROW@ $narrow @STEPS@ $search_steps] {* code @CODE@
+let delay = @LOW@
+@COUNT@
+let count_low = nodes_high
+let delay = @HIGH@
+@COUNT@
+let count_high = nodes_high
+let low_@CODE@ = @LOW@
+let high_@CODE@ = @HIGH@
+if count_low ge @CODE@
+  let low_@CODE@ = 0
+end
+if count_high lt @NEXT@
+  let high_@CODE@ = lead
+end
+let lower_low_@CODE@ = low_@CODE@
+let lower_high_@CODE@ = high_@CODE@
+let upper_low_@CODE@ = low_@CODE@
+let upper_high_@CODE@ = high_@CODE@
+let steps = 0
+while steps lt @STEPS@
+  let delay = -1
+  if upper_high_@CODE@ - upper_low_@CODE@ gt bracket
+    let delay = (upper_low_@CODE@ + upper_high_@CODE@) / 2
+  end
+  if lower_high_@CODE@ - lower_low_@CODE@ gt bracket
+    let delay = (lower_low_@CODE@ + lower_high_@CODE@) / 2
+  end
+  if delay lt 0
+    break
+  end
+@COUNT@@NARROW@
+  let steps = steps + 1
+end
+let steps_@CODE@ = steps + 2
+let centre_@CODE@ = (lower_low_@CODE@ + lower_high_@CODE@ + upper_low_@CODE@ + upper_high_@CODE@) / 4
+}]
+}
+
+# CONVERSION CHECKS
+# One conversion's code, run-on and energy over the 33-stage chain, as a dict
+# with code, high (the s nodes held high), energy_fj, reset_ns, done_ns,
+# run_on and failure (a message, or empty) and run_on_stage (the first stage
+# that ran on, or empty). run names the chain and corner.
+proc apart::energy::conversion_result {run code point leak_na vdd} {
+    variable chain_stages
+    variable rise_ns
+    variable width_ns
+    variable window_ns
+    variable step
+    set half [expr {$vdd / 2.0}]
+    set where "$run, code $code"
+    if {[dict get $point placed_code] != $code} {
+        error "$where: the point holds code [dict get $point placed_code]"
     }
-    return $energy
+
+    # CODE
+    set high 0
+    set settling {}
+    for {set node 1} {$node <= $chain_stages} {incr node} {
+        set level [dict get $point code_s$node]
+        if {$level > $half && $node < $chain_stages} {
+            incr high
+        }
+        if {$level > 0.1 * $vdd && $level < 0.9 * $vdd} {
+            lappend settling s$node
+        }
+    }
+    set code_ns [expr {$rise_ns + $width_ns}]
+    set failure ""
+    if {$high != $code} {
+        set failure "$where: $high of s1 to s[expr {$chain_stages - 1}] are high before the start falls, not $code"
+    } elseif {[llength $settling]} {
+        set failure "$where: [join $settling {, }] between the rails when the start falls, so the code has not settled"
+    } elseif {[dict get $point done_ns] >= $code_ns} {
+        set failure "$where: the stop reaches f$chain_stages at [format %.3f [dict get $point done_ns]] ns, after the start falls at $code_ns ns"
+    }
+
+    # RUN-ON
+    # A node low at the code that rises once the start has fallen, or any s
+    # node still high at the end, is a stage that ran on.
+    set run_on ""
+    set run_on_stage ""
+    for {set node 1} {$node <= $chain_stages} {incr node} {
+        set was_low [expr {[dict get $point code_s$node] < $half}]
+        if {$was_low && [dict get $point after_s$node] > $half} {
+            set run_on "stage [expr {$node - 1}] ran on, s$node rose to [format %.2f [dict get $point after_s$node]] V after the falling edges"
+        } elseif {[dict get $point end_s$node] > $half} {
+            set run_on "stage [expr {$node - 1}] ran on, s$node is still high at the end of the window"
+        }
+        if {$run_on ne ""} {
+            set run_on "$where: $run_on"
+            set run_on_stage [expr {$node - 1}]
+            break
+        }
+    }
+
+    # RESET
+    set step_ns [expr {[string trimright $step p] / 1000.0}]
+    set reset_ns [dict get $point reset_ns]
+    if {$run_on eq "" && $failure eq "" && $reset_ns > $window_ns - 2 * $step_ns} {
+        set failure "$where: the lines have not reset by the end of the window at $window_ns ns"
+    }
+
+    # ENERGY
+    # The supply's charge from the start's rising edge to the end of the
+    # reset, less the leakage at rest over the same time
+    set leak_fc [expr {$leak_na * ($reset_ns - $rise_ns - 0.01) * 1e-3}]
+    set energy [expr {([dict get $point charge_fc] - $leak_fc) * $vdd}]
+    if {$failure eq "" && $energy <= 0} {
+        set failure "$where: the conversion's energy is [format %.1f $energy] fJ"
+    }
+    return [dict create code $code high $high energy_fj $energy reset_ns $reset_ns done_ns [dict get $point done_ns] \
+        run_on $run_on run_on_stage $run_on_stage failure $failure]
+}
+
+# 32-STAGE CONVERSIONS
+# The two codes share the stop line's pass and differ by the start line's
+# stages, so their difference gives the start line's energy a stage and the
+# rest is the stop line's 33 stages. A 32-stage conversion keeps the start
+# line's k stages and 32 of the stop line's 33, as each line's chain energy
+# per stage was scaled before. Returns the dict {code pJ ... mean pJ}.
+proc apart::energy::scaled_pj {energies} {
+    variable stages
+    variable chain_stages
+    if {[dict size $energies] != 2} {
+        error "the scaling takes two codes, not [dict size $energies]"
+    }
+    lassign [lsort -integer [dict keys $energies]] first second
+    if {$first == $second} {
+        error "the scaling takes two different codes"
+    }
+    set per_start [expr {([dict get $energies $second] - [dict get $energies $first]) / double($second - $first)}]
+    set stop_line [expr {[dict get $energies $first] - $first * $per_start}]
+    set scaled {}
+    set sum 0.0
+    foreach code [list $first $second] {
+        set energy [expr {([dict get $energies $code] - $stop_line * ($chain_stages - $stages) / double($chain_stages)) / 1000.0}]
+        dict set scaled $code $energy
+        set sum [expr {$sum + $energy}]
+    }
+    dict set scaled mean [expr {$sum / 2.0}]
+    return $scaled
+}
+
+# C V^2 of a 32-stage conversion of each code, 32 stop-line stages and k
+# start-line stages, in pJ, with their mean
+proc apart::energy::predicted_pj {line_fj codes} {
+    variable stages
+    set predicted {}
+    set sum 0.0
+    foreach code $codes {
+        set energy [expr {($stages * [dict get $line_fj stop_fj] + $code * [dict get $line_fj start_fj]) / 1000.0}]
+        dict set predicted $code $energy
+        set sum [expr {$sum + $energy}]
+    }
+    dict set predicted mean [expr {$sum / [llength $codes]}]
+    return $predicted
+}
+
+# The corner of the highest mean energy, the first of equals, from the dict
+# {corner {mean_pj X ...} ...}
+proc apart::energy::worst_corner {summaries} {
+    set worst ""
+    dict for {corner summary} $summaries {
+        if {$worst eq "" || [dict get $summary mean_pj] > [dict get $summaries $worst mean_pj]} {
+            set worst $corner
+        }
+    }
+    if {$worst eq ""} {
+        error "no corner to pick the worst energy from"
+    }
+    return $worst
+}
+
+# RATIO TABLE
+# One row a chain and corner that converted every code. Rows whose
+# conversions ran on stay in the table, and the notes above the header name
+# them and the corners left out.
+proc apart::energy::write_ratios {path command rows notes} {
+    file mkdir [file dirname $path]
+    set handle [open $path.new w]
+    puts $handle "# written by $command"
+    foreach note $notes {
+        puts $handle "# $note"
+    }
+    puts $handle tile,corner,measured_pj,predicted_pj,ratio
+    foreach row $rows {
+        lassign $row tile corner measured predicted
+        puts $handle [join [list $tile $corner [format %.4f $measured] [format %.4f $predicted] \
+            [format %.4f [expr {$measured / $predicted}]]] ,]
+    }
+    close $handle
+    file rename -force $path.new $path
+}
+
+# The ratio table's rows of one tile, as the dict {corner {measured_pj X
+# predicted_pj Y ratio Z} ...}, holding every corner asked for
+proc apart::energy::read_ratios {path tile corners} {
+    set table {}
+    foreach row [apart::characterise::read_table $path] {
+        foreach column {tile corner measured_pj predicted_pj ratio} {
+            if {![dict exists $row $column]} {
+                error "$path has no column $column"
+            }
+        }
+        if {[dict get $row tile] ne $tile} {
+            continue
+        }
+        set corner [dict get $row corner]
+        if {[dict exists $table $corner]} {
+            error "$path holds $tile at $corner twice"
+        }
+        foreach column {measured_pj predicted_pj ratio} {
+            set value [dict get $row $column]
+            if {![string is double -strict $value] || [string match -nocase *nan* $value]
+                    || [string match -nocase *inf* $value] || $value <= 0} {
+                error "$path gives $tile at $corner the $column '$value'"
+            }
+        }
+        dict set table $corner [dict create measured_pj [dict get $row measured_pj] \
+            predicted_pj [dict get $row predicted_pj] ratio [dict get $row ratio]]
+    }
+    foreach corner $corners {
+        if {![dict exists $table $corner]} {
+            error "$path has no row of $tile at $corner"
+        }
+    }
+    return $table
 }
 
 # A node table with every node under its present name
@@ -309,111 +722,361 @@ proc apart::energy::has_nodes {path tile corner} {
     return 0
 }
 
+# The chains asked for, as the dict {chain tile ...}, the bare one named
+# after the pair's tile
+proc apart::energy::chain_tiles {tile names} {
+    variable chains
+    set tiles {}
+    foreach name [split $names ,] {
+        switch -- $name {
+            bare {dict set tiles bare [dict merge $tile [dict create name [dict get $tile name]_bare]]}
+            gated {dict set tiles gated $tile}
+            default {error "energy: --chains takes [join $chains ,] or one of them, not '$names'"}
+        }
+    }
+    if {![dict size $tiles]} {
+        error "energy: --chains names no chain"
+    }
+    return $tiles
+}
+
 proc apart::energy::main {arguments} {
     variable limits
     variable pairs
     variable output
     variable report
-    variable corner
-    variable stages
-    variable bound
+    variable ratios
+    variable chains
+    variable codes
     variable columns
-    set options [apart::command::options energy $arguments \
-        [dict create --sizes $apart::solve::sizes --workers 2 --output $report --bare no]]
-    if {[dict get $options --bare] ni {yes no}} {
-        error "energy: --bare takes yes or no"
+    variable share_pj
+    variable step
+    set options [apart::command::options energy $arguments [dict create --sizes $apart::solve::sizes \
+        --corners "" --chains [join $chains ,] --nodes [file join $output nodes.csv] --workers 2 \
+        --step $step --output $report --ratios $ratios]]
+    if {![regexp {^[0-9]+(\.[0-9]+)?p$} [dict get $options --step]]} {
+        error "energy: --step takes a print step in ps such as 20p, not '[dict get $options --step]'"
     }
+    set step [dict get $options --step]
     set command [join [list bin/apart-time-sizer energy {*}$arguments]]
 
     cd $apart::root
     set sizes [apart::solve::read_sizes [dict get $options --sizes]]
-    set typical [apart::corners::named [apart::corners::read $limits] $corner]
-    set tile [apart::tiles::pair [apart::tiles::read $pairs] [dict get $sizes slow] [dict get $sizes fast]]
-    # the pair's tile drawn without its boundary gates
-    if {[dict get $options --bare] eq "yes"} {
-        dict set tile name [dict get $tile name]_bare
+    set locked [apart::corners::read $limits]
+    set corners $locked
+    if {[dict get $options --corners] ne ""} {
+        set corners [lmap name [split [dict get $options --corners] ,] {apart::corners::named $locked $name}]
     }
-    set name [dict get $tile name]
-    apart::characterise::extract [list $tile]
-
-    # RUNS
-    # nodes.csv belongs to the capacitance command, so a tile it lacks is run
-    # here into a table of this command's own under build/.
-    set nodes [file join $output nodes.csv]
+    set pair [apart::tiles::pair [apart::tiles::read $pairs] [dict get $sizes slow] [dict get $sizes fast]]
+    set tiles [chain_tiles $pair [dict get $options --chains]]
+    apart::characterise::extract [dict values $tiles]
     set folder [file join build energy]
-    set runs [list [chain_run $tile $typical [file join $folder chain $name]]]
-    set own_nodes [expr {![has_nodes $nodes $name $corner]}]
-    if {$own_nodes} {
-        lappend runs [nodes_run $tile $typical [file join $folder nodes $name $corner]]
+
+    # ARRIVALS AND NODES
+    # nodes.csv belongs to the capacitance command, so a tile and corner that
+    # it lacks is run here into a table of this command's own under build/.
+    set nodes [dict get $options --nodes]
+    set runs {}
+    set own {}
+    dict for {chain tile} $tiles {
+        set name [dict get $tile name]
+        foreach corner $corners {
+            set corner_name [dict get $corner name]
+            lappend runs [arrivals_run $tile $corner [file join $folder arrivals $name $corner_name]]
+            if {![has_nodes $nodes $name $corner_name]} {
+                lappend runs [nodes_run $tile $corner [file join $folder nodes $name $corner_name]]
+                lappend own [list $tile $corner]
+            }
+        }
     }
     set results [apart::ngspice::run_all $runs [dict get $options --workers]]
-    if {$own_nodes} {
-        set nodes [file join $folder nodes.csv]
-        apart::characterise::write_table $nodes $command $columns \
-            [nodes_rows $tile $typical [dict get $results "$name nodes at $corner"]]
+    set own_nodes [file join $folder nodes.csv]
+    if {[llength $own]} {
+        set rows {}
+        foreach one $own {
+            lassign $one tile corner
+            lappend rows {*}[nodes_rows $tile $corner \
+                [dict get $results "[dict get $tile name] nodes at [dict get $corner name]"]]
+        }
+        apart::characterise::write_table $own_nodes $command $columns $rows
     }
 
-    # COMPARISON
-    set vdd [dict get $typical vdd]
-    set predicted [predicted_fj [read_nodes $nodes] $name $corner $vdd]
-    set simulated [chain_energy $tile $typical [dict get $results "$name chain at $corner"]]
-    set predicted_pj [conversion_pj [dict get $predicted start_fj] [dict get $predicted stop_fj] $stages]
-    set simulated_pj [conversion_pj [dict get $simulated start_fj] [dict get $simulated stop_fj] $stages]
-    set ratio [expr {$simulated_pj / $predicted_pj}]
-    set within [expr {abs($ratio - 1.0) <= $bound}]
+    # CONVERSIONS
+    set placements {}
+    set runs {}
+    dict for {chain tile} $tiles {
+        set name [dict get $tile name]
+        foreach corner $corners {
+            set corner_name [dict get $corner name]
+            set free [arrivals [dict get $results "$name arrivals at $corner_name"]]
+            set guesses {}
+            foreach code $codes {
+                dict set guesses $code [code_guess $free $code]
+            }
+            dict set placements $chain $corner_name [dict create lsb_ps [free_lsb_ps $free] guesses $guesses]
+            lappend runs [conversion_run $tile $corner $guesses [file join $folder conversions $name $corner_name]]
+        }
+    }
+    set conversions [apart::ngspice::run_all $runs [dict get $options --workers]]
 
-    set path [dict get $options --output]
-    write_report $path [dict create \
-        command $command sizes [dict get $options --sizes] tile $tile corner $corner vdd $vdd nodes $nodes \
-        nodes_command [apart::characterise::command_of $nodes] \
-        predicted $predicted simulated $simulated \
-        predicted_pj $predicted_pj simulated_pj $simulated_pj ratio $ratio within $within \
-        solver_pj [dict get $sizes energy_pj]]
+    # FIGURES
+    set figures {}
+    set failures {}
+    set marked {}
+    set left_out {}
+    set rows {}
+    dict for {chain tile} $tiles {
+        set name [dict get $tile name]
+        foreach corner $corners {
+            set corner_name [dict get $corner name]
+            set vdd [dict get $corner vdd]
+            set run "$name conversions at $corner_name"
+            set result [dict get $conversions $run]
+            set common [dict get $result common]
+
+            set windows {}
+            foreach code $codes {
+                dict set windows $code [list [dict get $common lower_${code}_ps] [dict get $common upper_${code}_ps]]
+            }
+            set one [dict merge [dict get $placements $chain $corner_name] \
+                [dict create windows $windows cpu_s [dict get $result cpu_s] leak_na [dict get $common leak_na]]]
+
+            set energies {}
+            set checks {}
+            foreach code $codes point [dict get $result points] {
+                set check [conversion_result "$name at $corner_name" $code $point [dict get $common leak_na] $vdd]
+                dict set checks $code $check
+                dict set energies $code [dict get $check energy_fj]
+                if {[dict get $check failure] ne ""} {
+                    lappend failures [dict get $check failure]
+                }
+            }
+            dict set one checks $checks
+            set run_ons [lmap code $codes {
+                set message [dict get $checks $code run_on]
+                if {$message eq ""} continue
+                set message
+            }]
+            dict set one run_on [llength $run_ons]
+            dict set one failed [expr {[llength [lmap code $codes {
+                if {[dict get $checks $code failure] eq ""} continue
+                set code
+            }]] > 0}]
+
+            if {![dict get $one failed]} {
+                set table [expr {[has_nodes $nodes $name $corner_name] ? $nodes : $own_nodes}]
+                set line_fj [predicted_fj [read_nodes $table] $name $corner_name $vdd]
+                set measured [scaled_pj $energies]
+                set predicted [predicted_pj $line_fj $codes]
+                dict set one measured $measured
+                dict set one predicted $predicted
+                dict set one mean_pj [dict get $measured mean]
+                dict set one ratio [expr {[dict get $measured mean] / [dict get $predicted mean]}]
+                dict set one nodes $table
+                lappend rows [list $name $corner_name [dict get $measured mean] [dict get $predicted mean]]
+                if {[llength $run_ons]} {
+                    lappend marked "$name at $corner_name"
+                }
+            } else {
+                lappend left_out "$name at $corner_name"
+            }
+            lappend failures {*}$run_ons
+            dict set figures $chain $corner_name $one
+        }
+    }
+
+    set notes {}
+    if {[llength $marked]} {
+        lappend notes "ran on: [join $marked {, }]"
+    }
+    if {[llength $left_out]} {
+        lappend notes "no conversion of every code: [join $left_out {, }]"
+    }
+    set path [dict get $options --ratios]
+    write_ratios $path $command $rows $notes
     puts "wrote $path"
-    puts [format "conversion energy: %.3f pJ simulated, %.3f pJ predicted, ratio %.3f%s" \
-        $simulated_pj $predicted_pj $ratio [expr {$within ? "" : ", a miss"}]]
+    set path [dict get $options --output]
+    write_report $path [dict create command $command sizes [dict get $options --sizes] \
+        pair $pair tiles $tiles corners [lmap corner $corners {dict get $corner name}] \
+        figures $figures ratios [dict get $options --ratios] \
+        row_pj [dict get [apart::solve::limits $limits] energy max]]
+    puts "wrote $path"
+
+    dict for {chain by_corner} $figures {
+        dict for {corner_name one} $by_corner {
+            if {[dict get $one failed]} {
+                puts [format "%-6s %-8s no conversion of every code" $chain $corner_name]
+                continue
+            }
+            puts [format "%-6s %-8s %s mean %.3f pJ, predicted %.3f pJ, ratio %.3f%s" $chain $corner_name \
+                [join [lmap code $codes {format "code %d %.3f pJ," $code [dict get $one measured $code]}]] \
+                [dict get $one mean_pj] [dict get $one predicted mean] [dict get $one ratio] \
+                [expr {[dict get $one run_on] ? ", ran on" : ""}]]
+        }
+    }
+    if {[llength $failures]} {
+        error "[llength $failures] conversions failed or ran on:\n[join $failures \n]"
+    }
 }
 
 # REPORT
-proc apart::energy::write_report {path figures} {
-    variable line_nodes
+proc apart::energy::write_report {path report} {
+    variable codes
+    variable rise_ns
+    variable lead_ns
+    variable width_ns
+    variable window_ns
+    variable reach_ps
+    variable bracket_ps
+    variable share_pj
     variable stages
     variable chain_stages
-    variable bound
-    dict with figures {}
-    set percent [format %.0f [expr {$bound * 100}]]
+    variable step
+    dict with report {}
     set row apart::characterise::markdown_row
+    set last_s [expr {$chain_stages - 1}]
+
+    # TIMING MARGINS
+    set latest_done {0 {}}
+    set latest_reset {0 {}}
+    dict for {chain by_corner} $figures {
+        dict for {corner one} $by_corner {
+            dict for {code check} [dict get $one checks] {
+                if {[dict get $check done_ns] > [lindex $latest_done 0]} {
+                    set latest_done [list [dict get $check done_ns] "the $chain chain at $corner"]
+                }
+                if {[dict get $check reset_ns] > [lindex $latest_reset 0]} {
+                    set latest_reset [list [dict get $check reset_ns] "the $chain chain at $corner"]
+                }
+            }
+        }
+    }
+    set code_ns [expr {$rise_ns + $width_ns}]
 
     set lines [list "# Energy of a conversion" "" \
-        "We compare the energy that the node capacitances of the tile `[dict get $tile name]` predict with a whole cycle simulated on a chain of eleven of these tiles at $corner. The tile holds the pair of `$sizes`, `[dict get $tile slow]` on the start line and `[dict get $tile fast]` on the stop line. This note was written by `$command`." "" \
+        "We run whole conversions of codes [join $codes { and }] on a chain of eleven extracted three-stage tiles of the pair of `$sizes`, `[dict get $pair slow]` on the start line and `[dict get $pair fast]` on the stop line, and compare their energy with C V² of the tile's nodes at each corner. The chain of the tile drawn without its boundary gates gives the lines' own figure, and the chain of the tile with them runs beside it. This note and `$ratios` were written by `$command`." "" \
         "## Method" "" \
-        "- The prediction is C V² at [format %g $vdd] V, summed over the nodes of the middle stage that a line charges once a cycle. Each capacitance is the mean of the node at rest and with its line passed, from `$nodes`, which `$nodes_command` wrote." \
-        "- The simulation launches one line alone through all $chain_stages stages of the chain and then resets it. The supply charge of that cycle, less the leakage of the same window with no edge, times the supply and divided by $chain_stages stages, gives the energy a stage." \
-        "- A conversion over uniform inputs passes the stop line through all $stages stages and the start line through half of them on average, each with its reset." "" \
-        "## Results" "" \
-        [$row {line nodes {predicted (fJ a stage)} {simulated (fJ a stage)} {simulated / predicted}}] \
-        [$row {--- --- --- --- ---}]]
-    foreach line {slow fast} key {start_fj stop_fj} name {start stop} {
-        set node_list [join [lmap node [dict get $line_nodes $line] {string cat ` $node `}] {, }]
-        set one [dict get $predicted $key]
-        set other [dict get $simulated $key]
-        lappend lines [$row [list $name $node_list [format %.2f $one] [format %.2f $other] [format %.3f [expr {$other / $one}]]]]
+        "- The start rises at $rise_ns ns and the stop at the centre of the code's window of input delay. Both are pulses of [format %g $width_ns] ns, so the start falls first. The width must let the stop pass all $chain_stages stages and the frozen stage settle before the start falls, at the slowest corner. In this run the stop reached f$chain_stages at most [format %.2f [expr {[lindex $latest_done 0] - $rise_ns}]] ns after the start, on [lindex $latest_done 1], [format %.2f [expr {$code_ns - [lindex $latest_done 0]}]] ns before the start falls." \
+        "- Each run lasts [format %g $window_ns] ns, long enough for a start line that ran on to s$chain_stages to reset from there at the slowest corner. The latest reset ended at [format %.2f [lindex $latest_reset 0]] ns, on [lindex $latest_reset 1]." \
+        "- A first run lets both edges run free, the stop [format %g $lead_ns] ns behind the start. Stage i passes when the stop reaches f<i> after the start is halfway from s<i> to s<i+1>, and the middle of two such delays guesses the centre of a code. In a conversion the two edges meet in the stages around the code, and there a code's window of input delay differs from the free-running LSB, so the guess can miss the code. The conversion run therefore bisects both ends of each code's window to [format %g $bracket_ps] ps, from $reach_ps ps either side of the guess, and places the stop at the middle." \
+        "- Just before the start falls, s1 to s$last_s must hold the code, every s node must sit within a tenth of the supply of a rail and the stop must have passed f$chain_stages. Otherwise the conversion fails." \
+        "- A stage ran on when an s node that was low at the code rises above half the supply after the falling edges, or when any s node is still high at the end of the run." \
+        "- The energy is the supply's charge from the start's rising edge until the last s or f node is back below a tenth of the supply, less the leakage at rest over the same time, times the supply. The print step is $step." \
+        "- The two codes share the stop line's pass and differ by [expr {[lindex $codes 1] - [lindex $codes 0]}] start-line stages. Their difference gives the start line's energy a stage, and the rest of code [lindex $codes 0] is the stop line's pass through $chain_stages stages. A $stages-stage conversion keeps the code's start-line stages and $stages/$chain_stages of the stop line's pass, as each line's chain energy was scaled per stage before." \
+        "- The prediction is C V² of $stages stop-line stages and k start-line stages at the corner, with each line's nodes as the sizing note counts them." \
+        ""]
+
+    set bare_worst ""
+    dict for {chain by_corner} $figures {
+        set name [dict get $tiles $chain name]
+        lappend lines "## [string totitle $chain] chain" "" \
+            "The chain of `$name`. Energies are of a $stages-stage conversion, a code that the line did not hold shows the code it held instead, and the last column gives the first stage that ran on at each code." "" \
+            [$row [list corner {*}[lmap code $codes {string cat "code $code (pJ)"}] {mean (pJ)} {predicted (pJ)} {measured / predicted} {first stage that ran on}]] \
+            [$row [lrepeat [expr {[llength $codes] + 5}] ---]]
+        set valid {}
+        set tables {}
+        foreach corner $corners {
+            set one [dict get $by_corner $corner]
+            set stages_on [lmap code $codes {
+                set stage [dict get $one checks $code run_on_stage]
+                if {$stage eq ""} continue
+                set stage
+            }]
+            set ran_on [expr {[llength $stages_on] ? "[expr {[llength $stages_on] > 1 ? "stages" : "stage"}] [join $stages_on { and }]" : "no"}]
+            if {[dict get $one failed]} {
+                set cells [lmap code $codes {
+                    set check [dict get $one checks $code]
+                    if {[dict get $check failure] eq ""} {
+                        string cat ""
+                    } elseif {[dict get $check high] != $code} {
+                        string cat "gives [dict get $check high]"
+                    } else {
+                        string cat "fails"
+                    }
+                }]
+                lappend lines [$row [list $corner {*}$cells {} {} {} $ran_on]]
+                continue
+            }
+            dict set valid $corner $one
+            lappend tables [dict get $one nodes]
+            lappend lines [$row [list $corner {*}[lmap code $codes {format %.3f [dict get $one measured $code]}] \
+                [format %.3f [dict get $one mean_pj]] [format %.3f [dict get $one predicted mean]] \
+                [format %.3f [dict get $one ratio]] $ran_on]]
+        }
+        lappend lines ""
+        if {[dict size $valid]} {
+            set worst [worst_corner $valid]
+            if {$chain eq "bare"} {
+                set bare_worst $worst
+            }
+            lappend lines "The node capacitances come from [join [lmap table [lsort -unique $tables] {string cat ` $table `}] { and }]. Of the corners that converted both codes, the worst is $worst at [format %.3f [dict get $valid $worst mean_pj]] pJ." ""
+        } else {
+            lappend lines "No corner converted both codes." ""
+        }
+
+        set headings {}
+        foreach code $codes {
+            lappend headings "code $code guess (ps)" "code $code window (ps)"
+        }
+        lappend lines "The free-running LSB over stages 3 to 29, each code's guess and its window of input delay in the conversion run, and that run's CPU time. A window marked none is narrower than the [format %g $bracket_ps] ps bracket." "" \
+            [$row [list corner {free-running LSB (ps)} {*}$headings {CPU (s)}]] \
+            [$row [lrepeat [expr {[llength $headings] + 3}] ---]]
+        foreach corner $corners {
+            set one [dict get $by_corner $corner]
+            set cells {}
+            foreach code $codes {
+                lassign [dict get $one windows $code] lower upper
+                lappend cells [format %.1f [dict get $one guesses $code]] \
+                    [expr {$upper - $lower > $bracket_ps ? [format "%.1f to %.1f" $lower $upper] : [format "none at %.1f" $lower]}]
+            }
+            lappend lines [$row [list $corner [format %.2f [dict get $one lsb_ps]] {*}$cells [format %.0f [dict get $one cpu_s]]]]
+        }
+        lappend lines ""
+
+        set messages {}
+        foreach corner $corners {
+            dict for {code check} [dict get $by_corner $corner checks] {
+                if {[dict get $check failure] ne ""} {
+                    lappend messages "- [string map [list "$name at " ""] [dict get $check failure]]"
+                }
+            }
+        }
+        if {[llength $messages]} {
+            lappend lines "Failed conversions:" "" {*}$messages ""
+        }
     }
-    lappend lines "" \
-        [$row [list {} {predicted (pJ)} {simulated (pJ)} {simulated / predicted} "within $percent %"]] \
-        [$row {--- --- --- --- ---}] \
-        [$row [list conversion [format %.3f $predicted_pj] [format %.3f $simulated_pj] [format %.3f $ratio] \
-            [expr {$within ? "yes" : "miss"}]]] ""
-    if {$within} {
-        lappend lines "The simulated conversion lies within $percent % of the prediction."
+
+    # SHARE
+    lappend lines "## Share of the energy row" ""
+    set share_text "The two lines may take [format %.2f $share_pj] pJ of the [format %g $row_pj] pJ energy row at their worst corner."
+    if {$bare_worst ne ""} {
+        set worst_pj [dict get $figures bare $bare_worst mean_pj]
+        lappend lines "$share_text The bare chain's worst corner, $bare_worst, takes [format %.3f $worst_pj] pJ, [expr {$worst_pj <= $share_pj ? "within" : "over"}] that share[expr {[dict get $figures bare $bare_worst run_on] ? ", with stages that ran on" : ""}]." ""
     } else {
-        lappend lines "**Miss.** The simulated conversion lies [format %.1f [expr {abs($ratio - 1.0) * 100}]] % from the prediction, outside the $percent % bound."
+        lappend lines "$share_text No corner of the bare chain converted both codes, so the share is not checked." ""
     }
-    lappend lines "" "The solver predicted [format %.3f $solver_pj] pJ for this pair, taking each node from the tile of the variant that sets it. The simulated conversion is [format %.3f [expr {$simulated_pj / $solver_pj}]] of that figure."
+    if {[dict exists $figures bare] && [dict exists $figures gated]} {
+        set both [lmap corner $corners {
+            if {[dict get $figures bare $corner failed] || [dict get $figures gated $corner failed]} continue
+            set corner
+        }]
+        if {[llength $both]} {
+            lappend lines "The gated chain's mean less the bare chain's is the part of the encoder's share that the boundary gates' loads on the lines take." "" \
+                [$row {corner {bare (pJ)} {gated (pJ)} {gates (pJ)}}] [$row {--- --- --- ---}]
+            foreach corner $both {
+                set bare [dict get $figures bare $corner mean_pj]
+                set gated [dict get $figures gated $corner mean_pj]
+                lappend lines [$row [list $corner [format %.3f $bare] [format %.3f $gated] [format %.3f [expr {$gated - $bare}]]]]
+            }
+            lappend lines ""
+        } else {
+            lappend lines "No corner converted both codes on both chains, so the gates' part is not measured." ""
+        }
+    }
 
     file mkdir [file dirname $path]
     set handle [open $path.new w]
-    puts $handle [join $lines \n]
+    puts -nonewline $handle [join $lines \n]
     close $handle
     file rename -force $path.new $path
 }

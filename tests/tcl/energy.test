@@ -179,78 +179,285 @@ exit 3}]
         }
     } -result {same same same same}
 
-    # CHAIN RUN
-    proc chain {args} {
-        set start {start_launched 1 cycle_fc 1032 stage_fj 56.3 arrival_ns 5.94 return_ns 16.83}
-        set stop {start_launched 0 cycle_fc 968 stage_fj 52.8 arrival_ns 3.95 return_ns 13.76}
-        lassign $args start_changes stop_changes
-        return [dict create common {leak_fc 0.39} \
-            points [list [dict merge $start $start_changes] [dict merge $stop $stop_changes]]]
+    # ARRIVALS AND PLACEMENT
+    # Uniform lines by hand: the start takes 100 ps a stage and the stop 90,
+    # so stage i passes from tau_i = (100 i + 100 (i + 1)) / 2 - 90 i =
+    # 50 + 10 i and code k is centred on 45 + 10 k ps.
+    proc uniform {} {
+        set start {}
+        set stop {}
+        for {set node 0} {$node <= 33} {incr node} {
+            lappend start [expr {100.0 * $node}]
+            lappend stop [expr {90.0 * $node}]
+        }
+        return [dict create start $start stop $stop]
     }
 
-    test energy-3.1 {the chain run gives each line's energy a stage} -body {
-        variable corner
-        variable tile
-        apart::energy::chain_energy $tile $corner [chain]
-    } -result {start_fj 56.3 stop_fj 52.8}
+    test energy-3.1 {a code's guess is the middle of the two stages' free-running delays} -body {
+        list [apart::energy::code_guess [uniform] 10] [apart::energy::code_guess [uniform] 22] \
+            [apart::energy::free_lsb_ps [uniform]]
+    } -result {145.0 265.0 10.0}
 
-    test energy-3.2 {a line that reaches its last node after the reset fails} -body {
-        variable corner
-        variable tile
-        apart::energy::chain_energy $tile $corner [chain {arrival_ns 10.2}]
-    } -returnCodes error -result {tdc_stage3 chain at tt_27C: the start line reached its last node at 10.2 ns, after the reset at 10.1 ns}
+    test energy-3.2 {codes 0 and 33 have no stage on both sides to place them} -body {
+        list [catch {apart::energy::code_guess [uniform] 0} message] $message \
+            [catch {apart::energy::code_guess [uniform] 33}] [apart::energy::code_guess [uniform] 32]
+    } -result {1 {a code to place runs from 1 to 32, not '0'} 1 365.0}
 
-    test energy-3.3 {the chain deck launches each line once and takes the leakage first} -body {
+    test energy-3.3 {the arrivals deck measures both lines' rising edge at nodes 0 to 33} -body {
         variable corner
         variable tile
-        set run [apart::energy::chain_run $tile $corner [file join [temporaryDirectory] unused]]
+        set run [apart::energy::arrivals_run $tile $corner [file join [temporaryDirectory] unused]]
         set deck [dict get $run deck]
-        list [dict get $run points] [regexp -all -line {^echo "point = \d"$} $deck] \
-            [regexp -all -line {^set line = [sf]$} $deck] [regexp {@[A-Z_]+@} $deck] \
-            [expr {[string first "leak_charge" $deck] < [string first "point = 1" $deck]}]
-    } -result {2 2 2 0 1}
+        list [llength [dict get $run names]] [regexp -all -line {^meas tran (start|stop)_\d+ when} $deck] \
+            [regexp -line {^Vstop f0 0 pulse\(0 \{vdd\} 2.1n } $deck] [regexp {@[A-Z_]+@} $deck] \
+            [regexp -line {^set num_threads=1$} $deck]
+    } -result {68 68 1 0 1}
 
-    test energy-3.4 {a stand-in ngspice that prints only the leakage stops the chain run} -setup {
+    test energy-3.4 {arrivals are taken from each line's own source} -body {
+        set common {}
+        for {set node 0} {$node <= 33} {incr node} {
+            dict set common start_$node [expr {1.1e-10 + $node * 1.5e-10}]
+            dict set common stop_$node [expr {2.11e-9 + $node * 1.4e-10}]
+        }
+        set arrivals [apart::energy::arrivals [dict create common $common points {}]]
+        list [format %.1f [lindex [dict get $arrivals start] 33]] [format %.1f [lindex [dict get $arrivals stop] 1]] \
+            [format %.2f [apart::energy::free_lsb_ps $arrivals]]
+    } -result {4950.0 140.0 10.00}
+
+    # CONVERSION DECK
+    test energy-3.5 {the conversion deck searches each code from its guess and converts once a code} -body {
+        variable corner
+        variable tile
+        set run [apart::energy::conversion_run $tile $corner {10 145.0 22 60.0} [file join [temporaryDirectory] unused]]
+        set deck [dict get $run deck]
+        list [dict get $run points] [regexp -all -line {^echo "placed_code = (10|22)"$} $deck] \
+            [regexp -line {^let lower_low_10 = low_10$} $deck] [regexp -line {^let delay = 4.5e-11$} $deck] \
+            [regexp -line {^let high_10 = 2.45e-10$} $deck] [regexp -line {^let delay = 0.0$} $deck] \
+            [regexp {@[A-Z_]+@} $deck] [expr {[string first "\nop\n" $deck] < [string first "\ntran " $deck]}] \
+            [regexp -all -line {^tran 20p 19.5n$} $deck] [regexp -all -line {^meas tran code_s\d+ find} $deck]
+    } -result {2 2 1 1 1 1 0 1 2 66}
+
+    test energy-3.6 {a stand-in ngspice that prints only the leakage stops the conversion run} -setup {
         set saved $apart::ngspice::program
-        set apart::ngspice::program [apart_test::stand_in leak_only {echo "leak_fc = 0.39"}]
+        set apart::ngspice::program [apart_test::stand_in leak_only {echo "leak_na = 15.6"}]
     } -body {
         variable corner
         variable tile
-        set run [apart::energy::chain_run $tile $corner [apart_test::folder leak_only_run]]
+        set run [apart::energy::conversion_run $tile $corner {10 145.0 22 265.0} [apart_test::folder leak_only_run]]
         apart::ngspice::run_all [list $run] 1
     } -cleanup {
         set apart::ngspice::program $saved
-    } -returnCodes error -result {tdc_stage3 chain at tt_27C: 0 of 2 points in the ngspice output}
+    } -returnCodes error -result {tdc_stage3 conversions at tt_27C: no lower_10_ps in the ngspice output}
+
+    # CONVERSION CHECKS
+    # A clean conversion of the code as the deck prints it: s1 to sk high at
+    # the code and nothing rising after the falling edges.
+    proc point {code args} {
+        set point [dict create placed_code $code done_ns 6.2 reset_ns 15.11 charge_fc 1500.3]
+        for {set node 1} {$node <= 33} {incr node} {
+            set high [expr {$node <= $code}]
+            dict set point code_s$node [expr {$high ? 1.8 : 0.0}]
+            dict set point after_s$node [expr {$high ? 1.8 : 0.02}]
+            dict set point end_s$node 0.0
+        }
+        return [dict merge $point $args]
+    }
+
+    proc check {code args} {
+        set result [apart::energy::conversion_result chain $code [point $code {*}$args] 20.0 1.8]
+        return [list [dict get $result failure] [dict get $result run_on]]
+    }
+
+    proc run_on_stage {code args} {
+        dict get [apart::energy::conversion_result chain $code [point $code {*}$args] 20.0 1.8] run_on_stage
+    }
+
+    test energy-4.1 {a clean conversion passes with neither failure nor run-on} -body {
+        check 10
+    } -result {{} {}}
+
+    test energy-4.2 {one s node more or one less than the code fails and names corner and code} -body {
+        list [check 10 code_s11 1.8] [check 10 code_s10 0.0 after_s10 0.02]
+    } -result {{{chain, code 10: 11 of s1 to s32 are high before the start falls, not 10} {}} {{chain, code 10: 9 of s1 to s32 are high before the start falls, not 10} {}}}
+
+    test energy-4.3 {s33 does not count towards the code} -body {
+        lindex [check 10 code_s33 1.8 after_s33 1.8] 0
+    } -result {}
+
+    test energy-4.4 {a node low at the code that rises past half the supply is a run-on, one just under half is not} -body {
+        list [lindex [check 10 after_s12 0.91] 1] [check 10 after_s12 0.89]
+    } -result {{chain, code 10: stage 11 ran on, s12 rose to 0.91 V after the falling edges} {{} {}}}
+
+    test energy-4.5 {the first stage that ran on is named, whichever node rose highest} -body {
+        list [lindex [check 22 after_s30 1.8 after_s23 1.2] 1] [lindex [check 22 after_s23 1.2 after_s30 1.8] 1]
+    } -result {{chain, code 22: stage 22 ran on, s23 rose to 1.20 V after the falling edges} {chain, code 22: stage 22 ran on, s23 rose to 1.20 V after the falling edges}}
+
+    test energy-4.11 {the stage that ran on is kept as a number, and empty when none did} -body {
+        list [run_on_stage 22 after_s30 1.8 after_s23 1.2] [run_on_stage 22]
+    } -result {22 {}}
+
+    test energy-4.6 {an s node still high at the end of the window is a run-on} -body {
+        lindex [check 10 end_s4 1.7] 1
+    } -result {chain, code 10: stage 3 ran on, s4 is still high at the end of the window}
+
+    test energy-4.7 {an s node between the rails when the start falls fails} -body {
+        lindex [check 10 code_s11 0.5] 0
+    } -result {chain, code 10: s11 between the rails when the start falls, so the code has not settled}
+
+    test energy-4.8 {a stop that reaches f33 only as the start falls fails} -body {
+        list [lindex [check 10 done_ns 7.6] 0] [lindex [check 10 done_ns 7.59] 0]
+    } -result {{chain, code 10: the stop reaches f33 at 7.600 ns, after the start falls at 7.6 ns} {}}
+
+    test energy-4.9 {lines still busy at the end of the window fail unless a stage ran on} -body {
+        list [lindex [check 10 reset_ns 19.5] 0] [check 10 reset_ns 19.5 after_s11 1.8]
+    } -result {{chain, code 10: the lines have not reset by the end of the window at 19.5 ns} {{} {chain, code 10: stage 10 ran on, s11 rose to 1.80 V after the falling edges}}}
+
+    test energy-4.10 {a point of another code fails} -body {
+        apart::energy::conversion_result chain 10 [point 22] 20.0 1.8
+    } -returnCodes error -result {chain, code 10: the point holds code 22}
+
+    # HAND CHECK
+    # Code 10: 1500.3 fC from 0.11 to 15.11 ns, of which 20 nA x 15 ns =
+    # 0.3 fC is leakage, so 1500.0 fC x 1.8 V = 2700 fJ. Code 22: 2000.32 fC
+    # to 16.11 ns less 0.32 fC gives 3600 fJ. Twelve start stages take 900 fJ,
+    # 75 fJ each, so the stop line's 33 stages take 2700 - 750 = 1950 fJ and
+    # one of them 59.0909 fJ. The 32-stage codes are 2640.909 and 3540.909 fJ,
+    # 3.091 pJ on average. The hand node table predicts 32 x 45.36 + 10 x 48.6
+    # = 1937.52 fJ and 2520.72 fJ, 2.229 pJ on average, and the ratio is
+    # 3.0909 / 2.22912 = 1.387.
+    test energy-5.1 {one conversion pair's energy and ratio by hand to the printed digit} -body {
+        set energies {}
+        foreach code {10 22} changes {{} {charge_fc 2000.32 reset_ns 16.11}} {
+            set result [apart::energy::conversion_result chain $code [point $code {*}$changes] 20.0 1.8]
+            dict set energies $code [dict get $result energy_fj]
+        }
+        set measured [apart::energy::scaled_pj $energies]
+        set predicted [apart::energy::predicted_pj [apart::energy::predicted_fj [table hand] tdc_hand tt_27C 1.8] {10 22}]
+        list [lmap code {10 22} {format %.2f [dict get $energies $code]}] \
+            [lmap key {10 22 mean} {format %.3f [dict get $measured $key]}] \
+            [lmap key {10 22 mean} {format %.3f [dict get $predicted $key]}] \
+            [format %.3f [expr {[dict get $measured mean] / [dict get $predicted mean]}]]
+    } -result {{2700.00 3600.00} {2.641 3.541 3.091} {1.938 2.521 2.229} 1.387}
+
+    test energy-5.2 {the scaling takes two different codes} -body {
+        list [catch {apart::energy::scaled_pj {10 2700.0}} one] $one [catch {apart::energy::scaled_pj {10 1 22 2 16 3}}]
+    } -result {1 {the scaling takes two codes, not 1} 1}
+
+    # WORST CORNER
+    test energy-5.3 {the worst corner is the one of the larger mean, in either order} -body {
+        list [apart::energy::worst_corner {tt_27C {mean_pj 2.9} ss_125C {mean_pj 3.1}}] \
+            [apart::energy::worst_corner {tt_27C {mean_pj 3.1} ss_125C {mean_pj 2.9}}] \
+            [apart::energy::worst_corner {tt_27C {mean_pj 3.0} ss_125C {mean_pj 3.0}}]
+    } -result {ss_125C tt_27C tt_27C}
+
+    test energy-5.4 {no corner to pick from fails} -body {
+        apart::energy::worst_corner {}
+    } -returnCodes error -result {no corner to pick the worst energy from}
+
+    # RATIO TABLE
+    variable corner_names [lmap one [apart::corners::read [file join $root signoff tdc.limits.toml]] {dict get $one name}]
+
+    proc ratios {name rows {notes {}}} {
+        set path [file join [apart_test::folder $name] energy_ratio.csv]
+        apart::energy::write_ratios $path "energy by hand" $rows $notes
+        return $path
+    }
+
+    test energy-6.1 {the ratio table holds every corner and reads back} -body {
+        variable corner_names
+        set rows [lmap name $corner_names {list tile_bare $name 3.0 2.5}]
+        lappend rows {tile_gated tt_27C 3.6 3.0}
+        set path [ratios every $rows {{ran on: tile_bare at ss_125C}}]
+        set table [apart::energy::read_ratios $path tile_bare $corner_names]
+        set text [viewFile $path]
+        list [dict size $table] [dict get $table ss_125C] [lindex [split $text \n] 0] [lindex [split $text \n] 1] \
+            [lindex [split $text \n] 2] [dict get [apart::energy::read_ratios $path tile_gated tt_27C] tt_27C ratio]
+    } -result {11 {measured_pj 3.0000 predicted_pj 2.5000 ratio 1.2000} {# written by energy by hand} {# ran on: tile_bare at ss_125C} tile,corner,measured_pj,predicted_pj,ratio 1.2000}
+
+    test energy-6.2 {a ratio table without a corner fails and names it} -body {
+        variable corner_names
+        set path [ratios short [lmap name [lrange $corner_names 0 end-1] {list tile_bare $name 3.0 2.5}]]
+        apart::energy::read_ratios $path tile_bare $corner_names
+    } -returnCodes error -match glob -result {*energy_ratio.csv has no row of tile_bare at fs_125C}
+
+    test energy-6.3 {a ratio that is not a number fails} -body {
+        set path [makeFile "# written by hand\ntile,corner,measured_pj,predicted_pj,ratio\nt,tt_27C,3.0,2.5,1.2O\n" \
+            word.csv [apart_test::folder ratio_word]]
+        apart::energy::read_ratios $path t tt_27C
+    } -returnCodes error -match glob -result {*word.csv gives t at tt_27C the ratio '1.2O'}
+
+    test energy-6.4 {a ratio table without its ratio column fails} -body {
+        set path [makeFile "# written by hand\ntile,corner,measured_pj,predicted_pj\nt,tt_27C,3.0,2.5\n" \
+            columns.csv [apart_test::folder ratio_columns]]
+        apart::energy::read_ratios $path t tt_27C
+    } -returnCodes error -match glob -result {*columns.csv has no column ratio}
+
+    # REPORT
+    proc figure {mean run_on args} {
+        set check [dict create high 10 energy_fj 2000.0 done_ns 6.0 reset_ns 15.0 failure "" run_on "" run_on_stage ""]
+        set checks [dict create 10 $check 22 [dict replace $check high 22]]
+        if {$run_on} {
+            dict set checks 22 run_on "tile_x at c, code 22: stage 22 ran on, s23 rose to 1.80 V after the falling edges"
+            dict set checks 22 run_on_stage 22
+        }
+        return [dict merge [dict create failed 0 run_on $run_on checks $checks \
+            measured [dict create 10 [expr {$mean - 0.15}] 22 [expr {$mean + 0.15}] mean $mean] \
+            predicted {10 2.3 22 2.6 mean 2.45} mean_pj $mean ratio [expr {$mean / 2.45}] nodes nodes.csv \
+            lsb_ps 9.5 guesses {10 145.0 22 265.0} windows {10 {140.0 150.0} 22 {262.0 262.3}} cpu_s 100.0] $args]
+    }
+
+    test energy-6.5 {the report gives each corner's row, the worst corner, the share and the gates' part} -body {
+        variable root
+        set pair [lindex [apart::tiles::read [file join $root layout pairs]] 0]
+        set failed [figure 0 0 failed 1]
+        dict set failed checks 10 failure "tile_x at ss_125C, code 10: 33 of s1 to s32 are high before the start falls, not 10"
+        dict set failed checks 10 high 33
+        set figures [dict create \
+            bare [dict create tt_27C [figure 2.5 0] ss_125C [figure 2.6 1]] \
+            gated [dict create tt_27C [figure 2.9 0] ss_125C $failed]]
+        set path [file join [apart_test::folder report] energy.md]
+        apart::energy::write_report $path [dict create command "energy by hand" sizes sizes.tcl pair $pair \
+            tiles {bare {name tile_x_bare} gated {name tile_x}} corners {tt_27C ss_125C} figures $figures \
+            ratios ratio.csv row_pj 3.0]
+        set text [viewFile $path]
+        list [regexp -line {^\| tt_27C \| 2\.350 \| 2\.650 \| 2\.500 \| 2\.450 \| 1\.020 \| no \|$} $text] \
+            [regexp -line {^\| ss_125C \| 2\.450 \| 2\.750 \| 2\.600 \| 2\.450 \| 1\.061 \| stage 22 \|$} $text] \
+            [regexp -line {^\| ss_125C \| gives 33 \|  \|  \|  \|  \| no \|$} $text] \
+            [regexp -line {the worst is ss_125C at 2\.600 pJ\.$} $text] \
+            [regexp -line {worst corner, ss_125C, takes 2\.600 pJ, over that share, with stages that ran on\.$} $text] \
+            [regexp -line {^\| tt_27C \| 2\.500 \| 2\.900 \| 0\.400 \|$} $text] \
+            [regexp -line {^\| tt_27C \| 9\.50 \| 145\.0 \| 140\.0 to 150\.0 \| 265\.0 \| none at 262\.0 \| 100 \|$} $text] \
+            [regexp -line {^- ss_125C, code 10: 33 of s1 to s32 are high} $text]
+    } -result {1 1 1 1 1 1 1 1}
 
     # COMMANDS
-    test energy-4.1 {a pair that no tile holds fails before any run} -body {
+    test energy-7.1 {a pair that no tile holds fails before any run} -body {
         apart::energy::main [list --sizes [apart_test::case no_tile.sizes.tcl] --output [file join [temporaryDirectory] energy.md]]
     } -returnCodes error -match glob -result {no tile of layout/pairs holds the pair freeze_buffer_1 with fast_buffer_9 beside the default isolation and pull-down leaves:*add its tile to layout/pairs*}
 
-    test energy-4.2 {the pair of tdc_stage3 is tdc_stage3 itself} -body {
+    test energy-7.2 {the pair of tdc_stage3 is tdc_stage3 itself} -body {
         variable root
         set tile [apart::tiles::pair [apart::tiles::read [file join $root layout pairs]] freeze_buffer_1 fast_buffer_1]
         dict get $tile name
     } -result tdc_stage3
 
-    # Figures 16 % apart: a conversion of 2.00 pJ predicted and 2.32 pJ
-    # simulated from 40 and 50 fJ a stage on the start line and 42.5 and
-    # 47.5 fJ on the stop line.
-    test energy-4.3 {a conversion outside 15 % is written as a miss} -body {
-        variable root
-        set tile [lindex [apart::tiles::read [file join $root layout pairs]] 0]
-        set path [file join [apart_test::folder miss] energy.md]
-        apart::energy::write_report $path [dict create command "energy by hand" sizes hand.tcl tile $tile \
-            corner tt_27C vdd 1.8 nodes nodes.csv nodes_command "capacitance by hand" \
-            predicted {start_fj 40.0 stop_fj 42.5} simulated {start_fj 50.0 stop_fj 47.5} \
-            predicted_pj 2.0 simulated_pj 2.32 ratio 1.16 within 0 solver_pj 2.1]
-        set text [viewFile $path]
-        list [regexp -line {^\| conversion \| 2\.000 \| 2\.320 \| 1\.160 \| miss \|$} $text] \
-            [regexp -line {^\*\*Miss\.\*\* .* 16\.0 % from the prediction, outside the 15 % bound\.$} $text] \
-            [regexp -line {^\| start \| .* \| 40\.00 \| 50\.00 \| 1\.250 \|$} $text]
-    } -result {1 1 1}
+    test energy-7.3 {the chains are the bare tile, the gated tile or both} -body {
+        set tile {name tile_x slow a fast b}
+        list [dict keys [apart::energy::chain_tiles $tile bare,gated]] \
+            [dict get [apart::energy::chain_tiles $tile bare] bare name] \
+            [dict get [apart::energy::chain_tiles $tile gated] gated name] \
+            [catch {apart::energy::chain_tiles $tile bare,gates} message] $message
+    } -result {{bare gated} tile_x_bare tile_x 1 {energy: --chains takes bare,gated or one of them, not 'bare,gates'}}
 
-    test energy-4.4 {an option the capacitance command does not take fails} -body {
+    test energy-7.4 {a corner outside the locked limits fails before any run} -body {
+        apart::energy::main {--corners tt_27C,xx_27C --output /nonexistent/energy.md}
+    } -returnCodes error -match glob -result {corner xx_27C is not in the locked limits*}
+
+    test energy-7.5 {the energy command no longer takes --bare} -body {
+        apart::energy::main {--bare yes}
+    } -returnCodes error -match glob -result {energy takes --sizes, --corners, --chains, --nodes, --workers, --step, --output, --ratios, not '--bare'}
+
+    test energy-7.6 {an option the capacitance command does not take fails} -body {
         apart::energy::capacitance_main {--corner tt_27C}
     } -returnCodes error -match glob -result {capacitance takes --corners, *, not '--corner'}
 }
