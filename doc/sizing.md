@@ -79,7 +79,29 @@ The three-stage tile `tdc_stage3_pair_2_long_footer_0p60_fast_1_long` holds the 
 
 - The characterisation simulates that tile at every corner like every tile of `layout/pairs`, and `bin/apart-time-sizer predict` compares its rows with the prediction in `runs/prediction.md`. A separate run of the same deck gave the same delays to the printed digit, so the command reads the tables and does not simulate again. Every delay lands within 0.6 % of its prediction and the LSB 0.37 to 0.76 ps above it, so no corner misses the 10 % or the 1.5 ps bound. The stop line runs slightly faster beside the long-forward start line than beside `freeze_buffer_1`, which is finding M6 of the review table.
 - The 24 mismatch seeds of a chain of eleven of these tiles give a stage-LSB sigma of 5.65 ps against the predicted 5.90 ps.
-- `bin/apart-time-sizer energy` ran a whole cycle of each line on that chain at tt and wrote `runs/energy.md`. The start line takes 59.5 fJ a stage against 64.6 fJ predicted and the stop line 64.5 against 58.8 fJ, so a conversion costs 3.02 pJ against the predicted 2.92 pJ, within the 15 % bound but above the energy row (finding M7). With the tap inverter the start line took 64.2 fJ a stage and the conversion 3.09 pJ.
+- `bin/apart-time-sizer energy --nodes runs/pair/nodes.csv --workers 3` ran whole conversions on chains of eleven of these tiles at every corner and wrote `runs/energy.md` and `runs/energy_ratio.csv`. The next section gives what it found.
+
+### Whole conversions
+
+The energy command converts codes 10 and 22 on two chains, one of the pair's tile drawn without its boundary gates (`tdc_stage3_pair_2_long_footer_0p60_fast_1_long_bare`), which gives the lines' own figure, and one of the tile with them. Start and stop are pulses of 7.5 ns, so the start falls first, and each conversion runs through its reset.
+
+- A first run lets both edges run free and guesses each code's centre from their arrivals. The conversion run then bisects both ends of the code's window of input delay to 0.5 ps and places the stop at the middle.
+- Before the start falls, s1 to s32 must hold the code at the rails. Afterwards, an s node that rises, or one still high at the end of the run, is a stage that ran on.
+- The energy is the supply's charge from the start's rising edge until every s and f node is back low, less the leakage at rest over the same time. The two codes differ only by twelve start-line stages, so their difference separates the start line's share from the stop line's pass, and the stop line's pass alone is scaled from 33 stages to 32.
+- The prediction is C V² of 32 stop-line and k start-line stages from the node table at each corner, with the bare tile's nodes from the command's own runs and the gated tile's from `runs/pair/nodes.csv`, since `runs/stage/nodes.csv` still holds that tile as drawn with the tap gate.
+
+Every conversion that held its code ran on. The stage at the code gets its footer back when the stop's falling edge reaches it, well before the start's reset does, and the start edge then runs on to s33 (review finding R25). Both codes therefore cost nearly the same.
+
+| chain | corners with both codes | energy (pJ) | C V² without run-on (pJ) | measured / C V² |
+| --- | --- | --- | --- | --- |
+| bare | 7 | 3.78 to 4.05 | 2.83 to 2.89 | 1.32 to 1.40 |
+| gated | 6 | 4.79 to 5.13 | 3.48 to 3.54 | 1.37 to 1.45 |
+
+- The bare chain's worst corner is fs_125C, 1.50 pJ over the 2.55 pJ that the lines may take of the energy row.
+- The boundary gates' loads add 1.01 to 1.08 pJ where both chains converted. C V² of the nodes they load gives 0.64 pJ at tt, and the run-on, which passes the start line through all 33 stages, takes most of the rest.
+- At ff and sf the bare chain skips code 22, whose window is narrower than the 0.5 ps bracket, and the gated chain skips it at those corners and at tt_n40C. These corners have no row in the ratio table.
+- The chain's free-running LSB is negative at tt, ff and sf, -0.4 to -9.0 ps on the bare chain, yet in a conversion at tt code 10 still takes a window of 2.3 to 2.9 ps of input delay and code 22 one of up to 1.0 ps. The guess from the free-running arrivals misses those corners by up to 320 ps and the others by up to 37 ps, and the bisection finds the windows from there.
+- A print step of 5 ps at fs_125C on the bare chain (`--corners fs_125C --chains bare --step 5p`) moved the mean by 0.2 % and each end of a window by under 1 ps, for 2.6 times the CPU time. The whole run took 40 CPU-minutes, 24 minutes with 3 workers beside other work.
 
 ## Checks of the tool
 
@@ -98,6 +120,6 @@ A swapped edge fails the first row, since the rising and falling fits of every t
 ## What it leaves out
 
 - The encoder's energy and loads. Every figure here comes from the tiles with the tap gate and covers the two lines only. The boundary gates that replaced it take 0.85 to 0.88 pJ a conversion with the loads they add to the line (the encoder note), and with them the nearest pair's LSB turns negative (the characterisation note).
-- Energy at other corners than tt, and mismatch at other corners and with more than 24 seeds.
+- Energy at the corners where the pair's chain skips code 22, and mismatch at other corners and with more than 24 seeds.
 - The partner of each line in the prediction. A pair is checked in a tile of its own only once it is chosen.
 - A freeze-buffer script that draws an input wider than its footer, which the fourth round needed.
