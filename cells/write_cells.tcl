@@ -8,7 +8,7 @@ proc variant {name family args} {
     lappend order $name
     set parameters($name) [dict create family $family {*}$args]
 }
-source [file join $here variants.tcl]
+source [expr {[info exists env(VARIANTS)] ? $env(VARIANTS) : [file join $here variants.tcl]}]
 
 # DEVICES
 
@@ -31,16 +31,28 @@ proc freeze_buffer {p} {
     global unit
     set input [expr {[dict exists $p input] ? [dict get $p input] : $unit(input,minimum)}]
     set pullup [expr {[dict exists $p pullup] ? [dict get $p pullup] : $unit(pullup,minimum)}]
-    set count [expr {[dict exists $p pullup_fingers] ? [dict get $p pullup_fingers] : 1}]
+    set pullupfingers [expr {[dict exists $p pullup_fingers] ? [dict get $p pullup_fingers] : 1}]
     lassign $pullup pullupw pullupl
     set text "* freeze inverter, pull-down starved by the footer\n"
-    foreach letter [fingers $count] {
-        append text [fet XPF$letter sm s_in vdd vdd pfet [list [expr {$pullupw / $count}] $pullupl]]
+    foreach letter [fingers $pullupfingers] {
+        append text [fet XPF$letter sm s_in vdd vdd pfet [list [expr {$pullupw / $pullupfingers}] $pullupl]]
     }
-    foreach letter [fingers [dict get $p fingers]] {
-        set stack [expr {$letter eq "" ? "stack" : "stack_[string tolower $letter]"}]
-        append text [fet XNI$letter sm s_in $stack vss nfet $input]
-        append text [fet XNF$letter $stack fz vss vss nfet [dict get $p footer]]
+    set count [dict get $p fingers]
+    set footers [expr {[dict exists $p footers] ? [dict get $p footers] : $count}]
+    if {$footers == $count} {
+        foreach letter [fingers $count] {
+            set stack [expr {$letter eq "" ? "stack" : "stack_[string tolower $letter]"}]
+            append text [fet XNI$letter sm s_in $stack vss nfet $input]
+            append text [fet XNF$letter $stack fz vss vss nfet [dict get $p footer]]
+        }
+    } elseif {$footers == 1} {
+        # one footer under the joined stack node
+        foreach letter [fingers $count] {
+            append text [fet XNI$letter sm s_in stack vss nfet $input]
+        }
+        append text [fet XNF stack fz vss vss nfet [dict get $p footer]]
+    } else {
+        error "a freeze buffer takes one footer for each stack or one for all, not $footers for $count stacks"
     }
     append text "\n* forward inverter\n"
     append text [fet XPO s_out sm vdd vdd pfet $unit(forward,[dict get $p forward])]

@@ -29,8 +29,10 @@ if {[catch {
             set input [expr {[dict exists $parameters input] ? [dict get $parameters input] : $unit(input,minimum)}]
             set pullup [expr {[dict exists $parameters pullup] ? [dict get $parameters pullup] : $unit(pullup,minimum)}]
             set count [expr {[dict exists $parameters pullup_fingers] ? [dict get $parameters pullup_fingers] : 1}]
-            leaf::freeze_buffer $leafname [dict get $parameters fingers] [dict get $parameters footer] \
-                $unit(forward,[dict get $parameters forward]) $input $pullup $count
+            set fingers [dict get $parameters fingers]
+            set footers [expr {[dict exists $parameters footers] ? [dict get $parameters footers] : $fingers}]
+            leaf::freeze_buffer $leafname $fingers [dict get $parameters footer] \
+                $unit(forward,[dict get $parameters forward]) $input $pullup $count $footers
         }
         fast_buffer {
             set kind [dict get $parameters unit]

@@ -3,8 +3,10 @@ source [file join [file dirname [info script]] draw.tcl]
 # The starved stacks come first, each an input NMOS over a footer, with the
 # sm drains shared between pairs of fingers. The forward inverter stands on
 # strips of its own at the right, so that its gate pad clears the last footer.
-# The freeze PMOS takes one finger or two, which share their width.
-proc leaf::freeze_buffer {cellname fingers footer forward input {pullup {0.42 0.15}} {pullupfingers 1}} {
+# The freeze PMOS takes one finger or two, which share their width. With
+# footers 1 the inputs share one footer, and their stack nodes are contacted
+# and joined on metal 1.
+proc leaf::freeze_buffer {cellname fingers footer forward input {pullup {0.42 0.15}} {pullupfingers 1} {footers ""}} {
     variable track
     lassign $footer footerw footerl
     lassign $forward forwardw forwardl
@@ -13,25 +15,52 @@ proc leaf::freeze_buffer {cellname fingers footer forward input {pullup {0.42 0.
     if {[llength $pullup] != 2 || ![string is double -strict $pullupw] || ![string is double -strict $pullupl]} {
         error "a freeze PMOS takes W and L in um, not {$pullup}"
     }
+    if {$footers eq ""} {
+        set footers $fingers
+    }
+    if {$footers != $fingers && $footers != 1} {
+        error "a freeze buffer takes one footer for each stack or one for all, not $footers for $fingers stacks"
+    }
     set jog [expr {$footerw != $inputw ? "jog" : ""}]
+
+    # A column beside a footer takes the narrower of the footer and input
+    # widths. Over a footer narrower than the input, a column of the input's
+    # width would come within 0.04 um of the footer poly above its diffusion.
+    set sourcew [expr {min($footerw, $inputw)}]
 
     # STACK COLUMNS
     # An odd count starts on an sm drain and an even count on a vss source, so
     # that the stacks always end on vss.
-    set kind [expr {$fingers % 2 ? "sm" : "vss"}]
-    set items [list [list c]]
-    set roles [list $kind]
-    for {set i 0} {$i < $fingers} {incr i} {
-        if {$kind eq "sm"} {
-            # footer pads either side of a shared source need the wider gap
-            lappend items [list g $inputl] [list n 0 $jog] [list g $footerl] [list c 0 jog]
-            lappend roles input node footer vss
-            set kind vss
-        } else {
-            lappend items [list g $footerl] [list n 0 $jog] [list g $inputl] [list c]
-            lappend roles footer node input sm
-            set kind sm
+    if {$footers == $fingers} {
+        set kind [expr {$fingers % 2 ? "sm" : "vss"}]
+        set items [list [list c]]
+        set roles [list $kind]
+        for {set i 0} {$i < $fingers} {incr i} {
+            if {$kind eq "sm"} {
+                # footer pads either side of a shared source need the wider gap
+                lappend items [list g $inputl] [list n 0 $jog] [list g $footerl] [list c 0 jog]
+                lappend roles input node footer vss
+                set kind vss
+            } else {
+                lappend items [list g $footerl] [list n 0 $jog] [list g $inputl] [list c]
+                lappend roles footer node input sm
+                set kind sm
+            }
         }
+    } else {
+        # SHARED FOOTER
+        # The inputs alternate between sm drains and stack sources, so that
+        # the last one ends on a stack column beside the one footer.
+        set kind [expr {$fingers % 2 ? "sm" : "stack"}]
+        set items [list [list c]]
+        set roles [list $kind]
+        for {set i 0} {$i < $fingers} {incr i} {
+            set kind [expr {$kind eq "sm" ? "stack" : "sm"}]
+            lappend items [list g $inputl] [list c 0 [expr {$i == $fingers - 1 ? $jog : ""}]]
+            lappend roles input $kind
+        }
+        lappend items [list g $footerl] [list c 0 jog]
+        lappend roles footer vss
     }
     set centres [columns 0.725 $items]
     set last [lindex $centres end]
@@ -45,8 +74,13 @@ proc leaf::freeze_buffer {cellname fingers footer forward input {pullup {0.42 0.
     begin $cellname $cellwidth
 
     # ROWS
+    # The footer pads stand 0.09 um from the li of the columns beside them,
+    # so they also clear its top by 0.17 um. That sets the row where the
+    # footer and input widths differ by less than 0.08 um.
     set footertop [expr {0.70 + max($footerw, $inputw)}]
-    set footerrow [expr {max(1.48, round(($footertop + 0.275) * 200.0) / 200.0)}]
+    set sourcetop [expr {0.70 + $sourcew + 0.02}]
+    set footerrow [expr {max(1.48, round(($footertop + 0.275) * 200.0) / 200.0,
+        round(($sourcetop + 0.17 + 0.165) * 200.0) / 200.0)}]
     set inputrow [expr {$footerrow + 0.46}]
 
     # FREEZE PMOS COLUMNS
@@ -90,6 +124,7 @@ proc leaf::freeze_buffer {cellname fingers footer forward input {pullup {0.42 0.
 
     # STACK DEVICES
     set smcolumns {}
+    set stackcolumns {}
     foreach role $roles x $centres {
         switch -- $role {
             input {
@@ -105,13 +140,36 @@ proc leaf::freeze_buffer {cellname fingers footer forward input {pullup {0.42 0.
                 via1 $x $track(t3)
             }
             vss {
-                rect ndiff [expr {$x - 0.145}] 0.70 [expr {$x + 0.145}] [expr {0.70 + $inputw}]
-                source $x n $inputw
+                rect ndiff [expr {$x - 0.145}] 0.70 [expr {$x + 0.145}] [expr {0.70 + $sourcew}]
+                source $x n $sourcew
             }
             sm {
                 rect ndiff [expr {$x - 0.145}] 0.70 [expr {$x + 0.145}] [expr {0.70 + $inputw}]
                 contact $x n $inputw
                 lappend smcolumns $x
+            }
+            stack {
+                set stackw [expr {$x == [lindex $centres [expr {[lsearch $roles footer] - 1}]] ? $sourcew : $inputw}]
+                rect ndiff [expr {$x - 0.145}] 0.70 [expr {$x + 0.145}] [expr {0.70 + $stackw}]
+                contact $x n $stackw
+                mcon $x 0.91
+                lappend stackcolumns $x
+            }
+        }
+    }
+
+    # SHARED STACK NODE
+    # The stack columns join on metal 1 at the height of the sm contacts, so
+    # an sm drain between them rises on li instead, to its track and, for the
+    # freeze PMOS drain, on to the p strip.
+    set crossed {}
+    if {[llength $stackcolumns] > 1} {
+        set first [lindex $stackcolumns 0]
+        set final [lindex $stackcolumns end]
+        m1_wire $first 0.91 $final 0.91
+        foreach x $smcolumns {
+            if {$x > $first && $x < $final} {
+                lappend crossed $x
             }
         }
     }
@@ -125,11 +183,19 @@ proc leaf::freeze_buffer {cellname fingers footer forward input {pullup {0.42 0.
     foreach x $freezesources {
         source $x p $freezew
     }
-    drain $freezedrain $inputw $freezew
+    if {$freezedrain in $crossed} {
+        contact $freezedrain p $freezew
+        rect locali [expr {$freezedrain - 0.085}] [expr {0.70 + $inputw}] [expr {$freezedrain + 0.085}] [expr {3.30 - $freezew}]
+    } else {
+        drain $freezedrain $inputw $freezew
+    }
 
     # SM DRAINS TO THE TRACK
     foreach x $smcolumns {
-        if {$x != $freezedrain} {
+        if {$x in $crossed} {
+            rect locali [expr {$x - 0.085}] [expr {0.70 + $inputw}] [expr {$x + 0.085}] [expr {$track(t2) + 0.085}]
+            mcon $x $track(t2)
+        } elseif {$x != $freezedrain} {
             mcon $x 0.91
             m1_wire $x 0.91 $x $track(t2)
         }
