@@ -73,6 +73,20 @@ variant freeze_buffer_2_long_footer_0p50_pullup_1p26 freeze_buffer fingers 2 foo
 variant freeze_buffer_2_long_footer_0p76_pullup_1p26 freeze_buffer fingers 2 footer {0.76 0.15} forward long pullup {1.26 0.15} pullup_fingers 2
 variant freeze_buffer_3_long_footer_0p76_input_0p63_by_0p20_pullup_1p26 freeze_buffer fingers 3 footer {0.76 0.15} forward long input {0.63 0.20} pullup {1.26 0.15} pullup_fingers 2
 
+# NARROWER FOOTERS UNDER THE LONG INPUTS
+# The three-stack long-input buffer with the wide freeze PMOS ran fast, and
+# its three 0.76 um footers load fz, which switches in every stage. The
+# footer narrows in steps, below the input's width at 0.42 and 0.50 um.
+variant freeze_buffer_3_long_footer_0p68_input_0p63_by_0p20_pullup_1p26 freeze_buffer fingers 3 footer {0.68 0.15} forward long input {0.63 0.20} pullup {1.26 0.15} pullup_fingers 2
+variant freeze_buffer_3_long_footer_0p60_input_0p63_by_0p20_pullup_1p26 freeze_buffer fingers 3 footer {0.60 0.15} forward long input {0.63 0.20} pullup {1.26 0.15} pullup_fingers 2
+variant freeze_buffer_3_long_footer_0p50_input_0p63_by_0p20_pullup_1p26 freeze_buffer fingers 3 footer {0.50 0.15} forward long input {0.63 0.20} pullup {1.26 0.15} pullup_fingers 2
+variant freeze_buffer_3_long_footer_0p42_input_0p63_by_0p20_pullup_1p26 freeze_buffer fingers 3 footer {0.42 0.15} forward long input {0.63 0.20} pullup {1.26 0.15} pullup_fingers 2
+
+# SHARED FOOTER
+# footers 1 joins the stack nodes of all inputs under one footer, which
+# keeps one 0.76 um gate on fz in place of three.
+variant freeze_buffer_3_long_shared_footer_0p76_input_0p63_by_0p20_pullup_1p26 freeze_buffer fingers 3 footers 1 footer {0.76 0.15} forward long input {0.63 0.20} pullup {1.26 0.15} pullup_fingers 2
+
 # FAST BUFFER
 variant fast_buffer_1 fast_buffer fingers 1 unit minimum
 variant fast_buffer_2 fast_buffer fingers 2 unit minimum
@@ -89,6 +103,7 @@ variant fast_buffer_1_matched fast_buffer fingers 1 unit matched
 # measured rising edge.
 variant fast_buffer_1_long_reset_0p42 fast_buffer fingers 1 unit long first_p {0.42 0.15} second_n {0.42 0.15}
 variant fast_buffer_1_long_reset_0p42_by_0p25 fast_buffer fingers 1 unit long first_p {0.42 0.15} second_n {0.42 0.25}
+variant fast_buffer_1_long_reset_0p42_by_0p30 fast_buffer fingers 1 unit long first_p {0.42 0.15} second_n {0.42 0.30}
 variant fast_buffer_1_long_reset_0p42_by_0p35 fast_buffer fingers 1 unit long first_p {0.42 0.15} second_n {0.42 0.35}
 
 # ISOLATION INVERTER

@@ -85,7 +85,8 @@ def figure(text):
 def devices(name, prefixes):
     text = (ROOT / "cells" / f"{name}.spice").read_text().replace(name, "cell")
     lines = text.splitlines()
-    picked = [line for line in lines if line.split(" ", 1)[0].rstrip("AB") in prefixes]
+    picked = [line for line in lines if (found := re.fullmatch(r"(X\w\w)[A-F]?", line.split(" ", 1)[0]))
+              and found.group(1) in prefixes]
     rest = [line for line in lines if line not in picked]
     return picked, rest
 
@@ -94,8 +95,20 @@ def size(line):
     return tuple(float(re.search(rf"\b{key}=(\S+)", line).group(1)) for key in ("w", "l"))
 
 
+# The long-input buffer with the wide freeze PMOS, against which its footer
+# steps and its shared footer are drawn
+LONG_INPUT_BUFFER = "freeze_buffer_3_long_footer_0p76_input_0p63_by_0p20_pullup_1p26"
+LONG_INPUT_RELATIVE = re.compile(r"freeze_buffer_3_long_(shared_)?footer_(0p\d+)_input_0p63_by_0p20_pullup_1p26")
+
+
+def long_input_relatives():
+    found = [LONG_INPUT_RELATIVE.fullmatch(name) for name in variants()]
+    return [match for match in found if match and match.group(0) != LONG_INPUT_BUFFER]
+
+
 def test_pullup_steps_change_the_freeze_pmos_alone():
-    steps = [name for name in variants() if "_pullup_" in name]
+    relatives = {match.group(0) for match in long_input_relatives()}
+    steps = [name for name in variants() if "_pullup_" in name and name not in relatives]
     assert steps
     for name in steps:
         base, width = name.rsplit("_pullup_", 1)
@@ -105,6 +118,32 @@ def test_pullup_steps_change_the_freeze_pmos_alone():
         assert all(line.split()[1:3] == ["sm", "s_in"] for line in picked), name
         assert abs(sum(size(line)[0] for line in picked) - figure(width)) < 1e-9, name
         assert {size(line)[1] for line in picked} == {0.15}, name
+
+
+def test_long_input_footer_steps_change_the_footers_alone():
+    steps = [match for match in long_input_relatives() if not match.group(1)]
+    assert {match.group(2) for match in steps} == {"0p42", "0p50", "0p60", "0p68"}
+    _, base_rest = devices(LONG_INPUT_BUFFER, {"XNF"})
+    for match in steps:
+        picked, rest = devices(match.group(0), {"XNF"})
+        assert rest == base_rest, match.group(0)
+        assert [size(line) for line in picked] == [(figure(match.group(2)), 0.15)] * 3, match.group(0)
+
+
+def test_shared_footer_joins_the_stacks_under_one_footer():
+    shared = [match for match in long_input_relatives() if match.group(1)]
+    assert [match.group(2) for match in shared] == ["0p76"]
+    name = shared[0].group(0)
+    picked, rest = devices(name, {"XNI", "XNF"})
+    base_picked, base_rest = devices(LONG_INPUT_BUFFER, {"XNI", "XNF"})
+    assert rest == base_rest
+    inputs = [line.split() for line in picked if line.startswith("XNI")]
+    footers = [line.split() for line in picked if line.startswith("XNF")]
+    assert [fields[1:5] for fields in inputs] == [["sm", "s_in", "stack", "vss"]] * 3
+    assert {size(line) for line in picked if line.startswith("XNI")} == {(0.63, 0.20)}
+    assert [fields[:5] for fields in footers] == [["XNF", "stack", "fz", "vss", "vss"]]
+    assert size(" ".join(footers[0])) == (0.76, 0.15)
+    assert len([line for line in base_picked if line.startswith("XNF")]) == 3
 
 
 def test_reset_variants_change_the_reset_edge_devices_alone():
@@ -253,6 +292,86 @@ def test_freeze_pmos_build_fails_on_a_bad_pullup(tmp_path, pullup, message):
     assert done.returncode == 1
     assert message in done.stdout + done.stderr
     assert not list(tmp_path.glob("*.mag"))
+
+
+# drc listall reports only inside the box, so the box reaches past the well.
+DRC_COUNT = """load $env(LEAF)
+select top cell
+box grow c 1um
+drc style drc(full)
+drc check
+drc catchup
+set count 0
+foreach {why boxes} [drc listall why] {
+    puts "rule: $why"
+    incr count [llength $boxes]
+}
+puts "drc errors: $count"
+quit -noprompt
+"""
+
+
+def drc_errors(folder, name):
+    script = folder / "count.tcl"
+    script.write_text(DRC_COUNT)
+    done = magic(script, folder, LEAF=name)
+    found = re.search(r"^drc errors: (\d+)$", done.stdout, re.MULTILINE)
+    assert found, done.stdout + done.stderr
+    return int(found.group(1)), done.stdout
+
+
+# A footer narrower than the input puts the vss column at the footer's width,
+# and the footer row clears that column's li. Footers 0.03 um narrower and
+# 0.05 um wider than the input both need the row raised for the li, and
+# broke li spacing before it was. Every case is DRC clean, and so are shared
+# footers over two and three inputs.
+@pytest.mark.parametrize("stacks", [
+    "fingers 3 footer {0.42 0.15} input {0.63 0.20} pullup {1.26 0.15} pullup_fingers 2",
+    "fingers 3 footer {0.50 0.15} input {0.63 0.20}",
+    "fingers 3 footer {0.60 0.15} input {0.63 0.20}",
+    "fingers 3 footer {0.68 0.15} input {0.63 0.20}",
+    "fingers 2 footer {0.42 0.15} input {0.63 0.225}",
+    "fingers 3 footers 1 footer {0.76 0.15} input {0.63 0.20} pullup {1.26 0.15} pullup_fingers 2",
+    "fingers 3 footers 1 footer {0.42 0.15} input {0.63 0.20}",
+    "fingers 2 footers 1 footer {0.76 0.15} input {0.63 0.20}",
+])
+def test_freeze_buffer_with_unequal_footer_and_input_is_drc_clean(tmp_path, stacks):
+    path = tmp_path / "variants.tcl"
+    path.write_text(f"source {{{ROOT / 'cells' / 'variants.tcl'}}}\n"
+                    f"variant probe_buffer freeze_buffer forward long {stacks}\n")
+    done = magic(ROOT / "layout" / "leaf" / "build.tcl", tmp_path, LEAF="probe_buffer", FOLDER=str(tmp_path),
+                 VARIANTS=str(path))
+    assert done.returncode == 0, done.stdout + done.stderr
+    count, report = drc_errors(tmp_path, "probe_buffer")
+    assert count == 0, report
+
+
+# The count must see a rule broken, or a clean count proves nothing. The
+# strip of metal 1 is 0.10 um wide.
+def test_drc_count_sees_a_broken_rule(tmp_path):
+    (tmp_path / "narrow.mag").write_text("magic\ntech sky130A\nmagscale 1 2\ntimestamp 0\n"
+                                         "<< metal1 >>\nrect 0 0 20 200\n<< end >>\n")
+    count, report = drc_errors(tmp_path, "narrow")
+    assert count > 0 and "metal1" in report.lower(), report
+
+
+@pytest.mark.parametrize("footers, message", [
+    ("footers 2", "one footer for each stack or one for all, not 2 for 3 stacks"),
+    ("footers many", "one footer for each stack or one for all, not many for 3 stacks"),
+])
+def test_freeze_buffer_fails_on_a_footer_count_it_cannot_draw(tmp_path, footers, message):
+    path = tmp_path / "variants.tcl"
+    path.write_text(f"source {{{ROOT / 'cells' / 'variants.tcl'}}}\n"
+                    f"variant probe_buffer freeze_buffer fingers 3 {footers} footer {{0.76 0.15}} forward long\n")
+    done = magic(ROOT / "layout" / "leaf" / "build.tcl", tmp_path, LEAF="probe_buffer", FOLDER=str(tmp_path),
+                 VARIANTS=str(path))
+    assert done.returncode == 1
+    assert message in done.stdout + done.stderr
+    assert not list(tmp_path.glob("*.mag"))
+    written = subprocess.run(["tclsh", str(ROOT / "cells" / "write_cells.tcl"), str(tmp_path)],
+                             capture_output=True, text=True, env=dict(os.environ, VARIANTS=str(path)))
+    assert written.returncode == 1
+    assert message in written.stderr
 
 
 # A split gate of the long unit's second inverter, strips 0.42 and 1.26 um

@@ -8,7 +8,7 @@ namespace eval apart_test::tiles {
         variable pairs
         set tiles [apart::tiles::read $pairs]
         list [llength $tiles] [lindex $tiles 0]
-    } -result {42 {name tdc_stage3 lines {slow fast} slow freeze_buffer_1 fast fast_buffer_1 isolation isolation_inverter_1 pulldown keeper_pulldown_1}}
+    } -result {48 {name tdc_stage3 lines {slow fast} slow freeze_buffer_1 fast fast_buffer_1 isolation isolation_inverter_1 pulldown keeper_pulldown_1}}
 
     test tiles-1.2 {each tile characterises the line of the leaf it changes} -body {
         variable pairs
@@ -55,6 +55,17 @@ namespace eval apart_test::tiles {
             dict get [lindex [apart::tiles::choose $tiles [list $name]] 0] lines
         }
     } -result {slow fast {fast slow}}
+
+    test tiles-1.9 {the narrower and shared footers and the slower reset characterise their own lines} -body {
+        variable pairs
+        set tiles [apart::tiles::read $pairs]
+        lmap name {tdc_stage3_freeze_buffer_3_long_footer_0p42_input_0p63_by_0p20_pullup_1p26
+            tdc_stage3_freeze_buffer_3_long_shared_footer_0p76_input_0p63_by_0p20_pullup_1p26
+            tdc_stage3_fast_buffer_1_long_reset_0p42_by_0p30} {
+            set tile [lindex [apart::tiles::choose $tiles [list $name]] 0]
+            list [dict get $tile lines] [dict get $tile slow] [dict get $tile fast]
+        }
+    } -result {{slow freeze_buffer_3_long_footer_0p42_input_0p63_by_0p20_pullup_1p26 fast_buffer_1} {slow freeze_buffer_3_long_shared_footer_0p76_input_0p63_by_0p20_pullup_1p26 fast_buffer_1} {fast freeze_buffer_1 fast_buffer_1_long_reset_0p42_by_0p30}}
 }
 
 apart_test::finish
