@@ -22,10 +22,12 @@ Each family is one parametrised Magic Tcl script in `layout/leaf/`, and each var
 | | `freeze_buffer_2_long_footer_0p60_pullup_0p84` | two stacks with the longer-channel forward PMOS, the footer at 0.60 um and a freeze PMOS of 0.84/0.15 |
 | | `freeze_buffer_2_long_footer_0p50_pullup_1p26`, `_0p60_pullup_1p26`, `_0p76_pullup_1p26` | the same with the footer at 0.50, 0.60 or 0.76 um and a freeze PMOS of two fingers of 0.63/0.15 |
 | | `freeze_buffer_3_long_footer_0p76_input_0p63_by_0p20_pullup_1p26` | `freeze_buffer_3_long_footer_0p76_input_0p63_by_0p20` with the freeze PMOS of two fingers of 0.63/0.15 |
+| | `freeze_buffer_3_long_footer_0p68_input_0p63_by_0p20_pullup_1p26` and the same with `footer_0p60`, `footer_0p50` or `footer_0p42` | the same with its three footers at 0.68, 0.60, 0.50 or 0.42 um |
+| | `freeze_buffer_3_long_shared_footer_0p76_input_0p63_by_0p20_pullup_1p26` | its three input NMOS on one stack node over a single footer of 0.76/0.15 |
 | fast buffer | `fast_buffer_1`, `_2`, `_3` | two inverters of 1, 2 or 3 fingers, each finger NMOS 0.42/0.15 and PMOS 0.84/0.15 |
 | | `fast_buffer_1_long`, `_2_long`, `_3_long` | the same with the edge-carrying devices, first NMOS and second PMOS, at 0.63/0.225 and 1.26/0.225 |
 | | `fast_buffer_1_matched` | one finger with all four devices at the long unit, each NMOS 0.63/0.225 and each PMOS 1.26/0.225 |
-| | `fast_buffer_1_long_reset_0p42`, `_by_0p25`, `_by_0p35` | `fast_buffer_1_long` with the first PMOS at 0.42/0.15 and the second NMOS at 0.42/0.15, 0.42/0.25 or 0.42/0.35 |
+| | `fast_buffer_1_long_reset_0p42`, `_by_0p25`, `_by_0p30`, `_by_0p35` | `fast_buffer_1_long` with the first PMOS at 0.42/0.15 and the second NMOS at 0.42/0.15, 0.42/0.25, 0.42/0.30 or 0.42/0.35 |
 | isolation inverter | `isolation_inverter_1`, `_2` | 1 or 2 fingers of NMOS 0.42/0.15 and PMOS 0.42/0.15, two fingers sharing their drain |
 | regeneration latch | `regeneration_latch` | keeper PMOS 0.42/0.15, keeper NMOS 0.42/0.15 with its source on `weak`, TG NMOS and PMOS 0.42/0.15 |
 | keeper pull-down | `keeper_pulldown_1`, `_2` | one NMOS 0.42/2.0 or 0.42/1.5 from `weak` to `vss`, gate tied to `vdd` |
@@ -33,7 +35,7 @@ Each family is one parametrised Magic Tcl script in `layout/leaf/`, and each var
 
 The longer-channel units are 1.5 times the minimum in W and L, and only the devices that carry the measured rising edge get them. The keeper is weak by its long pull-down, not by gate area on `s_out`, so the start line carries only minimum gates. The two keeper pull-downs are the latch's two keeper sizes. Their reset-fight margins against both forward units at the eleven corners are in the reset-fight note.
 
-The footer steps change the footer alone, whose gate is on `fz` and whose drain lies inside the stack, so `s` and `sm` keep their load. A footer wider than 0.76 um would bring the n diffusion within 0.34 um of the well, so the row has no wider step. Where the footer is wider than the input device, the shared diffusion between them jogs, and the gap between the two gates grows from 0.30 to 0.34 um.
+The footer steps change the footer alone, whose gate is on `fz` and whose drain lies inside the stack, so `s` and `sm` keep their load. A footer wider than 0.76 um would bring the n diffusion within 0.34 um of the well, so the row has no wider step. Where the footer is wider than the input device, the shared diffusion between them jogs, and the gap between the two gates grows from 0.30 to 0.34 um. The jog serves an input wider than its footer in the same way. The `vss` column beside such a footer keeps to the footer's width, since a column of the input's width came within 0.04 um of the footer poly above the footer's diffusion. Where the two widths differ by less than 0.08 um, the footer row rises until its pads clear the li of the columns beside them by 0.17 um. Neither rule moves anything in the earlier variants.
 
 The footer is also stepped in length at its widest, which again leaves `s` and `sm` as they were. The input NMOS of a stack may be longer and wider than the minimum. Its gate is on `s_in`, so it adds load to the start line of the stage before, and its drain adds to `sm`. An input 0.76 um wide broke the li spacing and the poly contact spacing beside the footer pads, so the input stops at 0.63 um. The freeze PMOS keeps its size on the first input gate. The matched fast buffer has equal widths in both inverters, so its strips run straight.
 
@@ -45,6 +47,15 @@ The start line's falling edge has to beat the stop line's (review rows R21 and R
 - `first_p {W L}` and `second_n {W L}` set the fast buffer's first PMOS and second NMOS apart from its unit. These devices carry only the stop line's falling edge, so the reset edge slows while the measured rising edge keeps its devices. Where such a device is longer than the other half of its gate column, the two halves meet at the edge of the poly bar that joins the inverter's gates, so that no notch narrower than the poly spacing opens under or over the bar.
 
 `tests/test_cells.py` draws the widest single finger over a 0.60 um footer and one 5 nm wider, which the build refuses.
+
+### Footers on fz
+
+The three-stack long-input buffer with the wide freeze PMOS keeps the start line's stage sigma low but runs fast, and its footers are gates on `fz`, which switches in every stage of a conversion. Two sets of variants take gate area off `fz`.
+
+- The footer steps narrow all three footers from 0.76 um to 0.68, 0.60, 0.50 or 0.42 um. The weaker pull-down is meant to slow the start line as well.
+- `footers 1` draws the inputs over one shared footer. The inputs alternate between `sm` and stack columns, and the footer stands at the right end beside the last stack column. The stack columns are contacted and joined on metal 1 at the height of the `sm` contacts, so an `sm` column between them rises to t2 on li. The drain of a freeze PMOS of two fingers stands on such a column and reaches the p strip on li too. The schematic has one `XNF` on the node `stack`, which the three `XNI` share.
+
+By W times L in the schematics, the footers put 0.342 um² of gate on `fz` in a stage with three of 0.76 um, 0.189 um² with three of 0.42 um and 0.114 um² with the shared one. `tests/test_cells.py` counts Magic's DRC errors on footers of 0.42 and 0.50 um under a 0.63 um input, on footers 0.03 um narrower and 0.05 um wider than that input, which broke li spacing before the footer row rose, and on shared footers over two and three inputs.
 
 ## Ports
 
@@ -94,7 +105,7 @@ A `TILE` named after a tile of `layout/pairs` with `_bare` appended is that tile
 
 ## Results
 
-The figures below come from one run of `signoff run signoff/tdc.toml` on the release before the long footers and longer input devices. DRC, LVS and extraction passed on all 48 cells then, and the run ended in SIGNOFF OPEN with only the specification rows of `signoff/pending` open. The added leaves and tiles were then taken through `signoff run signoff/tdc.toml --only drc,lvs,pex`, which passes on all 69 cells with the third pair tile, and their areas come from that run. The boundary gate and the tiles that hold it come from `signoff run signoff/tdc.toml --only drc,lvs,pex` on the release before the mirrored row, which passed on all 79 cells. The latch and the tiles were then redrawn for shorter line wiring (below), and their areas come from `signoff run signoff/tdc.toml --only drc,lvs,pex` on that change, which passed on all 75 cells of the list before the reset-race leaves. The reset-race leaves and tiles were drawn beside that change, and every cell's area comes from `signoff run signoff/tdc.toml --only drc,lvs,pex` on the merged release.
+The figures below come from one run of `signoff run signoff/tdc.toml` on the release before the long footers and longer input devices. DRC, LVS and extraction passed on all 48 cells then, and the run ended in SIGNOFF OPEN with only the specification rows of `signoff/pending` open. The added leaves and tiles were then taken through `signoff run signoff/tdc.toml --only drc,lvs,pex`, which passes on all 69 cells with the third pair tile, and their areas come from that run. The boundary gate and the tiles that hold it come from `signoff run signoff/tdc.toml --only drc,lvs,pex` on the release before the mirrored row, which passed on all 79 cells. The latch and the tiles were then redrawn for shorter line wiring (below), and their areas come from `signoff run signoff/tdc.toml --only drc,lvs,pex` on that change, which passed on all 75 cells of the list before the reset-race leaves. The reset-race leaves and tiles were drawn beside that change, and every cell's area comes from `signoff run signoff/tdc.toml --only drc,lvs,pex` on the merged release. The narrower and shared footers and the slower reset came last. With them `signoff run signoff/tdc.toml --only drc,lvs,pex` passes on all 105 cells, and their areas come from that run.
 
 | cell | area (um²) |
 | --- | --- |
@@ -106,11 +117,12 @@ The figures below come from one run of `signoff run signoff/tdc.toml` on the rel
 | `freeze_buffer_3_long_footer_0p76_input_0p50_by_0p18`, `_0p63_by_0p20`, `_0p63_by_0p225` | 21.86, 22.10, 22.40 |
 | `freeze_buffer_4_long_footer_0p76_input_0p63_by_0p225` | 26.42 |
 | `freeze_buffer_2_long_footer_*_pullup_*` | 17.46 |
-| `freeze_buffer_3_long_footer_0p76_input_0p63_by_0p20_pullup_1p26` | 22.10 |
+| `freeze_buffer_3_long_footer_*_input_0p63_by_0p20_pullup_1p26` | 22.10 |
+| `freeze_buffer_3_long_shared_footer_0p76_input_0p63_by_0p20_pullup_1p26` | 17.98 |
 | `fast_buffer_1`, `_2`, `_3` | 9.06, 12.58, 16.10 |
 | `fast_buffer_1_long`, `_2_long`, `_3_long` | 9.98, 14.10, 18.22 |
 | `fast_buffer_1_matched` | 9.66 |
-| `fast_buffer_1_long_reset_0p42`, `_by_0p25`, `_by_0p35` | 9.98, 10.08, 10.48 |
+| `fast_buffer_1_long_reset_0p42`, `_by_0p25`, `_by_0p30`, `_by_0p35` | 9.98, 10.08, 10.28, 10.48 |
 | `isolation_inverter_1`, `_2` | 7.32, 9.08 |
 | `regeneration_latch` | 9.08 |
 | `keeper_pulldown_1`, `_2` | 14.72, 12.72 |
@@ -119,6 +131,9 @@ The figures below come from one run of `signoff run signoff/tdc.toml` on the rel
 | `tdc_stage3` | 165.72 |
 | `tdc_stage3_pair_input_0p50_by_0p18_fast_1_long`, `tdc_stage3_pair_input_0p63_by_0p20_fast_1_long`, `tdc_stage3_pair_2_long_footer_0p60_fast_1_long` | 194.22, 194.94, 181.02 |
 | `tdc_stage3_pair_2_long_footer_0p60_pullup_1p26_fast_1_long_reset_0p42_by_0p25` and its bare twin | 181.32, 157.74 |
+| `tdc_stage3_freeze_buffer_3_long_footer_*_input_0p63_by_0p20_pullup_1p26` | 192.18 |
+| `tdc_stage3_freeze_buffer_3_long_shared_footer_0p76_input_0p63_by_0p20_pullup_1p26` | 179.82 |
+| `tdc_stage3_fast_buffer_1_long_reset_0p42_by_0p30` | 169.38 |
 
 Signoff measures the area over all drawn layers, so the n-well overhang at the ends is included. The longer forward PMOS adds 0.30 um² to a freeze buffer. By the sum of its leaves, the largest stage the grid allows (four long-input stacks with the long forward unit beside a three-finger long fast buffer) comes to about 80 um² with the boundary gate, inside the 90 um² a stage of the area plan.
 
