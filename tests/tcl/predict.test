@@ -250,8 +250,8 @@ namespace eval apart_test::predict {
 
     test predict-5.3 {the tool's figures of the pair tile agree with the characterisation's mismatch table} -body {
         variable root
-        set figures [apart::predict::tile_arrivals [file join $root runs stage arrivals tdc_stage3.csv]]
-        set table [apart::characterise::read_table [file join $root runs stage mismatch.csv]]
+        set figures [apart::predict::tile_arrivals [file join $root tests cases predict arrivals tdc_stage3.csv]]
+        set table [apart::characterise::read_table [file join $root tests cases predict mismatch.csv]]
         set rows [lmap row $table {
             if {[dict get $row tile] ne "tdc_stage3"} continue
             list [dict get $row line] [dict get $row sigma_ps]
@@ -352,14 +352,14 @@ namespace eval apart_test::predict {
         variable delay_header
         set folder [apart_test::folder race]
         file mkdir [file join $folder arrivals]
-        file copy [file join $root runs stage arrivals $pair_tile.csv] [file join $folder arrivals]
+        file copy [file join $root tests cases predict arrivals $pair_tile.csv] [file join $folder arrivals]
 
         set corners ""
         foreach corner [apart::corners::read [file join $root signoff tdc.limits.toml]] {
             set name [dict get $corner name]
             set rows {}
             set delays {}
-            foreach row [apart::characterise::read_table [file join $root runs stage $name.csv]] {
+            foreach row [apart::characterise::read_table [file join $root tests cases predict $name.csv]] {
                 if {[dict get $row tile] ne $pair_tile} continue
                 lappend rows [dict values $row]
                 if {[dict get $row extra_load_ff] == 0} {
