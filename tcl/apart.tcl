@@ -7,7 +7,7 @@ namespace eval apart {
 }
 
 apply {{folder} {
-    foreach part {corners ngspice tiles characterise energy encoder boundary fit solve predict regeneration command} {
+    foreach part {corners ngspice tiles characterise energy encoder boundary fit solve predict regeneration attribute command} {
         source [file join $folder $part.tcl]
     }
 }} [file dirname [file normalize [info script]]]

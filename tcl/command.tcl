@@ -38,7 +38,14 @@ commands:
   regeneration   regeneration time of the pair tile's middle stage frozen at
                  its decision point, at the locked corners
                  --workers N  --corners a,b  --tile NAME  --step 0.1p
-                 --sizes build/sizes.tcl  --output runs/regeneration.md}
+                 --sizes build/sizes.tcl  --output runs/regeneration.md
+  attribute      the pair tile's node capacitances split into device gates,
+                 junctions and wiring at tt, with and without boundary gates,
+                 and each line's sigma with one device's W and L doubled
+                 --sizes build/sizes.tcl  --nodes runs/pair/nodes.csv
+                 --workers N  --seeds 24  --step 5p  --devices all|a,b
+                 --energy yes|no  --mismatch yes|no
+                 --output runs/attribution.md}
 }
 
 # Options come as --name value pairs, each with its default in defaults.
@@ -70,6 +77,7 @@ proc apart::command::main {arguments} {
         boundary {apart::boundary::main $arguments}
         predict {apart::predict::main $arguments}
         regeneration {apart::regeneration::main $arguments}
+        attribute {apart::attribute::main $arguments}
         help - -h - --help {puts $usage}
         default {error "unknown command '$command'\n$usage"}
     }
