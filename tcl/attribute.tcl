@@ -353,35 +353,61 @@ proc apart::attribute::nodes_run {name corner sensed terminals folder} {
 }
 
 # SPLIT OF A NODE
-# A node's parts in fF, each the mean of the node at rest and with its line
-# passed, as the node table takes it: gates of devices that carry a measured
-# rising edge, other gates, drain and source junctions, the rest of the
-# drain and source terminals (channel and gate overlap), and the extracted
-# wiring. Returns the parts, their sum and the probe's own total.
-proc apart::attribute::split_node {node terminals results wiring_ff} {
+# Each terminal's share of a node in fF, the mean of the node at rest and
+# with its line passed, as the node table takes it. A gate is a rising-edge
+# gate or another gate by its device's role. A drain or source splits into
+# its junction and the rest of its current, which is channel and gate
+# overlap.
+proc apart::attribute::terminal_parts {node terminals results} {
     variable rising_roles
+    set shares {}
+    foreach terminal $terminals {
+        if {[dict get $terminal node] ne $node} {
+            continue
+        }
+        set key [key $terminal]
+        set split [dict create]
+        foreach state {rest passed} {
+            set total [value $results t_${node}_${state}_$key]
+            if {[dict get $terminal terminal] eq "g"} {
+                set part [expr {[dict get $terminal role] in $rising_roles ? "rising" : "other"}]
+                add split $part [expr {$total / 2.0}]
+            } else {
+                set junction [value $results j_${node}_${state}_$key]
+                add split junction [expr {$junction / 2.0}]
+                add split overlap [expr {($total - $junction) / 2.0}]
+            }
+        }
+        dict for {part value} $split {
+            lappend shares [dict merge $terminal [dict create part $part ff $value]]
+        }
+    }
+    return $shares
+}
+
+proc apart::attribute::add {name key value} {
+    upvar 1 $name sums
+    if {![dict exists $sums $key]} {
+        dict set sums $key 0.0
+    }
+    dict set sums $key [expr {[dict get $sums $key] + $value}]
+}
+
+# A node's parts in fF: rising-edge gates, other gates, junctions, channel
+# and overlap, and the extracted wiring. Returns the parts, their sum and the
+# probe's own total.
+proc apart::attribute::split_node {node terminals results wiring_ff} {
     variable parts
     set split [dict create]
     foreach part $parts {
         dict set split $part 0.0
     }
+    foreach share [terminal_parts $node $terminals $results] {
+        add split [dict get $share part] [dict get $share ff]
+    }
     set probe 0.0
     foreach state {rest passed} {
         set probe [expr {$probe + [value $results ${node}_${state}_ff] / 2.0}]
-        foreach terminal $terminals {
-            if {[dict get $terminal node] ne $node} {
-                continue
-            }
-            set total [value $results t_${node}_${state}_[key $terminal]]
-            if {[dict get $terminal terminal] eq "g"} {
-                set part [expr {[dict get $terminal role] in $rising_roles ? "rising" : "other"}]
-                dict set split $part [expr {[dict get $split $part] + $total / 2.0}]
-            } else {
-                set junction [value $results j_${node}_${state}_[key $terminal]]
-                dict set split junction [expr {[dict get $split junction] + $junction / 2.0}]
-                dict set split overlap [expr {[dict get $split overlap] + ($total - $junction) / 2.0}]
-            }
-        }
     }
     dict set split wiring $wiring_ff
     dict set split sum [tcl::mathop::+ {*}[lmap part $parts {dict get $split $part}]]
@@ -523,10 +549,13 @@ proc apart::attribute::main {arguments} {
     apart::characterise::extract [lmap name $tiles {dict create name $name}]
 
     set report [dict create command $command tile $pair corner $corner vdd [dict get $typical vdd] \
-        energy {} mismatch {}]
+        energy {} terminals {} mismatch {}]
+    set path [dict get $options --output]
     if {[dict get $options --energy] eq "yes"} {
-        dict set report energy [energy $tiles $typical [dict get $options --nodes] $command \
-            [dict get $options --workers]]
+        lassign [energy $tiles $typical [dict get $options --nodes] $command \
+            [dict get $options --workers] [dict get [csv_paths $path] table]] rows shares
+        dict set report energy $rows
+        dict set report terminals $shares
     }
     if {[dict get $options --mismatch] eq "yes"} {
         dict set report mismatch [mismatch $tile $chosen [dict get $options --seeds] \
@@ -534,16 +563,15 @@ proc apart::attribute::main {arguments} {
         dict set report seeds [dict get $options --seeds]
     }
 
-    set path [dict get $options --output]
     write_csv $path $report
     write_report $path $report
     puts "wrote $path"
 }
 
-# Rows of the energy split, one a tile and node. A tile that the node table
-# lacks gets its nodes run here into a table under build/, as the energy
-# command does.
-proc apart::attribute::energy {tiles corner nodes command workers} {
+# Rows of the energy split, one a tile and node, and the share of every
+# terminal. A tile that the node table lacks gets its nodes run here into a
+# table of this command's own, as the energy command does.
+proc apart::attribute::energy {tiles corner nodes command workers own_path} {
     variable folder
     set line_nodes $apart::energy::line_nodes
     set every [concat {*}[dict values $line_nodes]]
@@ -577,14 +605,14 @@ proc apart::attribute::energy {tiles corner nodes command workers} {
         foreach name $own {
             lappend rows {*}[apart::energy::nodes_rows [dict create name $name] $corner \
                 [dict get $results "$name nodes at $corner_name"]]
-            dict set sources $name [file join $folder nodes.csv]
+            dict set sources $name $own_path
         }
-        set path [file join $folder nodes.csv]
-        apart::characterise::write_table $path $command $apart::energy::columns $rows
-        lappend table {*}[apart::energy::read_nodes $path]
+        apart::characterise::write_table $own_path $command $apart::energy::columns $rows
+        lappend table {*}[apart::energy::read_nodes $own_path]
     }
 
     set rows {}
+    set shares {}
     foreach name $tiles {
         set text [dict get $texts $name text]
         set terminals [dict get $texts $name terminals]
@@ -592,6 +620,9 @@ proc apart::attribute::energy {tiles corner nodes command workers} {
         set result [dict get $results "$name attribution at $corner_name" common]
         dict for {line wanted} $line_nodes {
             foreach node $wanted {
+                foreach share [terminal_parts $node $terminals $result] {
+                    lappend shares [dict merge $share [dict create tile $name line $line]]
+                }
                 set split [split_node $node $terminals $result [dict get $wiring $node]]
                 set figure [table_ff $table $name $corner_name $node]
                 dict set split tile $name
@@ -605,7 +636,7 @@ proc apart::attribute::energy {tiles corner nodes command workers} {
             }
         }
     }
-    return $rows
+    return [list $rows $shares]
 }
 
 # One copy a doubled device and one unmodified, each run through the chain
@@ -666,7 +697,10 @@ proc apart::attribute::mismatch {tile chosen seeds step workers} {
 # Two decimals, without the sign of a difference that rounds to nothing
 proc apart::attribute::fixed {value} {
     set text [format %.2f $value]
-    return [expr {$text eq "-0.00" ? "0.00" : $text}]
+    if {$text eq "-0.00"} {
+        return 0.00
+    }
+    return $text
 }
 
 # A signed figure, without the sign of one that rounds to nothing
@@ -683,12 +717,13 @@ proc apart::attribute::signed {form value} {
 
 proc apart::attribute::csv_paths {path} {
     set stem [file rootname $path]
-    return [list ${stem}_nodes.csv ${stem}_mismatch.csv]
+    return [dict create split ${stem}_split.csv terminals ${stem}_terminals.csv \
+        mismatch ${stem}_mismatch.csv table ${stem}_node_table.csv]
 }
 
 proc apart::attribute::write_csv {path report} {
     variable parts
-    lassign [csv_paths $path] nodes_path mismatch_path
+    set paths [csv_paths $path]
     set command [dict get $report command]
     if {[llength [dict get $report energy]]} {
         set rows [lmap row [dict get $report energy] {
@@ -696,8 +731,15 @@ proc apart::attribute::write_csv {path report} {
                 {*}[lmap key [list {*}$parts sum probe table] {format %.3f [dict get $row $key]}] \
                 [format %.4f [dict get $row difference]]
         }]
-        apart::characterise::write_table $nodes_path $command \
+        apart::characterise::write_table [dict get $paths split] $command \
             [list tile line node {*}[lmap part $parts {string cat ${part}_ff}] sum_ff probe_ff table_ff difference] $rows
+        set rows [lmap share [dict get $report terminals] {
+            list [dict get $share tile] [dict get $share line] [dict get $share node] [dict get $share instance] \
+                [dict get $share role] [dict get $share stage] [dict get $share terminal] [dict get $share part] \
+                [format %.3f [dict get $share ff]]
+        }]
+        apart::characterise::write_table [dict get $paths terminals] $command \
+            {tile line node instance role stage terminal part ff} $rows
     }
     if {[llength [dict get $report mismatch]]} {
         set rows [lmap row [dict get $report mismatch] {
@@ -706,7 +748,7 @@ proc apart::attribute::write_csv {path report} {
                 [format %.4f [dict get $row change_share]] [format %.5f [dict get $row sigma_share]] \
                 [format %.4f [dict get $row share_change]]
         }]
-        apart::characterise::write_table $mismatch_path $command \
+        apart::characterise::write_table [dict get $paths mismatch] $command \
             {doubled line mean_ps sigma_ps change_ps change_share sigma_share share_change} $rows
     }
 }
@@ -722,10 +764,14 @@ proc apart::attribute::write_report {path report} {
     set tile [dict get $report tile]
     set corner [dict get $report corner]
     set vdd [dict get $report vdd]
-    lassign [csv_paths $path] nodes_path mismatch_path
+    set paths [csv_paths $path]
+    set written [lmap key {split terminals mismatch} {
+        if {![llength [dict get $report [expr {$key eq "split" ? "energy" : $key}]]]} continue
+        string cat ` [dict get $paths $key] `
+    }]
 
     set lines [list "# Attribution of the stage's capacitance and mismatch" "" \
-        "Written by `$command` on the tile `$tile`, which holds the pair of `build/sizes.tcl`, and on its twin without boundary gates, `${tile}_bare`. The figures are in `$nodes_path` and `$mismatch_path`." ""]
+        "Written by `$command` on the tile `$tile`, which holds the pair of `build/sizes.tcl` (\"pair\" below), and on its twin without boundary gates, `${tile}_bare` (\"bare\"). The figures are also in [join $written {, }]." ""]
 
     # ENERGY TABLES
     set energy [dict get $report energy]
@@ -778,6 +824,13 @@ proc apart::attribute::write_report {path report} {
                 lappend lines [$row [list [expr {$name eq $tile ? "pair" : "bare"}] \
                     [expr {$line eq "slow" ? "start" : "stop"}] {*}$sums]]
             }
+            set total 0.0
+            foreach one $energy {
+                if {[dict get $one tile] eq $name} {
+                    set total [expr {$total + [dict get $one sum] * $vdd ** 2 * [dict get $conversion [dict get $one line]]}]
+                }
+            }
+            lappend lines [$row [list [expr {$name eq $tile ? "pair" : "bare"}] conversion {} {} {} {} {} [format %.0f $total]]]
         }
         lappend lines ""
 
@@ -802,6 +855,41 @@ proc apart::attribute::write_report {path report} {
             }]
             set share [expr {([dict get $one sum] - [dict get $twin sum]) / [dict get $one sum]}]
             lappend lines [$row [list "`[dict get $one node]`" {*}$shares [format %.0f%% [expr {$share * 100}]]]]
+        }
+        lappend lines ""
+    }
+
+    # TERMINALS OF THE PAIR
+    # Fingers of one device on one node are added up.
+    set merged [dict create]
+    foreach share [dict get $report terminals] {
+        if {[dict get $share tile] ne $tile} {
+            continue
+        }
+        set group [list [dict get $share node] [dict get $share role] [dict get $share stage] [dict get $share part]]
+        if {![dict exists $merged $group]} {
+            dict set merged $group {ff 0.0 count 0}
+        }
+        dict set merged $group ff [expr {[dict get $merged $group ff] + [dict get $share ff]}]
+        dict set merged $group count [expr {[dict get $merged $group count] + 1}]
+    }
+    if {[dict size $merged]} {
+        set names {rising {rising-edge gate} other {other gate} junction junction overlap {channel and overlap}}
+        lappend lines "### Device terminals of the pair" "" \
+            "Each device's terminals on a node of the pair's tile, by the device's role and stage in the tile, in fF. A device of two fingers, or with drain and source on the node, counts two terminals. Shares under 0.005 fF are left out." "" \
+            [$row {node device stage part terminals fF}] [$row [lrepeat 6 ---]]
+        foreach node [concat {*}[dict values $apart::energy::line_nodes]] {
+            set own {}
+            dict for {group figures} $merged {
+                if {[lindex $group 0] eq $node && abs([dict get $figures ff]) >= 0.005} {
+                    lappend own [list [dict get $figures ff] $group [dict get $figures count]]
+                }
+            }
+            foreach entry [lsort -real -decreasing -index 0 $own] {
+                lassign $entry ff group count
+                lassign $group node role stage part
+                lappend lines [$row [list "`$node`" "`$role`" $stage [dict get $names $part] $count [fixed $ff]]]
+            }
         }
         lappend lines ""
     }
