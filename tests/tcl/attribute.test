@@ -83,9 +83,11 @@ X2}} $netlist] input_nmos
     } -returnCodes error -result {device x1 gives no single l}
 
     test attribute-1.8 {every device of the extracted pair tile takes one role, 24 a stage} -body {
-        set path [file join $apart_test::root build extracted tdc_stage3_pair_2_long_footer_0p60_fast_1_long.spice]
+        set name tdc_stage3_pair_2_long_footer_0p60_fast_1_long
+        set path [file join $apart_test::root build extracted $name.spice]
         if {![file isfile $path]} {
-            error "$path is missing: run make layout and signoff extract first"
+            cd $apart_test::root
+            apart::characterise::extract [list [dict create name $name]]
         }
         set known [apart::attribute::identify [apart::attribute::devices \
             [apart::attribute::logical_lines [apart::attribute::read_text $path]]]]
