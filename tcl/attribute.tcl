@@ -514,9 +514,7 @@ proc apart::attribute::strongest {rows line copies {key change_ps}} {
 proc apart::attribute::main {arguments} {
     variable output
     variable corner
-    variable folder
     variable doubled
-    variable reference
     set options [apart::command::options attribute $arguments \
         [dict create --sizes $apart::solve::sizes --nodes runs/pair/nodes.csv --workers 2 \
             --seeds $apart::characterise::seeds --step $apart::characterise::step \

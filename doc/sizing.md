@@ -95,6 +95,77 @@ The three-stage tile `tdc_stage3_pair_2_long_footer_0p60_fast_1_long` holds the 
 
 A swapped edge fails the first row, since the rising and falling fits of every tile differ in t0 by at least 1.98 ps. A factor of 2 in the fitted current fails the first two rows.
 
+## Attribution
+
+Before new variants are drawn we want to know where the nearest pair's switched capacitance sits and which devices set each line's sigma. `bin/apart-time-sizer attribute --workers 3` answers both on the tile `tdc_stage3_pair_2_long_footer_0p60_fast_1_long` and wrote `runs/attribution.md` with its CSV files beside it. Every figure of this section comes from that run.
+
+The command finds each device of the extracted tile by the nets on its gate and channel, not by Magic's instance names. A table of roles in `tcl/attribute.tcl` (freeze PMOS, stack input, footer, forward pair, keeper, TG, fast buffer, isolation inverter, boundary gate) gives every one of the tile's 72 devices exactly one role in one of its three stages, or the command stops.
+
+### Capacitance
+
+We put a 0 V source in series with every drain, gate and source on the middle stage's six nodes, in a copy of the extracted tile, and repeat the node table's AC measurement at tt_27C. Each source's current is its terminal's share of the node, taken at rest and with the line passed and averaged as the node table does. The drain and source junctions are BSIM4's capbd and capbs at the operating point, and the rest of those terminals' currents is channel and gate overlap. The wiring is the sum of the extracted capacitors on the node. We did not take the gates from BSIM4's cgg, since ngspice gives it without the overlap: on one 0.42/0.15 NMOS at tt, checked once outside the repository, cgg read 0.43 fF where the gate's AC current gave 0.64 fF.
+
+| node | line | rising-edge gate | other gate | junction | channel and overlap | wiring | sum | node table |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| `sm1` | start | 1.71 | 0.50 | 0.99 | 0.99 | 2.81 | 7.01 | 7.00 |
+| `s2` | start | 1.00 | 2.24 | 0.85 | 0.86 | 5.04 | 10.00 | 10.00 |
+| `fb1` | start | 0.00 | 0.80 | 0.56 | 2.96 | 2.70 | 7.02 | 6.97 |
+| `xfast1_fm` | stop | 1.71 | 0.50 | 0.79 | 0.70 | 1.02 | 4.71 | 4.71 |
+| `f2` | stop | 0.99 | 2.85 | 0.85 | 0.86 | 5.85 | 11.40 | 11.40 |
+| `fz1` | stop | 1.41 | 0.41 | 0.47 | 0.33 | 2.86 | 5.48 | 5.48 |
+
+All figures are in fF. Every sum lies within 0.9 % of the node table, on this tile against `runs/pair/nodes.csv` and on the bare twin against a nodes run that the command makes itself, so no node is a miss of the 10 % bound.
+
+Over a conversion, with the stop line's nodes counted 32 times and the start line's 16 times, the parts come to the following, in fJ at 1.8 V.
+
+| tile | line | rising-edge gate | other gate | junction | channel and overlap | wiring | total |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| pair | start | 141 | 184 | 125 | 249 | 547 | 1246 |
+| pair | stop | 426 | 391 | 219 | 196 | 1008 | 2239 |
+| bare | start | 141 | 95 | 125 | 248 | 350 | 959 |
+| bare | stop | 426 | 314 | 219 | 196 | 730 | 1885 |
+
+- Wiring is the largest part, 1.56 of the pair's 3.49 pJ. The gates that carry a measured rising edge take only 0.57 pJ.
+- The boundary gate adds 0.64 pJ a conversion, 0.48 pJ of it in its metal 3 runs and 0.17 pJ in its own gates. It adds 2.69 fF to `s2`, 2.69 fF to `fb1` and 3.25 fF to `f2`, which is 27 %, 38 % and 29 % of those nodes, and 0.15 and 0.16 fF of wiring to `sm1` and `fz1`.
+- On `fb1` the keeper NMOS's terminal takes 2.67 fF of channel and overlap. With the line passed the keeper NMOS conducts and joins `fb1` to the 2 um channel of the keeper pull-down, 5.43 fF in that state against 0.20 fF at rest. The mean of the two states may not be the charge of a whole swing for such a node, and the energy check's start line, which simulates below its prediction, leaves room for that.
+
+### Mismatch
+
+For each device on a line, the command writes a copy of the extracted tile with that device's W and L doubled in all three stages, each finger included, which quarters its Vt variance at the same W/L. Every copy and the unmodified tile then run the characterisation's chain of eleven tiles with seeds 1 to 24 of `tt_mm`. The unmodified tile gives the characterisation's 5.604 and 3.380 ps again. Doubling a device also slows the line, so we give the sigma as a share of the mean stage delay as well.
+
+| line | doubled | mean (ps) | sigma (ps) | change (ps) | sigma / mean | change of sigma / mean |
+| --- | --- | --- | --- | --- | --- | --- |
+| start | none | 166.37 | 5.604 | | 3.37 % | |
+| start | `input_nmos` | 185.84 | 2.448 | -3.156 | 1.32 % | -60.9 % |
+| start | `footer` | 161.13 | 5.518 | -0.086 | 3.42 % | +1.7 % |
+| start | `freeze_pmos` | 181.59 | 6.092 | +0.488 | 3.35 % | -0.4 % |
+| start | `forward_pmos` | 220.05 | 6.791 | +1.187 | 3.09 % | -8.4 % |
+| start | `forward_nmos` | 184.26 | 6.022 | +0.418 | 3.27 % | -3.0 % |
+| start | `keeper_pmos` | 178.02 | 5.916 | +0.312 | 3.32 % | -1.3 % |
+| start | `keeper_nmos` | 174.33 | 5.879 | +0.275 | 3.37 % | +0.1 % |
+| start | `tg_nmos` | 167.65 | 5.642 | +0.038 | 3.37 % | -0.1 % |
+| start | `tg_pmos` | 166.90 | 5.618 | +0.014 | 3.37 % | -0.1 % |
+| stop | none | 167.48 | 3.380 | | 2.02 % | |
+| stop | `fast_first_nmos` | 189.91 | 2.438 | -0.942 | 1.28 % | -36.4 % |
+| stop | `fast_second_pmos` | 225.41 | 3.860 | +0.480 | 1.71 % | -15.2 % |
+| stop | `fast_first_pmos` | 195.71 | 3.985 | +0.605 | 2.04 % | +0.9 % |
+| stop | `fast_second_nmos` | 188.44 | 3.693 | +0.314 | 1.96 % | -2.9 % |
+| stop | `isolation_pmos` | 178.88 | 3.610 | +0.231 | 2.02 % | 0.0 % |
+| stop | `isolation_nmos` | 177.64 | 3.707 | +0.328 | 2.09 % | +3.4 % |
+
+- The stack input NMOS sets the start line's sigma. Quartering its Vt variance takes the line from 5.60 to 2.45 ps, which leaves little of the line's variance to the other devices, and no other start-line device lowers the sigma by more than the footer's 0.09 ps. This agrees with the third round above, where a longer input brought the line to 2.6 ps.
+- The fast buffer's first NMOS sets the stop line's sigma, 3.38 to 2.44 ps. Its second PMOS comes next against the mean delay, but doubling it slows the line by 58 ps.
+- The devices without a measured rising edge raise the sigma in ps about as much as they slow the line, so their share of the mean delay hardly moves.
+- A device of the other line moves a line's sigma by at most 0.12 ps, the TG NMOS on the stop line, whose gate hangs on `f`.
+
+Each sigma pools 31 stages of 24 seeds, so its standard error is about 2.6 % by the usual estimate, and the copies share their seeds with the unmodified tile, which makes their differences tighter still.
+
+### What was run and what was not
+
+- The split ran once at tt_27C on the pair's tile and its bare twin. Other corners were not run.
+- The mismatch ran at tt_27C with 24 seeds on the pair's tile only, 16 netlists of 24 runs each. The doubled devices exist only in the netlist copies. Their drain and source areas stay as drawn, and no layout was drawn for them.
+- The tests in `tests/tcl/attribute.test` cover the netlist edit, the split of a hand-made result, a missing or garbled result, the 10 % bound on both sides and the pick of the strongest device in both orders.
+
 ## What it leaves out
 
 - The encoder's energy and loads. Every figure here comes from the tiles with the tap gate and covers the two lines only. The boundary gates that replaced it take 0.85 to 0.88 pJ a conversion with the loads they add to the line (the encoder note), and with them the nearest pair's LSB turns negative (the characterisation note).
