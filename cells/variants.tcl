@@ -87,6 +87,12 @@ variant freeze_buffer_3_long_footer_0p42_input_0p63_by_0p20_pullup_1p26 freeze_b
 # keeps one 0.76 um gate on fz in place of three.
 variant freeze_buffer_3_long_shared_footer_0p76_input_0p63_by_0p20_pullup_1p26 freeze_buffer fingers 3 footers 1 footer {0.76 0.15} forward long input {0.63 0.20} pullup {1.26 0.15} pullup_fingers 2
 
+# The stack input sets the start line's mismatch and the forward PMOS does
+# not, so these two keep the long inputs and put the forward inverter back at
+# the minimum unit, which takes gate off sm.
+variant freeze_buffer_3_footer_0p42_input_0p63_by_0p20_pullup_1p26 freeze_buffer fingers 3 footer {0.42 0.15} forward minimum input {0.63 0.20} pullup {1.26 0.15} pullup_fingers 2
+variant freeze_buffer_3_shared_footer_0p76_input_0p63_by_0p20_pullup_1p26 freeze_buffer fingers 3 footers 1 footer {0.76 0.15} forward minimum input {0.63 0.20} pullup {1.26 0.15} pullup_fingers 2
+
 # FAST BUFFER
 variant fast_buffer_1 fast_buffer fingers 1 unit minimum
 variant fast_buffer_2 fast_buffer fingers 2 unit minimum
