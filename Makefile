@@ -9,6 +9,8 @@ PAIRS := $(shell awk '$$1 !~ /^\#/ && NF {print $$1}' layout/pairs)
 PAIR_VIEWS = $(PAIRS:%=build/layout/%.mag)
 # Pair tiles without their boundary gates, for the loads the gates add
 BARE_TILES = tdc_stage3_pair_2_long_footer_0p60_fast_1_long_bare \
+	tdc_stage3_pair_3_long_footer_0p60_input_0p63_by_0p20_pullup_1p26_fast_1_long_reset_0p42_by_0p35_bare \
+	tdc_stage3_pair_3_shared_footer_0p76_input_0p63_by_0p20_pullup_1p26_fast_1_long_reset_0p42_by_0p25_bare \
 	tdc_stage3_pair_2_long_footer_0p60_pullup_1p26_fast_1_long_reset_0p42_by_0p25_bare
 BARE_VIEWS = $(BARE_TILES:%=build/layout/%.mag)
 
@@ -111,10 +113,8 @@ stage-data:
 prediction: sizes
 	bin/apart-time-sizer predict
 
-# runs/stage still holds the pair's tile as drawn with the tap gate, so the
-# gated tile's node capacitances come from its own characterisation.
 energy: layout build/sizes.tcl
-	bin/apart-time-sizer energy --nodes runs/pair/nodes.csv --workers $(WORKERS)
+	bin/apart-time-sizer energy --workers $(WORKERS)
 
 # REGENERATION
 # The pair tile's middle stage frozen at its decision point at every corner.
