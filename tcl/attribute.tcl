@@ -516,7 +516,7 @@ proc apart::attribute::main {arguments} {
     variable corner
     variable doubled
     set options [apart::command::options attribute $arguments \
-        [dict create --sizes $apart::solve::sizes --nodes runs/pair/nodes.csv --workers 2 \
+        [dict create --sizes $apart::solve::sizes --nodes runs/stage/nodes.csv --workers 2 \
             --seeds $apart::characterise::seeds --step $apart::characterise::step \
             --devices all --energy yes --mismatch yes --output $output]]
     foreach option {--energy --mismatch} {

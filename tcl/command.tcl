@@ -49,7 +49,7 @@ commands:
   attribute      the pair tile's node capacitances split into device gates,
                  junctions and wiring at tt, with and without boundary gates,
                  and each line's sigma with one device's W and L doubled
-                 --sizes build/sizes.tcl  --nodes runs/pair/nodes.csv
+                 --sizes build/sizes.tcl  --nodes runs/stage/nodes.csv
                  --workers N  --seeds 24  --step 5p  --devices all|a,b
                  --energy yes|no  --mismatch yes|no
                  --output runs/attribution.md}

@@ -279,7 +279,13 @@ proc apart::solve::ratio_table {path corner_names} {
     variable ratio_tolerance
     set name "energy ratio table"
     set ratios {}
+    # The energy command writes a chain with the boundary gates beside the
+    # bare one. The lines' share excludes the gates' loads, so only chains of
+    # a tile drawn without its gates count.
     foreach row [table_rows $path $name {tile corner measured_pj predicted_pj ratio}] {
+        if {![string match *_bare [dict get $row tile]]} {
+            continue
+        }
         set corner [dict get $row corner]
         if {[dict exists $ratios $corner]} {
             error "$name $path lists $corner twice"

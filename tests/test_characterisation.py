@@ -41,8 +41,6 @@ def typical_rows():
 
 # TABLES
 
-@pytest.mark.xfail(strict=True, reason="runs/stage was written before the delay deck held the stop high for the "
-                   "start line's reset, so its slow lines have no reset rows until every tile is characterised again")
 @pytest.mark.parametrize("corner", [corner["name"] for corner in load_corners(ROOT / "signoff" / "tdc.limits.toml")])
 def test_every_corner_has_every_tile(corner):
     rows = read_table(STAGE / f"{corner}.csv")
@@ -54,18 +52,26 @@ def test_every_corner_has_every_tile(corner):
     assert found == expected
 
 
-def test_mismatch_table_covers_every_tile():
+# Mismatch runs only where a variant can win the reset race, so the table
+# need not cover every tile. It must cover the reference tile, the tiles of
+# both variants of the solved pair and the pair's own tile, and hold no tile
+# that layout/pairs does not list.
+def test_mismatch_table_covers_the_solved_pair(solved):
     rows = read_table(STAGE / "mismatch.csv")
-    assert {(row["tile"], row["line"]) for row in rows} == {(tile, line) for tile in expected_lines()
-                                                              for line in ("slow", "fast", "lsb")}
+    tiles = {row["tile"] for row in rows}
+    listed = set(expected_lines())
+    pair = solved["pair"]
+    wanted = {"tdc_stage3", f"tdc_stage3_{pair['slow']}", f"tdc_stage3_{pair['fast']}"}
+    wanted |= {tile.name for tile in stage_grid.read_pairs(PAIRS) if (tile.slow, tile.fast) == (pair["slow"], pair["fast"])}
+    assert wanted <= tiles
+    assert tiles <= listed
+    for tile in tiles:
+        assert {row["line"] for row in rows if row["tile"] == tile} == {"slow", "fast", "lsb"}
     assert {row["samples"] for row in rows} == {"24"}
 
 
 # The tables are of the present sources, by the checksums that `make`
 # compares before it characterises again.
-@pytest.mark.xfail(strict=True, reason="runs/stage holds every tile with the tap gate; the boundary gate changed the "
-                   "tiler, the latch and the decks, and only the nearest pair's tile was characterised again (runs/pair); "
-                   "the lean-stage issue characterises every tile")
 def test_the_tables_are_of_the_present_sources():
     result = subprocess.run(["sha256sum", "--check", "--quiet", "runs/stage/inputs.sha256"], cwd=ROOT,
                             capture_output=True, text=True)

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import TOOL, load_corners, missing_solve_inputs
+from conftest import TOOL, load_corners
 
 ROOT = Path(__file__).resolve().parent.parent
 STAGE = ROOT / "runs" / "stage"
@@ -41,19 +41,12 @@ def test_solve_ends_as_its_report_says(solved):
 # Without an input the solver stops and names it, and never writes a pair.
 def test_solve_names_a_missing_input(tmp_path):
     sizes = tmp_path / "sizes.tcl"
-    result = subprocess.run([str(TOOL), "solve", "--output", str(sizes), "--report", str(tmp_path / "solve.md")],
-                            capture_output=True, text=True)
-    missing = missing_solve_inputs()
-    if not missing:
-        assert sizes.is_file(), result.stderr
-        return
+    absent = tmp_path / "absent_ratio.csv"
+    result = subprocess.run([str(TOOL), "solve", "--ratio", str(absent), "--output", str(sizes),
+                             "--report", str(tmp_path / "solve.md")], capture_output=True, text=True)
     assert result.returncode == 1
     assert not sizes.is_file()
-    first = missing[0]
-    if "reset" in first:
-        assert "has no reset edge of the slow variant" in result.stderr
-    else:
-        assert first.split()[0] in result.stderr, result.stderr
+    assert str(absent) in result.stderr, result.stderr
 
 
 def test_committed_report_is_what_solve_writes(solved):

@@ -380,7 +380,8 @@ namespace eval apart_test::solve {
             }
             set ratio [expr {$corner eq "ff_125C" ? $high : 1.05}]
             if {[keep ratio $corner]} {
-                lappend ratios "tdc_stage3,$corner,[format %.3f [expr {2.0 * $ratio}]],2.000,$ratio"
+                lappend ratios "tdc_stage3_bare,$corner,[format %.3f [expr {2.0 * $ratio}]],2.000,$ratio"
+                lappend ratios "tdc_stage3,$corner,9.000,2.000,4.5"
             }
         }
         makeFile [join $mismatch \n] mismatch.csv $folder
@@ -430,13 +431,13 @@ tdc_stage3_fast_buffer_2 freeze_buffer_1 fast_buffer_2 isolation_inverter_1 keep
     } -returnCodes error -match glob -result {energy ratio table */solve_8_4/energy_ratio.csv is missing}
 
     test solve-8.5 {a ratio that is not a number is an error} -body {
-        set path [makeFile "tile,corner,measured_pj,predicted_pj,ratio\ntdc_stage3,tt_27C,3.02,2.92,high\n" \
+        set path [makeFile "tile,corner,measured_pj,predicted_pj,ratio\ntdc_stage3_bare,tt_27C,3.02,2.92,high\n" \
             energy_ratio.csv [apart_test::folder solve_8_5]]
         apart::solve::ratio_table $path tt_27C
     } -returnCodes error -match glob -result {energy ratio table * gives ratio at tt_27C as 'high', not a number}
 
     test solve-8.6 {a ratio that is not measured over predicted is an error} -body {
-        set path [makeFile "tile,corner,measured_pj,predicted_pj,ratio\ntdc_stage3,tt_27C,2.92,3.02,1.0342\n" \
+        set path [makeFile "tile,corner,measured_pj,predicted_pj,ratio\ntdc_stage3_bare,tt_27C,2.92,3.02,1.0342\n" \
             energy_ratio.csv [apart_test::folder solve_8_6]]
         apart::solve::ratio_table $path tt_27C
     } -returnCodes error -match glob -result {energy ratio table * gives the ratio 1.0342 at tt_27C, and 2.92 pJ over 3.02 pJ is 0.9669}
