@@ -2,13 +2,13 @@
 
 apart-time-sizer sizes timing and supply blocks on SKY130. We prove it on a 32-stage freeze Vernier time-to-digital converter built from buffer stages, and on the brown-out monitor of the 3.3 V rail that feeds it. The method follows "A CMOS 0.23pJ Freeze Vernier Time-to-Digital Converter", sections II and III.
 
-This release holds the leaf families of the converter's stage and its encoder. Each leaf comes in the variants that the sizing grid needs, drawn in Magic from one parametrised script a family. The default leaves are abutted into a one-stage tile and a three-stage tile, and every other variant gets a three-stage tile of its own. Every stage ends in the boundary gate of the encoder, and the nearest pair's tile is also drawn without it, to measure the loads it adds. All are taken through DRC, LVS and extraction. The encoder `tdc_encoder` is a column of its own static gates beside the line, which turns the one-hot boundary lines of the stages into the code (doc/encoder.md).
+This release holds the leaf families of the converter's stage and its encoder. Each leaf comes in the variants that the sizing grid needs, drawn in Magic from one parametrised script a family. The default leaves are abutted into a one-stage tile and a three-stage tile, and every other variant gets a three-stage tile of its own. Every stage ends in the boundary gate of the encoder, and the pair tiles are also drawn without it, to measure the loads it adds and the lines' own energy. All are taken through DRC, LVS and extraction. The encoder `tdc_encoder` is a column of its own static gates beside the line, which turns the one-hot boundary lines of the stages into the code (doc/encoder.md).
 
-The sizing tool, `bin/apart-time-sizer`, now runs its first three steps. `characterise` extracts every variant's three-stage tile, measures the middle stage's delays at the eleven locked corners and each line's mismatch at tt, and writes the tables in `runs/stage/`. `fit` fits the delay model of every variant at every corner into `runs/stage/model.json`. `solve` predicts the LSB, energy and mismatch of every pair of a slow and a fast variant, picks the pair, and writes `build/sizes.tcl` and the report `runs/solve.md`.
+The sizing tool, `bin/apart-time-sizer`, now runs its first three steps. `characterise` extracts every variant's three-stage tile, measures the middle stage's delays at the eleven locked corners and each line's mismatch at tt, and writes the tables in `runs/stage/`. `fit` fits the delay model of every variant at every corner into `runs/stage/model.json`. `solve` predicts the LSB, reset race, energy at every corner and mismatch of every pair of a slow and a fast variant, picks the pair, and writes `build/sizes.tcl` and the report `runs/solve.md`. `energy` runs whole conversions on chains of the chosen pair's tile at every corner, and `attribute` splits the stage's switched capacitance and mismatch by device (doc/sizing.md).
 
 ## Main job
 
-`make`, from the project's root, is the main job. It runs the characterisation again only when one of its inputs has changed (their checksums are in `runs/stage/inputs.sha256`), then fits and solves, and prints the chosen pair with its predicted LSB at every corner, its energy and its sigma. While no pair lies inside every limit, it prints the nearest pair and fails with the rows that block each pair.
+`make`, from the project's root, is the main job. It runs the characterisation again only when one of its inputs has changed (their checksums are in `runs/stage/inputs.sha256`), then fits and solves, and prints the chosen pair with its predicted LSB, race margin and energy at every corner and its sigma. While no pair lies inside every limit, it prints the three nearest pairs with the rows that block each, counts the rest, and fails.
 
 ## Commands
 

@@ -71,9 +71,20 @@ We ran `tdc_stage3` at tt_27C and ss_125C with a print step of 5 ps and of 20 ps
 
 At 20 ps every delay of the two runs comes out 0.2 to 1.0 ps longer, at both edges and all three loads, the stop line's more than the start line's, so the LSB falls by about 0.5 ps. That is a third of the 1.5 ps within which the solver's prediction must hold, for half the CPU time. We keep 5 ps for every run of this step.
 
-## Results
+## Tables on the mirrored row
 
-All figures of this section come from the run `bin/apart-time-sizer characterise --workers 6` whose tables are in `runs/stage/`, and `runs/stage/summary.md` lists them tile by tile.
+`runs/stage/` now holds every tile as drawn on the mirrored row with the boundary gate (stage cells note). It was written in four runs, in this order.
+
+1. `bin/apart-time-sizer characterise --mismatch no --workers 6` on all 42 tiles that `layout/pairs` held then, and `bin/apart-time-sizer capacitance --corners` with all eleven corners.
+2. `bin/apart-time-sizer characterise --tiles ... --workers 6` and `--workers 8` on the tiles that need a mismatch run (below), with their delays again, and `capacitance` on the tiles added by the later rounds and the new pair tiles.
+3. The same on the two pair tiles of the sizing note.
+4. The same on `tdc_stage3`, whose mismatch the tests of the default pair take.
+
+Mismatch is the costly part, about 25 s a seed on this host and 24 seeds a tile. A variant whose reset loses the race against every partner cannot be chosen, whatever its sigma, so we ran the mismatch only for the variants that win the race with some partner in a first solve on the delay tables, for the sizing rounds' own variants, for the pair tiles and for `tdc_stage3`. The solver blocks a pair on sigma while either of its variants has no mismatch row and ranks it behind every measured pair (sizing note). The mismatch rows of the tap-gate runs were dropped rather than kept beside the new ones.
+
+## Results before the boundary gate
+
+All figures of this section come from the run `bin/apart-time-sizer characterise --workers 6` on the tiles with the tap gate, whose tables `runs/stage/` held until the run above replaced them.
 
 - At tt the start line's rising delay runs from 128.2 ps (`freeze_buffer_2_footer_0p76`) to 208.2 ps (`freeze_buffer_1_long`), and the stop line's from 80.7 ps (`fast_buffer_3`) to 160.1 ps (`fast_buffer_1_matched`, all four devices at the long size). They agree within 0.3 ps with the free-running chains of the stage grid note.
 - The start line's reset edge slows as fingers are added, from 203.6 ps at one finger to 247.4 ps at three, since the freeze PMOS stays one unit while `sm` grows. The reset bench will see it.

@@ -41,105 +41,11 @@ A pair is inside the limits when its tt LSB lies in the `lsb_typ` window, its wo
 
 The solver writes the first pair to `build/sizes.tcl`, with its worst-energy corner, its worst race corner and that margin, and every pair to `runs/solve.md` with the same figures. When a pair is inside, it prints that pair with its LSB, race margin and energy at every corner. While none is, it prints the three nearest pairs, each with the rows that block it (row, corner, figure and bound), and one line that counts the rest. It then still writes the nearest pair, marked `within no`, and exits with an error.
 
-A slow variant without a `reset` edge in the model stops the solver with an error that names the variant, its tile and the corner. A corner missing from the node table, the encoder's table or the ratio table stops it with an error that names the table and the corner. The committed tables stop it at the first of these. `runs/stage/model.json` holds no `reset` edge yet, `runs/stage/nodes.csv` holds tt only and `runs/energy_ratio.csv` is not written, so the pytest checks of the solved pair are listed as expected failures until the three exist. The figures of the next section come from the solver before the race and the corner energy.
+A slow variant without a `reset` edge in the model stops the solver with an error that names the variant, its tile and the corner. A corner missing from the node table, the encoder's table or the ratio table stops it with an error that names the table and the corner. The ratio table holds a chain of the pair's tile with its boundary gates beside the chain without them, and the solver takes the rows of the tile drawn without its gates (`_bare`), since the lines' share leaves the gates' loads to the encoder. A variant without a row in the mismatch table leaves its pairs blocked on sigma, as not measured, and they rank behind every pair with a sigma. If no pair has one, the solver stops.
 
 The tcltests `solve-6` to `solve-9` of `tclsh tests/tcl/all.tcl` put the race and the energy just past and just inside their bounds, give unequal margins and energies in both orders, and leave a corner out of each table. Their hand check is a pair with 14 fF on the stop line and 12.5 fF on the start line at 1.8 V. That is 648 fF of switched capacitance, 2.100 pJ by C V², and 2.309 pJ with the ratio 1.10, which the command prints to the digit.
 
 The solver also predicts the equal-fingers fault. It gives the fast buffer the chosen start line's finger count in the chosen fast unit and names the rows whose window that LSB leaves by more than the 1.5 ps model error.
-
-## Result
-
-The figures of this section come from `bin/apart-time-sizer solve` on the tables of `bin/apart-time-sizer characterise --workers 6` and `bin/apart-time-sizer capacitance --workers 6`, run on the tiles with the tap gate, and `runs/solve.md` lists every pair.
-
-No pair of the grid lies inside every limit, and `make` fails with the rows that block each of the 154 pairs (22 start-line variants against 7 stop-line variants). The nearest pair, by its largest excess over a bound, is `freeze_buffer_2_long_footer_0p60` with `fast_buffer_1_long`. Its sizes are in `build/sizes.tcl` with `within no`.
-
-| corner | slow (ps) | fast (ps) | LSB (ps) |
-| --- | --- | --- | --- |
-| tt_27C | 154.07 | 135.88 | 18.19 |
-| tt_n40C | 153.67 | 134.92 | 18.75 |
-| tt_125C | 152.26 | 135.83 | 16.42 |
-| ss_n40C | 184.16 | 153.57 | 30.59 |
-| ss_125C | 185.94 | 155.18 | 30.75 |
-| ff_n40C | 128.81 | 118.22 | 10.59 |
-| ff_125C | 126.59 | 119.01 | 7.57 |
-| sf_n40C | 157.44 | 145.62 | 11.82 |
-| sf_125C | 148.74 | 139.84 | 8.90 |
-| fs_n40C | 154.39 | 127.92 | 26.48 |
-| fs_125C | 158.92 | 133.83 | 25.09 |
-
-It misses the `lsb` row at ss_125C by 0.75 ps and the sigma bound with 5.90 ps, or 0.324 LSB. Its energy is 2.92 pJ. With the tap inverter, in the characterisation of commit 9d8d438, the same pair gave 19.75 ps at tt, 32.39 ps at ss_n40C and 2.98 pJ, since `qb` loaded `s` and switched with the line.
-
-The pairs that come nearest on each row are these.
-
-| slow | fast | tt LSB (ps) | corners (ps) | energy (pJ) | sigma (LSB) | misses |
-| --- | --- | --- | --- | --- | --- | --- |
-| `freeze_buffer_3_long_footer_0p76_input_0p50_by_0p18` | `fast_buffer_1_long` | 15.20 | 5.50 to 26.30 | 3.22 | 0.279 | lsb at ff_125C, energy |
-| `freeze_buffer_3_long_footer_0p76_input_0p63_by_0p20` | `fast_buffer_1_long` | 16.62 | 9.11 to 23.41 | 3.29 | 0.237 | energy |
-| `freeze_buffer_2_long_footer_0p68` | `fast_buffer_1_long` | 15.40 | 5.12 to 27.35 | 2.93 | 0.381 | lsb at ff_125C, sigma |
-| `freeze_buffer_2_footer_0p60` | `fast_buffer_1` | 13.80 | 10.64 to 17.73 | 2.61 | 0.595 | sigma |
-
-The longer stack input brings the start line's sigma down to 2.6 to 3.1 ps and makes the start line follow the long fast buffer over the corners, but its gates, the long forward PMOS and three wide footers add about 0.3 pJ. The row stays open in `signoff/pending` with these figures.
-
-## Attempts on the sigma and energy rows
-
-Before this step no pair near 15 ps met the sigma bound (finding M4 of the review table). We made four rounds of start-line variants, each chosen from what the one before measured at tt with 24 seeds, against `fast_buffer_1_long` at 135.9 ps and 2.89 ps.
-
-1. Longer footers, 0.76 um wide and 0.225 or 0.30 um long, with three stacks. The start line's sigma stayed at 4.4 to 4.5 ps, so the footer does not set it.
-2. A longer stack input NMOS, 0.63/0.225, in three and four stacks. The sigma fell to 2.6 ps and the line followed the long fast buffer over the corners, but at 159 ps it gave 23.3 ps at tt. A fourth stack changed neither figure.
-3. Shorter long inputs, 0.50/0.18 and 0.63/0.20. These gave the two long-input pairs of the table above, inside the LSB windows and the sigma bound at 3.28 and 3.36 pJ with the tap inverter. With the tap gate the 0.50/0.18 pair runs 1.4 ps faster and leaves the `lsb` window at ff_125C.
-4. Two stacks of long inputs with the minimum footer and forward PMOS, in four sizes, to take gate area off `fz`, `sm` and `s`. All four failed DRC, because the family script draws an input no wider than its footer, so none was kept. Extracted as drawn, they came to 2.92 to 2.98 pJ, and the one inside the typical window and the sigma bound (input 0.63/0.25, 16.1 ps and 0.24 LSB) reached 30.95 ps at ss_n40C.
-
-Two stacks of minimum devices, `freeze_buffer_2` with the long fast buffer, already come to 2.80 pJ by the same sum. The energy row therefore leaves almost no room for the gate area that the sigma bound asks of the start line, before the encoder adds its own share.
-
-## Equal-fingers fault
-
-For the nearest pair the fault puts `fast_buffer_2_long` on the stop line. The model predicts 52.8 ps at tt and 36.6 to 71.1 ps over the corners, so the fault leaves `lsb_typ` and `lsb` at every corner by far more than the 1.5 ps model error.
-
-## Checks of the nearest pair
-
-The three-stage tile `tdc_stage3_pair_2_long_footer_0p60_fast_1_long` holds the nearest pair, so that both predictions meet in one tile.
-
-- The characterisation simulates that tile at every corner like every tile of `layout/pairs`, and `bin/apart-time-sizer predict` compares its rows with the prediction in `runs/prediction.md`. A separate run of the same deck gave the same delays to the printed digit, so the command reads the tables and does not simulate again. Every delay lands within 0.6 % of its prediction and the LSB 0.37 to 0.76 ps above it, so no corner misses the 10 % or the 1.5 ps bound. The stop line runs slightly faster beside the long-forward start line than beside `freeze_buffer_1`, which is finding M6 of the review table.
-- The command also judges the reset race of review rows R21 and R25 at every corner. It reads the start line's reset, measured with the stop high, and the stop line's fall from the same tables at no extra load, and a corner where the fall plus the simulated LSB comes short of the reset is a miss. Where the sizes give the solver's race margin, at every corner or at its tightest, the note shows it beside the measured one. A table without the reset row stops the command with an error that names the tile and the corner. The present tables hold no reset rows, so `bin/apart-time-sizer predict` stops at `tt_27C` and `runs/prediction.md` is still the run before the race.
-- The 24 mismatch seeds of a chain of eleven of these tiles give a stage-LSB sigma of 5.65 ps against the predicted 5.90 ps. The command takes the stage delays from the tile's own arrivals file, pooled as the characterisation pools them, and walks each seed's INL as the running sum of its stage LSBs over its own mean stage LSB, less one. That mean is the slope of the line through the seed's first and last transition, so the walk is endpoint-fitted. The note gives the worst seed and how many seeds stay within the 3 LSB of the inl_mc row, and a seed whose mean stage LSB is at or below zero stops the command, since its INL is undefined.
-- We ran that step alone, `apart::predict::tile_arrivals`, on the pair tile's arrivals. In `runs/stage`, with the tap gate, the worst seed is seed 16 at 2.16 LSB and every seed stays within 3 LSB. In `runs/pair`, with the boundary gate, the step stops at seed 1, whose mean stage LSB is -0.06 ps.
-- `bin/apart-time-sizer energy --nodes runs/pair/nodes.csv --workers 3` ran whole conversions on chains of eleven of these tiles at every corner and wrote `runs/energy.md` and `runs/energy_ratio.csv`. The next section gives what it found.
-
-### Whole conversions
-
-The energy command converts codes 10 and 22 on two chains, one of the pair's tile drawn without its boundary gates (`tdc_stage3_pair_2_long_footer_0p60_fast_1_long_bare`), which gives the lines' own figure, and one of the tile with them. Start and stop are pulses of 7.5 ns, so the start falls first, and each conversion runs through its reset.
-
-- A first run lets both edges run free and guesses each code's centre from their arrivals. The conversion run then bisects both ends of the code's window of input delay to 0.5 ps and places the stop at the middle.
-- Before the start falls, s1 to s32 must hold the code at the rails. Afterwards, an s node that rises, or one still high at the end of the run, is a stage that ran on.
-- The energy is the supply's charge from the start's rising edge until every s and f node is back low, less the leakage at rest over the same time. The two codes differ only by twelve start-line stages, so their difference separates the start line's share from the stop line's pass, and the stop line's pass alone is scaled from 33 stages to 32.
-- The prediction is C V² of 32 stop-line and k start-line stages from the node table at each corner, with the bare tile's nodes from the command's own runs and the gated tile's from `runs/pair/nodes.csv`, since `runs/stage/nodes.csv` still holds that tile as drawn with the tap gate.
-
-Every conversion that held its code ran on. The stage at the code gets its footer back when the stop's falling edge reaches it, well before the start's reset does, and the start edge then runs on to s33 (review finding R25). Both codes therefore cost nearly the same.
-
-| chain | corners with both codes | energy (pJ) | C V² without run-on (pJ) | measured / C V² |
-| --- | --- | --- | --- | --- |
-| bare | 7 | 3.78 to 4.05 | 2.83 to 2.89 | 1.32 to 1.40 |
-| gated | 6 | 4.79 to 5.13 | 3.48 to 3.54 | 1.37 to 1.45 |
-
-- The bare chain's worst corner is fs_125C, 1.50 pJ over the 2.55 pJ that the lines may take of the energy row.
-- The boundary gates' loads add 1.01 to 1.08 pJ where both chains converted. C V² of the nodes they load gives 0.64 pJ at tt, and the run-on, which passes the start line through all 33 stages, takes most of the rest.
-- At ff and sf the bare chain skips code 22, whose window is narrower than the 0.5 ps bracket, and the gated chain skips it at those corners and at tt_n40C. These corners have no row in the ratio table.
-- The chain's free-running LSB is negative at tt, ff and sf, -0.4 to -9.0 ps on the bare chain, yet in a conversion at tt code 10 still takes a window of 2.3 to 2.9 ps of input delay and code 22 one of up to 1.0 ps. The guess from the free-running arrivals misses those corners by up to 320 ps and the others by up to 37 ps, and the bisection finds the windows from there.
-- A print step of 5 ps at fs_125C on the bare chain (`--corners fs_125C --chains bare --step 5p`) moved the mean by 0.2 % and each end of a window by under 1 ps, for 2.6 times the CPU time. The whole run took 40 CPU-minutes, 24 minutes with 3 workers beside other work.
-
-## Checks of the tool
-
-| figure | compared with | agreement |
-| --- | --- | --- |
-| fit coefficients | numpy's least squares on the same rows, `tests/test_model.py` | within 0.01 % on every tile, line, edge and corner |
-| fitted current of `fast_buffer_1` at tt | the drain current of its second inverter at an operating point with `f` at half the supply | 11.8 % above on the rising edge and 1.1 % on the falling edge, against 20 % |
-| fitted C of `sm1` | the extracted node, from the footer steps of `freeze_buffer_2` | 35 % above, a listed miss, since the footer steps move t0 as well as the current |
-| LSB of the chosen pair | the measured zero-load delays of the two tiles, `tests/test_solve.py` | within 0.3 ps at every corner |
-| energy and sigma of the chosen pair | the node table and the mismatch table by hand, `tests/test_solve.py` | to the printed digit |
-| node capacitance of `sm1` | a hand sum of the extracted wiring and the device capacitances, made once outside the repository | the hand sum is 6.4 % above the table's 5.55 fF |
-| worst-corner pick | the tcltest `solve-worst-1.1` with unequal values in both orders, and the fault `min_worst_corner` | the fault fails that test in `signoff run` |
-
-A swapped edge fails the first row, since the rising and falling fits of every tile differ in t0 by at least 1.98 ps. A factor of 2 in the fitted current fails the first two rows.
 
 ## Attribution
 
@@ -212,9 +118,190 @@ Each sigma pools 31 stages of 24 seeds, so its standard error is about 2.6 % by 
 - The mismatch ran at tt_27C with 24 seeds on the pair's tile only, 16 netlists of 24 runs each. The doubled devices exist only in the netlist copies. Their drain and source areas stay as drawn, and no layout was drawn for them.
 - The tests in `tests/tcl/attribute.test` cover the netlist edit, the split of a hand-made result, a missing or garbled result, the 10 % bound on both sides and the pick of the strongest device in both orders.
 
+## Rounds on the reset race and the energy row
+
+With the boundary gate in the tiles, the nearest pair of the first grid lost the reset race at every corner. Its start line resets in 432 ps at tt with the stop held high, against a stop line that falls in 160 ps with an LSB of -1.3 ps (characterisation note). We then drew three rounds of variants, each characterised at every corner with its mismatch at tt and solved. The attribution above came between the first round and the other two.
+
+### Round 1, the reset race
+
+We drew the freeze PMOS at 0.84 um and at 1.26 um (two fingers of 0.63 um), on the two-stack long-forward buffer at three footers and on the long-input buffer, and the fast buffer with its reset-edge devices at the minimum width, the first PMOS at 0.42/0.15 and the second NMOS at 0.42 um by 0.15, 0.25 and 0.35 um. Its rising-edge devices keep the long unit. These tiles, the reference tiles and the pair tile of the expected pair ran in `bin/apart-time-sizer characterise --tiles ... --workers 6` on the tile before the mirrored row (commit 86886a5), and `bin/apart-time-sizer capacitance` gave their nodes at every corner.
+
+| variant | line | rise at tt (ps) | reset or fall at tt (ps) | reset or fall at sf_n40C (ps) | sigma (ps) |
+| --- | --- | --- | --- | --- | --- |
+| `freeze_buffer_2_long_footer_0p60` | start | 166.8 | 432.0 | 700.1 | 5.41 |
+| `..._pullup_0p84` | start | 174.2 | 257.9 | 287.3 | 5.51 |
+| `..._pullup_1p26` | start | 181.4 | 209.4 | 223.8 | 6.01 |
+| `freeze_buffer_3_long_footer_0p76_input_0p63_by_0p20` | start | 165.8 | 528.8 | 829.5 | 2.74 |
+| `..._pullup_1p26` | start | 176.8 | 258.3 | 272.6 | 3.04 |
+| `fast_buffer_1_long` | stop | 166.8 | 159.2 | 152.1 | 3.66 |
+| `fast_buffer_1_long_reset_0p42` | stop | 158.8 | 210.9 | 228.6 | 3.52 |
+| `..._by_0p25` | stop | 163.5 | 235.8 | 255.5 | 3.56 |
+| `..._by_0p35` | stop | 168.5 | 277.4 | 293.5 | 3.65 |
+
+- The freeze PMOS decides the race. At 1.26 um the start line resets in 209 ps at tt and 224 ps at sf_n40C, where the forward inverter's trip point is highest, against 432 and 700 ps.
+- The reset-edge devices at the minimum width slow the stop line's fall by 50 to 120 ps and leave its sigma where it was. The smaller first PMOS also takes 0.43 fF of gate off `f`.
+- The pair tile `tdc_stage3_pair_2_long_footer_0p60_pullup_1p26_fast_1_long_reset_0p42_by_0p25` won the race at every corner, by 41 ps at its tightest (sf_n40C). Its LSB was 16.6 ps at tt but 7.5 ps at sf_n40C and 32.6 ps at ss_125C, its stage-LSB sigma 7.05 ps (0.42 LSB), and the solver put its lines at 2.92 pJ by C V² at fs_125C.
+- The long-input start line kept its 3.0 ps, but its three `sm` drains slow the reset to 258 ps, so it needs the slowest stop-line fall, and against that its LSB sits near 8 ps.
+
+The two-stack start line spreads its LSB over the corners about four to one, since its starved pull-down follows the NMOS corner and the stop line does not as closely, and its sigma alone is 5.8 to 6.0 ps. The long-input start line follows the stop line over the corners and matches well. The next rounds therefore took the long input.
+
+### Round 2, shorter line wires and a slower long-input start line
+
+Before the second round we redrew the stage tile for shorter line wires (stage cells note, Line wiring). The fast buffer now stands next to the boundary gate, the latch is 0.56 um narrower and the gate's `fb` input runs on metal 4. By the extracted capacitors this takes 168 fJ a conversion off the wiring with the gates and 44 fJ off the bare lines. Most of the bare lines' wiring sits inside the fast buffer, the isolation inverter and the freeze buffer, which a new tile order cannot reach. From this round on every figure comes from the mirrored row.
+
+The attribution named the stack input as the device that sets the start line's sigma, so the round kept the long input and moved the start line's delay with its footers, at 0.68 and 0.60 um, and drew a stop-line fall between the first round's, with the second NMOS at 0.42/0.30.
+
+### Round 3, less gate on `fz`
+
+`fz` switches in every stage, and three 0.76 um footers put 1.4 fF of gate on it. The third round drew the long-input start line with narrower footers (0.50 and 0.42 um), with one shared 0.76 um footer under the three inputs, and, since the attribution found that the forward PMOS does not set the sigma, with the forward inverter back at the minimum unit under a 0.42 um footer or the shared footer.
+
+### What the rounds measured
+
+All tiles ran in `bin/apart-time-sizer characterise --mismatch no --workers 6` and `bin/apart-time-sizer capacitance` at every corner on the mirrored row. The mismatch ran only for the variants that win the race with some partner in the solver and for the rounds' own variants, in `bin/apart-time-sizer characterise --tiles ... --workers 8`, so the other pairs are blocked on sigma (the characterisation note). The start-line rows are against `fast_buffer_1` and the stop-line rows against `freeze_buffer_1`, as the solver takes them.
+
+| variant | line | rise at tt (ps) | rise over the corners (ps) | reset or fall at tt (ps) | slowest reset or fall (ps) | sigma (ps) |
+| --- | --- | --- | --- | --- | --- | --- |
+| `freeze_buffer_2_long_footer_0p60_pullup_1p26` | start | 179.1 | 148.3 to 214.8 | 206.0 | 264.1 | 5.60 |
+| `freeze_buffer_3_long_footer_0p76_input_0p63_by_0p20_pullup_1p26` | start | 173.0 | 146.5 to 201.3 | 251.3 | 322.8 | 2.92 |
+| `freeze_buffer_3_long_footer_0p68_...` | start | 175.0 | 148.3 to 203.5 | 251.2 | 322.4 | 2.93 |
+| `freeze_buffer_3_long_footer_0p60_...` | start | 177.7 | 150.7 to 206.6 | 251.2 | 322.1 | 2.94 |
+| `freeze_buffer_3_long_footer_0p50_...` | start | 181.9 | 155.0 to 211.1 | 251.0 | 321.5 | 2.99 |
+| `freeze_buffer_3_long_footer_0p42_...` | start | 186.0 | 157.4 to 217.1 | 250.9 | 321.0 | 3.09 |
+| `freeze_buffer_3_long_shared_footer_0p76_...` | start | 192.2 | 165.3 to 222.4 | 243.8 | 311.9 | 3.09 |
+| `freeze_buffer_3_footer_0p42_...` (minimum forward) | start | 161.7 | 135.4 to 202.2 | 237.6 | 304.3 | 2.97 |
+| `freeze_buffer_3_shared_footer_0p76_...` (minimum forward) | start | 166.4 | 141.9 to 204.2 | 230.5 | 295.2 | 2.89 |
+| `fast_buffer_1_long_reset_0p42` | stop | 148.4 | 128.0 to 169.4 | 201.1 | 263.6 | 3.18 |
+| `fast_buffer_1_long_reset_0p42_by_0p25` | stop | 153.1 | 132.5 to 174.0 | 224.5 | 288.6 | 3.43 |
+| `fast_buffer_1_long_reset_0p42_by_0p30` | stop | 155.6 | 134.8 to 176.7 | 243.2 | 320.3 | 3.16 |
+| `fast_buffer_1_long_reset_0p42_by_0p35` | stop | 158.1 | 137.2 to 179.3 | 263.4 | 351.5 | 3.35 |
+
+The names shortened with `...` end in `_input_0p63_by_0p20_pullup_1p26`. The pairs that come nearest, from `bin/apart-time-sizer solve` on these tables with the energy ratio set to 1, that is by C V² alone:
+
+| start line | stop line | tt LSB (ps) | worst LSB (ps) | race margin (ps) | lines, C V² (pJ) | sigma (LSB) | misses |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| `freeze_buffer_3_long_footer_0p60_...` | `..._by_0p35` | 19.67 | 27.33 at ss_n40C | 3.32 at fs_n40C | 3.158 | 0.227 | energy |
+| `freeze_buffer_3_long_footer_0p68_...` | `..._by_0p35` | 16.90 | 11.14 at ff_125C | 0.44 at fs_n40C | 3.179 | 0.263 | energy |
+| `freeze_buffer_3_long_footer_0p76_...` | `..._by_0p35` | 14.91 | 9.38 at ff_125C | -1.56 at fs_n40C | 3.200 | 0.298 | race, energy |
+| `freeze_buffer_3_shared_footer_0p76_...` | `..._by_0p25` | 13.34 | 30.22 at ss_n40C | -9.27 at fs_n40C | 2.822 | 0.336 | lsb, race, energy, sigma |
+| `freeze_buffer_3_shared_footer_0p76_...` | `..._by_0p30` | 10.85 | 7.07 at ff_125C | 2.10 at fs_n40C | 2.842 | 0.395 | energy, sigma |
+| `freeze_buffer_2_long_footer_0p60_pullup_1p26` | `..._by_0p25` | 26.07 | 42.03 at ss_125C | 28.88 at ff_n40C | 2.769 | 0.252 | lsb, lsb_typ, energy |
+
+- The long-input start line with 0.60 or 0.68 um footers and the slowest stop-line fall lies inside both LSB windows, wins the race at every corner and keeps its sigma at 0.23 to 0.26 LSB. Only the energy row blocks it, by about 24 % of the lines' share before the measured ratio.
+- The narrower footers slow the start line by 2 to 13 ps but take little energy. From 0.76 to 0.42 um the lines against `..._by_0p35` go from 3.200 to 3.108 pJ, and the start line's sigma rises to 3.1 ps.
+- The shared footer takes two of the three footers off `fz`, 0.27 pJ against `..._by_0p35` (3.200 to 2.933 pJ). With the long forward unit the start line is then 19 ps slower, too slow for any drawn stop line inside the windows. With the minimum forward unit it comes back to 166 ps and the lines come to 2.82 to 2.86 pJ, but the sigma is 0.34 to 0.40 LSB at the LSB that pair reaches.
+- The forward inverter at the minimum unit leaves the start line's sigma at 2.9 to 3.0 ps, as the attribution predicted, and takes a further 0.07 pJ off the lines.
+
+## Result
+
+The figures of this section come from `bin/apart-time-sizer solve` on the tables of the rounds above, with the encoder's loads of `make encoder WORKERS=8` and the energy ratio of pair A's bare chain, and `runs/solve.md` lists every pair.
+
+No pair lies inside every limit. With the measured ratio of 1.07 to 1.15 every pair lies over the lines' 2.55 pJ at every corner, so the ranking by largest excess puts energy first. The nearest pair is `freeze_buffer_3_shared_footer_0p76_input_0p63_by_0p20_pullup_1p26` with `fast_buffer_1_long_reset_0p42`, in `build/sizes.tcl` with `within no`.
+
+| corner | slow (ps) | fast (ps) | LSB (ps) | slow reset (ps) | fast fall (ps) | race margin (ps) | lines (pJ) |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| tt_27C | 166.46 | 148.46 | 18.00 | 230.52 | 201.09 | -11.44 | 3.127 |
+| tt_n40C | 168.72 | 148.82 | 19.89 | 229.91 | 199.76 | -10.26 | 3.077 |
+| tt_125C | 165.37 | 146.33 | 19.04 | 230.72 | 202.71 | -8.98 | 3.223 |
+| ss_n40C | 204.26 | 169.37 | 34.89 | 295.20 | 255.64 | -4.66 | 3.060 |
+| ss_125C | 197.18 | 167.25 | 29.93 | 293.84 | 263.67 | -0.25 | 3.181 |
+| ff_n40C | 144.51 | 130.39 | 14.12 | 182.81 | 156.55 | -12.13 | 3.095 |
+| ff_125C | 141.92 | 127.97 | 13.95 | 185.83 | 160.10 | -11.78 | 3.279 |
+| sf_n40C | 180.84 | 160.93 | 19.90 | 243.52 | 219.55 | -4.06 | 3.063 |
+| sf_125C | 166.73 | 150.78 | 15.94 | 226.42 | 205.04 | -5.43 | 3.195 |
+| fs_n40C | 162.19 | 140.68 | 21.51 | 233.42 | 196.00 | -15.91 | 3.098 |
+| fs_125C | 166.93 | 143.93 | 23.00 | 243.83 | 209.49 | -11.35 | 3.270 |
+
+It misses the `lsb` row at ss_n40C (34.9 ps), loses the race at every corner by up to 15.9 ps (fs_n40C) and takes 3.28 pJ at ff_125C. Its stage-LSB sigma is 4.30 ps, 0.239 LSB. The pairs that come nearest on each row:
+
+| start line | stop line | tt LSB (ps) | worst LSB (ps) | race margin (ps) | lines (pJ) | sigma (LSB) | misses |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| `freeze_buffer_3_shared_footer_0p76_..._pullup_1p26` | `fast_buffer_1_long_reset_0p42` | 18.00 | 34.89 at ss_n40C | -15.91 at fs_n40C | 3.279 | 0.239 | lsb, race, energy |
+| `freeze_buffer_3_shared_footer_0p76_..._pullup_1p26` | `..._by_0p25` (pair A) | 13.34 | 30.22 at ss_n40C | -9.27 at fs_n40C | 3.318 | 0.336 | lsb, race, energy, sigma |
+| `freeze_buffer_3_long_footer_0p60_..._pullup_1p26` | `..._by_0p35` (pair B) | 19.67 | 27.33 at ss_n40C | 3.32 at fs_n40C | 3.708 | 0.227 | energy |
+| `freeze_buffer_3_long_footer_0p68_..._pullup_1p26` | `..._by_0p35` | 16.90 | 11.14 at ff_125C | 0.44 at fs_n40C | 3.734 | 0.263 | energy |
+
+Pair B is inside every row but the energy row, and its lines take 0.16 pJ more than the nearest pair's, so it ranks behind it. Its own tile and chain confirm the prediction (next section).
+
+### Why no pair fits
+
+Three rounds moved every row but energy inside its bound, in the long-input pairs, and none came near the energy row.
+
+- The sigma bound takes the long stack input. The attribution shows the input NMOS sets the start line's sigma, and with the minimum input no two-stack pair reached 0.3 LSB inside the LSB windows (first round, 0.39 to 0.42 LSB).
+- The race takes the wide freeze PMOS and a stop-line fall 50 to 105 ps slower than its rise. Both cost little energy. The freeze PMOS adds gate to a start-line node, which switches in half the stages, and the stop line's first PMOS got smaller.
+- The lines' energy is then 3.3 to 3.7 pJ at ff_125C, the worst corner, where whole conversions take 1.15 to 1.17 times C V². To reach 2.55 pJ the C V² of the lines must fall to about 2.2 pJ, 23 % under the shared-footer pairs and 32 % under pair B.
+- The attribution splits the bare lines' 2.84 pJ by C V² into 1.08 pJ of wiring, 0.57 pJ of gates that carry a measured edge, 0.41 pJ of other gates, 0.34 pJ of junctions and 0.44 pJ of channel and overlap. The tile's redraw took 0.04 pJ of the wiring off, and the rest of it lies inside the fast buffer, the isolation inverter and the freeze buffer. The device rounds took the footers, the forward inverter and the reset-edge devices down as far as the delays and matching allow.
+
+The remaining lever is the wiring inside those three leaves, which is over a third of the lines' energy and which none of these rounds redrew. `unbuilt:tdc:stage_pair` stays in `signoff/pending` with these figures.
+
+## Earlier rounds on the sigma and energy rows
+
+Before this step no pair near 15 ps met the sigma bound (finding M4 of the review table). We made four rounds of start-line variants, each chosen from what the one before measured at tt with 24 seeds, against `fast_buffer_1_long` at 135.9 ps and 2.89 ps.
+
+1. Longer footers, 0.76 um wide and 0.225 or 0.30 um long, with three stacks. The start line's sigma stayed at 4.4 to 4.5 ps, so the footer does not set it.
+2. A longer stack input NMOS, 0.63/0.225, in three and four stacks. The sigma fell to 2.6 ps and the line followed the long fast buffer over the corners, but at 159 ps it gave 23.3 ps at tt. A fourth stack changed neither figure.
+3. Shorter long inputs, 0.50/0.18 and 0.63/0.20. These gave the two long-input pairs of the table above, inside the LSB windows and the sigma bound at 3.28 and 3.36 pJ with the tap inverter. With the tap gate the 0.50/0.18 pair runs 1.4 ps faster and leaves the `lsb` window at ff_125C.
+4. Two stacks of long inputs with the minimum footer and forward PMOS, in four sizes, to take gate area off `fz`, `sm` and `s`. All four failed DRC, because the family script draws an input no wider than its footer, so none was kept. Extracted as drawn, they came to 2.92 to 2.98 pJ, and the one inside the typical window and the sigma bound (input 0.63/0.25, 16.1 ps and 0.24 LSB) reached 30.95 ps at ss_n40C.
+
+Two stacks of minimum devices, `freeze_buffer_2` with the long fast buffer, already come to 2.80 pJ by the same sum. The energy row therefore leaves almost no room for the gate area that the sigma bound asks of the start line, before the encoder adds its own share.
+
+## Equal-fingers fault
+
+For the nearest pair, three stacks, the fault puts `fast_buffer_3_long` on the stop line. The model predicts 60.5 ps at tt and 48.1 to 85.6 ps over the corners, so the fault leaves `lsb_typ` and `lsb` at every corner by far more than the 1.5 ps model error.
+
+## Checks of the nearest pair
+
+The pair tiles `tdc_stage3_pair_3_shared_footer_0p76_input_0p63_by_0p20_pullup_1p26_fast_1_long_reset_0p42_by_0p25` (the solver's nearest pair, "pair A" below) and `tdc_stage3_pair_3_long_footer_0p60_input_0p63_by_0p20_pullup_1p26_fast_1_long_reset_0p42_by_0p35` (the pair inside every row but energy, "pair B") hold both variants in one tile, and each has a twin drawn without its boundary gates.
+
+The solver's nearest pair has its own tile too, `tdc_stage3_pair_3_shared_footer_0p76_input_0p63_by_0p20_pullup_1p26_fast_1_long_reset_0p42`, characterised at every corner with its 24 seeds. `bin/apart-time-sizer predict` compares it with the prediction in `runs/prediction.md`.
+
+- Every rising delay lands within 0.27 % of its prediction and the LSB 0.36 to 0.66 ps above it, inside the 10 % and 1.5 ps bounds at every corner.
+- The tile's own reset race is lost at every corner, as predicted, by 0.44 ps at ss_125C to 16.03 ps at fs_n40C, where the solver gave -15.91 ps.
+- Its seeds give a stage-LSB sigma of 4.23 ps against the predicted 4.30 ps. The worst seed's INL walk reaches 2.01 LSB (seed 7), and all 24 seeds stay within the 3 LSB of the `inl_mc` row.
+- The command walks each seed's INL as the running sum of its stage LSBs over its own mean stage LSB, less one, which is endpoint-fitted, and stops on a seed whose mean stage LSB is at or below zero.
+
+Pair A, whose solver margin is -9.27 ps at fs_n40C, did not run on in any whole conversion of codes 10 and 22 (below). The margin bounds each stage, and a small deficit adds up over the stages below the code, so the `reset` bench's conversion at code 31 is where it would show first. The solver still holds every pair to a margin of zero or more at every corner.
+
+### Whole conversions
+
+`bin/apart-time-sizer energy --workers 5` ran whole conversions of codes 10 and 22 at every corner on chains of eleven tiles of pair A, without and with the boundary gates, and wrote `runs/energy.md` and `runs/energy_ratio.csv`. For pair B, `bin/apart-time-sizer energy --sizes ... --chains bare --workers 8` ran the bare chain with a sizes file naming its two variants and wrote `runs/energy_long_input.md`.
+
+- A first run lets both edges run free and guesses each code's centre from their arrivals. The conversion run then bisects both ends of the code's window of input delay to 0.5 ps and places the stop at the middle. Start and stop are pulses of 7.5 ns, so the start falls first, and each conversion runs through its reset.
+- Before the start falls, s1 to s32 must hold the code at the rails. Afterwards, an s node that rises, or one still high at the end of the run, is a stage that ran on.
+- The energy is the supply's charge from the start's rising edge until every s and f node is back low, less the leakage at rest over the same time. The two codes differ only by twelve start-line stages, so their difference separates the start line's share from the stop line's pass, and the stop line's pass alone is scaled from 33 stages to 32.
+- The prediction is C V² of 32 stop-line and k start-line stages from the node table at each corner.
+
+No stage ran on in any conversion of either pair at any corner, so the reset race holds in the chains as the solver predicts.
+
+| chain | lines at tt (pJ) | lines over the corners (pJ) | worst corner | measured / C V² |
+| --- | --- | --- | --- | --- |
+| pair A, bare | 3.151 | 3.083 to 3.305 | ff_125C | 1.069 to 1.154 |
+| pair A, with gates | 3.756 | 3.666 to 3.945 | ff_125C | 1.077 to 1.165 |
+| pair B, bare | 3.530 | 3.456 to 3.729 | ff_125C | 1.072 to 1.165 |
+
+- Both pairs lie over the lines' 2.55 pJ at every corner, pair A by 0.76 pJ and pair B by 1.18 pJ at ff_125C.
+- The ratio of measured to C V² energy is largest at ff_125C, 1.15 to 1.17, so the C V² of the lines must stay under about 2.2 pJ there.
+- The boundary gates' loads add 0.58 to 0.64 pJ to pair A's lines, against the encoder's whole share of 0.30 pJ.
+- The earlier run of this command on the nearest pair of the first grid ran on at every code and corner, took 3.78 to 4.05 pJ on its bare chain, and could not hold code 22 at ff and sf, where its LSB was negative.
+- A print step of 5 ps at fs_125C on that earlier pair's bare chain (`--corners fs_125C --chains bare --step 5p`) moved the mean by 0.2 % and each end of a window by under 1 ps, for 2.6 times the CPU time.
+
+## Checks of the tool
+
+| figure | compared with | agreement |
+| --- | --- | --- |
+| fit coefficients | numpy's least squares on the same rows, `tests/test_model.py` | within 0.01 % on every tile, line, edge and corner |
+| fitted current of `fast_buffer_1` at tt | the drain current of its second inverter at an operating point with `f` at half the supply | 11.8 % above on the rising edge and 1.1 % on the falling edge, against 20 % |
+| fitted C of `sm1` | the extracted node, from the footer steps of `freeze_buffer_2` | 35 % above, a listed miss, since the footer steps move t0 as well as the current |
+| LSB of the chosen pair | the measured zero-load delays of the two tiles, `tests/test_solve.py` | within 0.3 ps at every corner |
+| energy and sigma of the chosen pair | the node table and the mismatch table by hand, `tests/test_solve.py` | to the printed digit |
+| node capacitance of `sm1` | a hand sum of the extracted wiring and the device capacitances, made once outside the repository | the hand sum is 6.4 % above the table's 5.55 fF |
+| worst-corner pick | the tcltest `solve-worst-1.1` with unequal values in both orders, and the fault `min_worst_corner` | the fault fails that test in `signoff run` |
+
+A swapped edge fails the first row, since the rising and falling fits of every tile differ in t0 by at least 1.98 ps. A factor of 2 in the fitted current fails the first two rows.
+
 ## What it leaves out
 
-- The encoder's energy and loads. Every figure here comes from the tiles with the tap gate and covers the two lines only. The boundary gates that replaced it take 0.85 to 0.88 pJ a conversion with the loads they add to the line (the encoder note), and with them the nearest pair's LSB turns negative (the characterisation note).
-- Energy at the corners where the pair's chain skips code 22, and mismatch at other corners and with more than 24 seeds.
-- The partner of each line in the prediction. A pair is checked in a tile of its own only once it is chosen.
-- A freeze-buffer script that draws an input wider than its footer, which the fourth round needed.
+- A pair inside the energy row. The wiring inside the fast buffer, the isolation inverter and the freeze buffer was not redrawn.
+- Mismatch at other corners and with more than 24 seeds, and mismatch of the variants that lose the race against every partner.
+- The partner of each line in the prediction. A pair is checked in a tile of its own only once it is chosen, and pair A's and pair B's tiles were drawn before the measured ratio moved the ranking to the present nearest pair.
+- Whole conversions of the present nearest pair. Its energy comes from the solver with pair A's ratio, and pair A shares its start line.
+- The regeneration time of the new pairs. `runs/regeneration.md` still holds the nearest pair of the first grid.
