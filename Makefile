@@ -9,10 +9,10 @@ PAIRS := $(shell awk '$$1 !~ /^\#/ && NF {print $$1}' layout/pairs)
 PAIR_VIEWS = $(PAIRS:%=build/layout/%.mag)
 # Pair tiles without their boundary gates, for the loads the gates add
 BARE_TILES = tdc_stage3_pair_2_long_footer_0p60_fast_1_long_bare \
-	tdc_stage3_pair_3_shared_footer_0p76_input_0p63_by_0p20_pullup_1p26_fast_1_long_reset_0p42_bare \
-	tdc_stage3_pair_3_long_footer_0p60_input_0p63_by_0p20_pullup_1p26_fast_1_long_reset_0p42_by_0p35_bare \
+	tdc_stage3_pair_2_long_footer_0p60_pullup_1p26_fast_1_long_reset_0p42_by_0p25_bare \
 	tdc_stage3_pair_3_shared_footer_0p76_input_0p63_by_0p20_pullup_1p26_fast_1_long_reset_0p42_by_0p25_bare \
-	tdc_stage3_pair_2_long_footer_0p60_pullup_1p26_fast_1_long_reset_0p42_by_0p25_bare
+	tdc_stage3_pair_3_long_footer_0p60_input_0p63_by_0p20_pullup_1p26_fast_1_long_reset_0p42_by_0p35_bare \
+	tdc_stage3_pair_3_shared_footer_0p76_input_0p63_by_0p20_pullup_1p26_fast_1_long_reset_0p42_bare
 BARE_VIEWS = $(BARE_TILES:%=build/layout/%.mag)
 
 .PHONY: sizes all cells layout pairs netlist signoff test clean

@@ -272,7 +272,8 @@ def check_tile(folder, tile, table_command, table, table_path):
     arrivals_path = Path(folder) / "arrivals" / f"{tile}.csv"
     arrivals = read_arrivals(arrivals_path)
     rows = tile_rows(table, tile, table_path)
-    if arrivals.command != table_command:
+    # A table that partial runs merged names each of their commands.
+    if arrivals.command not in table_command.split("; "):
         raise CheckError(f"tile {tile}: the arrivals file {arrivals_path} was written by '{arrivals.command}' and "
                          f"the mismatch table {table_path} by '{table_command}', so they are of different runs")
     spreads = recompute(tile, arrivals)

@@ -108,7 +108,8 @@ def long_input_relatives():
 
 def test_pullup_steps_change_the_freeze_pmos_alone():
     relatives = {match.group(0) for match in long_input_relatives()}
-    steps = [name for name in variants() if "_pullup_" in name and name not in relatives]
+    steps = [name for name in variants() if "_pullup_" in name and name not in relatives
+             and not name.startswith(MINIMUM_FORWARD)]
     assert steps
     for name in steps:
         base, width = name.rsplit("_pullup_", 1)
@@ -118,6 +119,22 @@ def test_pullup_steps_change_the_freeze_pmos_alone():
         assert all(line.split()[1:3] == ["sm", "s_in"] for line in picked), name
         assert abs(sum(size(line)[0] for line in picked) - figure(width)) < 1e-9, name
         assert {size(line)[1] for line in picked} == {0.15}, name
+
+
+# The long-input buffers with the minimum forward unit differ from their
+# long-forward relatives in the forward PMOS alone.
+MINIMUM_FORWARD = ("freeze_buffer_3_footer_", "freeze_buffer_3_shared_footer_")
+
+
+def test_minimum_forward_relatives_change_the_forward_pmos_alone():
+    names = [name for name in variants() if name.startswith(MINIMUM_FORWARD)]
+    assert len(names) == 2
+    for name in names:
+        relative = name.replace("freeze_buffer_3_", "freeze_buffer_3_long_", 1)
+        picked, rest = devices(name, {"XPO"})
+        _, relative_rest = devices(relative, {"XPO"})
+        assert rest == relative_rest, name
+        assert [size(line) for line in picked] == [(0.84, 0.15)], name
 
 
 def test_long_input_footer_steps_change_the_footers_alone():

@@ -87,8 +87,9 @@ def test_the_tables_are_of_the_present_sources():
 def against_the_chain(edge):
     chain = {(row["tile"], row["line"]): float(row["mean_ps"]) for row in read_table(STAGE / "mismatch.csv")}
     for row in typical_rows():
-        if row["edge"] == edge and row["extra_load_ff"] == "0":
-            yield row, chain[(row["tile"], row["line"])]
+        key = (row["tile"], row["line"])
+        if row["edge"] == edge and row["extra_load_ff"] == "0" and key in chain:
+            yield row, chain[key]
 
 
 def test_middle_stage_against_the_chain():
@@ -96,8 +97,6 @@ def test_middle_stage_against_the_chain():
         assert float(row["delay_ps"]) == pytest.approx(mean, rel=0.01), (row["tile"], row["line"])
 
 
-@pytest.mark.xfail(strict=True, reason="the stop line of the three pair tiles falls 0.84 to 1.00 % from its "
-                   "chain's rising mean, inside the 1 % bound, so a swapped edge passes there")
 def test_a_swapped_edge_fails_against_the_chain_on_every_tile():
     for row, mean in against_the_chain("fall"):
         assert float(row["delay_ps"]) != pytest.approx(mean, rel=0.01), (row["tile"], row["line"])
@@ -154,9 +153,6 @@ def test_drive_currents_against_single_devices(tmp_path):
 # The budget note's upper estimate of f2 from device sizes and wiring lies
 # about 16 % over the AC figure.
 
-@pytest.mark.xfail(strict=True, reason="runs/stage gives f2 of tdc_stage3 with the tap gate (7.08 fF at tt), and the "
-                   "extracted tile now carries the boundary gate's input and metal 3 run on f2 (hand figure 11.83 fF); "
-                   "the lean-stage issue characterises every tile")
 def test_node_capacitance_against_the_hand_figure():
     netlist = stage_budget.read_netlist(stage_budget.NETLIST)
     models = stage_budget.read_models(stage_budget.MODELS, "tt")

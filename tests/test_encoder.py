@@ -63,9 +63,9 @@ def test_every_corner_has_its_cell_energy_and_line_loads():
         assert float(row["share_pj"]) == pytest.approx(float(row["cell_pj"]) + float(row["loads_pj"]), abs=2e-4)
 
 
-@pytest.mark.xfail(strict=True, reason="the encoder behind its boundary gates takes 0.85 to 0.88 pJ a conversion with the "
-                   "loads its gates add to the line, 0.884 pJ at fs_125C, against its 0.30 pJ share; the gates' metal 3 "
-                   "runs across the stage are most of those loads")
+@pytest.mark.xfail(strict=True, reason="the encoder behind its boundary gates takes 0.74 to 0.77 pJ a conversion with the "
+                   "loads its gates add to the line, 0.769 pJ at fs_125C, against its 0.30 pJ share; the loads the gates "
+                   "and their runs add to the line are 0.51 to 0.52 pJ of it")
 def test_the_encoder_stays_within_its_share_at_every_corner():
     table = shares()
     assert set(table) == set(locked_corners())

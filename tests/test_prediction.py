@@ -60,8 +60,6 @@ def test_misses_follow_the_limits():
         assert [miss for miss in row["misses"].split() if miss != "race"] == expected, row["corner"]
 
 
-@pytest.mark.xfail(strict=True, reason="runs/prediction.csv predates the reset race: the delay tables hold no reset "
-                   "rows until the tiles are characterised again, and predict stops without them")
 def test_race_misses_follow_the_margin():
     for row in prediction_rows():
         margin = float(row["fast_fall_ps"]) + float(row["simulated_lsb_ps"]) - float(row["reset_ps"])

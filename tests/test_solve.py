@@ -101,7 +101,7 @@ def test_pair_energy_by_hand(solved):
     nodes = {(row["tile"], row["corner"], FORMER_NAMES.get(row["node"], row["node"])): float(row["node_ff"])
              for row in read_table(STAGE / "nodes.csv")}
     loads = {row["corner"]: row for row in read_table(SHARE)}
-    ratios = {row["corner"]: float(row["ratio"]) for row in read_table(RATIO)}
+    ratios = {row["corner"]: float(row["ratio"]) for row in read_table(RATIO) if row["tile"].endswith("_bare")}
     slow_tile = tile_of("slow", pair["slow"])
     fast_tile = tile_of("fast", pair["fast"])
 

@@ -8,7 +8,7 @@ namespace eval apart_test::tiles {
         variable pairs
         set tiles [apart::tiles::read $pairs]
         list [llength $tiles] [lindex $tiles 0]
-    } -result {48 {name tdc_stage3 lines {slow fast} slow freeze_buffer_1 fast fast_buffer_1 isolation isolation_inverter_1 pulldown keeper_pulldown_1}}
+    } -result {53 {name tdc_stage3 lines {slow fast} slow freeze_buffer_1 fast fast_buffer_1 isolation isolation_inverter_1 pulldown keeper_pulldown_1}}
 
     test tiles-1.2 {each tile characterises the line of the leaf it changes} -body {
         variable pairs

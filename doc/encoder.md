@@ -52,27 +52,29 @@ The regeneration, not the encoder, sets when a code near a transition is valid. 
 
 ## Codes and energy
 
-`make encoder` runs `bin/apart-time-sizer encoder --workers 5` on the extracted `tdc_encoder` behind 32 extracted `nand3` boundary gates at every corner, and writes `runs/encoder.md`, `runs/encoder.csv` and `runs/encoder_share.csv`.
+`make encoder` runs `bin/apart-time-sizer encoder --workers N` on the extracted `tdc_encoder` behind 32 extracted `nand3` boundary gates at every corner, and writes `runs/encoder.md`, `runs/encoder.csv` and `runs/encoder_share.csv`.
 
-- The line's nodes are sources with the solved pair's stage delays at each corner from `build/sizes.tcl`. The tile with the boundary gate has no positive LSB at seven corners, so the bench keeps the solver's delays from the tiles with the tap gate.
+- The line's nodes are sources with the solved pair's stage delays at each corner from `build/sizes.tcl`.
 - At code k the stop reaches `f<k>` 2 LSB after the start reached `s<k>`. On the chain of the study at tt, `f16` rose 39.3 ps after `s16` at code 16. Each `fb` falls 0.34 of a slow stage after the `s` that follows it, as `fb1` fell 52 ps after `s2` on the extracted pair tile at tt.
 - The share is the cell's and gates' own energy over the 33 codes plus the loads their inputs add to the line. The loads come from the node capacitances of the pair tile and of the same tile drawn without its boundary gates (`..._bare`), at every corner, for 33 stop-line `f` nodes and 16 start-line `s` and `fb` nodes a conversion.
 
 | corner | cell and gates (pJ) | line loads (pJ) | share (pJ) | valid after done (ps) |
 | --- | --- | --- | --- | --- |
-| tt_27C | 0.235 | 0.626 | 0.861 | 560.9 |
-| tt_n40C | 0.227 | 0.627 | 0.855 | 552.1 |
-| tt_125C | 0.248 | 0.628 | 0.876 | 566.0 |
-| ss_n40C | 0.228 | 0.626 | 0.855 | 747.2 |
-| ss_125C | 0.247 | 0.625 | 0.871 | 787.3 |
-| ff_n40C | 0.227 | 0.629 | 0.856 | 413.1 |
-| ff_125C | 0.251 | 0.631 | 0.882 | 424.6 |
-| sf_n40C | 0.226 | 0.627 | 0.853 | 574.0 |
-| sf_125C | 0.246 | 0.625 | 0.871 | 542.9 |
-| fs_n40C | 0.230 | 0.628 | 0.858 | 577.1 |
-| fs_125C | 0.252 | 0.632 | 0.884 | 619.1 |
+| tt_27C | 0.237 | 0.511 | 0.748 | 543.1 |
+| tt_n40C | 0.229 | 0.512 | 0.741 | 533.4 |
+| tt_125C | 0.249 | 0.512 | 0.761 | 549.9 |
+| ss_n40C | 0.228 | 0.511 | 0.740 | 726.6 |
+| ss_125C | 0.247 | 0.509 | 0.757 | 769.4 |
+| ff_n40C | 0.230 | 0.513 | 0.744 | 397.8 |
+| ff_125C | 0.251 | 0.516 | 0.767 | 410.6 |
+| sf_n40C | 0.225 | 0.512 | 0.737 | 553.7 |
+| sf_125C | 0.246 | 0.510 | 0.756 | 526.1 |
+| fs_n40C | 0.230 | 0.513 | 0.743 | 560.2 |
+| fs_125C | 0.252 | 0.517 | 0.769 | 604.1 |
 
-All 33 codes read right at all eleven corners, no boundary line fell beyond the one of its code, and no code bit rose or fell more than once in a cycle. The share is 0.85 to 0.88 pJ against 0.30 pJ, the most at fs_125C. It is a listed miss in `tests/test_encoder.py` and stays in the energy row of `signoff/pending`.
+All 33 codes read right at all eleven corners, and no code bit rose or fell more than once in a cycle. At sf_n40C and sf_125C one boundary line fell beyond the one of its code, a glitch that left every code right. The share is 0.74 to 0.77 pJ against 0.30 pJ, the most at fs_125C. It is a listed miss in `tests/test_encoder.py` and stays in the energy row of `signoff/pending`.
+
+These figures come from `make encoder WORKERS=8` on the mirrored row (stage cells note), with the line's delays and loads of the pair that `build/sizes.tcl` named then, `freeze_buffer_3_shared_footer_0p76_input_0p63_by_0p20_pullup_1p26` with `fast_buffer_1_long_reset_0p42_by_0p25` (pair A of the sizing note). The row's redraw brought the gates' added capacitance on `f` from 3.25 to 2.32 fF and on `fb` from 2.68 to 2.36 fF at tt, and the share down from 0.85 to 0.88 pJ on the row before it.
 
 The gates add 2.69 fF to `s`, 2.68 fF to `fb` and 3.25 fF to `f` at tt. The stop line's 33 nodes take 0.35 pJ of the 0.63 pJ of loads, and the metal 3 runs are most of each node's figure (stage-cell note). The cell and gates alone take 0.23 to 0.25 pJ.
 
@@ -172,7 +174,7 @@ The 31 lines carry 153.4 fF of wiring in all and the 20 group nets 151.1 fF. Ave
 
 ## Open items
 
-- The share. The encoder takes 0.85 to 0.88 pJ a conversion against 0.30 pJ, most of it in the metal 3 runs to the gate at the row's right end. The gate beside the fast buffer would shorten the stop line's run, which switches in every stage, at the cost of longer start-line runs, which switch in half of them. The lean-stage issue redraws the stage for the shortest line wires and takes this up.
+- The share. The encoder takes 0.74 to 0.77 pJ a conversion against 0.30 pJ, 0.51 to 0.52 pJ of it in the loads the gates and their runs add to the line, even with the gate next to the fast buffer on the mirrored row.
 - The pair. With the gate's loads the nearest pair no longer converts, so the bench takes the solver's stage delays from the tiles with the tap gate. The lean-stage issue sizes the pair again with these loads.
 - Identical groups. Rows 14, 22, 26 and 30 hold groups of the same four lines, so one gate per row with its output taken to two or three NORs would save five NAND4s and one or two gate inputs on each of those lines. We kept one gate per group, as the structure was simulated.
 - The equal loads of every `s`, `fb` and `f` on the extracted line, the valid window with the encoder delay in the datasheet's W min, and the `codes` and `density` benches on the core wait for the core.
