@@ -508,9 +508,11 @@ share of the energy row (M9).
      - The lines are held to 2.65 pJ at their worst corner. The solver
        scales each corner's C V² by the measured ratio of a chain at that
        corner, and the chosen pair's chain is measured at every corner.
-     - Open. The solver still holds the lines to the whole 3 pJ at tt, and
-       ``bin/apart-time-sizer energy`` runs the chain at tt only. The lean
-       stage pair takes this up.
+     - Covered in the sizing step, unmet. The solver holds the lines to
+       2.55 pJ at each pair's worst-energy corner with the ratio of whole
+       conversions at that corner, 1.07 to 1.15 on the nearest pairs' bare
+       chain (ff and 125 °C the most). Their lines take 3.08 to 3.73 pJ,
+       and no drawn pair fits (M11).
    * - R21. The start line's reset can lose the race to the stop line's.
      - high
      - Stage k gets its footer back when ``f<k>`` falls. At code 31 the
@@ -522,8 +524,10 @@ share of the energy row (M9).
        slower than the falling stop stage plus the LSB at every corner, as a
        constraint of the solver. The ``reset`` bench adds a code-31
        conversion.
-     - Open. The characterisation measures both falling edges, and the
-       solver's constraint and the ``reset`` bench are not built.
+     - Covered in the sizing step. The characterisation measures the
+       reset with the stop held high, and the solver holds the margin at
+       every corner. The ``reset`` bench's code-31 case comes with the
+       benches of the core.
    * - R22. The code is cleared when ``start`` falls.
      - high
      - ``en`` falls with ``start``, which falls up to 34 LSB before
@@ -590,10 +594,13 @@ share of the energy row (M9).
        falls when the freed edge passes.
      - The stop line's reset-edge devices are slowed until the race holds at
        every corner, with the start stage's fall measured with the stop high.
-     - Open, for the lean-stage issue: the solver's reset-race constraint,
-       the new fast-buffer variants and the chain energy of whole
-       conversions. The ``reset`` bench's code-31 case comes with the
-       benches of the core.
+     - Drawn and measured. On the two-stack buffer a 1.26 um freeze PMOS
+       resets the start stage in 206 ps at tt and 264 ps at its slowest
+       corner, against 432 and 700 ps with the 0.42 um one, and the fast
+       buffer's reset-edge devices at the minimum width slow the stop
+       stage's fall to 201 to 263 ps at tt. Several pairs win the race at every corner, and whole
+       conversions of two of them ran on nowhere. The ``reset`` bench's
+       code-31 case comes with the benches of the core.
    * - R26. The encoder estimate left out the wires across rows and the end
        stages.
      - high
@@ -640,8 +647,19 @@ share of the energy row (M9).
        and the pair's LSB is negative at seven corners.
      - The gate stands next to the fast buffer, or the pair is sized again
        with these loads.
-     - Open, for the lean-stage issue. The characterisation note gives the
-       pair's delays at every corner.
+     - Drawn. The mirrored row puts the gate next to the fast buffer, and
+       the pairs were sized again with the gate's loads in every tile.
+   * - M11. The lines' energy row is out of reach of the drawn leaves.
+     - measured
+     - With the long stack input that the sigma bound needs, the wide freeze
+       PMOS and the slowed reset edge that the race needs, the lines take
+       3.3 to 3.7 pJ at ff and 125 °C in whole conversions against 2.55 pJ.
+       Wiring is over a third of the lines' C V², and most of it sits inside
+       the fast buffer, the isolation inverter and the freeze buffer.
+     - Those three leaves are redrawn for shorter internal wiring, or the
+       split of the energy row is looked at again.
+     - Open. Three sizing rounds and their figures are in the sizing note,
+       and ``unbuilt:tdc:stage_pair`` stays in ``signoff/pending``.
 
 Open rows
 ---------
@@ -664,8 +682,9 @@ are open.
   ``codes`` and ``density`` benches on the core, and R14 for the ``codes``
   bench. The encoder's own check of R13 runs on all 33 codes.
 - The one-hot encoder covers R26 to R28 as far as the encoder alone can,
-  measures M10, and leaves R25 to the lean-stage issue and R29 to the
-  ``energy`` bench of the core.
+  measures M10, and leaves R29 to the ``energy`` bench of the core.
+- The lean-stage rounds cover R21 and R25 in the solver and the
+  characterisation, draw M10, and measure R20 and M11, which stay unmet.
 - The encoder step covers R19 and measures M9, and R22 and R23 for the
   encoder alone. R20, R21 and R24 wait for the lean stage pair, the
   solver's reset constraint and the ``codes`` bench.
