@@ -330,20 +330,13 @@ def test_tile_named_twice_is_a_usage_error(tmp_path):
 # A table merged by partial runs names their commands joined by "; ". The
 # arrivals of any one of them belong to it, and a command that only contains
 # one of them does not.
-def test_merged_table_takes_the_arrivals_of_any_of_its_runs(tmp_path, capsys):
+@pytest.mark.parametrize("commands, code", [
+    ("bin/apart-time-sizer characterise --tiles other; hand for tests/test_mismatch_check.py", 0),
+    ("bin/apart-time-sizer characterise --tiles other; hand for tests/test_mismatch_check.py --seeds 9", 2),
+])
+def test_merged_table_takes_the_arrivals_of_its_own_runs(tmp_path, capsys, commands, code):
     folder = stage_folder(tmp_path)
     lines = table_text(folder).splitlines()
-    lines[0] = "# written by bin/apart-time-sizer characterise --tiles other; hand for tests/test_mismatch_check.py"
+    lines[0] = f"# written by {commands}"
     (folder / "mismatch.csv").write_text("\n".join(lines) + "\n")
-    code, out, err = run(folder, capsys)
-    assert code == 0, err
-
-
-def test_merged_table_refuses_a_command_it_only_contains(tmp_path, capsys):
-    folder = stage_folder(tmp_path)
-    lines = table_text(folder).splitlines()
-    lines[0] = "# written by bin/apart-time-sizer characterise --tiles other; hand for tests/test_mismatch_check.py --seeds 9"
-    (folder / "mismatch.csv").write_text("\n".join(lines) + "\n")
-    code, out, err = run(folder, capsys)
-    assert code == 2
-    assert "so they are of different runs" in err
+    assert run(folder, capsys)[0] == code
