@@ -538,16 +538,11 @@ proc apart::energy::predicted_pj {line_fj codes} {
 # The corner of the highest mean energy, the first of equals, from the dict
 # {corner {mean_pj X ...} ...}
 proc apart::energy::worst_corner {summaries} {
-    set worst ""
-    dict for {corner summary} $summaries {
-        if {$worst eq "" || [dict get $summary mean_pj] > [dict get $summaries $worst mean_pj]} {
-            set worst $corner
-        }
-    }
-    if {$worst eq ""} {
+    if {![dict size $summaries]} {
         error "no corner to pick the worst energy from"
     }
-    return $worst
+    set energies [lmap {corner summary} $summaries {list $corner [dict get $summary mean_pj]}]
+    return [lindex [apart::solve::worst_corner $energies] 0]
 }
 
 # RATIO TABLE
