@@ -761,12 +761,12 @@ proc apart::energy::main {arguments} {
     set command [join [list bin/apart-time-sizer energy {*}$arguments]]
 
     cd $apart::root
-    set sizes [apart::solve::read_sizes [dict get $options --sizes]]
     set locked [apart::corners::read $limits]
     set corners $locked
     if {[dict get $options --corners] ne ""} {
         set corners [lmap name [split [dict get $options --corners] ,] {apart::corners::named $locked $name}]
     }
+    set sizes [apart::solve::read_sizes [dict get $options --sizes]]
     set pair [apart::tiles::pair [apart::tiles::read $pairs] [dict get $sizes slow] [dict get $sizes fast]]
     set tiles [chain_tiles $pair [dict get $options --chains]]
     apart::characterise::extract [dict values $tiles]
