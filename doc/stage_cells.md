@@ -24,6 +24,7 @@ Each family is one parametrised Magic Tcl script in `layout/leaf/`, and each var
 | | `freeze_buffer_3_long_footer_0p76_input_0p63_by_0p20_pullup_1p26` | `freeze_buffer_3_long_footer_0p76_input_0p63_by_0p20` with the freeze PMOS of two fingers of 0.63/0.15 |
 | | `freeze_buffer_3_long_footer_0p68_input_0p63_by_0p20_pullup_1p26` and the same with `footer_0p60`, `footer_0p50` or `footer_0p42` | the same with its three footers at 0.68, 0.60, 0.50 or 0.42 um |
 | | `freeze_buffer_3_long_shared_footer_0p76_input_0p63_by_0p20_pullup_1p26` | its three input NMOS on one stack node over a single footer of 0.76/0.15 |
+| | `freeze_buffer_3_footer_0p42_input_0p63_by_0p20_pullup_1p26`, `freeze_buffer_3_shared_footer_0p76_input_0p63_by_0p20_pullup_1p26` | the 0.42 um footers or the shared footer under long inputs, with the minimum forward unit |
 | fast buffer | `fast_buffer_1`, `_2`, `_3` | two inverters of 1, 2 or 3 fingers, each finger NMOS 0.42/0.15 and PMOS 0.84/0.15 |
 | | `fast_buffer_1_long`, `_2_long`, `_3_long` | the same with the edge-carrying devices, first NMOS and second PMOS, at 0.63/0.225 and 1.26/0.225 |
 | | `fast_buffer_1_matched` | one finger with all four devices at the long unit, each NMOS 0.63/0.225 and each PMOS 1.26/0.225 |
@@ -105,7 +106,7 @@ A `TILE` named after a tile of `layout/pairs` with `_bare` appended is that tile
 
 ## Results
 
-The figures below come from one run of `signoff run signoff/tdc.toml` on the release before the long footers and longer input devices. DRC, LVS and extraction passed on all 48 cells then, and the run ended in SIGNOFF OPEN with only the specification rows of `signoff/pending` open. The added leaves and tiles were then taken through `signoff run signoff/tdc.toml --only drc,lvs,pex`, which passes on all 69 cells with the third pair tile, and their areas come from that run. The boundary gate and the tiles that hold it come from `signoff run signoff/tdc.toml --only drc,lvs,pex` on the release before the mirrored row, which passed on all 79 cells. The latch and the tiles were then redrawn for shorter line wiring (below), and their areas come from `signoff run signoff/tdc.toml --only drc,lvs,pex` on that change, which passed on all 75 cells of the list before the reset-race leaves. The reset-race leaves and tiles were drawn beside that change, and every cell's area comes from `signoff run signoff/tdc.toml --only drc,lvs,pex` on the merged release. The narrower and shared footers and the slower reset came last. With them `signoff run signoff/tdc.toml --only drc,lvs,pex` passes on all 105 cells, and their areas come from that run.
+The figures below come from one run of `signoff run signoff/tdc.toml` on the release before the long footers and longer input devices. DRC, LVS and extraction passed on all 48 cells then, and the run ended in SIGNOFF OPEN with only the specification rows of `signoff/pending` open. The added leaves and tiles were then taken through `signoff run signoff/tdc.toml --only drc,lvs,pex`, which passes on all 69 cells with the third pair tile, and their areas come from that run. The boundary gate and the tiles that hold it come from `signoff run signoff/tdc.toml --only drc,lvs,pex` on the release before the mirrored row, which passed on all 79 cells. The latch and the tiles were then redrawn for shorter line wiring (below), and their areas come from `signoff run signoff/tdc.toml --only drc,lvs,pex` on that change, which passed on all 75 cells of the list before the reset-race leaves. The reset-race leaves and tiles were drawn beside that change, and every cell's area comes from `signoff run signoff/tdc.toml --only drc,lvs,pex` on the merged release. The narrower and shared footers and the slower reset came last. With them `signoff run signoff/tdc.toml --only drc,lvs,pex` passes on all 105 cells, and their areas come from that run. The two minimum-forward buffers and the three pair tiles of the sizing note's later rounds take their areas from the sign-off of `.ci/run` on a fresh clone, where DRC, LVS and extraction passed on all 115 cells.
 
 | cell | area (um²) |
 | --- | --- |
@@ -119,6 +120,7 @@ The figures below come from one run of `signoff run signoff/tdc.toml` on the rel
 | `freeze_buffer_2_long_footer_*_pullup_*` | 17.46 |
 | `freeze_buffer_3_long_footer_*_input_0p63_by_0p20_pullup_1p26` | 22.10 |
 | `freeze_buffer_3_long_shared_footer_0p76_input_0p63_by_0p20_pullup_1p26` | 17.98 |
+| `freeze_buffer_3_footer_0p42_input_0p63_by_0p20_pullup_1p26`, `freeze_buffer_3_shared_footer_0p76_input_0p63_by_0p20_pullup_1p26` (minimum forward unit) | 21.80, 17.68 |
 | `fast_buffer_1`, `_2`, `_3` | 9.06, 12.58, 16.10 |
 | `fast_buffer_1_long`, `_2_long`, `_3_long` | 9.98, 14.10, 18.22 |
 | `fast_buffer_1_matched` | 9.66 |
@@ -133,6 +135,10 @@ The figures below come from one run of `signoff run signoff/tdc.toml` on the rel
 | `tdc_stage3_pair_2_long_footer_0p60_pullup_1p26_fast_1_long_reset_0p42_by_0p25` and its bare twin | 181.32, 157.74 |
 | `tdc_stage3_freeze_buffer_3_long_footer_*_input_0p63_by_0p20_pullup_1p26` | 192.18 |
 | `tdc_stage3_freeze_buffer_3_long_shared_footer_0p76_input_0p63_by_0p20_pullup_1p26` | 179.82 |
+| `tdc_stage3_freeze_buffer_3_footer_0p42_input_0p63_by_0p20_pullup_1p26`, `tdc_stage3_freeze_buffer_3_shared_footer_0p76_input_0p63_by_0p20_pullup_1p26` | 191.28, 178.92 |
+| `tdc_stage3_pair_3_shared_footer_0p76_input_0p63_by_0p20_pullup_1p26_fast_1_long_reset_0p42` and its bare twin | 181.68, 158.10 |
+| `tdc_stage3_pair_3_shared_footer_0p76_input_0p63_by_0p20_pullup_1p26_fast_1_long_reset_0p42_by_0p25` and its bare twin | 181.98, 158.40 |
+| `tdc_stage3_pair_3_long_footer_0p60_input_0p63_by_0p20_pullup_1p26_fast_1_long_reset_0p42_by_0p35` and its bare twin | 196.44, 172.86 |
 | `tdc_stage3_fast_buffer_1_long_reset_0p42_by_0p30` | 169.38 |
 
 Signoff measures the area over all drawn layers, so the n-well overhang at the ends is included. The longer forward PMOS adds 0.30 um² to a freeze buffer. By the sum of its leaves, the largest stage the grid allows (four long-input stacks with the long forward unit beside a three-finger long fast buffer) comes to about 80 um² with the boundary gate, inside the 90 um² a stage of the area plan.
