@@ -61,19 +61,6 @@ namespace eval apart::attribute {
 }
 
 # NETLIST
-# Logical lines of a netlist, each with its continuation lines joined.
-proc apart::attribute::logical_lines {text} {
-    set lines {}
-    foreach line [split $text \n] {
-        if {[string index $line 0] eq "+" && [llength $lines]} {
-            lset lines end "[string trimright [lindex $lines end]] [string trim [string range $line 1 end]]"
-        } else {
-            lappend lines $line
-        }
-    }
-    return $lines
-}
-
 # One dict a MOSFET instance: its line index, name, type n or p, model,
 # drain, gate, source and body.
 proc apart::attribute::devices {lines} {
@@ -164,7 +151,7 @@ proc apart::attribute::double {text role} {
     if {![dict exists $roles $role]} {
         error "no device role '$role': the roles are [join [dict keys $roles] {, }]"
     }
-    set lines [logical_lines $text]
+    set lines [apart::ngspice::logical_lines $text]
     set changed {}
     foreach device [identify [devices $lines]] {
         if {[dict get $device role] ne $role} {
@@ -197,7 +184,7 @@ proc apart::attribute::double {text role} {
 # joined to the node by a 0 V source, so that the AC current of that source
 # is the terminal's own. Returns the text and one dict a terminal.
 proc apart::attribute::sense {text nodes} {
-    set lines [logical_lines $text]
+    set lines [apart::ngspice::logical_lines $text]
     set terminals {}
     set added {}
     foreach device [identify [devices $lines]] {
@@ -237,7 +224,7 @@ proc apart::attribute::wiring {text nodes} {
     foreach node $nodes {
         dict set wiring $node 0.0
     }
-    foreach line [logical_lines $text] {
+    foreach line [apart::ngspice::logical_lines $text] {
         set fields [regexp -all -inline {\S+} $line]
         if {![regexp -nocase {^c} [lindex $fields 0]] || [llength $fields] < 4} {
             continue

@@ -363,29 +363,12 @@ proc apart::characterise::merge_table {path command header rows keys} {
 # other columns is not merged into.
 proc apart::characterise::earlier_rows {path header} {
     command_of $path
-    set columns {}
-    set rows {}
-    set number 0
-    foreach line [split [source_text $path] \n] {
-        incr number
-        if {[string trim $line] eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
-        set fields [csv::split $line]
-        if {![llength $columns]} {
-            if {[join $fields ,] ne [join $header ,]} {
-                error "$path has the columns '[join $fields ,]', not '[join $header ,]', so its rows are not merged"
-            }
-            set columns $fields
-            continue
-        }
-        if {[llength $fields] != [llength $header]} {
-            error "$path line $number has [llength $fields] fields, not [llength $header]"
-        }
-        lappend rows $fields
-    }
+    lassign [table_fields $path] columns rows
     if {![llength $columns]} {
         error "$path has no header line"
+    }
+    if {[join $columns ,] ne [join $header ,]} {
+        error "$path has the columns '[join $columns ,]', not '[join $header ,]', so its rows are not merged"
     }
     return $rows
 }
@@ -561,8 +544,24 @@ proc apart::characterise::report {arguments} {
 # runs/stage/summary.md, from the tables alone, so that it can be rewritten
 # without a run.
 proc apart::characterise::read_table {path} {
-    set rows {}
+    lassign [table_fields $path] header fields
+    if {![llength $fields]} {
+        error "$path holds no rows"
+    }
+    return [lmap values $fields {
+        set row {}
+        foreach key $header value $values {
+            dict set row $key $value
+        }
+        set row
+    }]
+}
+
+# The header and the rows of a CSV table as lists, comment and blank lines
+# left out. A row whose field count differs from the header's is an error.
+proc apart::characterise::table_fields {path} {
     set header {}
+    set rows {}
     set number 0
     foreach line [split [source_text $path] \n] {
         incr number
@@ -577,16 +576,9 @@ proc apart::characterise::read_table {path} {
         if {[llength $fields] != [llength $header]} {
             error "$path line $number has [llength $fields] fields, not [llength $header]"
         }
-        set row {}
-        foreach key $header value $fields {
-            dict set row $key $value
-        }
-        lappend rows $row
+        lappend rows $fields
     }
-    if {![llength $rows]} {
-        error "$path holds no rows"
-    }
-    return $rows
+    return [list $header $rows]
 }
 
 proc apart::characterise::command_of {path} {

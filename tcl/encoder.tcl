@@ -51,15 +51,9 @@ namespace eval apart::encoder {
 # every name in lower case as ngspice takes it. Each element is its name,
 # its nets and, for an instance, the subcircuit it places.
 proc apart::encoder::read_netlist {path} {
-    set lines {}
-    foreach line [split [apart::characterise::source_text $path] \n] {
-        set line [string tolower [string trim $line]]
-        if {[string index $line 0] eq "+" && [llength $lines]} {
-            lset lines end "[lindex $lines end] [string range $line 1 end]"
-        } else {
-            lappend lines $line
-        }
-    }
+    set lines [lmap line [apart::ngspice::logical_lines [apart::characterise::source_text $path]] {
+        string tolower [string trim $line]
+    }]
 
     set subckts {}
     set inside ""

@@ -273,3 +273,17 @@ proc apart::ngspice::collect {channel} {
     }
     incr finished
 }
+
+# NETLIST LINES
+# A netlist's lines with each continuation line joined to the one before.
+proc apart::ngspice::logical_lines {text} {
+    set lines {}
+    foreach line [split $text \n] {
+        if {[string index $line 0] eq "+" && [llength $lines]} {
+            lset lines end "[string trimright [lindex $lines end]] [string trim [string range $line 1 end]]"
+        } else {
+            lappend lines $line
+        }
+    }
+    return $lines
+}

@@ -28,7 +28,7 @@ Cw3 sm1 sm1 5e-16
     # W and L of each device line, by instance
     proc sizes {text} {
         set sizes {}
-        foreach line [apart::attribute::logical_lines $text] {
+        foreach line [apart::ngspice::logical_lines $text] {
             if {[regexp {^(X\d+) .* w=(\S+) l=(\S+)} $line -> name w l]} {
                 lappend sizes [list $name $w $l]
             }
@@ -41,7 +41,7 @@ Cw3 sm1 sm1 5e-16
         variable netlist
         lassign [apart::attribute::double $netlist input_nmos] text changed
         set kept [expr {[lsearch -all -inline -not -regexp [split $text \n] {^X}]
-            eq [lsearch -all -inline -not -regexp [apart::attribute::logical_lines $netlist] {^X}]}]
+            eq [lsearch -all -inline -not -regexp [apart::ngspice::logical_lines $netlist] {^X}]}]
         list $changed $kept [lmap one [sizes $netlist] other [sizes $text] {
             if {$one eq $other} continue
             list $one $other
@@ -90,7 +90,7 @@ X2}} $netlist] input_nmos
             apart::characterise::extract [list [dict create name $name]]
         }
         set known [apart::attribute::identify [apart::attribute::devices \
-            [apart::attribute::logical_lines [apart::attribute::read_text $path]]]]
+            [apart::ngspice::logical_lines [apart::attribute::read_text $path]]]]
         lmap stage {0 1 2} {llength [lsearch -all -exact -index 1 [lmap one $known {list [dict get $one role] [dict get $one stage]}] $stage]}
     } -result {24 24 24}
 
