@@ -259,13 +259,7 @@ proc apart::predict::worst_seed {largest} {
     if {![dict size $largest]} {
         error "no seed to pick the worst of"
     }
-    set worst ""
-    dict for {seed inl} $largest {
-        if {$worst eq "" || $inl > [dict get $largest $worst]} {
-            set worst $seed
-        }
-    }
-    return [list $worst [dict get $largest $worst]]
+    return [apart::solve::worst_corner [lmap {seed inl} $largest {list $seed $inl}]]
 }
 
 proc apart::predict::within_limit {largest} {
