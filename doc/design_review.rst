@@ -660,6 +660,12 @@ share of the energy row (M9).
        split of the energy row is looked at again.
      - Open. Three sizing rounds and their figures are in the sizing note,
        and ``unbuilt:tdc:stage_pair`` stays in ``signoff/pending``.
+   * - M12. Pair B's line has wide first codes.
+     - measured
+     - A stop close behind the start starves the start stage's footer, so
+       the first codes come out wide and fail dnl and inl_typ.
+     - Stage delays include this slowing.
+     - Open.
 
 Open rows
 ---------

@@ -43,7 +43,7 @@ A stage that the stop freezes at its decision point regenerates slowly through i
 | fs_n40C | 1834.7 | 1214.3 | 1834.7 |
 | fs_125C | 1243.7 | 811.5 | 1243.7 |
 
-The longest is 3.6 ns at ss_n40C. The boundary gate's input and run on `fb` slow the latch, and on the tile with the tap gate the same command gave 0.66 to 2.12 ns, the longest also at ss_n40C. A side's time grows as its input delay nears the decision point, which the bracket leaves anywhere inside it, so we take the larger side.
+The longest is 3.6 ns at ss_n40C. The boundary gate's input and run on `fb` slow the latch, and on the tile with the tap gate the same command gave 0.66 to 2.12 ns, the longest also at ss_n40C. A side's time grows as its input delay nears the decision point, which the bracket leaves anywhere inside it, so we take the larger side. An input nearer its transition than the bracket takes longer still, and until the frozen stage resolves neither neighbouring boundary line falls, so the code reads 0.
 
 - The print step is 0.1 ps. On the tile with the tap gate at tt, steps of 1 and 0.5 ps agreed with each other but lay 20 to 25 ps from 0.05 ps, and 0.1 ps came within 1.5 ps of it at half the CPU time.
 - On that tile at tt, each side's input delay run once more as a plain transient at 0.05 ps, read by hand from its printed `meas` lines, gave 907.3 and 921.9 ps against the command's 905.8 and 923.0 ps.
@@ -175,6 +175,5 @@ The 31 lines carry 153.4 fF of wiring in all and the 20 group nets 151.1 fF. Ave
 ## Open items
 
 - The share. The encoder takes 0.74 to 0.77 pJ a conversion against 0.30 pJ, 0.51 to 0.52 pJ of it in the loads the gates and their runs add to the line, even with the gate next to the fast buffer on the mirrored row.
-- The pair. With the gate's loads the nearest pair no longer converts, so the bench takes the solver's stage delays from the tiles with the tap gate. The lean-stage issue sizes the pair again with these loads.
 - Identical groups. Rows 14, 22, 26 and 30 hold groups of the same four lines, so one gate per row with its output taken to two or three NORs would save five NAND4s and one or two gate inputs on each of those lines. We kept one gate per group, as the structure was simulated.
 - The equal loads of every `s`, `fb` and `f` on the extracted line, the valid window with the encoder delay in the datasheet's W min, and the `codes` and `density` benches on the core wait for the core.

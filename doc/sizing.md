@@ -220,11 +220,11 @@ It misses the `lsb` row at ss_n40C (34.9 ps), loses the race at every corner by 
 | `freeze_buffer_3_long_footer_0p60_..._pullup_1p26` | `..._by_0p35` (pair B) | 19.67 | 27.33 at ss_n40C | 3.32 at fs_n40C | 3.708 | 0.227 | energy |
 | `freeze_buffer_3_long_footer_0p68_..._pullup_1p26` | `..._by_0p35` | 16.90 | 11.14 at ff_125C | 0.44 at fs_n40C | 3.734 | 0.263 | energy |
 
-Pair B is inside every row but the energy row, and its lines take 0.16 pJ more than the nearest pair's, so it ranks behind it. Its own tile and chain confirm the prediction (next section).
+Pair B is inside the solver's LSB, race and sigma rows but not the energy row, and its lines take 0.16 pJ more than the nearest pair's, so it ranks behind it. Its own tile and chain confirm the prediction (next section).
 
 ### Why no pair fits
 
-Three rounds moved every row but energy inside its bound, in the long-input pairs, and none came near the energy row.
+Three rounds moved the solver's LSB, race and sigma rows inside their bounds, in the long-input pairs, and none came near the energy row.
 
 - The sigma bound takes the long stack input. The attribution shows the input NMOS sets the start line's sigma, and with the minimum input no two-stack pair reached 0.3 LSB inside the LSB windows (first round, 0.39 to 0.42 LSB).
 - The race takes the wide freeze PMOS and a stop-line fall 50 to 105 ps slower than its rise. Both cost little energy. The freeze PMOS adds gate to a start-line node, which switches in half the stages, and the stop line's first PMOS got smaller.
@@ -250,7 +250,7 @@ For the nearest pair, three stacks, the fault puts `fast_buffer_3_long` on the s
 
 ## Checks of the nearest pair
 
-The pair tiles `tdc_stage3_pair_3_shared_footer_0p76_input_0p63_by_0p20_pullup_1p26_fast_1_long_reset_0p42_by_0p25` (the solver's nearest pair, "pair A" below) and `tdc_stage3_pair_3_long_footer_0p60_input_0p63_by_0p20_pullup_1p26_fast_1_long_reset_0p42_by_0p35` (the pair inside every row but energy, "pair B") hold both variants in one tile, and each has a twin drawn without its boundary gates.
+The pair tiles `tdc_stage3_pair_3_shared_footer_0p76_input_0p63_by_0p20_pullup_1p26_fast_1_long_reset_0p42_by_0p25` ("pair A" below) and `tdc_stage3_pair_3_long_footer_0p60_input_0p63_by_0p20_pullup_1p26_fast_1_long_reset_0p42_by_0p35` (the pair inside the solver's LSB, race and sigma rows, "pair B") hold both variants in one tile, and each has a twin drawn without its boundary gates.
 
 The solver's nearest pair has its own tile too, `tdc_stage3_pair_3_shared_footer_0p76_input_0p63_by_0p20_pullup_1p26_fast_1_long_reset_0p42`, characterised at every corner with its 24 seeds. `bin/apart-time-sizer predict` compares it with the prediction in `runs/prediction.md`.
 
