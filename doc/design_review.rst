@@ -453,9 +453,9 @@ measurements.
      - C V² of the middle stage's nodes predicts 2.98 pJ a conversion for the
        nearest pair, and a whole cycle of a chain of its tiles gives
        3.09 pJ, since the start line comes out 6.5 % under the sum and the
-       stop line 9.7 % over it. The long-input pairs, which meet every other
-       limit, predict 3.28 and 3.36 pJ, and two stacks of minimum devices
-       already come to 2.87 pJ, all before the encoder.
+       stop line 9.7 % over it. The long-input pairs, which meet the
+       solver's other rows, predict 3.28 and 3.36 pJ, and two stacks of
+       minimum devices already come to 2.87 pJ, all before the encoder.
      - The next round narrows what loads ``fz``, ``sm`` and ``s``, which
        needs a freeze-buffer script that draws an input wider than its
        footer, and the encoder's share has to be known.
@@ -660,7 +660,7 @@ share of the energy row (M9).
        split of the energy row is looked at again.
      - Open. Three sizing rounds and their figures are in the sizing note,
        and ``unbuilt:tdc:stage_pair`` stays in ``signoff/pending``.
-   * - M12. Pair B's line has wide first codes.
+   * - M12. A line of the long-input pair has wide first codes.
      - measured
      - A stop close behind the start starves the start stage's footer, so
        the first codes come out wide and fail dnl and inl_typ.
